@@ -1,0 +1,109 @@
+* stimulus for offset x
+let d2 = d1
+if kind eq 0
+  let tc = tp + x + dr/2
+  if tc lt tp + cr/2
+    let tc = tp + cr/2
+  end
+  let t1 = tc - x
+  let stop = tc + cr/2 + settle
+  if stop lt t1 + dr/2 + 200
+    let stop = t1 + dr/2 + 200
+  end
+  let t2 = stop + 1000
+else
+  let d2 = d0
+  let t1 = tp + dr/2
+  let tc = tp + dr + 500 + cr/2
+  if tc lt tp + 1.5*dr - x
+    let tc = tp + 1.5*dr - x
+  end
+  let t2 = tc + x
+  let stop = tc + cr/2 + settle
+  if stop lt t2 + dr/2 + 200
+    let stop = t2 + dr/2 + 200
+  end
+end
+let tci = floor(tc)
+let tcf = tc - tci
+let t1i = floor(t1)
+let t1f = t1 - t1i
+let t2i = floor(t2)
+let t2f = t2 - t2i
+let stops = stop*1e-12
+let tw = (tc - cr/2)*1e-12
+
+* one transient
+destroy all
+let tend = -1
+let tcq = 0
+let xm = -1e9
+let qpre = -1
+let qend = -1
+let ncross = -1
+let exc = -1
+let cap = 0
+let valid = 0
+echo "BEGIN $&runs"
+alterparam cr = $&cr
+alterparam dr = $&dr
+alterparam d0 = $&d0
+alterparam d1 = $&d1
+alterparam d2 = $&d2
+alterparam tci = $&tci
+alterparam tcf = $&tcf
+alterparam t1i = $&t1i
+alterparam t1f = $&t1f
+alterparam t2i = $&t2i
+alterparam t2f = $&t2f
+reset
+tran {{tstep}} $&stops
+let tend = time[length(time)-1]*1e12
+
+* capture and measures
+if tend ge stop - 0.01
+  let nq = length(time)
+  let nm1 = nq - 1
+  let nm2 = nq - 2
+  let qv = v(q)/vdd
+  let qend = qv[nm1]
+  meas tran qat find v(q) at=$&tw
+  let qpre = qat/vdd
+  let above = v(q) gt vdd/2
+  let late = time gt tw
+  let a1 = above[1,$&nm1]
+  let a0 = above[0,$&nm2]
+  let w1 = late[1,$&nm1]
+  let ncross = floor(mean(abs(a1 - a0)*w1)*nm1 + 0.5)
+  meas tran tclk when v(clk)=$&vh rise=2
+  if kind eq 0
+    meas tran tdat when v(d)=$&vh cross=1
+    let xm = (tclk - tdat)*1e12
+  else
+    meas tran tdat when v(d)=$&vh cross=2
+    let xm = (tdat - tclk)*1e12
+  end
+  if ncross ge 1
+    meas tran tq when v(q)=$&vh cross=1 td=$&tw
+    let tcq = (tq - tclk)*1e12
+    let vnear = vdd*(0.02 + 0.96*d1)
+    meas tran tnear when v(q)=$&vnear cross=1 td=$&tw
+    let tail = time ge tnear
+    if d1 eq 1
+      let exc = 0.98 - vecmin(qv + 2*(1 - tail))
+    else
+      let exc = vecmax(qv - 2*(1 - tail)) - 0.02
+    end
+    if exc lt 0
+      let exc = 0
+    end
+  end
+  if abs(xm - x) lt 0.005 and abs(qpre - d0) lt 0.1
+    let valid = 1
+  end
+  if valid eq 1 and ncross eq 1 and abs(qend - d1) lt 0.1
+    let cap = 1
+  end
+end
+echo "RUN $&runs $&j x=$&x xm=$&xm stop=$&stop tend=$&tend qpre=$&qpre qend=$&qend ncross=$&ncross tcq=$&tcq exc=$&exc valid=$&valid cap=$&cap"
+let runs = runs + 1

@@ -1,0 +1,246 @@
+"""Deck rendering, hashing, the result cache, the runner and log parsing."""
+
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+DECKS = Path(__file__).parent / "decks"
+
+SPICEINIT = """\
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+# Any of these in a run's part of the log voids that run.
+VOID_PATTERNS = re.compile(
+    r"(error|abort|timestep too small|command .*skipped|skipped|singular matrix"
+    r"|failed|no convergence|not found|warning)", re.IGNORECASE)
+
+# Lines the run body prints on purpose, which the patterns above would catch.
+BENIGN = re.compile(r"^(RUN |RESULT |SEARCH |DECK |BEGIN )")
+
+
+class SpiceError(Exception):
+    pass
+
+
+class VoidRunError(SpiceError):
+    pass
+
+
+def render(template, values):
+    text = (DECKS / template).read_text() if not template.startswith("*") else template
+    for key, value in values.items():
+        text = text.replace("{{" + key + "}}", str(value))
+    left = re.findall(r"\{\{(\w+)\}\}", text)
+    if left:
+        raise SpiceError(f"deck {template}: no value for {', '.join(sorted(set(left)))}")
+    return text
+
+
+def ngspice_version():
+    if not shutil.which("ngspice"):
+        raise SpiceError("ngspice is not on PATH")
+    out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=False).stdout
+    match = re.search(r"ngspice-(\S+)", out)
+    if not match:
+        raise SpiceError(f"could not read the ngspice version from: {out.strip()[:200]}")
+    return match.group(1)
+
+
+_INCLUDE = re.compile(r'^\s*\.(include|inc|lib)\s+"?([^"\s]+)"?', re.IGNORECASE)
+
+
+def included_files(text, base):
+    """Every file a deck reaches through .include and .lib, followed down the tree."""
+    seen = []
+    pending = [(text, Path(base))]
+    while pending:
+        body, folder = pending.pop()
+        for line in body.splitlines():
+            match = _INCLUDE.match(line)
+            if not match:
+                continue
+            if match.group(1).lower() == "lib" and len(line.split()) < 3:
+                continue
+            path = Path(match.group(2))
+            if not path.is_absolute():
+                path = folder / path
+            path = path.resolve()
+            if path in seen:
+                continue
+            if not path.is_file():
+                raise SpiceError(f"included file {path} is missing")
+            seen.append(path)
+            pending.append((path.read_text(errors="replace"), path.parent))
+    return seen
+
+
+_file_digest = {}
+
+
+def deck_hash(text, base, version):
+    digest = hashlib.sha256()
+    digest.update(text.encode())
+    digest.update(version.encode())
+    for path in sorted(included_files(text, base)):
+        key = (path, path.stat().st_mtime_ns)
+        if key not in _file_digest:
+            _file_digest[key] = hashlib.sha256(path.read_bytes()).hexdigest()
+        digest.update(str(path).encode())
+        digest.update(_file_digest[key].encode())
+    return digest.hexdigest()
+
+
+@dataclass
+class Run:
+    index: int
+    item: int
+    values: dict
+    void: bool
+    log: list = field(default_factory=list)
+
+
+@dataclass
+class DeckResult:
+    runs: list
+    results: dict
+    failures: dict
+    total: int
+
+
+_RUN = re.compile(r"^RUN (\S+) (\S+) (.*)$")
+_RESULT = re.compile(r"^RESULT (\S+) (.*)$")
+_SEARCH = re.compile(r"^SEARCH (\S+) (\S+)$")
+_DECK = re.compile(r"^DECK done runs=(\S+)$")
+
+
+def _pairs(text):
+    return {key: float(value) for key, value in (part.split("=", 1) for part in text.split())}
+
+
+def parse_log(text, name="deck"):
+    """Split a deck's log into runs and apply the void-run rule to each."""
+    runs, results, failures = [], {}, {}
+    total = None
+    chunk = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("BEGIN "):
+            chunk = []
+            continue
+        match = _RUN.match(line)
+        if match:
+            values = _pairs(match.group(3))
+            noise = [entry for entry in chunk if VOID_PATTERNS.search(entry)]
+            void = bool(noise) or values.get("valid", 0) != 1
+            runs.append(Run(int(float(match.group(1))), int(float(match.group(2))), values, void, noise))
+            chunk = []
+            continue
+        match = _RESULT.match(line)
+        if match:
+            results[int(float(match.group(1)))] = _pairs(match.group(2))
+            continue
+        match = _SEARCH.match(line)
+        if match:
+            failures[int(float(match.group(1)))] = match.group(2)
+            continue
+        match = _DECK.match(line)
+        if match:
+            total = int(float(match.group(1)))
+            continue
+        if line and not BENIGN.match(line):
+            chunk.append(line)
+    if total is None:
+        raise SpiceError(f"{name}: the log does not end with the deck's closing line")
+    if total != len(runs):
+        raise SpiceError(f"{name}: {len(runs)} runs in the log, the deck counted {total}")
+    return DeckResult(runs, results, failures, total)
+
+
+class Runner:
+    """One ngspice process a worker, each with one thread and its own run folder."""
+
+    def __init__(self, build, workers=None, progress=None):
+        self.build = Path(build)
+        self.cache = self.build / "cache"
+        self.cache.mkdir(parents=True, exist_ok=True)
+        self.workers = workers or os.cpu_count() or 1
+        self.version = ngspice_version()
+        self.progress = progress
+        self._local = threading.local()
+        self._lock = threading.Lock()
+        self._slots = list(range(self.workers))
+        self.ran = 0
+        self.cached = 0
+
+    def _folder(self):
+        folder = self.build / "runs" / f"worker{self._local.slot}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        return folder
+
+    def _simulate(self, name, text):
+        from spicelib import SimRunner
+        from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+        NGspiceSimulator.set_compatibility_mode(None)
+        folder = self._folder()
+        deck = self.build / "decks" / f"{name}.sp"
+        deck.parent.mkdir(parents=True, exist_ok=True)
+        deck.write_text(text)
+        runner = SimRunner(simulator=NGspiceSimulator, parallel_sims=1, output_folder=str(folder),
+                           cwd=str(folder), timeout=24 * 3600)
+        _raw, log = runner.run_now(str(deck), run_filename=deck.name)
+        log = Path(log) if log else folder / f"{name}.log"
+        if not log.is_file():
+            raise SpiceError(f"deck {name}: ngspice left no log in {folder}")
+        return log.read_text(errors="replace")
+
+    def run(self, name, text):
+        """Run one deck, or read it from the cache; returns (DeckResult, from_cache)."""
+        key = deck_hash(text, DECKS, self.version)
+        path = self.cache / f"{key}.json"
+        if path.is_file():
+            stored = json.loads(path.read_text())
+            result = parse_log(stored["log"], name)
+            with self._lock:
+                self.cached += 1
+            return result, True
+        with self._lock:
+            slot = self._slots.pop()
+        self._local.slot = slot
+        try:
+            log = self._simulate(name, text)
+        finally:
+            with self._lock:
+                self._slots.append(slot)
+        result = parse_log(log, name)
+        if not any(run.void for run in result.runs) and not result.failures:
+            path.write_text(json.dumps({"name": name, "log": log}))
+        with self._lock:
+            self.ran += 1
+        return result, False
+
+    def run_many(self, decks):
+        """Run (name, text) pairs on the workers; results come back in order."""
+        done = [0]
+
+        def one(pair):
+            result = self.run(*pair)
+            with self._lock:
+                done[0] += 1
+                if self.progress:
+                    self.progress(done[0], len(decks))
+            return result
+
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            return list(pool.map(one, decks))

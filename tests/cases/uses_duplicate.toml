@@ -1,0 +1,5 @@
+[[use]]
+name = "cabin"
+process = "tt"
+temperature = 30.0
+vdd = 1.8

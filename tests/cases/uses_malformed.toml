@@ -1,0 +1,3 @@
+[[use]]
+name = "desert
+process = "ss"

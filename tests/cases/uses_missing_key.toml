@@ -1,0 +1,4 @@
+[[use]]
+name = "desert"
+process = "ss"
+temperature = 125.0

@@ -1,0 +1,63 @@
+from pathlib import Path
+
+import pytest
+
+from olflopwindow.kit import load_kit, parse_header
+from olflopwindow.uses import Use, UseError, get_use, load_uses
+
+CASES = Path(__file__).parent / "cases"
+
+
+class CaseKit:
+    def __init__(self, name):
+        self.facts = parse_header((CASES / name).read_text())
+
+    def header(self):
+        return self.facts
+
+
+def test_builtin_from_shipped_header():
+    uses = load_uses(load_kit())
+    assert (uses["cabin"].process, uses["cabin"].temperature, uses["cabin"].vdd) == ("tt", 25.0, 1.8)
+    assert (uses["underhood"].process, uses["underhood"].temperature, uses["underhood"].vdd) == ("ss", 125.0, 1.62)
+
+
+def test_builtin_follow_header():
+    uses = load_uses(CaseKit("header_1v50.lib"))
+    assert uses["cabin"].vdd == 1.5
+    assert uses["underhood"].vdd == 1.35
+
+
+def test_extrapolation_limits():
+    assert not Use("hot", "ss", 125.0, 1.62).extrapolated
+    assert not Use("cold", "ff", -40.0, 1.95).extrapolated
+    assert Use("hotter", "ss", 125.1, 1.62).extrapolated
+    assert Use("colder", "ff", -40.1, 1.95).extrapolated
+
+
+def test_describe():
+    assert Use("cabin", "tt", 25.0, 1.8).describe() == "cabin: tt, 25 C, 1.8 V"
+    assert Use("hotter", "ss", 125.1, 1.62).describe().endswith(
+        ", extrapolated: temperature outside -40 to 125 C")
+
+
+def test_user_file():
+    uses = load_uses(CaseKit("header_good.lib"), CASES / "uses_good.toml")
+    assert set(uses) == {"cabin", "underhood", "desert", "arctic"}
+    assert uses["desert"].extrapolated and uses["arctic"].extrapolated
+
+
+@pytest.mark.parametrize("name, message", [
+    ("uses_malformed.toml", "malformed"),
+    ("uses_missing_key.toml", "lacks vdd"),
+    ("uses_unknown_process.toml", "process"),
+    ("uses_duplicate.toml", "twice"),
+])
+def test_bad_file(name, message):
+    with pytest.raises(UseError, match=message):
+        load_uses(CaseKit("header_good.lib"), CASES / name)
+
+
+def test_unknown_use():
+    with pytest.raises(UseError, match="cabin, underhood"):
+        get_use(CaseKit("header_good.lib"), "moon")
