@@ -17,7 +17,7 @@ CASE_ORDER = list(CASES)
 
 RAMP = 1 / 0.6          # full ramp over the 20 to 80% slew
 PRIME_SLEW_PS = 10.0
-SETTLE_PS = 1500.0
+SETTLE_PS = 1000.0
 TSTEP = "2p"
 QLOAD_PF = 0.005
 RESOLUTION_PS = 0.1
@@ -32,21 +32,27 @@ PER_RUN = ("x cr dr d0 d1 d2 kind tc t1 t2 stop tci tcf t1i t1f t2i t2f stops tw
 
 @dataclass(frozen=True)
 class Point:
-    """One search or run: a transition case at a clock and data slew (ns), and an offset (ps)."""
+    """One search or run: a transition case at a clock and data slew (ns), and an offset (ps).
+
+    A search with a bracket (top, bottom) starts there instead of at the relaxed offset.
+    """
 
     case: str
     clock_slew: float
     data_slew: float
     offset: float = 0.0
+    bracket: tuple = None
 
 
 def netlist_file(kit, cell, build):
+    """The kit's subcircuit in a file of its own, named as the run folders see it."""
     path = Path(build) / "netlists" / f"{cell.name}.spice"
     text = kit.subckt(cell.name) + "\n"
     if not path.is_file() or path.read_text() != text:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
-    return path.resolve()
+    # run folders sit at build/runs/workerN, and a relative path keeps the deck hash the same in a copy
+    return f"../../netlists/{cell.name}.spice"
 
 
 def _ports(kit, cell):
@@ -63,7 +69,7 @@ def _vector(name, values):
 def _setup(use, points, with_offsets):
     lines = ["let runs = 0", "let tp = 600", f"let settle = {SETTLE_PS:g}",
              f"let vdd = {use.vdd:.6g}", f"let vh = {use.vdd / 2:.6g}"]
-    lines += [f"let {name} = 0" for name in PER_RUN]
+    lines += [f"let {name} = 0" for name in PER_RUN + ["bracket"]]
     lines += [f"let {'nlist' if with_offsets else 'nsearch'} = {len(points)}"]
     lines += _vector("s_cr", [p.clock_slew * 1000 * RAMP for p in points])
     lines += _vector("s_dr", [p.data_slew * 1000 * RAMP for p in points])
@@ -74,6 +80,8 @@ def _setup(use, points, with_offsets):
         lines += _vector("s_x", [p.offset for p in points])
     else:
         lines += _vector("prev", [-1e9] * len(CASES))
+        lines += _vector("s_top", [p.bracket[0] if p.bracket else -1e9 for p in points])
+        lines += _vector("s_bottom", [p.bracket[1] if p.bracket else -1e9 for p in points])
     return "\n".join(lines)
 
 

@@ -95,7 +95,7 @@ def constraint_group(arc, templates):
         Attribute("related_pin", quoted(arc.related_pin)),
         Attribute("timing_type", arc.timing_type),
     ], groups=[table_group(name, templates.name_for("constraint", tables[name]), tables[name])
-               for name in CONSTRAINT_TABLES])
+               for name in CONSTRAINT_TABLES if tables[name] is not None])
 
 
 def delay_group(arc, templates):

@@ -92,7 +92,8 @@ def deck_hash(text, base, version):
     digest.update(text.encode())
     digest.update(version.encode())
     for path in sorted(included_files(text, base)):
-        key = (path, path.stat().st_mtime_ns)
+        status = path.stat()
+        key = (path, status.st_mtime_ns, status.st_ctime_ns, status.st_size, status.st_ino)
         if key not in _file_digest:
             _file_digest[key] = hashlib.sha256(path.read_bytes()).hexdigest()
         digest.update(str(path).encode())
@@ -173,6 +174,7 @@ class Runner:
         self.build = Path(build)
         self.cache = self.build / "cache"
         self.cache.mkdir(parents=True, exist_ok=True)
+        (self.build / "runs" / "worker0").mkdir(parents=True, exist_ok=True)
         self.workers = workers or os.cpu_count() or 1
         self.version = ngspice_version()
         self.progress = progress
@@ -189,17 +191,19 @@ class Runner:
         return folder
 
     def _simulate(self, name, text):
+        import logging
         from spicelib import SimRunner
         from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
         NGspiceSimulator.set_compatibility_mode(None)
+        logging.getLogger("spicelib").setLevel(logging.ERROR)
         folder = self._folder()
         deck = self.build / "decks" / f"{name}.sp"
         deck.parent.mkdir(parents=True, exist_ok=True)
         deck.write_text(text)
         runner = SimRunner(simulator=NGspiceSimulator, parallel_sims=1, output_folder=str(folder),
                            cwd=str(folder), timeout=24 * 3600)
-        _raw, log = runner.run_now(str(deck), run_filename=deck.name)
+        _raw, log = runner.run_now(str(deck), run_filename=deck.name, exe_log=True)
         log = Path(log) if log else folder / f"{name}.log"
         if not log.is_file():
             raise SpiceError(f"deck {name}: ngspice left no log in {folder}")
@@ -207,7 +211,7 @@ class Runner:
 
     def run(self, name, text):
         """Run one deck, or read it from the cache; returns (DeckResult, from_cache)."""
-        key = deck_hash(text, DECKS, self.version)
+        key = deck_hash(text, self.build / "runs" / "worker0", self.version)
         path = self.cache / f"{key}.json"
         if path.is_file():
             stored = json.loads(path.read_text())

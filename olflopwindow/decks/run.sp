@@ -15,8 +15,8 @@ else
   let d2 = d0
   let t1 = tp + dr/2
   let tc = tp + dr + 500 + cr/2
-  if tc lt tp + 1.5*dr - x
-    let tc = tp + 1.5*dr - x
+  if tc lt tp + 1.5*dr + 50 - x
+    let tc = tp + 1.5*dr + 50 - x
   end
   let t2 = tc + x
   let stop = tc + cr/2 + settle

@@ -22,8 +22,12 @@ while j lt nsearch
   let tcase = s_case[j]
   let relax = 500 + cr/2 + dr/2
   let xmin = -(500 + cr/2 + dr/2)
+  let bracket = s_top[j] gt -1e8
   if phase eq 0
     let x = relax
+    if bracket
+      let x = s_top[j]
+    end
   end
   if phase eq 1
     let x = cur
@@ -58,7 +62,11 @@ while j lt nsearch
       end
     end
     if phase eq 1
-      if cap eq 1
+      if cap eq 1 and bracket
+        echo "SEARCH $&j wide"
+        let done = 1
+      end
+      if cap eq 1 and done eq 0
         let lo = x
         let step = 2*step
         let cur = x - step
@@ -69,7 +77,8 @@ while j lt nsearch
           echo "SEARCH $&j nofail"
           let done = 1
         end
-      else
+      end
+      if cap eq 0
         let hi = x
         let phase = 2
       end
@@ -81,7 +90,10 @@ while j lt nsearch
         let step = {{coarse_step}}
         let cur = x - step
         let seed = prev[$&tcase]
-        if seed gt xmin
+        if bracket
+          let cur = s_bottom[j]
+        end
+        if seed gt xmin and bracket eq 0
           let step = {{seeded_step}}
           let cur = seed + step
           if cur ge x
@@ -89,7 +101,11 @@ while j lt nsearch
           end
         end
       else
-        echo "SEARCH $&j norelax"
+        if bracket
+          echo "SEARCH $&j narrow"
+        else
+          echo "SEARCH $&j norelax"
+        end
         let done = 1
       end
     end

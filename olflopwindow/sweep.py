@@ -1,0 +1,338 @@
+"""Offset sweeps per transition and slew point, clock-to-Q runs and pin charge."""
+
+import json
+import math
+import sys
+import time
+from dataclasses import asdict
+from pathlib import Path
+
+from . import cells as cellmod
+from .decks_build import (CASE_ORDER, CASES, PRIME_SLEW_PS, QLOAD_PF, RAMP, Point, constraint_deck,
+                          netlist_file)
+from .methods import passfail, slope
+from .spice import SpiceError, render
+
+DELAY_WINDOW_PS = 4000.0
+DELAY_TSTEP = "5p"
+PIN_SLEW_NS = 0.1
+
+
+class SweepError(Exception):
+    pass
+
+
+def progress_line(label):
+    start = time.monotonic()
+
+    def show(done, total):
+        print(f"{label}: {done} of {total} decks done, {total - done} left "
+              f"({time.monotonic() - start:.0f} s)", file=sys.stderr, flush=True)
+    return show
+
+
+def _chunks(items, count):
+    count = max(1, min(count, len(items)))
+    size = math.ceil(len(items) / count)
+    return [items[k:k + size] for k in range(0, len(items), size)]
+
+
+def results_path(build, use, cell):
+    return Path(build) / "results" / use / f"{cell}.json"
+
+
+def load_results(build, use, cell):
+    path = results_path(build, use, cell)
+    if not path.is_file():
+        raise SweepError(f"no results for {cell} at {use} in {path.parent}; run "
+                         f"'olflopwindow sweep --cells {cell} --use {use}' first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SweepError(f"{path}: {error}") from error
+
+
+def point_key(case, clock_slew, data_slew):
+    return f"{case}@{clock_slew:g}/{data_slew:g}"
+
+
+class Sweeper:
+    """Runs the decks of one cell at one use and gathers what the methods need."""
+
+    def __init__(self, kit, use, cell, build, runner):
+        self.kit, self.use, self.cell = kit, use, cell
+        self.build = Path(build)
+        self.runner = runner
+        self.tag = f"{cell.short}_{use.name}"
+
+    # passfail search
+    def search(self, points, label="search", tolerate=()):
+        order = sorted(points, key=lambda p: (CASE_ORDER.index(p.case), p.clock_slew, p.data_slew))
+        chunks = _chunks(order, self.runner.workers)
+        decks = []
+        for number, chunk in enumerate(chunks):
+            name = f"{self.tag}_{label}{number}"
+            decks.append((name, constraint_deck(self.kit, self.use, self.cell, self.build, chunk, True,
+                                               f"{self.cell.name} {self.use.name} {label} {number}")))
+        found = {}
+        for (name, _text), chunk, (result, _cached) in zip(decks, chunks, self.runner.run_many(decks)):
+            for index, why in sorted(result.failures.items()):
+                point = chunk[index]
+                if why in tolerate:
+                    found[point] = {"why": why}
+                    continue
+                raise SweepError(f"deck {name}: search for {point.case} at clock {point.clock_slew:g} ns, "
+                                 f"data {point.data_slew:g} ns stopped ({why})")
+            for index, point in enumerate(chunk):
+                if point in found:
+                    continue
+                runs = [run for run in result.runs if run.item == index]
+                trusted = [run for run in runs if run.values.get("valid") == 1]
+                noisy = [run for run in trusted if run.void]
+                if noisy:
+                    raise SweepError(f"deck {name}: a run of {point.case} at {point.clock_slew:g}/"
+                                     f"{point.data_slew:g} ns logged {noisy[0].log[:1]} and the deck "
+                                     "branched on it")
+                if index not in result.results:
+                    raise SweepError(f"deck {name}: no result for {point.case} at {point.clock_slew:g}/"
+                                     f"{point.data_slew:g} ns")
+                bound = passfail.boundary(result.results[index])
+                samples = [(run.values["x"], run.values["tcq"]) for run in runs
+                           if not run.void and run.values.get("cap") == 1]
+                found[point] = {"bound": bound, "relaxed_tcq": runs[0].values["tcq"] if runs else None,
+                                "samples": samples, "void": sum(run.void for run in runs)}
+        return found
+
+    # fixed offsets, with one nudged retry of void runs
+    def offsets(self, points, label):
+        if not points:
+            return {}
+        measured = self._list(points, label)
+        void = [point for point in points if measured[point] is None]
+        if void:
+            nudged = [Point(p.case, p.clock_slew, p.data_slew, p.offset + 0.03) for p in void]
+            again = self._list(nudged, label + "_retry")
+            for point, retry in zip(void, nudged):
+                if again[retry] is None:
+                    raise SweepError(f"{label}: run of {point.case} at offset {point.offset:.3f} ps was void "
+                                     "twice")
+                measured[point] = again[retry]
+        return measured
+
+    def _list(self, points, label):
+        chunks = _chunks(list(points), self.runner.workers)
+        decks = []
+        for number, chunk in enumerate(chunks):
+            name = f"{self.tag}_{label}{number}"
+            decks.append((name, constraint_deck(self.kit, self.use, self.cell, self.build, chunk, False,
+                                               f"{self.cell.name} {self.use.name} {label} {number}")))
+        measured = {}
+        for chunk, (result, _cached) in zip(chunks, self.runner.run_many(decks)):
+            by_item = {run.item: run for run in result.runs}
+            for index, point in enumerate(chunk):
+                run = by_item.get(index)
+                measured[point] = None if run is None or run.void else run.values
+        return measured
+
+    # slope samples and refinement
+    def slope(self, searched, samples=slope.SAMPLES_PS, step=slope.STEP_PS, label="slope"):
+        state = {}
+        for point, found in searched.items():
+            base = found["bound"].passing
+            state[point] = {"base": base, "samples": dict(found["samples"]), "estimate": None,
+                            "rounds": 0, "error": None, "settled": False}
+        wanted = [Point(p.case, p.clock_slew, p.data_slew, state[p]["base"] + step_ps)
+                  for p in searched for step_ps in samples]
+        self._add(state, wanted, label)
+        for point, entry in state.items():
+            self._estimate(point, entry)
+        for round_number in range(1, slope.ROUNDS + 1):
+            active = [p for p, entry in state.items() if entry["error"] is None and not entry["settled"]]
+            if not active:
+                break
+            wanted = [Point(p.case, p.clock_slew, p.data_slew, offset)
+                      for p in active for offset in slope.refine_offsets(state[p]["estimate"], step)]
+            self._add(state, wanted, f"{label}_refine{round_number}")
+            for point in active:
+                previous = state[point]["estimate"]
+                self._estimate(point, state[point])
+                state[point]["rounds"] = round_number
+                if state[point]["error"] is None and slope.settled(previous, state[point]["estimate"]):
+                    state[point]["settled"] = True
+        return state
+
+    def _add(self, state, wanted, label):
+        measured = self.offsets(wanted, label)
+        for point, values in measured.items():
+            key = Point(point.case, point.clock_slew, point.data_slew)
+            if values.get("cap") == 1:
+                state[key]["samples"][values["x"]] = values["tcq"]
+
+    def _estimate(self, point, entry):
+        samples = sorted((x, t) for x, t in entry["samples"].items() if x > entry["base"])
+        where = f"{point.case} at clock {point.clock_slew:g} ns, data {point.data_slew:g} ns"
+        try:
+            offsets = [x for x, _ in samples]
+            delays = [t for _, t in samples]
+            entry["estimate"], entry["tcq"] = slope.estimate(offsets, delays, where)
+            entry["error"] = None
+        except slope.SlopeError as error:
+            entry["error"] = str(error)
+
+    # clock to Q
+    def delays(self, slews, loads, label="delay"):
+        pairs = [(s, c) for s in slews for c in loads]
+        chunks = _chunks(pairs, self.runner.workers)
+        ports = self.kit.subckt(self.cell.name).splitlines()[0].split()[2:]
+        inst, sources = cellmod.instance(self.cell, ports)
+        decks = []
+        for number, chunk in enumerate(chunks):
+            setup = [f"let nlist = {len(chunk)}", f"let s_cr = vector({len(chunk)})",
+                     f"let s_cl = vector({len(chunk)})"]
+            for k, (s, c) in enumerate(chunk):
+                setup += [f"let s_cr[{k}] = {s * 1000 * RAMP:.9g}", f"let s_cl[{k}] = {c * 1000:.9g}"]
+            text = render("delay.sp", {
+                "title": f"{self.cell.name} {self.use.name} clock to Q {number}",
+                "models_lib": self.kit.models_lib, "process": self.use.process,
+                "netlist": netlist_file(self.kit, self.cell, self.build),
+                "temperature": f"{self.use.temperature:g}", "vdd": f"{self.use.vdd:.6g}",
+                "prime_ramp": f"{PRIME_SLEW_PS * RAMP:.6g}", "side_sources": sources, "instance": inst,
+                "window": f"{DELAY_WINDOW_PS:g}", "setup": "\n".join(setup), "tstep": DELAY_TSTEP})
+            decks.append((f"{self.tag}_{label}{number}", text))
+        tables = {name: {} for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        for (name, _), chunk, (result, _cached) in zip(decks, chunks, self.runner.run_many(decks)):
+            by_item = {run.item: run for run in result.runs}
+            for index, pair in enumerate(chunk):
+                run = by_item.get(index)
+                if run is None or run.void:
+                    raise SweepError(f"deck {name}: clock-to-Q run at slew {pair[0]:g} ns, load {pair[1]:g} pF "
+                                     f"was void ({run.log[:1] if run else 'missing'})")
+                for table in tables:
+                    tables[table][pair] = run.values[table] / 1000
+        return {name: [[values[(s, c)] for c in loads] for s in slews] for name, values in tables.items()}
+
+    # input pin charge over swing
+    def capacitance(self):
+        ports = self.kit.subckt(self.cell.name).splitlines()[0].split()[2:]
+        inputs = [p for p in ports if p not in cellmod.SUPPLIES and p not in self.cell.outputs]
+        ramp = PIN_SLEW_NS * 1000 * RAMP
+        rest = {pin: 0 for pin in inputs}
+        rest.update(self.cell.held)
+        events, t = [], 200.0
+        plan = []
+        for pin in inputs:
+            other_states = [None]
+            if pin != self.cell.clock:
+                other_states = [0, 1]
+            for clock_level in other_states:
+                plan.append((pin, clock_level))
+        waves = {pin: [(0.0, rest[pin])] for pin in inputs}
+        windows = []
+        for pin, clock_level in plan:
+            if clock_level is not None and waves[self.cell.clock][-1][1] != clock_level:
+                waves[self.cell.clock] += [(t, 1 - clock_level), (t + ramp, clock_level)]
+                t += ramp + 800
+            level = waves[pin][-1][1]
+            for edge in ("first", "second"):
+                waves[pin] += [(t, level), (t + ramp, 1 - level)]
+                sense = "rise" if level == 0 else "fall"
+                windows.append((pin, sense, t, t + ramp + 500))
+                level = 1 - level
+                t += ramp + 800
+        stop = t + 200
+        sources, nodes = [], {}
+        for pin in inputs:
+            node = "clk" if pin == self.cell.clock else pin.lower()
+            nodes[pin] = node
+            points = " ".join(f"{time_ps:.6g}p {{{lvl}*vdd}}" for time_ps, lvl in waves[pin])
+            sources.append(f"vin_{node} {node} 0 pwl({points})")
+        inst_nodes = []
+        for port in ports:
+            if port in cellmod.SUPPLIES:
+                inst_nodes.append(cellmod.SUPPLIES[port])
+            elif port in nodes:
+                inst_nodes.append(nodes[port])
+            else:
+                inst_nodes.append(port.lower())
+        measures, report = [], []
+        for k, (pin, sense, start, end) in enumerate(windows):
+            measures.append(f"meas tran q{k} integ i(vin_{nodes[pin]}) from={start:.6g}p to={end:.6g}p")
+            measures.append(f"let c{k} = abs(q{k})/{self.use.vdd:.6g}*1e15")
+            report.append(f"c{k}=$&c{k}")
+        text = render("pins.sp", {
+            "title": f"{self.cell.name} {self.use.name} pin charge", "models_lib": self.kit.models_lib,
+            "process": self.use.process, "netlist": netlist_file(self.kit, self.cell, self.build),
+            "temperature": f"{self.use.temperature:g}", "vdd": f"{self.use.vdd:.6g}",
+            "sources": "\n".join(sources), "instance": " ".join(inst_nodes + [self.cell.name]),
+            "tstep": "5p", "stop": f"{stop:.6g}", "measures": "\n".join(measures), "report": " ".join(report)})
+        (result, _cached), = self.runner.run_many([(f"{self.tag}_pins", text)])
+        if len(result.runs) != 1 or result.runs[0].void:
+            raise SweepError(f"deck {self.tag}_pins: the pin charge run was void")
+        values = result.runs[0].values
+        caps = {}
+        for k, (pin, sense, _start, _end) in enumerate(windows):
+            entry = caps.setdefault(pin, {"rise_capacitance": 0.0, "fall_capacitance": 0.0})
+            key = f"{sense}_capacitance"
+            entry[key] = max(entry[key], values[f"c{k}"] / 1000)
+        return caps
+
+
+def characterise(kit, use, cell, grid, methods, build, runner):
+    """The whole sweep of one cell at one use; returns the stored results."""
+    sweeper = Sweeper(kit, use, cell, build, runner)
+    points = [Point(case, cs, ds) for case in CASE_ORDER for cs in grid.clock for ds in grid.data]
+    searched = sweeper.search(points)
+    slopes = sweeper.slope(searched) if "slope" in methods else {}
+    delay = sweeper.delays(grid.slew, grid.load)
+    caps = sweeper.capacitance()
+
+    records = []
+    for point in points:
+        found = searched[point]
+        samples = dict(found["samples"])
+        record = {"case": point.case, "clock_slew": point.clock_slew, "data_slew": point.data_slew,
+                  "passfail": asdict(found["bound"]), "relaxed_tcq": found["relaxed_tcq"]}
+        if point in slopes:
+            entry = slopes[point]
+            samples.update(entry["samples"])
+            record["slope"] = {"value": entry["estimate"], "tcq": entry.get("tcq"), "rounds": entry["rounds"],
+                               "settled": entry["settled"], "error": entry["error"]}
+        record["samples"] = sorted([x, t] for x, t in samples.items())
+        record["tccq"] = min(t for _, t in samples.items()) if samples else None
+        records.append(record)
+
+    stored = {"cell": cell.name, "use": asdict(use) | {"extrapolated": use.extrapolated},
+              "ngspice": runner.version, "methods": sorted(methods), "qload_pf": QLOAD_PF,
+              "grid": {"clock_slew": list(grid.clock), "data_slew": list(grid.data),
+                       "slew": list(grid.slew), "load": list(grid.load)},
+              "points": records, "delay": delay, "capacitance": caps}
+    path = results_path(build, use.name, cell.name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(stored, indent=1))
+    return stored
+
+
+def scan_axis(kit, use, cell, axis, values, fixed, build, runner):
+    """Passfail and slope at dense slews along one axis, stored for choosing the grid."""
+    sweeper = Sweeper(kit, use, cell, build, runner)
+    if axis == "clock_slew":
+        points = [Point(case, v, fixed) for case in CASE_ORDER for v in values]
+    else:
+        points = [Point(case, fixed, v) for case in CASE_ORDER for v in values]
+    searched = sweeper.search(points, label=f"scan_{axis}_")
+    slopes = sweeper.slope(searched)
+    rows = []
+    for point in points:
+        entry = slopes[point]
+        rows.append({"case": point.case, "clock_slew": point.clock_slew, "data_slew": point.data_slew,
+                     "passfail": searched[point]["bound"].passing, "slope": entry["estimate"],
+                     "slope_error": entry["error"]})
+    path = Path(build) / "scan" / use.name / f"{cell.name}.{axis}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"axis": axis, "fixed": fixed, "ngspice": runner.version, "rows": rows},
+                               indent=1))
+    for row in rows:
+        print(f"{row['case']} clock {row['clock_slew']:g} data {row['data_slew']:g}: passfail "
+              f"{row['passfail']:.3f} ps, slope {row['slope'] if row['slope'] is None else round(row['slope'], 3)}"
+              f"{' (' + row['slope_error'] + ')' if row['slope_error'] else ''}")
+    return rows

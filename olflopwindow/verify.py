@@ -1,0 +1,280 @@
+"""Unseen-offset, unseen-slew and definition checks on the written libraries."""
+
+import json
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import cells as cellmod
+from .decks_build import CASES, CASE_ORDER, Point
+from .liberty import read_library, table_from_group
+from .sweep import Sweeper, load_results
+from .tables import interpolate, off_grid
+
+OFFSET_LIMIT_PS = 2.0
+SLEW_LIMIT_PCT = 5.0
+SLEW_LIMIT_PS = 2.0
+# fresh offsets sit off every step the sweep can take
+BRACKET_PS = (1.9137, 1.8763)
+SHIFTED_SAMPLES_PS = (0.537, 1.063, 2.071, 4.117, 8.093, 16.13, 32.07, 64.11)
+SHIFTED_STEP_PS = 1.07
+PASSFAIL_EARLY_PS = 0.5
+DEFINITION_STEP_PS = 1.0
+
+
+class VerifyError(Exception):
+    pass
+
+
+@dataclass
+class Finding:
+    check: str
+    method: str
+    cell: str
+    item: str
+    measured: float
+    limit: float
+    passed: bool
+    table: str = ""
+    timing_type: str = ""
+    detail: str = ""
+    extra: dict = field(default_factory=dict)
+
+    def line(self):
+        verdict = "pass" if self.passed else "MISS"
+        return (f"{verdict:4} {self.check:8} {self.method:8} {self.item}: {self.detail or ''}"
+                f" {self.measured:.3f} (limit {self.limit:g})")
+
+
+def within_slew_limit(measured, table):
+    """The unseen-slew bound: 5% of the measured value or 2 ps, whichever is larger."""
+    error = abs(table - measured)
+    return error <= max(SLEW_LIMIT_PCT / 100 * abs(measured), SLEW_LIMIT_PS), error
+
+
+def implied_offset_error(before, at, after, step, criterion=-1.0):
+    """How far the -1 point lies from the middle of three runs, from their slope and curvature."""
+    for value in (before, at, after):
+        if value is None or not np.isfinite(value):
+            raise VerifyError("a definition run did not capture")
+    slope = (after - before) / (2 * step)
+    curvature = (after - 2 * at + before) / step ** 2
+    if curvature <= 0:
+        raise VerifyError(f"t_CQ is not convex around the point (curvature {curvature:.4g} per ps)")
+    return (criterion - slope) / curvature, slope
+
+
+def library_tables(path, cell):
+    """(timing_type, table) -> model.Table for the constrained pin of one cell."""
+    if not Path(path).is_file():
+        raise VerifyError(f"library {path} is missing")
+    library = read_library(path)
+    found = None
+    for group in library.get_groups("cell"):
+        if str(group.args[0]).strip('"') == cell.name:
+            found = group
+    if found is None:
+        raise VerifyError(f"{path}: no cell {cell.name}")
+    tables, delays = {}, {}
+    for pin in found.get_groups("pin"):
+        name = str(pin.args[0]).strip('"')
+        for timing in pin.get_groups("timing"):
+            timing_type = str(timing["timing_type"]).strip('"')
+            for table in ("rise_constraint", "fall_constraint", "cell_rise", "cell_fall", "rise_transition",
+                          "fall_transition"):
+                if timing.get_groups(table):
+                    target = delays if table.startswith(("cell", "rise_t", "fall_t")) else tables
+                    target[(timing_type, table) if target is tables else table] = table_from_group(timing, table)
+    return tables, delays
+
+
+def _table_key(case):
+    facts = CASES[case]
+    return f"{facts['timing_type']}_rising", facts["table"]
+
+
+def verify_use(kit, use, build, runner, report_path=None, checks=("offsets", "slews", "definition")):
+    findings = []
+    output = Path(build) / "lib"
+    for cell in [c for c in cellmod.CELLS.values() if c.built]:
+        results = load_results(build, use.name, cell.name)
+        sweeper = Sweeper(kit, use, cell, build, runner)
+        libraries = {}
+        for method in results["methods"]:
+            path = output / f"olflopwindow_{method}_{use.name}.lib"
+            libraries[method] = library_tables(path, cell)
+        if "offsets" in checks:
+            findings += unseen_offsets(sweeper, cell, results, libraries)
+        if "slews" in checks:
+            findings += unseen_slews(sweeper, cell, results, libraries)
+        if "definition" in checks:
+            findings += definitions(sweeper, cell, libraries)
+    misses = [f for f in findings if not f.passed]
+    for finding in findings:
+        print(finding.line())
+    summary = {"use": use.name, "checks": list(checks), "findings": [f.__dict__ for f in findings],
+               "misses": [f.__dict__ for f in misses]}
+    for check in checks:
+        worst = max((f.measured for f in findings if f.check == check and f.extra.get("error")), default=None)
+        summary[f"worst_{check}"] = worst
+    path = Path(build) / "verify" / f"{use.name}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(summary, indent=1))
+    if report_path:
+        Path(report_path).write_text("\n".join(f.line() for f in findings) + "\n")
+    print(f"{len(findings)} items, {len(misses)} misses", file=sys.stderr)
+    return 1 if misses else 0
+
+
+def unseen_offsets(sweeper, cell, results, libraries):
+    findings = []
+    grid = {(r["case"], r["clock_slew"], r["data_slew"]) for r in results["points"]}
+    passfail_tables = libraries.get("passfail", ({}, {}))[0]
+    searches = []
+    for case in CASE_ORDER:
+        table = passfail_tables.get(_table_key(case))
+        if table is None:
+            continue
+        for i, clock in enumerate(table.index_1):
+            for j, data in enumerate(table.index_2):
+                if (case, clock, data) not in grid:
+                    continue
+                stored = table.values[i, j] * 1000
+                searches.append(Point(case, clock, data,
+                                      bracket=(stored + BRACKET_PS[0], stored - BRACKET_PS[1])))
+    if not searches:
+        return findings
+    found = sweeper.search(searches, label="unseen_", tolerate=("wide", "narrow"))
+    for point in searches:
+        entry = found[point]
+        stored = point.bracket[0] - BRACKET_PS[0]
+        key = _table_key(point.case)
+        item = f"{cell.short} {key[0]} {key[1]} at {point.clock_slew:g}/{point.data_slew:g} ns"
+        if entry.get("why"):
+            findings.append(Finding("offsets", "passfail", cell.name, item, BRACKET_PS[1], OFFSET_LIMIT_PS, False,
+                                    key[1], key[0], f"fresh bracket was {entry['why']}, error over",
+                                    {"error": True}))
+            continue
+        error = abs(entry["bound"].passing - stored)
+        findings.append(Finding("offsets", "passfail", cell.name, item, error, OFFSET_LIMIT_PS,
+                                error <= OFFSET_LIMIT_PS, key[1], key[0], "error ps", {"error": True}))
+    if "slope" not in libraries:
+        return findings
+    fresh = {point_plain(p): found[p] for p in searches if not found[p].get("why")}
+    slope_tables = libraries["slope"][0]
+    state = sweeper.slope(fresh, samples=SHIFTED_SAMPLES_PS, step=SHIFTED_STEP_PS, label="unseen_slope")
+    for point, entry in state.items():
+        key = _table_key(point.case)
+        table = slope_tables.get(key)
+        if table is None:
+            continue
+        i = list(table.index_1).index(point.clock_slew)
+        j = list(table.index_2).index(point.data_slew)
+        stored = table.values[i, j] * 1000
+        item = f"{cell.short} {key[0]} {key[1]} at {point.clock_slew:g}/{point.data_slew:g} ns"
+        if entry["error"]:
+            findings.append(Finding("offsets", "slope", cell.name, item, float("inf"), OFFSET_LIMIT_PS, False,
+                                    key[1], key[0], entry["error"], {"error": True}))
+            continue
+        error = abs(entry["estimate"] - stored)
+        findings.append(Finding("offsets", "slope", cell.name, item, error, OFFSET_LIMIT_PS,
+                                error <= OFFSET_LIMIT_PS, key[1], key[0], "error ps", {"error": True}))
+    return findings
+
+
+def point_plain(point):
+    return Point(point.case, point.clock_slew, point.data_slew)
+
+
+def unseen_slews(sweeper, cell, results, libraries):
+    findings = []
+    grid = results["grid"]
+    clocks, datas = off_grid(grid["clock_slew"]), off_grid(grid["data_slew"])
+    points = [Point(case, c, d) for case in CASE_ORDER for c in clocks for d in datas]
+    found = sweeper.search(points, label="offgrid_")
+    state = sweeper.slope(found, label="offgrid_slope") if "slope" in libraries else {}
+    for method, (tables, _delays) in libraries.items():
+        for point in points:
+            key = _table_key(point.case)
+            table = tables.get(key)
+            if table is None:
+                continue
+            if method == "passfail":
+                measured = found[point]["bound"].passing
+            else:
+                entry = state[point]
+                if entry["error"]:
+                    findings.append(Finding("slews", method, cell.name, _item(cell, key, point), float("inf"),
+                                            SLEW_LIMIT_PCT, False, key[1], key[0], entry["error"]))
+                    continue
+                measured = entry["estimate"]
+            predicted = interpolate(table.index_1, table.index_2, table.values * 1000,
+                                    point.clock_slew, point.data_slew)
+            ok, error = within_slew_limit(measured, predicted)
+            findings.append(Finding("slews", method, cell.name, _item(cell, key, point), error,
+                                    max(SLEW_LIMIT_PCT / 100 * abs(measured), SLEW_LIMIT_PS), ok, key[1], key[0],
+                                    f"table {predicted:.2f} ps, ngspice {measured:.2f} ps, error ps",
+                                    {"error": True}))
+    slews, loads = off_grid(grid["slew"]), off_grid(grid["load"])
+    fresh = sweeper.delays(slews, loads, label="offgrid_delay")
+    for method, (_tables, delays) in libraries.items():
+        for name, table in delays.items():
+            for a, slew in enumerate(slews):
+                for b, load in enumerate(loads):
+                    measured = fresh[name][a][b] * 1000
+                    predicted = interpolate(table.index_1, table.index_2, table.values * 1000, slew, load)
+                    ok, error = within_slew_limit(measured, predicted)
+                    findings.append(Finding("slews", method, cell.name,
+                                            f"{cell.short} {name} at {slew:g} ns, {load:g} pF", error,
+                                            max(SLEW_LIMIT_PCT / 100 * abs(measured), SLEW_LIMIT_PS), ok,
+                                            name, "rising_edge",
+                                            f"table {predicted:.2f} ps, ngspice {measured:.2f} ps, error ps",
+                                            {"error": True}))
+    return findings
+
+
+def _item(cell, key, point):
+    return f"{cell.short} {key[0]} {key[1]} at {point.clock_slew:g}/{point.data_slew:g} ns"
+
+
+def definitions(sweeper, cell, libraries):
+    """One grid point per table, fresh runs, no code shared with the methods."""
+    findings, runs, plan = [], [], []
+    for method, (tables, _delays) in libraries.items():
+        for key, table in tables.items():
+            case = next(c for c in CASE_ORDER if _table_key(c) == key)
+            i, j = len(table.index_1) // 2, len(table.index_2) // 2
+            value = table.values[i, j] * 1000
+            base = Point(case, float(table.index_1[i]), float(table.index_2[j]))
+            if method == "passfail":
+                offsets = (value, value - PASSFAIL_EARLY_PS)
+            else:
+                offsets = (value - DEFINITION_STEP_PS, value, value + DEFINITION_STEP_PS)
+            wanted = [Point(base.case, base.clock_slew, base.data_slew, o) for o in offsets]
+            plan.append((method, key, base, value, wanted))
+            runs += wanted
+    measured = sweeper.offsets(runs, "definition")
+    for method, key, base, value, wanted in plan:
+        item = _item(cell, key, base)
+        values = [measured[p] for p in wanted]
+        if method == "passfail":
+            captured = values[0].get("cap") == 1
+            early = values[1].get("cap") == 1
+            findings.append(Finding("definition", method, cell.name, item, value, 0, captured and not early,
+                                    key[1], key[0],
+                                    f"captures at S: {'yes' if captured else 'no'}, fails "
+                                    f"{PASSFAIL_EARLY_PS} ps earlier: {'no' if early else 'yes'}, S ps"))
+            continue
+        delays = [v["tcq"] if v.get("cap") == 1 else None for v in values]
+        try:
+            error, local = implied_offset_error(*delays, DEFINITION_STEP_PS)
+        except VerifyError as problem:
+            findings.append(Finding("definition", method, cell.name, item, float("inf"), OFFSET_LIMIT_PS, False,
+                                    key[1], key[0], str(problem)))
+            continue
+        findings.append(Finding("definition", method, cell.name, item, abs(error), OFFSET_LIMIT_PS,
+                                abs(error) <= OFFSET_LIMIT_PS, key[1], key[0],
+                                f"slope {local:.3f} at S, -1 point off by ps", {"error": True}))
+    return findings

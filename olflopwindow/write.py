@@ -1,0 +1,141 @@
+"""Tables from the swept results, and one library per method."""
+
+import json
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import cells as cellmod
+from .decks_build import CASES
+from .liberty import write_library
+from .methods import passfail
+from .model import CellModel, ConstraintArc, DelayArc, Table
+from .sweep import load_results
+
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class WriteError(Exception):
+    pass
+
+
+def safe_up(value_ps):
+    """Setup and hold in ns, rounded up to 1 fs."""
+    return math.ceil(round(value_ps * 1000, 6)) / 1e6
+
+
+def method_value(record, method):
+    if method == "passfail":
+        return passfail.value(passfail.Boundary(**record["passfail"]))
+    if method == "slope":
+        entry = record.get("slope")
+        if not entry or entry.get("error") or entry.get("value") is None:
+            return None
+        return entry["value"]
+    raise WriteError(f"method {method} has no table values")
+
+
+def constraint_tables(results, method):
+    """(timing_type, table name) -> Table, or None where a point has no value, with the reason."""
+    clocks = results["grid"]["clock_slew"]
+    datas = results["grid"]["data_slew"]
+    by_point = {(r["case"], r["clock_slew"], r["data_slew"]): r for r in results["points"]}
+    tables, missing = {}, {}
+    for case, facts in CASES.items():
+        key = (f"{facts['timing_type']}_rising", facts["table"])
+        values = np.zeros((len(clocks), len(datas)))
+        reasons = []
+        for i, clock in enumerate(clocks):
+            for j, data in enumerate(datas):
+                record = by_point.get((case, clock, data))
+                if record is None:
+                    raise WriteError(f"{results['cell']}: no result for {case} at {clock}/{data} ns")
+                value = method_value(record, method)
+                if value is None:
+                    reasons.append(f"{clock:g}/{data:g} ns: {record['slope'].get('error')}")
+                    continue
+                values[i, j] = safe_up(value)
+        if reasons:
+            missing[key] = "; ".join(reasons)
+            tables[key] = None
+        else:
+            tables[key] = Table(list(clocks), list(datas), values)
+    return tables, missing
+
+
+def delay_tables(results):
+    slews = results["grid"]["slew"]
+    loads = results["grid"]["load"]
+    return {name: Table(list(slews), list(loads), np.array(results["delay"][name]))
+            for name in DELAY_TABLES}
+
+
+def cell_model(results, cell, method, excluded=()):
+    tables, missing = constraint_tables(results, method)
+    for key in excluded:
+        if key in tables and tables[key] is not None:
+            tables[key] = None
+    arcs = []
+    for timing_type in ("setup_rising", "hold_rising"):
+        rise = tables[(timing_type, "rise_constraint")]
+        fall = tables[(timing_type, "fall_constraint")]
+        if rise is None and fall is None:
+            continue
+        arcs.append(ConstraintArc(cell.constrained[0], cell.clock, timing_type, rise, fall))
+    delays = [DelayArc(cell.outputs[0], cell.clock, "rising_edge", "non_unate", delay_tables(results))]
+    model = CellModel(cell.name, arcs, delays, results["capacitance"])
+    return model, missing
+
+
+def verify_report(build, use):
+    path = Path(build) / "verify" / f"{use}.json"
+    if not path.is_file():
+        return None
+    return json.loads(path.read_text())
+
+
+def _commit():
+    try:
+        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                              check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+
+
+def write_use(kit, use, build, output):
+    """Every method swept at this use, one library each; returns the written paths."""
+    report = verify_report(build, use.name)
+    written = []
+    cells = [c for c in cellmod.CELLS.values() if c.built]
+    results = {c.name: load_results(build, use.name, c.name) for c in cells}
+    methods = sorted({m for r in results.values() for m in r["methods"]})
+    for method in methods:
+        models, notes = [], []
+        for cell in cells:
+            data = results[cell.name]
+            if method not in data["methods"]:
+                continue
+            excluded = []
+            if report:
+                excluded = [(m["timing_type"], m["table"]) for m in report["misses"]
+                            if m["method"] == method and m["cell"] == cell.name and m.get("table")]
+            model, missing = cell_model(data, cell, method, excluded)
+            for (timing_type, table), reason in missing.items():
+                notes.append(f"{cell.short} {timing_type} {table} left out: {reason}")
+            for timing_type, table in excluded:
+                notes.append(f"{cell.short} {timing_type} {table} left out: missed an accuracy check")
+            models.append(model)
+            ngspice = data["ngspice"]
+        comments = [f"generated by olflopwindow liberty from ngspice-{ngspice} runs at commit {_commit()}",
+                    f"constraint runs load Q with {data['qload_pf'] * 1000:g} fF",
+                    "accuracy checks: " + ("none run" if report is None else
+                                            f"{len(report['misses'])} misses")] + notes
+        path = Path(output) / f"olflopwindow_{method}_{use.name}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        write_library(path, kit, use, method, models, comments)
+        for note in notes:
+            print(f"{path.name}: {note}")
+        written.append(path)
+    return written

@@ -1,0 +1,6 @@
+[sky130_fd_sc_hd__dfrtp_4.cabin.constraint]
+clock_slew = [0.01, 0.05, 0.2, 0.6, 1.5]
+data_slew = [0.01, 0.05, 0.2, 0.6, 1.5]
+
+[sky130_fd_sc_hd__dfrtp_4.cabin.delay]
+slew = [0.01, 0.05, 0.2, 0.6, 1.5]
