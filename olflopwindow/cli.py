@@ -43,17 +43,35 @@ def _runner(args):
 
 
 def cmd_sweep(args):
-    from .sweep import characterise
+    from .summary import write_csv
+    from .sweep import characterise, results_path
     from .tables import load_grid
     kit = load_kit(args.kit)
     use = _use(kit, args.use, args.uses)
     methods = _methods(args.methods)
     cells = cellmod.select([c.strip() for c in args.cells.split(",")] if args.cells != "all" else "all")
     runner = _runner(args)
+    failed = 0
     for cell in cells:
         grid = load_grid(cell.name, use.name)
-        characterise(kit, use, cell, grid, methods, args.build, runner)
+        stored = characterise(kit, use, cell, grid, methods, args.build, runner)
         print(f"{cell.name} at {use.name}: {runner.ran} decks run, {runner.cached} from the cache")
+        table = write_csv(stored, results_path(args.build, use.name, cell.name).with_suffix(".inputs.csv"))
+        print("method    input  setup ps  hold ps  t_pcq ps  t_ccq ps  t_DQ ps   (clock and data slew "
+              f"{grid.clock[0]:g} ns)")
+        for row in table:
+            if row["clock_slew_ns"] == grid.clock[0] and row["data_slew_ns"] == grid.data[0]:
+                print(f"{row['method']:9} {row['input']:5} {row['setup_ps']:9.3f} {row['hold_ps']:8.3f} "
+                      f"{row['tpcq_ps']:9.3f} {row['tccq_ps']:9.3f} {row['tdq_ps']:8.3f}")
+        for record in stored["points"]:
+            error = (record.get("slope") or {}).get("error")
+            if error:
+                failed += 1
+                print(f"slope: {error}", file=sys.stderr)
+    if failed:
+        print(f"olflopwindow: {failed} slope points have no value, so their tables will be left out",
+              file=sys.stderr)
+        return 0 if args.keep_going else 1
     return 0
 
 
@@ -62,7 +80,11 @@ def cmd_verify(args):
     kit = load_kit(args.kit)
     use = _use(kit, args.use, args.uses)
     runner = _runner(args)
-    return verify_use(kit, use, args.build, runner, args.report)
+    checks = tuple(c.strip() for c in args.checks.split(","))
+    for check in checks:
+        if check not in ("offsets", "slews", "definition"):
+            raise UseError(f"unknown check {check}; the checks are offsets, slews and definition")
+    return verify_use(kit, use, args.build, runner, args.report, checks)
 
 
 def cmd_liberty(args):
@@ -100,11 +122,14 @@ def parser():
     sweep.add_argument("--cells", default="sky130_fd_sc_hd__dfrtp_4")
     sweep.add_argument("--use", default="cabin")
     sweep.add_argument("--methods", default="slope,passfail")
+    sweep.add_argument("--keep-going", action="store_true",
+                       help="exit 0 when slope points have no value; their tables are left out")
     sweep.set_defaults(run=cmd_sweep)
 
     verify = commands.add_parser("verify", help="accuracy and definition checks on the swept results")
     verify.add_argument("--use", default="cabin")
     verify.add_argument("--report", default=None, help="also write the findings to this file")
+    verify.add_argument("--checks", default="offsets,slews,definition")
     verify.set_defaults(run=cmd_verify)
 
     liberty = commands.add_parser("liberty", help="write one library per method")

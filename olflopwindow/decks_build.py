@@ -18,7 +18,7 @@ CASE_ORDER = list(CASES)
 RAMP = 1 / 0.6          # full ramp over the 20 to 80% slew
 PRIME_SLEW_PS = 10.0
 SETTLE_PS = 1000.0
-TSTEP = "2p"
+TSTEP = "5p"
 QLOAD_PF = 0.005
 RESOLUTION_PS = 0.1
 NUDGE_PS = 0.03
@@ -61,7 +61,8 @@ def _ports(kit, cell):
 
 
 def _vector(name, values):
-    lines = [f"let {name} = vector({max(len(values), 1)})"]
+    # ngspice takes a vector of length one for a scalar, which cannot be indexed
+    lines = [f"let {name} = vector({max(len(values), 2)})"]
     lines += [f"let {name}[{i}] = {value:.9g}" for i, value in enumerate(values)]
     return lines
 

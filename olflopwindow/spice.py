@@ -133,9 +133,16 @@ def parse_log(text, name="deck"):
     runs, results, failures = [], {}, {}
     total = None
     chunk = []
+    started = False
     for raw in text.splitlines():
         line = raw.strip()
         if line.startswith("BEGIN "):
+            # trouble before the first run means the deck itself is wrong
+            trouble = [entry for entry in chunk if VOID_PATTERNS.search(entry)
+                       and not entry.startswith("Comments and warnings go to")]
+            if not started and trouble:
+                raise SpiceError(f"{name}: the deck logged {trouble[0]!r} before its first run")
+            started = True
             chunk = []
             continue
         match = _RUN.match(line)

@@ -187,8 +187,8 @@ class Sweeper:
         inst, sources = cellmod.instance(self.cell, ports)
         decks = []
         for number, chunk in enumerate(chunks):
-            setup = [f"let nlist = {len(chunk)}", f"let s_cr = vector({len(chunk)})",
-                     f"let s_cl = vector({len(chunk)})"]
+            size = max(len(chunk), 2)
+            setup = [f"let nlist = {len(chunk)}", f"let s_cr = vector({size})", f"let s_cl = vector({size})"]
             for k, (s, c) in enumerate(chunk):
                 setup += [f"let s_cr[{k}] = {s * 1000 * RAMP:.9g}", f"let s_cl[{k}] = {c * 1000:.9g}"]
             text = render("delay.sp", {

@@ -18,7 +18,7 @@ SLEW_LIMIT_PCT = 5.0
 SLEW_LIMIT_PS = 2.0
 # fresh offsets sit off every step the sweep can take
 BRACKET_PS = (1.9137, 1.8763)
-SHIFTED_SAMPLES_PS = (0.537, 1.063, 2.071, 4.117, 8.093, 16.13, 32.07, 64.11)
+SHIFT_PS = 0.137
 SHIFTED_STEP_PS = 1.07
 PASSFAIL_EARLY_PS = 0.5
 DEFINITION_STEP_PS = 1.0
@@ -162,23 +162,31 @@ def unseen_offsets(sweeper, cell, results, libraries):
                                 error <= OFFSET_LIMIT_PS, key[1], key[0], "error ps", {"error": True}))
     if "slope" not in libraries:
         return findings
-    fresh = {point_plain(p): found[p] for p in searches if not found[p].get("why")}
     slope_tables = libraries["slope"][0]
-    state = sweeper.slope(fresh, samples=SHIFTED_SAMPLES_PS, step=SHIFTED_STEP_PS, label="unseen_slope")
-    for point, entry in state.items():
-        key = _table_key(point.case)
+    plan, runs = [], []
+    for case in CASE_ORDER:
+        key = _table_key(case)
         table = slope_tables.get(key)
         if table is None:
             continue
-        i = list(table.index_1).index(point.clock_slew)
-        j = list(table.index_2).index(point.data_slew)
-        stored = table.values[i, j] * 1000
-        item = f"{cell.short} {key[0]} {key[1]} at {point.clock_slew:g}/{point.data_slew:g} ns"
-        if entry["error"]:
+        for i, clock in enumerate(table.index_1):
+            for j, data in enumerate(table.index_2):
+                stored = table.values[i, j] * 1000
+                centre = stored + SHIFT_PS
+                wanted = [Point(case, clock, data, centre + k * SHIFTED_STEP_PS) for k in (-1, 0, 1)]
+                plan.append((key, Point(case, clock, data), stored, centre, wanted))
+                runs += wanted
+    measured = sweeper.offsets(runs, "unseen_slope")
+    for key, point, stored, centre, wanted in plan:
+        item = _item(cell, key, point)
+        delays = [measured[p]["tcq"] if measured[p].get("cap") == 1 else None for p in wanted]
+        try:
+            offset, _local = implied_offset_error(*delays, SHIFTED_STEP_PS)
+        except VerifyError as problem:
             findings.append(Finding("offsets", "slope", cell.name, item, float("inf"), OFFSET_LIMIT_PS, False,
-                                    key[1], key[0], entry["error"], {"error": True}))
+                                    key[1], key[0], str(problem), {"error": True}))
             continue
-        error = abs(entry["estimate"] - stored)
+        error = abs(centre + offset - stored)
         findings.append(Finding("offsets", "slope", cell.name, item, error, OFFSET_LIMIT_PS,
                                 error <= OFFSET_LIMIT_PS, key[1], key[0], "error ps", {"error": True}))
     return findings

@@ -30,6 +30,7 @@ while j lt nlist
   let tf = ta + cr/2 + window
   let tb = tf + 200 + {{prime_ramp}} + 500 + cr/2
   let stop = tb + cr/2 + window
+  let stop = floor(stop) + 1
   let stops = stop*1e-12
   let tend = -1
   let valid = 0

@@ -10,7 +10,7 @@ if kind eq 0
   if stop lt t1 + dr/2 + 200
     let stop = t1 + dr/2 + 200
   end
-  let t2 = stop + 1000
+  let t2 = stop + dr + 1000
 else
   let d2 = d0
   let t1 = tp + dr/2
@@ -30,6 +30,7 @@ let t1i = floor(t1)
 let t1f = t1 - t1i
 let t2i = floor(t2)
 let t2f = t2 - t2i
+let stop = floor(stop) + 1
 let stops = stop*1e-12
 let tw = (tc - cr/2)*1e-12
 

@@ -1,0 +1,89 @@
+Design review findings
+======================
+
+The design review of the architecture found R1 to R11, each shown with ngspice 45, Yosys 0.69 and OpenSTA 3.1.0 runs. A second review of the plan, done by reading the plan and the specification, added four cases (C1 to C4). This table keeps each finding with its failing case, what we did about it and what covers it now. Where a part is not built yet, its row in ``signoff/pending`` stands in until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R1
+     - dfxtp_1 DR-QR at ss, 125 C, 1.62 V, 0.01 ns slews: dense points placed from a coarse 20 ps step put the -1 point 2.9 ps late, and at 1.5 ns slews the samples ended at a slope of -0.91 with no crossing.
+     - serious
+     - The boundary t_0 is bisected first, the slope step samples at t_0 + 0.5 to 64 ps, refines by 1 ps around the estimate for up to three rounds, and stops with an error naming the table and point when the samples do not bracket -1, judged on the slopes between samples.
+     - ``tests/test_methods.py`` on the analytic curve a - τ ln(t_DC - t_0), and the unseen-offset check of ``olflopwindow verify`` in CI at cabin. The underhood half waits in ``planned:use:underhood``.
+   * - R2
+     - dlxtp_1: t_CQ falls one for one with earlier data while t_DQ stays at 246 ps, so the pushout reference never exists.
+     - serious
+     - Not built yet. The latch's slope and pushout setup must use t_DQ, and its hold tables follow the rule for tables with no Q event.
+     - ``planned:cell:sky130_fd_sc_hd__dlxtp_1``
+   * - R3
+     - edfxtp_1: when DE falls before the edge or rises after it, a passing capture keeps Q, so slope and pushout have nothing to measure.
+     - serious
+     - Not built yet. Those two tables must carry the passfail value in all three libraries, with a comment saying so.
+     - ``planned:cell:sky130_fd_sc_hd__edfxtp_1``
+   * - R4
+     - dfxtp_1 at underhood, 1.5 ns slews: "Timestep too small" at 199.5 ps was read as a failed capture and moved the bracket 16 ps. A malformed ``alterparam`` reused the old offset.
+     - serious
+     - Each run echoes the offset it measured on the D and CLK waveforms and the time it reached. The deck's own loop treats a run that stopped short or whose echo differs as void before it branches, repeats it 0.03 ps away, and ends that search on a second void. The log is split per run, and any logged error, warning or abort voids that run. Void runs are never cached.
+     - ``tests/test_spice.py`` on logs recorded from ngspice with "Timestep too small" and with a skipped ``alterparam``, and ``tests/test_search_deck.py``.
+   * - R5
+     - The planted failing-bound bisection moved setup by 0.05 ps and passed a check at 0.5 ps either side.
+     - serious
+     - The passfail definition check runs at S itself and needs a capture there, and a failure 0.5 ps earlier.
+     - ``[[fault]] failing_bound`` in ``signoff/olflopwindow.toml``.
+   * - R6
+     - The first CI sample needed 7,056 transients, 56 to 98 minutes on 2 cores.
+     - serious
+     - One search feeds both methods, each deck carries a chunk of grid points with one model load, the sample is dfrtp_4 alone, and each fault rebuilds only what its patch touches from the cache. The unseen-offset check starts from the stored value (C3).
+     - The timed ``.ci/run`` in ``doc/ci_time.rst``.
+   * - R7
+     - The full run needed 57 to 110 minutes on 8 cores.
+     - serious
+     - Not built yet, as only dfrtp_4 is characterised.
+     - ``planned:cells:all``
+   * - R8
+     - The shipped 0.01, 0.5, 1.5 ns index read dfxtp_1 setup 16.1 ps low at 0.255 ns data slew.
+     - serious
+     - Each axis was chosen from a scan of ten slews along it for dfrtp_4 at cabin and is committed in ``olflopwindow/grids.toml`` with the scan.
+     - The unseen-slew check of ``olflopwindow verify``, at points in the first, a middle and the last interval of both axes.
+   * - R9
+     - Yosys and ``write_path_spice`` stopped on the two-cell library and the kit netlist.
+     - serious
+     - Not built yet.
+     - ``planned:command:paths``
+   * - R10
+     - Passfail setup of dfxtp_1 is 42% below the shipped value, and nothing judged constraints against the kit.
+     - minor
+     - Not built yet. The report must bound each method's constraint median against the kit at 25%.
+     - ``planned:report:kit_histograms``
+   * - R11
+     - At underhood the least t_CQ came at 0.3 ns offset, below its relaxed value.
+     - minor
+     - t_ccq is the least t_CQ over every passing run of the point, search runs included. The pushout reference at the relaxed offset waits for the pushout method.
+     - ``tests/test_methods.py`` (a curve with a dip), ``tests/test_figures.py``, and ``planned:method:pushout``.
+   * - C1
+     - With no D-to-Q arc on dlxtp_1, STA ends a path at the open latch and reports its output early by the first flip-flop's delay.
+     - serious
+     - Not built yet. The latch must get D-to-Q delay and slew tables measured with GATE high, and one path through the open latch must be replayed.
+     - ``planned:cell:sky130_fd_sc_hd__dlxtp_1``
+   * - C2
+     - An abort inside the in-deck bisection could steer the bracket before the log is read.
+     - serious
+     - Already handled by the R4 fix, since the loop checks each run before it branches.
+     - ``tests/test_search_deck.py`` cuts one run short inside a real search deck and checks the bracket.
+   * - C3
+     - Repeating every method at every grid point doubles the sweep and breaks the 60-minute limit.
+     - serious
+     - The unseen-offset check starts from the stored value. For passfail, a fresh bracket 1.9137 ps above and 1.8763 ps below is confirmed by a capture and a failure and bisected to under 0.1 ps. For slope, three fresh runs 1.07 ps apart around the stored value give the slope and curvature, and so the -1 point.
+     - The timed ``.ci/run`` in ``doc/ci_time.rst``.
+   * - C4
+     - Plain netlists may sit 25% from the shipped tables, more than the gap between methods, so placing a shipped setup on our t_CQ curve cannot name its definition.
+     - serious
+     - Not built yet. The report must print the netlist error beside the answer, and "not determined" where it exceeds the gap between methods.
+     - ``planned:report:method_disagreement``

@@ -1,0 +1,83 @@
+import pytest
+
+from olflopwindow.cells import get_cell
+from olflopwindow.decks_build import Point
+from olflopwindow.kit import load_kit
+from olflopwindow.spice import Runner
+from olflopwindow.sweep import Sweeper
+from olflopwindow.uses import get_use
+
+FLOP = "sky130_fd_sc_hd__dfrtp_4"
+SETUP = Point("DR-QR", 0.01, 0.01)
+HOLD = Point("DF-QR", 0.01, 0.01)
+
+
+def at(point, offset):
+    return Point(point.case, point.clock_slew, point.data_slew, offset)
+
+
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory):
+    kit = load_kit()
+    use = get_use(kit, "cabin")
+    # test_search_deck.py searches the same deck, so the two files share one build folder and its cache
+    build = tmp_path_factory.getbasetemp() / "sweep_build"
+    sweeper = Sweeper(kit, use, get_cell(FLOP), build, Runner(build, workers=1))
+
+    searched = sweeper.search([SETUP, HOLD])
+    slopes = sweeper.slope(searched)
+
+    entry = slopes[SETUP]
+    assert entry["error"] is None
+    samples = entry["samples"]
+    fastest = min(samples, key=samples.get)
+
+    # second runs at both offsets
+    again = sweeper.offsets([at(SETUP, entry["estimate"]), at(SETUP, fastest)], "figures")
+    return {"searched": searched, "slopes": slopes, "fastest": fastest,
+            "at_estimate": again[at(SETUP, entry["estimate"])], "at_fastest": again[at(SETUP, fastest)]}
+
+
+# slope setup and its t_pcq
+def test_tpcq_matches_a_run_at_the_estimate(figures):
+    found = figures["searched"][SETUP]
+    entry = figures["slopes"][SETUP]
+    run = figures["at_estimate"]
+    assert run is not None
+    assert run["cap"] == 1
+    assert run["x"] == pytest.approx(entry["estimate"], abs=1e-3)
+    assert run["tcq"] == pytest.approx(entry["tcq"], abs=0.5)
+
+    # a swapped edge or a doubled delay would fall outside these
+    at_bound = dict(found["samples"])[found["bound"].passing]
+    assert found["relaxed_tcq"] < run["tcq"] < at_bound
+
+
+# t_ccq, the least t_CQ of every passing run
+def test_tccq_repeats_at_its_offset(figures):
+    found = figures["searched"][SETUP]
+    samples = figures["slopes"][SETUP]["samples"]
+    tccq = min(samples.values())
+    run = figures["at_fastest"]
+    assert run is not None
+    assert run["cap"] == 1
+    assert run["tcq"] == pytest.approx(tccq, abs=0.05)
+    assert tccq <= found["relaxed_tcq"]
+    assert figures["fastest"] > found["bound"].passing
+
+
+# slope against passfail on both sides
+def test_slope_setup_beyond_passfail(figures):
+    bound = figures["searched"][SETUP]["bound"]
+    estimate = figures["slopes"][SETUP]["estimate"]
+    assert 5.0 <= estimate - bound.passing <= 30.0
+
+
+def test_slope_hold_beyond_passfail(figures):
+    bound = figures["searched"][HOLD]["bound"]
+    entry = figures["slopes"][HOLD]
+    assert entry["error"] is None
+
+    # hold offsets are negative, and the relaxed side is toward zero
+    assert bound.passing < 0
+    assert 5.0 <= entry["estimate"] - bound.passing <= 30.0

@@ -1,0 +1,55 @@
+# olflopwindow
+
+olflopwindow measures the setup and hold times of sky130_fd_sc_hd flip-flops in ngspice by more than one definition, and writes each definition's result as a Liberty library that OpenSTA and Yosys read. The question behind it is which definition the shipped tables assume, and how much margin each definition costs at a hot, low-supply corner. Every number in the libraries comes from our own ngspice runs on the kit's transistor netlists. The shipped Liberty is read only for its header, its cell groups and function strings, and as a reference.
+
+This release characterises sky130_fd_sc_hd__dfrtp_4 (D pin, RESET_B held at 1) at the use `cabin` (tt, 25 C, the nominal supply of the shipped typical library) by two methods:
+
+| method | setup (or hold) is the offset where |
+|---|---|
+| passfail | the cell last captures, found by bisection to under 0.1 ps |
+| slope | dt_CQ/dt_DC = -1, so D-to-Q delay is least |
+
+Everything not built yet is listed in `signoff/pending`.
+
+## Required tools
+
+| tool | used for |
+|---|---|
+| ngspice (45) | every simulation |
+| OpenSTA (`sta`) | reading the written libraries, in the tests |
+| Yosys | reading the written libraries, in the tests |
+| `signoff` | the project's sign-off |
+| Python 3.11 or newer | the package |
+
+The kit is found through `$PDK_ROOT` (sky130A with sky130_fd_sc_hd and the combined device models).
+The specification names spicelib, liberty-parser, numpy, scipy, pandas, matplotlib and pytest, and all of them are used as named.
+
+A library counts as signed off only when the last line of `signoff run signoff/olflopwindow.toml` reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+
+## Set-up on a fresh machine
+
+Install and run the main job on its built-in defaults (dfrtp_4 at cabin, slope and passfail, then the checks and both libraries):
+
+    python3 -m venv .venv && .venv/bin/pip install . && .venv/bin/olflopwindow sweep && .venv/bin/olflopwindow liberty && .venv/bin/olflopwindow verify && .venv/bin/olflopwindow liberty
+
+Install and pass the tests:
+
+    python3 -m venv .venv && .venv/bin/pip install ".[test]" && .venv/bin/python -m pytest -q
+
+## Commands
+
+| command | does |
+|---|---|
+| `olflopwindow sweep --cells CELLS --use USE --methods slope,passfail` | runs the simulations and stores results in `build/results/` |
+| `olflopwindow liberty --use USE -o build/lib` | writes `olflopwindow_<method>_<use>.lib` for every swept method |
+| `olflopwindow verify --use USE` | runs the unseen-offset, unseen-slew and definition checks on the written libraries |
+| `olflopwindow scan --axis clock_slew --values ...` | passfail and slope along one slew axis, which is how the grids were chosen |
+| `olflopwindow paths`, `olflopwindow report` | not built yet, exit with a message |
+
+`liberty` and `verify` only read stored results. When a table misses an accuracy check, the next `liberty` leaves it out of the library and names it in the library's comment.
+
+Decks are rendered from the templates in `olflopwindow/decks/`, one model load per deck, and cached by hash in `build/cache/`. Each worker runs one single-threaded ngspice process in its own folder under `build/runs/`.
+
+## Tests and CI
+
+`bash .ci/run` installs the package into `.venv`, runs the tests, characterises the sample afresh, runs the checks, writes both libraries and runs one whole sign-off. It prints `signoff/pending` at the end.
