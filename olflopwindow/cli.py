@@ -79,11 +79,11 @@ def cmd_verify(args):
     from .verify import verify_use
     kit = load_kit(args.kit)
     use = _use(kit, args.use, args.uses)
-    runner = _runner(args)
     checks = tuple(c.strip() for c in args.checks.split(","))
     for check in checks:
         if check not in ("offsets", "slews", "definition"):
             raise UseError(f"unknown check {check}; the checks are offsets, slews and definition")
+    runner = _runner(args)
     return verify_use(kit, use, args.build, runner, args.report, checks)
 
 

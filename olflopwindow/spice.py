@@ -91,12 +91,12 @@ def deck_hash(text, base, version):
     digest = hashlib.sha256()
     digest.update(text.encode())
     digest.update(version.encode())
-    for path in sorted(included_files(text, base)):
+    for path in included_files(text, base):
         status = path.stat()
         key = (path, status.st_mtime_ns, status.st_ctime_ns, status.st_size, status.st_ino)
         if key not in _file_digest:
             _file_digest[key] = hashlib.sha256(path.read_bytes()).hexdigest()
-        digest.update(str(path).encode())
+        # by content alone, so a copy of the project elsewhere still finds its cached decks
         digest.update(_file_digest[key].encode())
     return digest.hexdigest()
 
@@ -182,7 +182,7 @@ class Runner:
         self.cache = self.build / "cache"
         self.cache.mkdir(parents=True, exist_ok=True)
         (self.build / "runs" / "worker0").mkdir(parents=True, exist_ok=True)
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or len(os.sched_getaffinity(0)) or 1
         self.version = ngspice_version()
         self.progress = progress
         self._local = threading.local()
@@ -203,7 +203,7 @@ class Runner:
         from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
         NGspiceSimulator.set_compatibility_mode(None)
-        logging.getLogger("spicelib").setLevel(logging.ERROR)
+        logging.getLogger("spicelib").setLevel(logging.CRITICAL)
         folder = self._folder()
         deck = self.build / "decks" / f"{name}.sp"
         deck.parent.mkdir(parents=True, exist_ok=True)

@@ -49,6 +49,8 @@ def rows(results, method):
 
 def write_csv(results, path):
     table = [row for method in results["methods"] for row in rows(results, method)]
+    if not table:
+        raise SummaryError(f"{results['cell']}: no method has a value at any grid point")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as stream:

@@ -1,7 +1,6 @@
 """Offset sweeps per transition and slew point, clock-to-Q runs and pin charge."""
 
 import json
-import math
 import sys
 import time
 from dataclasses import asdict
@@ -31,9 +30,13 @@ def progress_line(label):
     return show
 
 
-def _chunks(items, count):
-    count = max(1, min(count, len(items)))
-    size = math.ceil(len(items) / count)
+SEARCHES_PER_DECK = 16
+RUNS_PER_DECK = 128
+DELAYS_PER_DECK = 16
+
+
+def _chunks(items, size):
+    """Fixed-size chunks, so a deck's text and hash never depend on the number of workers."""
     return [items[k:k + size] for k in range(0, len(items), size)]
 
 
@@ -68,7 +71,7 @@ class Sweeper:
     # passfail search
     def search(self, points, label="search", tolerate=()):
         order = sorted(points, key=lambda p: (CASE_ORDER.index(p.case), p.clock_slew, p.data_slew))
-        chunks = _chunks(order, self.runner.workers)
+        chunks = _chunks(order, SEARCHES_PER_DECK)
         decks = []
         for number, chunk in enumerate(chunks):
             name = f"{self.tag}_{label}{number}"
@@ -120,7 +123,7 @@ class Sweeper:
         return measured
 
     def _list(self, points, label):
-        chunks = _chunks(list(points), self.runner.workers)
+        chunks = _chunks(list(points), RUNS_PER_DECK)
         decks = []
         for number, chunk in enumerate(chunks):
             name = f"{self.tag}_{label}{number}"
@@ -150,15 +153,32 @@ class Sweeper:
             active = [p for p, entry in state.items() if entry["error"] is None and not entry["settled"]]
             if not active:
                 break
-            wanted = [Point(p.case, p.clock_slew, p.data_slew, offset)
-                      for p in active for offset in slope.refine_offsets(state[p]["estimate"], step)]
-            self._add(state, wanted, f"{label}_refine{round_number}")
+            stencils = {p: slope.refine_offsets(state[p]["estimate"], step) for p in active}
+            wanted = [Point(p.case, p.clock_slew, p.data_slew, offset) for p in active for offset in stencils[p]]
+            measured = self._add(state, wanted, f"{label}_refine{round_number}")
             for point in active:
-                previous = state[point]["estimate"]
-                self._estimate(point, state[point])
-                state[point]["rounds"] = round_number
-                if state[point]["error"] is None and slope.settled(previous, state[point]["estimate"]):
-                    state[point]["settled"] = True
+                entry = state[point]
+                previous = entry["estimate"]
+                runs = [measured[Point(point.case, point.clock_slew, point.data_slew, offset)]
+                        for offset in stencils[point]]
+                self._estimate(point, entry)
+                entry["rounds"] = round_number
+                if entry["error"] is not None:
+                    continue
+                if all(run.get("cap") == 1 for run in runs):
+                    try:
+                        entry["estimate"] = slope.refine(previous, *(run["tcq"] for run in runs), step,
+                                                         fallback=entry["estimate"])
+                    except slope.SlopeError as error:
+                        entry["error"] = str(error)
+                        continue
+                if slope.settled(previous, entry["estimate"]):
+                    entry["settled"] = True
+        # an estimate still moving after the last round stands, and the unseen-offset check judges it
+        for point, entry in state.items():
+            if entry["error"] is None:
+                curve = slope.fit(*zip(*slope.thin(sorted(entry["samples"].items()))))
+                entry["tcq"] = float(curve(entry["estimate"]))
         return state
 
     def _add(self, state, wanted, label):
@@ -167,9 +187,10 @@ class Sweeper:
             key = Point(point.case, point.clock_slew, point.data_slew)
             if values.get("cap") == 1:
                 state[key]["samples"][values["x"]] = values["tcq"]
+        return measured
 
     def _estimate(self, point, entry):
-        samples = sorted((x, t) for x, t in entry["samples"].items() if x > entry["base"])
+        samples = slope.thin((x, t) for x, t in entry["samples"].items() if x > entry["base"])
         where = f"{point.case} at clock {point.clock_slew:g} ns, data {point.data_slew:g} ns"
         try:
             offsets = [x for x, _ in samples]
@@ -182,7 +203,7 @@ class Sweeper:
     # clock to Q
     def delays(self, slews, loads, label="delay"):
         pairs = [(s, c) for s in slews for c in loads]
-        chunks = _chunks(pairs, self.runner.workers)
+        chunks = _chunks(pairs, DELAYS_PER_DECK)
         ports = self.kit.subckt(self.cell.name).splitlines()[0].split()[2:]
         inst, sources = cellmod.instance(self.cell, ports)
         decks = []

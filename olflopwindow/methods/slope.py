@@ -8,6 +8,8 @@ CRITERION = -1.0
 STEP_PS = 1.0
 SETTLED_PS = 0.2
 ROUNDS = 3
+SPACING_PS = 0.25
+MAX_JUMP_PS = 8.0
 
 
 class SlopeError(Exception):
@@ -68,6 +70,38 @@ def _roots(slope, criterion):
             if abs(root.imag) < 1e-12 and -1e-9 <= root.real <= right - left + 1e-9:
                 found.append(left + root.real)
     return np.array(sorted(found))
+
+
+def thin(samples, spacing=SPACING_PS):
+    """Drop samples closer than spacing to the one kept before them.
+
+    Two runs a few fs apart differ by the simulator's step noise, and the zero slope between them
+    would give PCHIP a false crossing.
+    """
+    kept = []
+    for offset, delay in sorted(samples):
+        if kept and offset - kept[-1][0] < spacing:
+            continue
+        kept.append((offset, delay))
+    return kept
+
+
+def refine(point, before, at, after, step=STEP_PS, fallback=None):
+    """Next estimate from runs at point - step, point and point + step.
+
+    Inside the stencil the local parabola gives the -1 point directly. Outside it, a Newton step
+    of at most MAX_JUMP_PS moves the stencil there, and a non-convex stencil falls back to the fit.
+    """
+    slope = (after - before) / (2 * step)
+    curvature = (after - 2 * at + before) / step ** 2
+    if curvature <= 0:
+        if fallback is None:
+            raise SlopeError(f"t_CQ is not convex around {point:.3f} ps and there is no fit to fall back on")
+        return fallback
+    jump = (CRITERION - slope) / curvature
+    if abs(jump) <= step:
+        return point + jump
+    return point + float(np.clip(jump, -MAX_JUMP_PS, MAX_JUMP_PS))
 
 
 def estimate(offsets, delays, where=""):
