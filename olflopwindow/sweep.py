@@ -7,10 +7,10 @@ from dataclasses import asdict
 from pathlib import Path
 
 from . import cells as cellmod
-from .decks_build import (CASE_ORDER, CASES, PRIME_SLEW_PS, QLOAD_PF, RAMP, Point, constraint_deck,
+from .decks_build import (CASE_ORDER, PRIME_SLEW_PS, QLOAD_PF, RAMP, Point, constraint_deck,
                           netlist_file)
 from .methods import passfail, slope
-from .spice import SpiceError, render
+from .spice import render
 
 DELAY_WINDOW_PS = 4000.0
 DELAY_TSTEP = "5p"
@@ -53,10 +53,6 @@ def load_results(build, use, cell):
         return json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise SweepError(f"{path}: {error}") from error
-
-
-def point_key(case, clock_slew, data_slew):
-    return f"{case}@{clock_slew:g}/{data_slew:g}"
 
 
 class Sweeper:
@@ -289,13 +285,29 @@ class Sweeper:
         (result, _cached), = self.runner.run_many([(f"{self.tag}_pins", text)])
         if len(result.runs) != 1 or result.runs[0].void:
             raise SweepError(f"deck {self.tag}_pins: the pin charge run was void")
-        values = result.runs[0].values
-        caps = {}
-        for k, (pin, sense, _start, _end) in enumerate(windows):
-            entry = caps.setdefault(pin, {"rise_capacitance": 0.0, "fall_capacitance": 0.0})
-            key = f"{sense}_capacitance"
-            entry[key] = max(entry[key], values[f"c{k}"] / 1000)
-        return caps
+        return pin_capacitance(windows, result.runs[0].values)
+
+
+def least_delay(samples):
+    """t_ccq: the least t_CQ over every passing run of a point, wherever along the offsets it lies."""
+    if not samples:
+        raise SweepError("no passing run to take t_ccq from")
+    return min(samples.values())
+
+
+def pin_capacitance(windows, values):
+    """Rise and fall capacitance per pin in pF, the larger over the states each edge was taken in."""
+    caps = {}
+    for k, (pin, sense, _start, _end) in enumerate(windows):
+        if f"c{k}" not in values:
+            raise SweepError(f"pin charge run lacks window {k} ({pin} {sense})")
+        entry = caps.setdefault(pin, {})
+        key = f"{sense}_capacitance"
+        entry[key] = max(entry.get(key, 0.0), values[f"c{k}"] / 1000)
+    for pin, entry in caps.items():
+        if set(entry) != {"rise_capacitance", "fall_capacitance"}:
+            raise SweepError(f"pin {pin} has no {'rise' if 'rise_capacitance' not in entry else 'fall'} edge")
+    return caps
 
 
 def characterise(kit, use, cell, grid, methods, build, runner):
@@ -319,7 +331,7 @@ def characterise(kit, use, cell, grid, methods, build, runner):
             record["slope"] = {"value": entry["estimate"], "tcq": entry.get("tcq"), "rounds": entry["rounds"],
                                "settled": entry["settled"], "error": entry["error"]}
         record["samples"] = sorted([x, t] for x, t in samples.items())
-        record["tccq"] = min(t for _, t in samples.items()) if samples else None
+        record["tccq"] = least_delay(samples)
         records.append(record)
 
     stored = {"cell": cell.name, "use": asdict(use) | {"extrapolated": use.extrapolated},

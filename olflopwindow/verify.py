@@ -48,10 +48,20 @@ class Finding:
                 f" {self.measured:.3f} (limit {self.limit:g})")
 
 
+def slew_limit(measured):
+    """The unseen-slew bound in ps: 5% of the measured value or 2 ps, whichever is larger."""
+    return max(SLEW_LIMIT_PCT / 100 * abs(measured), SLEW_LIMIT_PS)
+
+
 def within_slew_limit(measured, table):
-    """The unseen-slew bound: 5% of the measured value or 2 ps, whichever is larger."""
     error = abs(table - measured)
-    return error <= max(SLEW_LIMIT_PCT / 100 * abs(measured), SLEW_LIMIT_PS), error
+    return error <= slew_limit(measured), error
+
+
+def worst(findings, check):
+    """The finding of a check that uses most of its limit, or None."""
+    errors = [f for f in findings if f.check == check and f.extra.get("error") and f.limit > 0]
+    return max(errors, key=lambda f: f.measured / f.limit, default=None)
 
 
 def implied_offset_error(before, at, after, step, criterion=-1.0):
@@ -121,8 +131,9 @@ def verify_use(kit, use, build, runner, report_path=None, checks=("offsets", "sl
     summary = {"use": use.name, "checks": list(checks), "findings": [f.__dict__ for f in findings],
                "misses": [f.__dict__ for f in misses]}
     for check in checks:
-        worst = max((f.measured for f in findings if f.check == check and f.extra.get("error")), default=None)
-        summary[f"worst_{check}"] = worst
+        found = worst(findings, check)
+        summary[f"worst_{check}"] = None if found is None else {
+            "item": found.item, "method": found.method, "error": found.measured, "limit": found.limit}
     path = Path(build) / "verify" / f"{use.name}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(summary, indent=1))
@@ -222,10 +233,6 @@ def unseen_offsets(sweeper, cell, results, libraries):
     return findings
 
 
-def point_plain(point):
-    return Point(point.case, point.clock_slew, point.data_slew)
-
-
 def unseen_slews(sweeper, cell, results, libraries):
     findings = []
     grid = results["grid"]
@@ -252,7 +259,7 @@ def unseen_slews(sweeper, cell, results, libraries):
                                     point.clock_slew, point.data_slew)
             ok, error = within_slew_limit(measured, predicted)
             findings.append(Finding("slews", method, cell.name, _item(cell, key, point), error,
-                                    max(SLEW_LIMIT_PCT / 100 * abs(measured), SLEW_LIMIT_PS), ok, key[1], key[0],
+                                    slew_limit(measured), ok, key[1], key[0],
                                     f"table {predicted:.2f} ps, ngspice {measured:.2f} ps, error ps",
                                     {"error": True}))
     slews, loads = off_grid(grid["slew"]), off_grid(grid["load"])
@@ -266,7 +273,7 @@ def unseen_slews(sweeper, cell, results, libraries):
                     ok, error = within_slew_limit(measured, predicted)
                     findings.append(Finding("slews", method, cell.name,
                                             f"{cell.short} {name} at {slew:g} ns, {load:g} pF", error,
-                                            max(SLEW_LIMIT_PCT / 100 * abs(measured), SLEW_LIMIT_PS), ok,
+                                            slew_limit(measured), ok,
                                             name, "rising_edge",
                                             f"table {predicted:.2f} ps, ngspice {measured:.2f} ps, error ps",
                                             {"error": True}))

@@ -1,0 +1,67 @@
+import pytest
+
+from olflopwindow.liberty import pin_group
+from olflopwindow.sweep import SweepError, least_delay, pin_capacitance
+from olflopwindow.verify import Finding, worst
+
+
+# least t_CQ
+def test_least_delay_either_order():
+    assert least_delay({10.0: 250.0, 20.0: 243.5, 400.0: 244.0}) == 243.5
+    assert least_delay({400.0: 244.0, 20.0: 243.5, 10.0: 250.0}) == 243.5
+
+
+def test_least_delay_at_an_intermediate_offset():
+    # the dip seen at slow corners: the relaxed run is not the least
+    samples = {30.0: 260.0, 300.0: 233.5, 900.0: 245.9}
+    assert least_delay(samples) == 233.5
+
+
+def test_least_delay_without_runs_fails():
+    with pytest.raises(SweepError):
+        least_delay({})
+
+
+# pin capacitance
+WINDOWS = [("D", "rise", 0, 1), ("D", "fall", 2, 3), ("D", "rise", 4, 5), ("D", "fall", 6, 7)]
+
+
+def test_capacitance_takes_the_larger_state_either_order():
+    first = pin_capacitance(WINDOWS, {"c0": 1.2, "c1": 1.0, "c2": 1.4, "c3": 0.9})
+    second = pin_capacitance(WINDOWS, {"c0": 1.4, "c1": 0.9, "c2": 1.2, "c3": 1.0})
+    assert first["D"] == pytest.approx({"rise_capacitance": 0.0014, "fall_capacitance": 0.001})
+    assert second["D"] == pytest.approx({"rise_capacitance": 0.0014, "fall_capacitance": 0.001})
+
+
+def test_capacitance_missing_window_fails():
+    with pytest.raises(SweepError):
+        pin_capacitance(WINDOWS, {"c0": 1.2, "c1": 1.0, "c2": 1.4})
+
+
+def test_capacitance_missing_edge_fails():
+    with pytest.raises(SweepError):
+        pin_capacitance([("D", "rise", 0, 1)], {"c0": 1.2})
+
+
+def test_liberty_capacitance_is_the_larger_edge():
+    facts = {"direction": "input", "clock": False, "function": None}
+    for rise, fall in ((0.0012, 0.0011), (0.0011, 0.0012)):
+        group = pin_group("D", facts, {"rise_capacitance": rise, "fall_capacitance": fall}, [])
+        assert float(group["capacitance"]) == pytest.approx(0.0012)
+
+
+# worst finding
+def _finding(measured, limit, check="slews"):
+    return Finding(check, "slope", "cell", f"item {measured}", measured, limit, measured <= limit,
+                   extra={"error": True})
+
+
+def test_worst_is_the_largest_share_of_its_limit_either_order():
+    small_ps_large_share = _finding(1.9, 2.0)
+    large_ps_small_share = _finding(4.0, 10.0)
+    assert worst([small_ps_large_share, large_ps_small_share], "slews") is small_ps_large_share
+    assert worst([large_ps_small_share, small_ps_large_share], "slews") is small_ps_large_share
+
+
+def test_worst_of_an_absent_check_is_none():
+    assert worst([_finding(1.0, 2.0, "offsets")], "slews") is None
