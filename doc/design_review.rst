@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found R1 to R11, each shown with ngspice 45, Yosys 0.69 and OpenSTA 3.1.0 runs. A second review of the plan, done by reading the plan and the specification, added four cases (C1 to C4). This table keeps each finding with its failing case, what we did about it and what covers it now. Where a part is not built yet, its row in ``signoff/pending`` stands in until it is.
+"Design review of the architecture" found R1 to R11, each shown with ngspice 45, Yosys 0.69 and OpenSTA 3.1.0 runs. A second review of the plan, done by reading the plan and the specification, added four cases (C1 to C4). This table keeps each finding with its failing case, what we did about it and what covers it now. Where a part is not built yet, its row in ``signoff/pending`` stands in until it is.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The design review of the architecture found R1 to R11, each shown with ngspice 4
      - The first CI sample needed 7,056 transients, 56 to 98 minutes on 2 cores.
      - serious
      - One search feeds both methods, each deck carries a chunk of grid points with one model load, the sample is dfrtp_4 alone, and each fault rebuilds only what its patch touches from the cache. The unseen-offset check starts from the stored value (C3).
-     - The timed ``.ci/run`` in ``doc/ci_time.rst``.
+     - The timed ``.ci/run`` in "CI time and sample figures".
    * - R7
      - The full run needed 57 to 110 minutes on 8 cores.
      - serious
@@ -81,7 +81,7 @@ The design review of the architecture found R1 to R11, each shown with ngspice 4
      - Repeating every method at every grid point doubles the sweep and breaks the 60-minute limit.
      - serious
      - The unseen-offset check starts from the stored value. For passfail, a fresh bracket 1.9137 ps above and 1.8763 ps below is confirmed by a capture and a failure and bisected to under 0.1 ps. For slope, three fresh runs 1.07 ps apart around the stored value give the slope and curvature, and so the -1 point.
-     - The timed ``.ci/run`` in ``doc/ci_time.rst``.
+     - The timed ``.ci/run`` in "CI time and sample figures".
    * - C4
      - Plain netlists may sit 25% from the shipped tables, more than the gap between methods, so placing a shipped setup on our t_CQ curve cannot name its definition.
      - serious
