@@ -64,15 +64,17 @@ class Sweeper:
         self.runner = runner
         self.tag = f"{cell.short}_{use.name}"
 
+    def _decks(self, chunks, search, label):
+        return [(f"{self.tag}_{label}{number}",
+                 constraint_deck(self.kit, self.use, self.cell, self.build, chunk, search,
+                                 f"{self.cell.name} {self.use.name} {label} {number}"))
+                for number, chunk in enumerate(chunks)]
+
     # passfail search
     def search(self, points, label="search", tolerate=()):
         order = sorted(points, key=lambda p: (CASE_ORDER.index(p.case), p.clock_slew, p.data_slew))
         chunks = _chunks(order, SEARCHES_PER_DECK)
-        decks = []
-        for number, chunk in enumerate(chunks):
-            name = f"{self.tag}_{label}{number}"
-            decks.append((name, constraint_deck(self.kit, self.use, self.cell, self.build, chunk, True,
-                                               f"{self.cell.name} {self.use.name} {label} {number}")))
+        decks = self._decks(chunks, True, label)
         found = {}
         for (name, _text), chunk, (result, _cached) in zip(decks, chunks, self.runner.run_many(decks)):
             for index, why in sorted(result.failures.items()):
@@ -120,11 +122,7 @@ class Sweeper:
 
     def _list(self, points, label):
         chunks = _chunks(list(points), RUNS_PER_DECK)
-        decks = []
-        for number, chunk in enumerate(chunks):
-            name = f"{self.tag}_{label}{number}"
-            decks.append((name, constraint_deck(self.kit, self.use, self.cell, self.build, chunk, False,
-                                               f"{self.cell.name} {self.use.name} {label} {number}")))
+        decks = self._decks(chunks, False, label)
         measured = {}
         for chunk, (result, _cached) in zip(chunks, self.runner.run_many(decks)):
             by_item = {run.item: run for run in result.runs}

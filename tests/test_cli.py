@@ -57,44 +57,19 @@ def test_not_built_yet(tmp_path, capsys, words, assert_nothing_ran):
 
 
 # unknown names
-def test_unknown_kit_lists_sky130(tmp_path, capsys, assert_nothing_ran):
-    code, error, build = run(tmp_path, capsys, "--kit", "nokit", "sweep")
+@pytest.mark.parametrize("words, named, listed", [
+    (["--kit", "nokit", "sweep"], "nokit", ["sky130"]),
+    (["sweep", "--cells", "sky130_fd_sc_hd__nocell_1"], "sky130_fd_sc_hd__nocell_1", list(cellmod.CELLS)),
+    (["sweep", "--use", "nouse"], "nouse", ["cabin"]),
+    (["sweep", "--methods", "bogus"], "bogus", ["slope", "passfail"]),
+    (["verify", "--checks", "bogus"], "bogus", ["offsets"]),
+])
+def test_unknown_name_lists_the_known_ones(tmp_path, capsys, words, named, listed, assert_nothing_ran):
+    code, error, build = run(tmp_path, capsys, *words)
     assert code != 0
-    assert "nokit" in error
-    assert "sky130" in error
-    assert_nothing_ran(build)
-
-
-def test_unknown_cell_lists_known_cells(tmp_path, capsys, assert_nothing_ran):
-    code, error, build = run(tmp_path, capsys, "sweep", "--cells", "sky130_fd_sc_hd__nocell_1")
-    assert code != 0
-    assert "sky130_fd_sc_hd__nocell_1" in error
-    for name in cellmod.CELLS:
+    assert named in error
+    for name in listed:
         assert name in error
-    assert_nothing_ran(build)
-
-
-def test_unknown_use(tmp_path, capsys, assert_nothing_ran):
-    code, error, build = run(tmp_path, capsys, "sweep", "--use", "nouse")
-    assert code != 0
-    assert "nouse" in error
-    assert "cabin" in error
-    assert_nothing_ran(build)
-
-
-def test_unknown_method(tmp_path, capsys, assert_nothing_ran):
-    code, error, build = run(tmp_path, capsys, "sweep", "--methods", "bogus")
-    assert code != 0
-    assert "bogus" in error
-    assert "slope" in error and "passfail" in error
-    assert_nothing_ran(build)
-
-
-def test_unknown_check(tmp_path, capsys, assert_nothing_ran):
-    code, error, build = run(tmp_path, capsys, "verify", "--checks", "bogus")
-    assert code != 0
-    assert "bogus" in error
-    assert "offsets" in error
     assert_nothing_ran(build)
 
 

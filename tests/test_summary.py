@@ -75,32 +75,21 @@ def test_slope_rows_take_cases_by_input(results):
                 assert row["tdq_ps"] == pytest.approx(row["tpcq_ps"] + row["setup_ps"])
 
 
-def test_swapped_cases_swap_rows(results):
-    clock, data = CLOCKS[1], DATAS[0]
-    rising = find(results, "DR-QR", clock, data)
-    falling = find(results, "DF-QF", clock, data)
+@pytest.mark.parametrize("first, second, field, clock, data", [
+    ("DR-QR", "DF-QF", "setup_ps", CLOCKS[1], DATAS[0]),
+    ("DF-QR", "DR-QF", "hold_ps", CLOCKS[0], DATAS[1]),
+])
+def test_swapped_cases_swap_rows(results, first, second, field, clock, data):
+    one = find(results, first, clock, data)
+    other = find(results, second, clock, data)
     before = by_input(summary.rows(results, "slope"))
 
-    rising["slope"], falling["slope"] = falling["slope"], rising["slope"]
+    one["slope"], other["slope"] = other["slope"], one["slope"]
     after = by_input(summary.rows(results, "slope"))
 
-    assert after[(1, clock, data)]["setup_ps"] == before[(0, clock, data)]["setup_ps"]
-    assert after[(0, clock, data)]["setup_ps"] == before[(1, clock, data)]["setup_ps"]
-    assert after[(1, clock, data)]["setup_ps"] != before[(1, clock, data)]["setup_ps"]
-    assert after[(1, clock, data)]["hold_ps"] == before[(1, clock, data)]["hold_ps"]
-
-
-def test_swapped_hold_cases_swap_rows(results):
-    clock, data = CLOCKS[0], DATAS[1]
-    rising = find(results, "DR-QF", clock, data)
-    falling = find(results, "DF-QR", clock, data)
-    before = by_input(summary.rows(results, "slope"))
-
-    rising["slope"], falling["slope"] = falling["slope"], rising["slope"]
-    after = by_input(summary.rows(results, "slope"))
-
-    assert after[(1, clock, data)]["hold_ps"] == before[(0, clock, data)]["hold_ps"]
-    assert after[(0, clock, data)]["hold_ps"] == before[(1, clock, data)]["hold_ps"]
+    assert after[(1, clock, data)][field] == before[(0, clock, data)][field]
+    assert after[(0, clock, data)][field] == before[(1, clock, data)][field]
+    assert after[(1, clock, data)][field] != before[(1, clock, data)][field]
 
 
 # passfail rows

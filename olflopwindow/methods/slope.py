@@ -33,24 +33,22 @@ def fit(offsets, delays):
     return PchipInterpolator(offsets, delays)
 
 
+def _require_bracket(slopes, criterion, where, places):
+    if slopes[0] >= criterion:
+        raise SlopeError(f"{where}: slope {slopes[0]:.3f} {places[0]} the first sample, already at or above "
+                         f"{criterion:g}, so no crossing is bracketed")
+    if slopes[-1] <= criterion:
+        raise SlopeError(f"{where}: slope {slopes[-1]:.3f} {places[1]} the last sample, still at or below "
+                         f"{criterion:g}, so no crossing is bracketed")
+
+
 def crossing(curve, where="", criterion=CRITERION):
     """The first offset where the fitted slope rises through the criterion."""
     slope = curve.derivative()
     knots = curve.x
     secants = np.diff(curve(knots)) / np.diff(knots)
-    if secants[0] >= criterion:
-        raise SlopeError(f"{where}: slope {secants[0]:.3f} after the first sample, already at or above "
-                         f"{criterion:g}, so no crossing is bracketed")
-    if secants[-1] <= criterion:
-        raise SlopeError(f"{where}: slope {secants[-1]:.3f} before the last sample, still at or below "
-                         f"{criterion:g}, so no crossing is bracketed")
-    values = slope(knots)
-    if values[0] >= criterion:
-        raise SlopeError(f"{where}: slope {values[0]:.3f} at the first sample, already at or above "
-                         f"{criterion:g}, so no crossing is bracketed")
-    if values[-1] <= criterion:
-        raise SlopeError(f"{where}: slope {values[-1]:.3f} at the last sample, still at or below "
-                         f"{criterion:g}, so no crossing is bracketed")
+    _require_bracket(secants, criterion, where, ("after", "before"))
+    _require_bracket(slope(knots), criterion, where, ("at", "at"))
     roots = _roots(slope, criterion)
     roots = roots[(roots >= knots[0]) & (roots <= knots[-1])]
     if roots.size == 0:
