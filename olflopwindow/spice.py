@@ -32,10 +32,6 @@ class SpiceError(Exception):
     pass
 
 
-class VoidRunError(SpiceError):
-    pass
-
-
 def render(template, values):
     text = (DECKS / template).read_text() if not template.startswith("*") else template
     for key, value in values.items():

@@ -7,7 +7,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from . import cells as cellmod
-from .decks_build import (CASE_ORDER, PRIME_SLEW_PS, QLOAD_PF, RAMP, Point, constraint_deck,
+from .decks_build import (CASE_ORDER, NUDGE_PS, PRIME_SLEW_PS, QLOAD_PF, RAMP, Point, constraint_deck,
                           netlist_file)
 from .methods import passfail, slope
 from .spice import render
@@ -111,7 +111,7 @@ class Sweeper:
         measured = self._list(points, label)
         void = [point for point in points if measured[point] is None]
         if void:
-            nudged = [Point(p.case, p.clock_slew, p.data_slew, p.offset + 0.03) for p in void]
+            nudged = [Point(p.case, p.clock_slew, p.data_slew, p.offset + NUDGE_PS) for p in void]
             again = self._list(nudged, label + "_retry")
             for point, retry in zip(void, nudged):
                 if again[retry] is None:

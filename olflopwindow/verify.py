@@ -115,6 +115,7 @@ def verify_use(kit, use, build, runner, report_path=None, checks=("offsets", "sl
         for method in results["methods"]:
             path = output / f"olflopwindow_{method}_{use.name}.lib"
             libraries[method] = library_tables(path, cell)
+        findings += presence(cell, libraries)
         if "offsets" in checks:
             findings += unseen_offsets(sweeper, cell, results, libraries)
         if "slews" in checks:
@@ -141,6 +142,21 @@ def verify_use(kit, use, build, runner, report_path=None, checks=("offsets", "sl
         Path(report_path).write_text("\n".join(f.line() for f in findings) + "\n")
     print(f"{len(findings)} items, {len(misses)} misses", file=sys.stderr)
     return 1 if misses else 0
+
+
+def presence(cell, libraries):
+    """A constraint table that a library lacks is a miss, never a check skipped."""
+    findings = []
+    for method, (tables, delays) in libraries.items():
+        for case in CASE_ORDER:
+            key = _table_key(case)
+            if key not in tables:
+                findings.append(Finding("present", method, cell.name, f"{cell.short} {key[0]} {key[1]}", 0, 1,
+                                        False, key[1], key[0], "the library has no such table, tables"))
+        if len(delays) != 4:
+            findings.append(Finding("present", method, cell.name, f"{cell.short} clock to Q", len(delays), 4,
+                                    False, "", "", "delay and slew tables present"))
+    return findings
 
 
 def unseen_offsets(sweeper, cell, results, libraries):

@@ -65,3 +65,31 @@ def test_worst_is_the_largest_share_of_its_limit_either_order():
 
 def test_worst_of_an_absent_check_is_none():
     assert worst([_finding(1.0, 2.0, "offsets")], "slews") is None
+
+
+# tables a library must hold
+def _tables(drop=None):
+    from olflopwindow.model import Table
+    table = Table([0.01, 0.1], [0.01, 0.1], [[1.0, 2.0], [3.0, 4.0]])
+    keys = [("setup_rising", "rise_constraint"), ("setup_rising", "fall_constraint"),
+            ("hold_rising", "rise_constraint"), ("hold_rising", "fall_constraint")]
+    constraints = {key: table for key in keys if key != drop}
+    delays = {name: table for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    return constraints, delays
+
+
+def test_presence_passes_a_whole_library():
+    from olflopwindow.cells import get_cell
+    from olflopwindow.verify import presence
+    cell = get_cell("sky130_fd_sc_hd__dfrtp_4")
+    assert presence(cell, {"slope": _tables(), "passfail": _tables()}) == []
+
+
+def test_presence_misses_a_dropped_table():
+    from olflopwindow.cells import get_cell
+    from olflopwindow.verify import presence
+    cell = get_cell("sky130_fd_sc_hd__dfrtp_4")
+    found = presence(cell, {"slope": _tables(("hold_rising", "fall_constraint")), "passfail": _tables()})
+    assert len(found) == 1
+    assert not found[0].passed
+    assert found[0].method == "slope" and found[0].timing_type == "hold_rising"
