@@ -72,6 +72,9 @@ Checks
    * - Check
      - Runs
      - Bound
+   * - presence
+     - none: every library must hold the four constraint tables and the four clock-to-Q tables
+     - all present
    * - unseen offsets, passfail
      - a fresh bracket 1.9137 ps above and 1.8763 ps below the table value, confirmed and bisected to 0.1 ps, at every grid point
      - 2 ps

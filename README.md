@@ -46,7 +46,7 @@ Install and pass the tests:
 | `olflopwindow scan --axis clock_slew --values ...` | passfail and slope along one slew axis, which is how the grids were chosen |
 | `olflopwindow paths`, `olflopwindow report` | not built yet, exit with a message |
 
-`liberty` and `verify` only read stored results. When a table misses an accuracy check, the next `liberty` leaves it out of the library and names it in the library's comment.
+`liberty` only reads stored results and stops with a message naming the `sweep` to run when they are missing. `verify` reads the written libraries and runs fresh simulations at offsets and slews that the sweep never used. When a table misses an accuracy check, the next `liberty` leaves it out of the library and names it, with its measured error, in the library's comment.
 
 Decks are rendered from the templates in `olflopwindow/decks/`, one model load per deck, and cached by hash in `build/cache/`. Each worker runs one single-threaded ngspice process in its own folder under `build/runs/`.
 
