@@ -1,7 +1,7 @@
 CI time and sample figures
 ==========================
 
-``bash .ci/run`` took 28 min 47 s (1728 s) on two cores for commit 118d026. The run was a fresh clone with an empty HOME and ``CI=true``, started as ``taskset -c 2,3 bash .ci/run`` on the 8-core development machine. For most of that time a second ``.ci/run`` of commit a308b2a ran beside it on cores 0 and 1, which took 28 min 44 s and then stopped at its last step, the check of the pending list, which that commit had wrong. The limit is 60 minutes.
+``bash .ci/run`` took 26 min 33 s (1593 s) on two cores for commit 170ed7b, started as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true`` on the 8-core development machine. For most of that time another ``.ci/run`` ran beside it on cores 2 and 3. An earlier run of commit 118d026 on cores 2 and 3 took 28 min 47 s. The limit is 60 minutes.
 
 The main steps of that run, as the CI log shows them:
 
@@ -11,13 +11,13 @@ The main steps of that run, as the CI log shows them:
    * - Step
      - Work
    * - install and ``pytest``
-     - 197 tests, 92 s for the tests
+     - 197 tests, 99 s for the tests
    * - ``sweep``
      - 40 decks: 192 passfail searches (8 clock slews, 6 data slews, 4 cases), their slope samples and up to three refinement rounds, 49 clock-to-Q points and the pin charge run
    * - ``liberty``, ``verify``, ``liberty``
      - 536 check items, 0 misses
    * - ``signoff run``
-     - SIGNOFF OPEN, with the three planted faults caught in 126 s
+     - SIGNOFF OPEN, with the three planted faults caught in 129 s
 
 The figures of that run's checks:
 
