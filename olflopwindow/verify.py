@@ -76,11 +76,19 @@ def implied_offset_error(before, at, after, step, criterion=-1.0):
     return (criterion - slope) / curvature, slope
 
 
+def straddles(early, late, criterion=-1.0):
+    """Fresh slopes before and after a point put the criterion between them."""
+    return early < criterion < late
+
+
 def library_tables(path, cell):
     """(timing_type, table) -> model.Table for the constrained pin of one cell."""
     if not Path(path).is_file():
         raise VerifyError(f"library {path} is missing")
-    library = read_library(path)
+    try:
+        library = read_library(path)
+    except Exception as error:
+        raise VerifyError(f"{path} cannot be read: {error}") from error
     found = None
     for group in library.get_groups("cell"):
         if str(group.args[0]).strip('"') == cell.name:
@@ -239,7 +247,7 @@ def unseen_offsets(sweeper, cell, results, libraries):
         early = runs[1]["tcq"] - runs[0]["tcq"]
         late = runs[3]["tcq"] - runs[2]["tcq"]
         finding.extra["bracket"] = [early, late]
-        if early < -1 < late:
+        if straddles(early, late):
             finding.passed = True
             finding.detail = (f"local fit {finding.measured:.3f} ps away, but slope {early:.3f} at "
                               f"-{OFFSET_LIMIT_PS:g} ps and {late:.3f} at +{OFFSET_LIMIT_PS:g} ps straddle -1, error ps under")

@@ -93,3 +93,47 @@ def test_presence_misses_a_dropped_table():
     assert len(found) == 1
     assert not found[0].passed
     assert found[0].method == "slope" and found[0].timing_type == "hold_rising"
+
+
+# unreadable inputs of the checks
+def test_library_tables_missing_file_fails(tmp_path):
+    from olflopwindow.cells import get_cell
+    from olflopwindow.verify import VerifyError, library_tables
+    with pytest.raises(VerifyError):
+        library_tables(tmp_path / "absent.lib", get_cell("sky130_fd_sc_hd__dfrtp_4"))
+
+
+def test_library_tables_garbled_file_fails(tmp_path):
+    from olflopwindow.cells import get_cell
+    from olflopwindow.verify import VerifyError, library_tables
+    path = tmp_path / "garbled.lib"
+    path.write_text("library (broken) {\n  cell (sky130_fd_sc_hd__dfrtp_4) {\n    area : \n")
+    with pytest.raises(VerifyError):
+        library_tables(path, get_cell("sky130_fd_sc_hd__dfrtp_4"))
+
+
+def test_library_tables_without_the_cell_fails(tmp_path):
+    from olflopwindow.cells import get_cell
+    from olflopwindow.verify import VerifyError, library_tables
+    path = tmp_path / "other.lib"
+    path.write_text("library (other) {\n  cell (sky130_fd_sc_hd__other_1) {\n    area : 1.0;\n  }\n}\n")
+    with pytest.raises(VerifyError):
+        library_tables(path, get_cell("sky130_fd_sc_hd__dfrtp_4"))
+
+
+def test_garbled_results_fail(tmp_path):
+    from olflopwindow.sweep import load_results, results_path
+    path = results_path(tmp_path, "cabin", "sky130_fd_sc_hd__dfrtp_4")
+    path.parent.mkdir(parents=True)
+    path.write_text('{"cell": "sky130_fd_sc_hd__dfrtp_4", "points": [')
+    with pytest.raises(SweepError):
+        load_results(tmp_path, "cabin", "sky130_fd_sc_hd__dfrtp_4")
+
+
+# fresh slopes either side of the 2 ps limit
+def test_straddle_just_past_each_side():
+    from olflopwindow.verify import straddles
+    assert straddles(-1.001, -0.999)
+    assert not straddles(-0.999, -0.998)
+    assert not straddles(-1.002, -1.001)
+    assert not straddles(-0.999, -1.001)
