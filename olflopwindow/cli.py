@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import cells as cellmod
+from . import netlists
 from .kit import KitError, load_kit
 from .uses import UseError, get_use
 
@@ -36,6 +37,17 @@ def _use(kit, name, uses_file):
     return use
 
 
+def _netlist_kind(args):
+    try:
+        return netlists.check_kind(args.netlist)
+    except netlists.NetlistError as error:
+        raise UseError(str(error)) from error
+
+
+def _netlist(kit, cell, args):
+    return netlists.prepare(kit, cell.name, args.build, _netlist_kind(args), args.signoff_config)
+
+
 def _runner(args):
     from .spice import Runner
     from .sweep import progress_line
@@ -49,14 +61,23 @@ def cmd_sweep(args):
     kit = load_kit(args.kit)
     use = _use(kit, args.use, args.uses)
     methods = _methods(args.methods)
+    kind = _netlist_kind(args)
     cells = cellmod.select([c.strip() for c in args.cells.split(",")] if args.cells != "all" else "all")
+    grids = {cell.name: load_grid(cell.name, use.name) for cell in cells}
+    chosen = {cell.name: _netlist(kit, cell, args) for cell in cells}
     runner = _runner(args)
     failed = 0
     for cell in cells:
-        grid = load_grid(cell.name, use.name)
-        stored = characterise(kit, use, cell, grid, methods, args.build, runner)
-        print(f"{cell.name} at {use.name}: {runner.ran} decks run, {runner.cached} from the cache")
-        table = write_csv(stored, results_path(args.build, use.name, cell.name).with_suffix(".inputs.csv"))
+        grid = grids[cell.name]
+        netlist = chosen[cell.name]
+        print(f"{cell.name}: {netlist.describe()}")
+        stored = characterise(kit, use, cell, grid, methods, args.build, runner, netlist)
+        priming = stored["priming"]
+        print(f"{cell.name} at {use.name}: relaxed t_CQ {max(stored['probe_tcq'].values()):.1f} ps, priming "
+              f"pulse {priming['width']:g} ps, quiet time {priming['quiet']:g} ps")
+        print(f"{cell.name} at {use.name}: {runner.ran} decks run ({runner.runs} runs, {runner.void} void), "
+              f"{runner.cached} from the cache")
+        table = write_csv(stored, results_path(args.build, use.name, cell.name, kind).with_suffix(".inputs.csv"))
         print("method    input  setup ps  hold ps  t_pcq ps  t_ccq ps  t_DQ ps   (clock and data slew "
               f"{grid.clock[0]:g} ns)")
         for row in table:
@@ -83,15 +104,18 @@ def cmd_verify(args):
     for check in checks:
         if check not in ("offsets", "slews", "definition"):
             raise UseError(f"unknown check {check}; the checks are offsets, slews and definition")
+    kind = _netlist_kind(args)
     runner = _runner(args)
-    return verify_use(kit, use, args.build, runner, args.report, checks)
+    code = verify_use(kit, use, args.build, runner, args.report, checks, kind, args.signoff_config)
+    print(f"verify: {runner.runs} runs, {runner.void} void", file=sys.stderr)
+    return code
 
 
 def cmd_liberty(args):
     from .write import write_use
     kit = load_kit(args.kit)
     use = _use(kit, args.use, args.uses)
-    for path in write_use(kit, use, args.build, Path(args.output)):
+    for path in write_use(kit, use, args.build, Path(args.output), _netlist_kind(args)):
         print(f"wrote {path}")
     return 0
 
@@ -102,12 +126,18 @@ def cmd_scan(args):
     use = _use(kit, args.use, args.uses)
     cell = cellmod.select([args.cell])[0]
     values = [float(v) for v in args.values.split(",")]
-    scan_axis(kit, use, cell, args.axis, values, args.fixed, args.build, _runner(args))
+    netlist = _netlist(kit, cell, args)
+    scan_axis(kit, use, cell, args.axis, values, args.fixed, args.build, _runner(args), netlist)
     return 0
 
 
 def cmd_not_built(args):
     raise NotBuilt(f"command {args.command} is not built yet")
+
+
+def netlist_option(command):
+    command.add_argument("--netlist", default=netlists.DEFAULT,
+                         help="extracted (the layout with capacitance, the default) or plain (the schematic)")
 
 
 def parser():
@@ -116,6 +146,8 @@ def parser():
     top.add_argument("--build", default="build")
     top.add_argument("--uses", default=None, help="TOML file of more uses")
     top.add_argument("--workers", type=int, default=None)
+    top.add_argument("--signoff-config", default=netlists.SIGNOFF_CONFIG,
+                     help="configuration that signoff extract reads for --netlist extracted")
     commands = top.add_subparsers(dest="command", required=True)
 
     sweep = commands.add_parser("sweep", help="run the simulations of cells at a use")
@@ -124,17 +156,20 @@ def parser():
     sweep.add_argument("--methods", default="slope,passfail")
     sweep.add_argument("--keep-going", action="store_true",
                        help="exit 0 when slope points have no value; their tables are left out")
+    netlist_option(sweep)
     sweep.set_defaults(run=cmd_sweep)
 
     verify = commands.add_parser("verify", help="accuracy and definition checks on the swept results")
     verify.add_argument("--use", default="cabin")
     verify.add_argument("--report", default=None, help="also write the findings to this file")
     verify.add_argument("--checks", default="offsets,slews,definition")
+    netlist_option(verify)
     verify.set_defaults(run=cmd_verify)
 
     liberty = commands.add_parser("liberty", help="write one library per method")
     liberty.add_argument("--use", default="cabin")
     liberty.add_argument("-o", "--output", default="build/lib")
+    netlist_option(liberty)
     liberty.set_defaults(run=cmd_liberty)
 
     scan = commands.add_parser("scan", help="passfail and slope along one slew axis, to choose a grid")
@@ -143,6 +178,7 @@ def parser():
     scan.add_argument("--axis", choices=("clock_slew", "data_slew"), required=True)
     scan.add_argument("--values", required=True, help="slews along the axis, ns")
     scan.add_argument("--fixed", type=float, default=0.01, help="slew on the other axis, ns")
+    netlist_option(scan)
     scan.set_defaults(run=cmd_scan)
 
     for name in ("paths", "report"):
@@ -167,7 +203,8 @@ def main(argv=None):
         from .spice import SpiceError
         from .sweep import SweepError
         from .tables import GridError
-        if isinstance(error, (SpiceError, SweepError, GridError)):
+        from .verify import VerifyError
+        if isinstance(error, (SpiceError, SweepError, GridError, netlists.NetlistError, VerifyError)):
             print(f"olflopwindow: {error}", file=sys.stderr)
             return 1
         raise

@@ -1,7 +1,7 @@
 """Constraint decks for one cell, use and chunk of runs."""
 
+import math
 from dataclasses import dataclass
-from pathlib import Path
 
 from . import cells as cellmod
 from .spice import render
@@ -17,22 +17,62 @@ CASE_ORDER = list(CASES)
 
 RAMP = 1 / 0.6          # full ramp over the 20 to 80% slew
 PRIME_SLEW_PS = 10.0
+PRIME_AT_PS = 100.0
+PRIME_TCQ = 3.0         # priming pulse and settling window, in relaxed t_CQ
+# The quiet time is twice the pulse. t_CQ creeps up for tens of ns after the pulse's falling edge, and
+# with a quiet time of 3 t_CQ a priming 2 ns earlier moved the relaxed t_CQ of extracted dfrtp_4 by
+# 0.10 ps at cabin and 0.14 ps at underhood.
+QUIET_SPANS = 2
+PROBE_PS = 3000.0       # priming pulse and quiet time of the probe that measures the relaxed t_CQ
+QUIET_WINDOW_PS = 100.0
+FINE_FROM_PS = 300.0    # the maximum step holds from this long before tp
+QUIET_MOVE = 0.01       # share of the supply Q may move in the quiet window
 SETTLE_PS = 1000.0
-TSTEP = "5p"
+COARSE_TSTEP_PS = 5.0
+FINE_TSTEP_PS = 1.0
 QLOAD_PF = 0.005
 RESOLUTION_PS = 0.1
+COARSE_RESOLUTION_PS = 0.1
+FINE_MARGIN_PS = 0.14
 NUDGE_PS = 0.03
 COARSE_STEP_PS = 50.0
 SEEDED_STEP_PS = 8.0
 MAX_SEARCH_RUNS = 48
 
-PER_RUN = ("x cr dr d0 d1 d2 kind tc t1 t2 stop tci tcf t1i t1f t2i t2f stops tw tend tcq xm qpre qend "
-           "ncross exc cap valid").split()
+PER_RUN = ("x ts cr dr d0 d1 d2 kind tc t1 t2 stop tci tcf t1i t1f t2i t2f stops tsteps tpause tw tq tend tcq xm qpre "
+           "qmove qend ncross exc cap valid").split()
+
+
+@dataclass(frozen=True)
+class Priming:
+    """The priming clock pulse, the quiet time between it and the measured edge, and the time Q is
+    given to settle after the measured edge, in ps."""
+
+    width: float
+    quiet: float
+    settle: float
+
+    @classmethod
+    def from_tcq(cls, relaxed_tcq):
+        # rounded up to 10 ps, so the decks do not change with the last digits of the probe
+        span = math.ceil(PRIME_TCQ * relaxed_tcq / 10.0) * 10.0
+        return cls(span, QUIET_SPANS * span, max(span, SETTLE_PS))
+
+    def times(self):
+        """Clock corners of the pulse, and tp, the first moment the measured edge or D may move."""
+        ramp = PRIME_SLEW_PS * RAMP
+        rise = PRIME_AT_PS
+        fall = rise + ramp + self.width
+        return {"prime_rise": rise, "prime_high": rise + ramp, "prime_fall": fall, "prime_low": fall + ramp,
+                "tp": float(math.ceil(fall + ramp + self.quiet))}
+
+
+PROBE = Priming(PROBE_PS, PROBE_PS, PROBE_PS)
 
 
 @dataclass(frozen=True)
 class Point:
-    """One search or run: a transition case at a clock and data slew (ns), and an offset (ps).
+    """One search or run: a transition case at a clock and data slew (ns), an offset and a time step (ps).
 
     A search with a bracket (top, bottom) starts there instead of at the relaxed offset.
     """
@@ -42,20 +82,15 @@ class Point:
     data_slew: float
     offset: float = 0.0
     bracket: tuple = None
+    step: float = COARSE_TSTEP_PS
 
 
-def netlist_file(kit, cell, build):
-    """The kit's subcircuit in a file of its own, named as the run folders see it."""
-    path = Path(build) / "netlists" / f"{cell.name}.spice"
-    text = kit.subckt(cell.name) + "\n"
-    if not path.is_file() or path.read_text() != text:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-    # run folders sit at build/runs/workerN, and a relative path keeps the deck hash the same in a copy
-    return f"../../netlists/{cell.name}.spice"
+def relaxed_offset(point):
+    """D finishes its ramp 500 ps before the clock ramp begins."""
+    return 500 + point.clock_slew * 1000 * RAMP / 2 + point.data_slew * 1000 * RAMP / 2
 
 
-def _ports(kit, cell):
+def ports(kit, cell):
     head = kit.subckt(cell.name).splitlines()[0].split()
     return head[2:]
 
@@ -67,8 +102,8 @@ def _vector(name, values):
     return lines
 
 
-def _setup(use, points, with_offsets):
-    lines = ["let runs = 0", "let tp = 600", f"let settle = {SETTLE_PS:g}",
+def _setup(use, points, with_offsets, priming):
+    lines = ["let runs = 0", f"let tp = {priming.times()['tp']:.9g}", f"let settle = {priming.settle:g}",
              f"let vdd = {use.vdd:.6g}", f"let vh = {use.vdd / 2:.6g}"]
     lines += [f"let {name} = 0" for name in PER_RUN + ["bracket"]]
     lines += [f"let {'nlist' if with_offsets else 'nsearch'} = {len(points)}"]
@@ -79,6 +114,7 @@ def _setup(use, points, with_offsets):
     lines += _vector("s_case", [CASE_ORDER.index(p.case) for p in points])
     if with_offsets:
         lines += _vector("s_x", [p.offset for p in points])
+        lines += _vector("s_ts", [p.step for p in points])
     else:
         lines += _vector("prev", [-1e9] * len(CASES))
         lines += _vector("s_top", [p.bracket[0] if p.bracket else -1e9 for p in points])
@@ -86,20 +122,27 @@ def _setup(use, points, with_offsets):
     return "\n".join(lines)
 
 
-def constraint_deck(kit, use, cell, build, points, search, title):
+def constraint_deck(kit, use, cell, netlist, priming, points, search, title):
     """A search deck (passfail bisection per point) or a list deck (one run per point)."""
-    ports = _ports(kit, cell)
-    inst, sources = cellmod.instance(cell, ports)
-    run = render("run.sp", {"tstep": TSTEP})
+    inst, sources = cellmod.instance(cell, ports(kit, cell))
+    run = render("run.sp", {"quiet_window": f"{QUIET_WINDOW_PS:g}", "quiet_move": f"{QUIET_MOVE:g}",
+                            "fine_from": f"{FINE_FROM_PS:g}"})
     run = "\n".join("  " + line if line.strip() else line for line in run.splitlines())
-    values = {"setup": _setup(use, points, not search), "run": run}
+    values = {"setup": _setup(use, points, not search, priming), "run": run}
     if search:
-        values.update(resolution=RESOLUTION_PS, nudge=NUDGE_PS, coarse_step=COARSE_STEP_PS,
+        values.update(resolution=RESOLUTION_PS, coarse_resolution=COARSE_RESOLUTION_PS,
+                      fine_margin=FINE_MARGIN_PS, coarse_tstep=f"{COARSE_TSTEP_PS:g}",
+                      fine_tstep=f"{FINE_TSTEP_PS:g}", nudge=NUDGE_PS, coarse_step=COARSE_STEP_PS,
                       seeded_step=SEEDED_STEP_PS, max_runs=MAX_SEARCH_RUNS)
     control = render("search.sp" if search else "list.sp", values)
+    times = priming.times()
+    clock = {name: f"{value:.9g}" for name, value in times.items() if name != "tp"}
+    # starting values that keep the time points increasing; every run sets its own
+    clock.update(tci=f"{times['tp'] + 2000:.9g}", t1i=f"{times['tp'] + 1000:.9g}",
+                 t2i=f"{times['tp'] + 9000:.9g}")
     return render("constraint.sp", {
         "title": title, "models_lib": kit.models_lib, "process": use.process,
-        "netlist": netlist_file(kit, cell, build), "temperature": f"{use.temperature:g}",
-        "vdd": f"{use.vdd:.6g}", "prime_ramp": f"{PRIME_SLEW_PS * RAMP:.6g}",
+        "netlist": netlist.include, "temperature": f"{use.temperature:g}",
+        "vdd": f"{use.vdd:.6g}", **clock,
         "side_sources": sources, "instance": inst, "qload": f"{QLOAD_PF * 1e3:g}f",
         "control": control})

@@ -163,7 +163,7 @@ def cell_group(model, facts, templates):
     return Group("cell", [quoted(model.name)], attributes=attributes, groups=groups)
 
 
-def build_library(kit, use, method, cells, comments=()):
+def build_library(kit, use, method, cells, comments=(), name=None):
     header = kit.header()
     templates = Templates()
     cell_groups = [cell_group(model, kit.cell(model.name), templates) for model in cells]
@@ -195,12 +195,12 @@ def build_library(kit, use, method, cells, comments=()):
         copy.deepcopy(header.normalized_driver_waveform),
         *cell_groups,
     ]
-    return Group("library", [f"{GENERATOR}_{method}_{use.name}"],
+    return Group("library", [name or f"{GENERATOR}_{method}_{use.name}"],
                  attributes=attributes, groups=groups)
 
 
-def write_library(path, kit, use, method, cells, comments=()):
-    library = build_library(kit, use, method, cells, comments)
+def write_library(path, kit, use, method, cells, comments=(), name=None):
+    library = build_library(kit, use, method, cells, comments, name)
     Path(path).write_text(str(library) + "\n")
     return Path(path)
 

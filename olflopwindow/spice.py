@@ -186,6 +186,8 @@ class Runner:
         self._slots = list(range(self.workers))
         self.ran = 0
         self.cached = 0
+        self.runs = 0
+        self.void = 0
 
     def _folder(self):
         folder = self.build / "runs" / f"worker{self._local.slot}"
@@ -235,6 +237,8 @@ class Runner:
             path.write_text(json.dumps({"name": name, "log": log}))
         with self._lock:
             self.ran += 1
+            self.runs += len(result.runs)
+            self.void += sum(run.void for run in result.runs)
         return result, False
 
     def run_many(self, decks):

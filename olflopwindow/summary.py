@@ -10,8 +10,8 @@ class SummaryError(Exception):
     pass
 
 
-def tcq_at(record, offset):
-    for x, tcq in record["samples"]:
+def tcq_at(record, offset, key="samples"):
+    for x, tcq in record.get(key, []):
         if abs(x - offset) < 1e-6:
             return tcq
     raise SummaryError(f"{record['case']} at {record['clock_slew']:g}/{record['data_slew']:g} ns: "
@@ -22,7 +22,7 @@ def setup_point(record, method):
     """(setup or hold offset, t_CQ there) by one method, in ps."""
     if method == "passfail":
         offset = record["passfail"]["passing"]
-        return offset, tcq_at(record, offset)
+        return offset, tcq_at(record, offset, "fine_samples")
     entry = record.get(method)
     if not entry or entry.get("error") or entry.get("value") is None:
         return None, None

@@ -1,14 +1,17 @@
 """Offset sweeps per transition and slew point, clock-to-Q runs and pin charge."""
 
 import json
+import math
 import sys
 import time
 from dataclasses import asdict
 from pathlib import Path
 
 from . import cells as cellmod
-from .decks_build import (CASE_ORDER, NUDGE_PS, PRIME_SLEW_PS, QLOAD_PF, RAMP, Point, constraint_deck,
-                          netlist_file)
+from . import netlists
+from .decks_build import (CASE_ORDER, COARSE_TSTEP_PS, NUDGE_PS, PRIME_SLEW_PS, PROBE, QLOAD_PF,
+                          QUIET_MOVE, QUIET_WINDOW_PS, RAMP, Point, Priming, constraint_deck, ports,
+                          relaxed_offset)
 from .methods import passfail, slope
 from .spice import render
 
@@ -40,35 +43,59 @@ def _chunks(items, size):
     return [items[k:k + size] for k in range(0, len(items), size)]
 
 
-def results_path(build, use, cell):
-    return Path(build) / "results" / use / f"{cell}.json"
+def results_path(build, use, cell, netlist=netlists.DEFAULT):
+    return Path(build) / "results" / use / netlist / f"{cell}.json"
 
 
-def load_results(build, use, cell):
-    path = results_path(build, use, cell)
+def load_results(build, use, cell, netlist=netlists.DEFAULT):
+    path = results_path(build, use, cell, netlist)
     if not path.is_file():
-        raise SweepError(f"no results for {cell} at {use} in {path.parent}; run "
-                         f"'olflopwindow sweep --cells {cell} --use {use}' first")
+        raise SweepError(f"no results for {cell} at {use} on the {netlist} netlist in {path.parent}; run "
+                         f"'olflopwindow sweep --cells {cell} --use {use} --netlist {netlist}' first")
     try:
-        return json.loads(path.read_text())
+        stored = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise SweepError(f"{path}: {error}") from error
+    kind = (stored.get("netlist") or {}).get("kind")
+    if kind != netlist:
+        raise SweepError(f"{path} holds results of the {kind} netlist, not the {netlist} one")
+    return stored
 
 
 class Sweeper:
     """Runs the decks of one cell at one use and gathers what the methods need."""
 
-    def __init__(self, kit, use, cell, build, runner):
+    def __init__(self, kit, use, cell, build, runner, netlist, priming=None):
         self.kit, self.use, self.cell = kit, use, cell
         self.build = Path(build)
         self.runner = runner
-        self.tag = f"{cell.short}_{use.name}"
+        self.netlist = netlist
+        self.priming = priming
+        self.tag = f"{cell.short}_{use.name}{netlists.suffix(netlist.kind)}"
 
-    def _decks(self, chunks, search, label):
+    def _decks(self, chunks, search, label, priming=None):
+        priming = priming or self.priming
+        if priming is None:
+            raise SweepError("the priming is not sized yet; the probe step runs first")
         return [(f"{self.tag}_{label}{number}",
-                 constraint_deck(self.kit, self.use, self.cell, self.build, chunk, search,
-                                 f"{self.cell.name} {self.use.name} {label} {number}"))
+                 constraint_deck(self.kit, self.use, self.cell, self.netlist, priming, chunk, search,
+                                 f"{self.cell.name} {self.use.name} {self.netlist.kind} {label} {number}"))
                 for number, chunk in enumerate(chunks)]
+
+    # relaxed t_CQ, which sizes the priming pulse and the quiet time
+    def probe(self):
+        clock = PRIME_SLEW_PS / 1000
+        points = [Point(case, clock, clock) for case in ("DR-QR", "DF-QF")]
+        points = [Point(p.case, p.clock_slew, p.data_slew, relaxed_offset(p)) for p in points]
+        measured = self.offsets(points, "probe", PROBE)
+        delays = {}
+        for point, values in measured.items():
+            if values.get("cap") != 1:
+                raise SweepError(f"{self.tag}: the relaxed {point.case} run with a {PROBE.width:g} ps priming "
+                                 "pulse did not capture")
+            delays[point.case] = values["tcq"]
+        self.priming = Priming.from_tcq(max(delays.values()))
+        return delays
 
     # passfail search
     def search(self, points, label="search", tolerate=()):
@@ -98,21 +125,24 @@ class Sweeper:
                     raise SweepError(f"deck {name}: no result for {point.case} at {point.clock_slew:g}/"
                                      f"{point.data_slew:g} ns")
                 bound = passfail.boundary(result.results[index])
-                samples = [(run.values["x"], run.values["tcq"]) for run in runs
-                           if not run.void and run.values.get("cap") == 1]
+                passing = [run for run in runs if not run.void and run.values.get("cap") == 1]
+                samples = [(run.values["x"], run.values["tcq"]) for run in passing
+                           if run.values["ts"] == COARSE_TSTEP_PS]
+                fine = [(run.values["x"], run.values["tcq"]) for run in passing
+                        if run.values["ts"] != COARSE_TSTEP_PS]
                 found[point] = {"bound": bound, "relaxed_tcq": runs[0].values["tcq"] if runs else None,
-                                "samples": samples, "void": sum(run.void for run in runs)}
+                                "samples": samples, "fine": fine, "void": sum(run.void for run in runs)}
         return found
 
     # fixed offsets, with one nudged retry of void runs
-    def offsets(self, points, label):
+    def offsets(self, points, label, priming=None):
         if not points:
             return {}
-        measured = self._list(points, label)
+        measured = self._list(points, label, priming)
         void = [point for point in points if measured[point] is None]
         if void:
-            nudged = [Point(p.case, p.clock_slew, p.data_slew, p.offset + NUDGE_PS) for p in void]
-            again = self._list(nudged, label + "_retry")
+            nudged = [Point(p.case, p.clock_slew, p.data_slew, p.offset + NUDGE_PS, step=p.step) for p in void]
+            again = self._list(nudged, label + "_retry", priming)
             for point, retry in zip(void, nudged):
                 if again[retry] is None:
                     raise SweepError(f"{label}: run of {point.case} at offset {point.offset:.3f} ps was void "
@@ -120,9 +150,9 @@ class Sweeper:
                 measured[point] = again[retry]
         return measured
 
-    def _list(self, points, label):
+    def _list(self, points, label, priming=None):
         chunks = _chunks(list(points), RUNS_PER_DECK)
-        decks = self._decks(chunks, False, label)
+        decks = self._decks(chunks, False, label, priming)
         measured = {}
         for chunk, (result, _cached) in zip(chunks, self.runner.run_many(decks)):
             by_item = {run.item: run for run in result.runs}
@@ -198,8 +228,12 @@ class Sweeper:
     def delays(self, slews, loads, label="delay"):
         pairs = [(s, c) for s in slews for c in loads]
         chunks = _chunks(pairs, DELAYS_PER_DECK)
-        ports = self.kit.subckt(self.cell.name).splitlines()[0].split()[2:]
-        inst, sources = cellmod.instance(self.cell, ports)
+        inst, sources = cellmod.instance(self.cell, ports(self.kit, self.cell))
+        if self.priming is None:
+            raise SweepError("the priming is not sized yet; the probe step runs first")
+        clock = self.priming.times()
+        # the quiet time before the first measured edge is the whole window, for the heaviest load
+        start = clock["prime_low"] + max(self.priming.quiet, DELAY_WINDOW_PS)
         decks = []
         for number, chunk in enumerate(chunks):
             size = max(len(chunk), 2)
@@ -209,9 +243,15 @@ class Sweeper:
             text = render("delay.sp", {
                 "title": f"{self.cell.name} {self.use.name} clock to Q {number}",
                 "models_lib": self.kit.models_lib, "process": self.use.process,
-                "netlist": netlist_file(self.kit, self.cell, self.build),
+                "netlist": self.netlist.include,
                 "temperature": f"{self.use.temperature:g}", "vdd": f"{self.use.vdd:.6g}",
                 "prime_ramp": f"{PRIME_SLEW_PS * RAMP:.6g}", "side_sources": sources, "instance": inst,
+                **{name: f"{clock[name]:.6g}" for name in ("prime_rise", "prime_high", "prime_fall", "prime_low")},
+                "d_rise": f"{clock['prime_low'] + 200:.6g}",
+                "d_high": f"{clock['prime_low'] + 200 + PRIME_SLEW_PS * RAMP:.6g}",
+                "ta": f"{math.floor(start) + 1000}", "tf": f"{math.floor(start) + 6000}",
+                "tb": f"{math.floor(start) + 11000}",
+                "tp": f"{start:.6g}", "quiet_window": f"{QUIET_WINDOW_PS:g}", "quiet_move": f"{QUIET_MOVE:g}",
                 "window": f"{DELAY_WINDOW_PS:g}", "setup": "\n".join(setup), "tstep": DELAY_TSTEP})
             decks.append((f"{self.tag}_{label}{number}", text))
         tables = {name: {} for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
@@ -228,8 +268,8 @@ class Sweeper:
 
     # input pin charge over swing
     def capacitance(self):
-        ports = self.kit.subckt(self.cell.name).splitlines()[0].split()[2:]
-        inputs = [p for p in ports if p not in cellmod.SUPPLIES and p not in self.cell.outputs]
+        names = ports(self.kit, self.cell)
+        inputs = [p for p in names if p not in cellmod.SUPPLIES and p not in self.cell.outputs]
         ramp = PIN_SLEW_NS * 1000 * RAMP
         rest = {pin: 0 for pin in inputs}
         rest.update(self.cell.held)
@@ -262,7 +302,7 @@ class Sweeper:
             points = " ".join(f"{time_ps:.6g}p {{{lvl}*vdd}}" for time_ps, lvl in waves[pin])
             sources.append(f"vin_{node} {node} 0 pwl({points})")
         inst_nodes = []
-        for port in ports:
+        for port in names:
             if port in cellmod.SUPPLIES:
                 inst_nodes.append(cellmod.SUPPLIES[port])
             elif port in nodes:
@@ -276,7 +316,7 @@ class Sweeper:
             report.append(f"c{k}=$&c{k}")
         text = render("pins.sp", {
             "title": f"{self.cell.name} {self.use.name} pin charge", "models_lib": self.kit.models_lib,
-            "process": self.use.process, "netlist": netlist_file(self.kit, self.cell, self.build),
+            "process": self.use.process, "netlist": self.netlist.include,
             "temperature": f"{self.use.temperature:g}", "vdd": f"{self.use.vdd:.6g}",
             "sources": "\n".join(sources), "instance": " ".join(inst_nodes + [self.cell.name]),
             "tstep": "5p", "stop": f"{stop:.6g}", "measures": "\n".join(measures), "report": " ".join(report)})
@@ -308,9 +348,10 @@ def pin_capacitance(windows, values):
     return caps
 
 
-def characterise(kit, use, cell, grid, methods, build, runner):
-    """The whole sweep of one cell at one use; returns the stored results."""
-    sweeper = Sweeper(kit, use, cell, build, runner)
+def characterise(kit, use, cell, grid, methods, build, runner, netlist):
+    """The whole sweep of one cell at one use on one netlist; returns the stored results."""
+    sweeper = Sweeper(kit, use, cell, build, runner, netlist)
+    probe = sweeper.probe()
     points = [Point(case, cs, ds) for case in CASE_ORDER for cs in grid.clock for ds in grid.data]
     searched = sweeper.search(points)
     slopes = sweeper.slope(searched) if "slope" in methods else {}
@@ -329,23 +370,35 @@ def characterise(kit, use, cell, grid, methods, build, runner):
             record["slope"] = {"value": entry["estimate"], "tcq": entry.get("tcq"), "rounds": entry["rounds"],
                                "settled": entry["settled"], "error": entry["error"]}
         record["samples"] = sorted([x, t] for x, t in samples.items())
-        record["tccq"] = least_delay(samples)
+        record["fine_samples"] = sorted([x, t] for x, t in found["fine"])
+        record["tccq"] = least_delay(samples | dict(found["fine"]))
         records.append(record)
 
     stored = {"cell": cell.name, "use": asdict(use) | {"extrapolated": use.extrapolated},
+              "netlist": netlist.identity(), "priming": asdict(sweeper.priming), "probe_tcq": probe,
               "ngspice": runner.version, "methods": sorted(methods), "qload_pf": QLOAD_PF,
               "grid": {"clock_slew": list(grid.clock), "data_slew": list(grid.data),
                        "slew": list(grid.slew), "load": list(grid.load)},
               "points": records, "delay": delay, "capacitance": caps}
-    path = results_path(build, use.name, cell.name)
+    path = results_path(build, use.name, cell.name, netlist.kind)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(stored, indent=1))
     return stored
 
 
-def scan_axis(kit, use, cell, axis, values, fixed, build, runner):
+def sweeper_for(kit, use, cell, build, runner, netlist, results):
+    """A sweeper with the netlist and priming that made the stored results."""
+    if results["netlist"] != netlist.identity():
+        raise SweepError(f"{cell.name} at {use.name}: the stored results were made on netlist "
+                         f"{results['netlist']}, but the {netlist.kind} netlist is now "
+                         f"sha256 {netlist.digest[:12]}; run the sweep again")
+    return Sweeper(kit, use, cell, build, runner, netlist, Priming(**results["priming"]))
+
+
+def scan_axis(kit, use, cell, axis, values, fixed, build, runner, netlist):
     """Passfail and slope at dense slews along one axis, stored for choosing the grid."""
-    sweeper = Sweeper(kit, use, cell, build, runner)
+    sweeper = Sweeper(kit, use, cell, build, runner, netlist)
+    sweeper.probe()
     if axis == "clock_slew":
         points = [Point(case, v, fixed) for case in CASE_ORDER for v in values]
     else:
@@ -358,10 +411,11 @@ def scan_axis(kit, use, cell, axis, values, fixed, build, runner):
         rows.append({"case": point.case, "clock_slew": point.clock_slew, "data_slew": point.data_slew,
                      "passfail": searched[point]["bound"].passing, "slope": entry["estimate"],
                      "slope_error": entry["error"]})
-    path = Path(build) / "scan" / use.name / f"{cell.name}.{axis}.json"
+    path = Path(build) / "scan" / use.name / netlist.kind / f"{cell.name}.{axis}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"axis": axis, "fixed": fixed, "ngspice": runner.version, "rows": rows},
-                               indent=1))
+    path.write_text(json.dumps({"axis": axis, "fixed": fixed, "ngspice": runner.version,
+                                "netlist": netlist.identity(), "priming": asdict(sweeper.priming),
+                                "rows": rows}, indent=1))
     for row in rows:
         print(f"{row['case']} clock {row['clock_slew']:g} data {row['data_slew']:g}: passfail "
               f"{row['passfail']:.3f} ps, slope {row['slope'] if row['slope'] is None else round(row['slope'], 3)}"

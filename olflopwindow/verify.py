@@ -8,9 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cellmod
-from .decks_build import CASES, CASE_ORDER, Point
+from . import netlists
+from .decks_build import CASES, CASE_ORDER, FINE_TSTEP_PS, Point
 from .liberty import read_library, table_from_group
-from .sweep import Sweeper, load_results
+from .sweep import load_results, sweeper_for
 from .tables import interpolate, off_grid
 
 OFFSET_LIMIT_PS = 2.0
@@ -20,7 +21,7 @@ SLEW_LIMIT_PS = 2.0
 BRACKET_PS = (1.9137, 1.8763)
 SHIFT_PS = 0.137
 SHIFTED_STEP_PS = 1.07
-PASSFAIL_EARLY_PS = 0.5
+PASSFAIL_EARLY_PS = 0.1
 DEFINITION_STEP_PS = 1.0
 
 
@@ -113,15 +114,21 @@ def _table_key(case):
     return f"{facts['timing_type']}_rising", facts["table"]
 
 
-def verify_use(kit, use, build, runner, report_path=None, checks=("offsets", "slews", "definition")):
+def summary_path(build, use, kind):
+    return Path(build) / "verify" / f"{use}{netlists.suffix(kind)}.json"
+
+
+def verify_use(kit, use, build, runner, report_path=None, checks=("offsets", "slews", "definition"),
+               kind=netlists.DEFAULT, config=netlists.SIGNOFF_CONFIG):
     findings = []
     output = Path(build) / "lib"
     for cell in [c for c in cellmod.CELLS.values() if c.built]:
-        results = load_results(build, use.name, cell.name)
-        sweeper = Sweeper(kit, use, cell, build, runner)
+        results = load_results(build, use.name, cell.name, kind)
+        netlist = netlists.prepare(kit, cell.name, build, kind, config)
+        sweeper = sweeper_for(kit, use, cell, build, runner, netlist, results)
         libraries = {}
         for method in results["methods"]:
-            path = output / f"olflopwindow_{method}_{use.name}.lib"
+            path = output / f"olflopwindow_{method}_{use.name}{netlists.suffix(kind)}.lib"
             libraries[method] = library_tables(path, cell)
         findings += presence(cell, libraries)
         if "offsets" in checks:
@@ -137,13 +144,13 @@ def verify_use(kit, use, build, runner, report_path=None, checks=("offsets", "sl
         finding.passed = bool(finding.passed)
         finding.measured = float(finding.measured)
         finding.limit = float(finding.limit)
-    summary = {"use": use.name, "checks": list(checks), "findings": [f.__dict__ for f in findings],
-               "misses": [f.__dict__ for f in misses]}
+    summary = {"use": use.name, "netlist": kind, "checks": list(checks),
+               "findings": [f.__dict__ for f in findings], "misses": [f.__dict__ for f in misses]}
     for check in checks:
         found = worst(findings, check)
         summary[f"worst_{check}"] = None if found is None else {
             "item": found.item, "method": found.method, "error": found.measured, "limit": found.limit}
-    path = Path(build) / "verify" / f"{use.name}.json"
+    path = summary_path(build, use.name, kind)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(summary, indent=1))
     if report_path:
@@ -318,10 +325,11 @@ def definitions(sweeper, cell, libraries):
             value = table.values[i, j] * 1000
             base = Point(case, float(table.index_1[i]), float(table.index_2[j]))
             if method == "passfail":
-                offsets = (value, value - PASSFAIL_EARLY_PS)
+                wanted = [Point(base.case, base.clock_slew, base.data_slew, o, step=FINE_TSTEP_PS)
+                          for o in (value, value - PASSFAIL_EARLY_PS)]
             else:
-                offsets = (value - DEFINITION_STEP_PS, value, value + DEFINITION_STEP_PS)
-            wanted = [Point(base.case, base.clock_slew, base.data_slew, o) for o in offsets]
+                wanted = [Point(base.case, base.clock_slew, base.data_slew, o)
+                          for o in (value - DEFINITION_STEP_PS, value, value + DEFINITION_STEP_PS)]
             plan.append((method, key, base, value, wanted))
             runs += wanted
     measured = sweeper.offsets(runs, "definition")

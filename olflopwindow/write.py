@@ -8,11 +8,13 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cellmod
+from . import netlists
 from .decks_build import CASES
 from .liberty import write_library
 from .methods import passfail
 from .model import CellModel, ConstraintArc, DelayArc, Table
 from .sweep import load_results
+from .verify import summary_path
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -89,8 +91,8 @@ def cell_model(results, cell, method, excluded=()):
     return model, missing
 
 
-def verify_report(build, use):
-    path = Path(build) / "verify" / f"{use}.json"
+def verify_report(build, use, kind):
+    path = summary_path(build, use, kind)
     if not path.is_file():
         return None
     return json.loads(path.read_text())
@@ -104,12 +106,12 @@ def _commit():
         return "unknown"
 
 
-def write_use(kit, use, build, output):
-    """Every method swept at this use, one library each; returns the written paths."""
-    report = verify_report(build, use.name)
+def write_use(kit, use, build, output, kind=netlists.DEFAULT):
+    """Every method swept at this use on one netlist, one library each; returns the written paths."""
+    report = verify_report(build, use.name, kind)
     written = []
     cells = [c for c in cellmod.CELLS.values() if c.built]
-    results = {c.name: load_results(build, use.name, c.name) for c in cells}
+    results = {c.name: load_results(build, use.name, c.name, kind) for c in cells}
     methods = sorted({m for r in results.values() for m in r["methods"]})
     for method in methods:
         models, notes = [], []
@@ -127,6 +129,10 @@ def write_use(kit, use, build, output):
                         why.setdefault(key, []).append(f"{miss['item']}: {miss['detail']} {miss['measured']:.3f} "
                                                        f"(limit {miss['limit']:g})")
             model, missing = cell_model(data, cell, method, excluded)
+            identity = data["netlist"]
+            model.comments += [f"netlist {identity['kind']}, sha256 {identity['sha256'][:16]}",
+                               f"priming pulse and quiet time {data['priming']['width']:g} ps, three times the "
+                               f"relaxed t_CQ of {max(data['probe_tcq'].values()):.1f} ps"]
             for (timing_type, table), reason in missing.items():
                 notes.append(f"{cell.short} {timing_type} {table} left out: {reason}")
             for key in excluded:
@@ -134,12 +140,14 @@ def write_use(kit, use, build, output):
             models.append(model)
             ngspice = data["ngspice"]
         comments = [f"written by the liberty command from ngspice-{ngspice} runs at commit {_commit()}",
+                    f"netlist {kind}: {netlists.DESCRIPTION[kind]}",
                     f"constraint runs load Q with {data['qload_pf'] * 1000:g} fF",
                     "accuracy checks: " + ("none run" if report is None else
                                             f"{len(report['misses'])} misses")] + notes
-        path = Path(output) / f"olflopwindow_{method}_{use.name}.lib"
+        name = f"olflopwindow_{method}_{use.name}{netlists.suffix(kind)}"
+        path = Path(output) / f"{name}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
-        write_library(path, kit, use, method, models, comments)
+        write_library(path, kit, use, method, models, comments, name)
         for note in notes:
             print(f"{path.name}: {note}")
         written.append(path)

@@ -1,4 +1,28 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from olflopwindow import netlists  # noqa: E402
+from olflopwindow.cells import get_cell  # noqa: E402
+from olflopwindow.kit import load_kit  # noqa: E402
+from olflopwindow.uses import get_use  # noqa: E402
+
+FLOP = "sky130_fd_sc_hd__dfrtp_4"
+
+
+@pytest.fixture(scope="session")
+def sweep_build(tmp_path_factory):
+    """One build folder for the test files that simulate, so they share the extraction and the cache."""
+    return tmp_path_factory.getbasetemp() / "sweep_build"
+
+
+@pytest.fixture(scope="session")
+def flop(sweep_build):
+    kit = load_kit()
+    return {"kit": kit, "cell": get_cell(FLOP), "build": sweep_build,
+            "extracted": netlists.prepare(kit, FLOP, sweep_build, "extracted"),
+            "plain": netlists.prepare(kit, FLOP, sweep_build, "plain"),
+            "cabin": get_use(kit, "cabin"), "underhood": get_use(kit, "underhood")}

@@ -3,11 +3,8 @@ import subprocess
 
 import pytest
 
-from olflopwindow import cells
-from olflopwindow.kit import load_kit
 from olflopwindow.spice import Runner
 from olflopwindow.sweep import Sweeper
-from olflopwindow.uses import get_use
 
 # A second deck of our own: D alone moves with a 30 ps edge while CLK stays low, and the charge
 # is read from the source current with ngspice's integ, so nothing is shared with the pin deck.
@@ -30,20 +27,19 @@ meas tran qfall integ i(vd) from=1150p to=1900p
 
 
 @pytest.fixture(scope="module")
-def swept(tmp_path_factory):
-    kit = load_kit()
-    use = get_use(kit, "cabin")
-    cell = cells.get_cell("sky130_fd_sc_hd__dfrtp_4")
-    build = tmp_path_factory.mktemp("capacitance")
-    sweeper = Sweeper(kit, use, cell, build, Runner(build, workers=1))
-    return kit, build, sweeper.capacitance()
+def swept(flop):
+    sweeper = Sweeper(flop["kit"], flop["cabin"], flop["cell"], flop["build"], Runner(flop["build"], workers=1),
+                      flop["extracted"])
+    return flop, sweeper.capacitance()
 
 
 def test_d_capacitance_matches_a_second_simulation(swept, tmp_path):
-    kit, _build, caps = swept
+    flop, caps = swept
+    kit = flop["kit"]
     ports = kit.subckt("sky130_fd_sc_hd__dfrtp_4").splitlines()[0].split()[2:]
     assert ports == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
-    (tmp_path / "cell.spice").write_text(kit.subckt("sky130_fd_sc_hd__dfrtp_4") + "\n")
+    # the same extracted netlist that the sweep simulates
+    (tmp_path / "cell.spice").write_text(flop["extracted"].path.read_text())
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (tmp_path / "second.sp").write_text(DECK.format(models=kit.models_lib, netlist="cell.spice"))
     out = subprocess.run(["ngspice", "-b", "second.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
@@ -60,7 +56,7 @@ def test_d_capacitance_matches_a_second_simulation(swept, tmp_path):
 
 
 def test_every_input_has_both_edges(swept):
-    _kit, _build, caps = swept
+    _flop, caps = swept
     assert set(caps) == {"CLK", "D", "RESET_B"}
     for pin, entry in caps.items():
         assert entry["rise_capacitance"] > 0 and entry["fall_capacitance"] > 0, pin

@@ -63,6 +63,11 @@ def test_not_built_yet(tmp_path, capsys, words, assert_nothing_ran):
     (["sweep", "--use", "nouse"], "nouse", ["cabin"]),
     (["sweep", "--methods", "bogus"], "bogus", ["slope", "passfail"]),
     (["verify", "--checks", "bogus"], "bogus", ["offsets"]),
+    (["sweep", "--netlist", "layout"], "layout", ["extracted", "plain"]),
+    (["liberty", "--netlist", "layout"], "layout", ["extracted", "plain"]),
+    (["verify", "--netlist", "layout"], "layout", ["extracted", "plain"]),
+    (["scan", "--axis", "clock_slew", "--values", "0.01,0.1", "--netlist", "layout"], "layout",
+     ["extracted", "plain"]),
 ])
 def test_unknown_name_lists_the_known_ones(tmp_path, capsys, words, named, listed, assert_nothing_ran):
     code, error, build = run(tmp_path, capsys, *words)
@@ -74,12 +79,24 @@ def test_unknown_name_lists_the_known_ones(tmp_path, capsys, words, named, liste
 
 
 # liberty before any sweep
-def test_liberty_without_results_names_sweep(tmp_path, capsys, assert_nothing_ran):
+@pytest.mark.parametrize("netlist", ["extracted", "plain"])
+def test_liberty_without_results_names_sweep(tmp_path, capsys, assert_nothing_ran, netlist):
     (tmp_path / "build").mkdir()
     output = tmp_path / "lib"
-    code, error, build = run(tmp_path, capsys, "liberty", "--use", "cabin", "-o", str(output))
+    code, error, build = run(tmp_path, capsys, "liberty", "--use", "cabin", "-o", str(output), "--netlist", netlist)
     assert code != 0
     assert "olflopwindow sweep" in error
     assert "--use cabin" in error
+    assert f"--netlist {netlist}" in error
     assert not output.exists()
+    assert_nothing_ran(build)
+
+
+# the extracted netlist without signoff: the sweep stops before any simulation
+def test_sweep_without_signoff_stops(tmp_path, capsys, monkeypatch, assert_nothing_ran):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    code, error, build = run(tmp_path, capsys, "sweep")
+    assert code == 1
+    assert "signoff is not on PATH" in error
+    assert not (build / "netlists").exists()
     assert_nothing_ran(build)

@@ -1,13 +1,9 @@
 import pytest
 
-from olflopwindow.cells import get_cell
 from olflopwindow.decks_build import Point
-from olflopwindow.kit import load_kit
 from olflopwindow.spice import Runner
 from olflopwindow.sweep import Sweeper
-from olflopwindow.uses import get_use
 
-FLOP = "sky130_fd_sc_hd__dfrtp_4"
 SETUP = Point("DR-QR", 0.01, 0.01)
 HOLD = Point("DF-QR", 0.01, 0.01)
 
@@ -17,12 +13,11 @@ def at(point, offset):
 
 
 @pytest.fixture(scope="module")
-def figures(tmp_path_factory):
-    kit = load_kit()
-    use = get_use(kit, "cabin")
+def figures(flop):
     # test_search_deck.py searches the same deck, so the two files share one build folder and its cache
-    build = tmp_path_factory.getbasetemp() / "sweep_build"
-    sweeper = Sweeper(kit, use, get_cell(FLOP), build, Runner(build, workers=1))
+    sweeper = Sweeper(flop["kit"], flop["cabin"], flop["cell"], flop["build"], Runner(flop["build"], workers=1),
+                      flop["extracted"])
+    sweeper.probe()
 
     searched = sweeper.search([SETUP, HOLD])
     slopes = sweeper.slope(searched)
@@ -49,7 +44,7 @@ def test_tpcq_matches_a_run_at_the_estimate(figures):
     assert run["tcq"] == pytest.approx(entry["tcq"], abs=0.5)
 
     # a swapped edge or a doubled delay would fall outside these
-    at_bound = dict(found["samples"])[found["bound"].passing]
+    at_bound = dict(found["fine"])[found["bound"].passing]
     assert found["relaxed_tcq"] < run["tcq"] < at_bound
 
 
@@ -70,7 +65,8 @@ def test_tccq_repeats_at_its_offset(figures):
 def test_slope_setup_beyond_passfail(figures):
     bound = figures["searched"][SETUP]["bound"]
     estimate = figures["slopes"][SETUP]["estimate"]
-    assert 5.0 <= estimate - bound.passing <= 30.0
+    # about one regeneration time constant, 27 to 43 ps on the extracted netlist
+    assert 10.0 <= estimate - bound.passing <= 60.0
 
 
 def test_slope_hold_beyond_passfail(figures):
@@ -80,4 +76,4 @@ def test_slope_hold_beyond_passfail(figures):
 
     # hold offsets are negative, and the relaxed side is toward zero
     assert bound.passing < 0
-    assert 5.0 <= entry["estimate"] - bound.passing <= 30.0
+    assert 10.0 <= entry["estimate"] - bound.passing <= 60.0

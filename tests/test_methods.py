@@ -156,16 +156,23 @@ def test_boundary_rejects_passing_not_above_failing(passing, failing):
         Boundary(passing, failing, 14)
 
 
+COARSE = {"lo5": -7.36, "hi5": -7.45}
+
+
 def test_value_is_passing_bound():
-    bound = passfail.boundary({"lo": -7.43, "hi": -7.51, "nrun": 17})
+    bound = passfail.boundary({"lo": -7.43, "hi": -7.51, "nrun": 17, **COARSE})
     assert passfail.value(bound) == -7.43
     assert bound.failing == -7.51
     assert bound.runs == 17
+    assert (bound.coarse_passing, bound.coarse_failing) == (-7.36, -7.45)
 
 
-def test_boundary_without_hi_raises():
-    with pytest.raises(SearchError, match="hi"):
-        passfail.boundary({"lo": 12.34, "nrun": 15})
+@pytest.mark.parametrize("missing", ["hi", "lo5", "hi5"])
+def test_boundary_without_a_bound_raises(missing):
+    result = {"lo": 12.34, "hi": 12.3, "nrun": 15, "lo5": 12.4, "hi5": 12.32}
+    del result[missing]
+    with pytest.raises(SearchError, match=missing):
+        passfail.boundary(result)
 
 
 @pytest.mark.parametrize("result", [
@@ -173,15 +180,22 @@ def test_boundary_without_hi_raises():
     {"lo": 12.34, "hi": float("nan"), "nrun": 15},
     {"lo": float("inf"), "hi": 12.3, "nrun": 15},
     {"lo": 12.34, "hi": float("-inf"), "nrun": 15},
+    {"lo": 12.34, "hi": 12.3, "nrun": 15, "lo5": float("nan")},
 ])
 def test_boundary_nonfinite_raises(result):
     with pytest.raises(SearchError):
-        passfail.boundary(result)
+        passfail.boundary({"lo5": 12.4, "hi5": 12.32} | result)
+
+
+@pytest.mark.parametrize("lo5, hi5", [(12.32, 12.4), (12.4, 12.4)])
+def test_coarse_bounds_in_the_wrong_order_raise(lo5, hi5):
+    with pytest.raises(SearchError, match="coarse"):
+        passfail.boundary({"lo": 12.34, "hi": 12.3, "nrun": 15, "lo5": lo5, "hi5": hi5})
 
 
 @pytest.mark.parametrize("result", [
-    {"lo": "12.34x", "hi": 12.3, "nrun": 15},
-    {"lo": 12.34, "hi": 12.3, "nrun": "fifteen"},
+    {"lo": "12.34x", "hi": 12.3, "nrun": 15, **COARSE},
+    {"lo": 12.34, "hi": 12.3, "nrun": "fifteen", **COARSE},
 ])
 def test_boundary_garbled_text_raises(result):
     with pytest.raises((SearchError, TypeError, ValueError)):

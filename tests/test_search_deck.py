@@ -1,15 +1,11 @@
 import pytest
 
 import olflopwindow.sweep as sweepmod
-from olflopwindow.cells import get_cell
-from olflopwindow.decks_build import NUDGE_PS, RESOLUTION_PS, Point, constraint_deck
-from olflopwindow.kit import load_kit
+from olflopwindow.decks_build import FINE_TSTEP_PS, NUDGE_PS, RESOLUTION_PS, Point, constraint_deck
 from olflopwindow.methods import passfail
 from olflopwindow.spice import Runner, parse_log
 from olflopwindow.sweep import Sweeper, SweepError
-from olflopwindow.uses import get_use
 
-FLOP = "sky130_fd_sc_hd__dfrtp_4"
 SETUP = Point("DR-QR", 0.01, 0.01)
 HOLD = Point("DF-QR", 0.01, 0.01)
 CUT_AFTER = "let stops = stop*1e-12"
@@ -17,19 +13,16 @@ ABORTED_RUN = 6
 
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    kit = load_kit()
-    use = get_use(kit, "cabin")
-    cell = get_cell(FLOP)
-    # test_figures.py searches the same deck, so the two files share one build folder and its cache
-    build = tmp_path_factory.getbasetemp() / "sweep_build"
-    runner = Runner(build, workers=1)
-    return {"kit": kit, "use": use, "cell": cell, "build": build, "runner": runner,
-            "sweeper": Sweeper(kit, use, cell, build, runner)}
+def bench(flop):
+    runner = Runner(flop["build"], workers=1)
+    sweeper = Sweeper(flop["kit"], flop["cabin"], flop["cell"], flop["build"], runner, flop["extracted"])
+    sweeper.probe()
+    return dict(flop, use=flop["cabin"], runner=runner, sweeper=sweeper)
 
 
 def search_text(bench, points, title):
-    return constraint_deck(bench["kit"], bench["use"], bench["cell"], bench["build"], points, True, title)
+    return constraint_deck(bench["kit"], bench["use"], bench["cell"], bench["extracted"],
+                           bench["sweeper"].priming, points, True, title)
 
 
 def cut_short(text, run):
@@ -46,7 +39,7 @@ def runs_at(result, item, offset):
 # clean deck, setup and hold in one deck, named and titled as Sweeper.search names it
 @pytest.fixture(scope="module")
 def clean(bench):
-    title = f"{bench['cell'].name} {bench['use'].name} search 0"
+    title = f"{bench['cell'].name} {bench['use'].name} extracted search 0"
     text = search_text(bench, [SETUP, HOLD], title)
     result, _cached = bench["runner"].run(f"{bench['sweeper'].tag}_search0", text)
     return text, result
@@ -59,13 +52,15 @@ def test_clean_search_brackets_the_boundary(clean):
 
     bound = passfail.boundary(result.results[0])
     assert bound.passing - bound.failing < RESOLUTION_PS
-    assert 25.0 < bound.passing < 35.0
+    assert 40.0 < bound.passing < 55.0
 
+    # both reported bounds are runs at the fine step
     passing = runs_at(result, 0, bound.passing)
     failing = runs_at(result, 0, bound.failing)
     assert passing and failing
     assert all(run.values["cap"] == 1 and not run.void for run in passing)
     assert all(run.values["cap"] == 0 and not run.void for run in failing)
+    assert all(run.values["ts"] == FINE_TSTEP_PS for run in passing + failing)
 
 
 def test_clean_search_hold_side(clean):

@@ -23,8 +23,9 @@ def point(case, i, j):
         "case": case, "clock_slew": CLOCKS[i], "data_slew": DATAS[j],
         "passfail": {"passing": passing, "failing": passing - 0.05, "runs": 14},
         "slope": {"value": offset, "tcq": tcq, "error": None, "rounds": 2},
-        "samples": [[passing - 0.05 + 64.0, tcq - 9.0], [passing, tcq_passing], [offset, tcq],
+        "samples": [[passing - 0.05 + 64.0, tcq - 9.0], [passing, tcq_passing - 2.5], [offset, tcq],
                     [offset + 8.0, tcq - 6.0]],
+        "fine_samples": [[passing, tcq_passing], [passing + 0.09, tcq_passing - 1.25]],
         "tccq": 250.0 + CASES.index(case) + 0.5 * i + 0.25 * j,
     }
 
@@ -103,7 +104,9 @@ def test_passfail_tpcq_is_at_passing_bound(results):
                 passing = setup["passfail"]["passing"]
                 assert row["setup_ps"] == passing
                 assert row["hold_ps"] == find(results, hold_case, clock, data)["passfail"]["passing"]
-                assert row["tpcq_ps"] == dict(map(tuple, setup["samples"]))[passing]
+                # the passing bound is a run at the fine step, so its t_CQ is the fine one
+                assert row["tpcq_ps"] == dict(map(tuple, setup["fine_samples"]))[passing]
+                assert row["tpcq_ps"] != dict(map(tuple, setup["samples"]))[passing]
                 assert row["tpcq_ps"] != setup["slope"]["tcq"]
                 assert row["tdq_ps"] == pytest.approx(row["tpcq_ps"] + passing)
 
@@ -111,7 +114,7 @@ def test_passfail_tpcq_is_at_passing_bound(results):
 def test_passfail_without_passing_sample_raises(results):
     record = find(results, "DF-QF", CLOCKS[0], DATAS[1])
     passing = record["passfail"]["passing"]
-    record["samples"] = [sample for sample in record["samples"] if sample[0] != passing]
+    record["fine_samples"] = [sample for sample in record["fine_samples"] if sample[0] != passing]
     with pytest.raises(SummaryError, match="DF-QF"):
         summary.rows(results, "passfail")
 

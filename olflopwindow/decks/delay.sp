@@ -5,13 +5,13 @@
 .option klu
 
 * clock ramp cr in ps, Q load cl in fF; edge A stores 1 and edge B stores 0
-.param vdd={{vdd}} cr=16.6667 cl=1 ta=1300 tb=9000 tf=5000
+.param vdd={{vdd}} cr=16.6667 cl=1 ta={{ta}} tb={{tb}} tf={{tf}}
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
-vclk clk 0 pwl(0 0 100p 0 {100p+{{prime_ramp}}p} {vdd} 400p {vdd} {400p+{{prime_ramp}}p} 0
+vclk clk 0 pwl(0 0 {{prime_rise}}p 0 {{prime_high}}p {vdd} {{prime_fall}}p {vdd} {{prime_low}}p 0
 + {(ta-cr/2)*1p} 0 {(ta+cr/2)*1p} {vdd} {tf*1p} {vdd} {tf*1p+{{prime_ramp}}p} 0
 + {(tb-cr/2)*1p} 0 {(tb+cr/2)*1p} {vdd})
-vd d 0 pwl(0 0 600p 0 {600p+{{prime_ramp}}p} {vdd} {tf*1p+200p} {vdd} {tf*1p+200p+{{prime_ramp}}p} 0)
+vd d 0 pwl(0 0 {{d_rise}}p 0 {{d_high}}p {vdd} {tf*1p+200p} {vdd} {tf*1p+200p+{{prime_ramp}}p} 0)
 {{side_sources}}
 xdut {{instance}}
 cload q 0 {cl*1f}
@@ -26,7 +26,7 @@ let j = 0
 while j lt nlist
   let cr = s_cr[j]
   let cl = s_cl[j]
-  let ta = 1300 + cr/2
+  let ta = {{tp}} + cr/2
   let tf = ta + cr/2 + window
   let tb = tf + 200 + {{prime_ramp}} + 500 + cr/2
   let stop = tb + cr/2 + window
@@ -44,28 +44,35 @@ while j lt nlist
   reset
   tran {{tstep}} $&stops
   let tend = time[length(time)-1]*1e12
-  let nr = -1
-  let nf = -1
   if tend ge stop - 0.01
     let v20 = 0.2*vdd
     let v50 = 0.5*vdd
     let v80 = 0.8*vdd
     let tas = (ta - cr/2)*1e-12
     let tbs = (tb - cr/2)*1e-12
-    meas tran ca when v(clk)=$&v50 rise=2
-    meas tran cb when v(clk)=$&v50 rise=3
-    meas tran qr50 when v(q)=$&v50 rise=1 td=$&tas
-    meas tran qr20 when v(q)=$&v20 rise=1 td=$&tas
-    meas tran qr80 when v(q)=$&v80 rise=1 td=$&tas
-    meas tran qf50 when v(q)=$&v50 fall=1 td=$&tbs
-    meas tran qf80 when v(q)=$&v80 fall=1 td=$&tbs
-    meas tran qf20 when v(q)=$&v20 fall=1 td=$&tbs
-    let cell_rise = (qr50 - ca)*1e12
-    let rise_transition = (qr80 - qr20)*1e12
-    let cell_fall = (qf50 - cb)*1e12
-    let fall_transition = (qf20 - qf80)*1e12
-    let valid = 1
-    echo "RUN $&runs $&j cr=$&cr cl=$&cl cell_rise=$&cell_rise rise_transition=$&rise_transition cell_fall=$&cell_fall fall_transition=$&fall_transition tend=$&tend valid=$&valid"
+    let taq = tas - {{quiet_window}}*1e-12
+    let tbq = tbs - {{quiet_window}}*1e-12
+    meas tran qalow min v(q) from=$&taq to=$&tas
+    meas tran qahigh max v(q) from=$&taq to=$&tas
+    meas tran qblow min v(q) from=$&tbq to=$&tbs
+    meas tran qbhigh max v(q) from=$&tbq to=$&tbs
+    let qmove = (qahigh - qalow)/vdd
+    if (qbhigh - qblow)/vdd gt qmove
+      let qmove = (qbhigh - qblow)/vdd
+    end
+    * differences straight from meas, which keeps about seven digits of an absolute time
+    meas tran dra trig v(clk) val=$&v50 rise=2 targ v(q) val=$&v50 td=$&tas rise=1
+    meas tran sra trig v(q) val=$&v20 td=$&tas rise=1 targ v(q) val=$&v80 td=$&tas rise=1
+    meas tran dfb trig v(clk) val=$&v50 rise=3 targ v(q) val=$&v50 td=$&tbs fall=1
+    meas tran sfb trig v(q) val=$&v80 td=$&tbs fall=1 targ v(q) val=$&v20 td=$&tbs fall=1
+    let cell_rise = dra*1e12
+    let rise_transition = sra*1e12
+    let cell_fall = dfb*1e12
+    let fall_transition = sfb*1e12
+    if qmove lt {{quiet_move}}
+      let valid = 1
+    end
+    echo "RUN $&runs $&j cr=$&cr cl=$&cl qmove=$&qmove cell_rise=$&cell_rise rise_transition=$&rise_transition cell_fall=$&cell_fall fall_transition=$&fall_transition tend=$&tend valid=$&valid"
   else
     echo "RUN $&runs $&j cr=$&cr cl=$&cl tend=$&tend valid=0"
   end

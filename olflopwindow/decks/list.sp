@@ -8,6 +8,7 @@ while j lt nlist
   let d1 = 1 - d0
   let kind = s_kind[j]
   let x = s_x[j]
+  let ts = s_ts[j]
 {{run}}
   let j = j + 1
 end

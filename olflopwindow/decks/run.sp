@@ -33,6 +33,9 @@ let t2f = t2 - t2i
 let stop = floor(stop) + 1
 let stops = stop*1e-12
 let tw = (tc - cr/2)*1e-12
+let tq = (tc - cr/2 - {{quiet_window}})*1e-12
+let tsteps = ts*1e-12
+let tpause = (tp - {{fine_from}})*1e-12
 
 * one transient
 destroy all
@@ -42,6 +45,7 @@ let xm = -1e9
 let qpre = -1
 let qend = -1
 let ncross = -1
+let qmove = -1
 let exc = -1
 let cap = 0
 let valid = 0
@@ -58,7 +62,16 @@ alterparam t1f = $&t1f
 alterparam t2i = $&t2i
 alterparam t2f = $&t2f
 reset
-tran {{tstep}} $&stops
+
+* The priming pulse and the quiet time run at the step that ngspice's error control picks, up to
+* a fiftieth of the run, and the maximum step holds from {{fine_from}} ps before tp to the end. ngspice
+* takes the step limit afresh when a paused transient resumes.
+set nostepsizelimit
+stop when time > $&tpause
+tran $&tsteps $&stops
+delete all
+unset nostepsizelimit
+resume
 let tend = time[length(time)-1]*1e12
 
 * capture and measures
@@ -70,41 +83,46 @@ if tend ge stop - 0.01
   let qend = qv[nm1]
   meas tran qat find v(q) at=$&tw
   let qpre = qat/vdd
+  meas tran qlow min v(q) from=$&tq to=$&tw
+  meas tran qhigh max v(q) from=$&tq to=$&tw
+  let qmove = (qhigh - qlow)/vdd
   let above = v(q) gt vdd/2
   let late = time gt tw
   let a1 = above[1,$&nm1]
   let a0 = above[0,$&nm2]
   let w1 = late[1,$&nm1]
   let ncross = floor(mean(abs(a1 - a0)*w1)*nm1 + 0.5)
-  meas tran tclk when v(clk)=$&vh rise=2
+  * differences straight from meas, which keeps about seven digits of an absolute time
   if kind eq 0
-    meas tran tdat when v(d)=$&vh cross=1
-    let xm = (tclk - tdat)*1e12
+    meas tran xmeas trig v(d) val=$&vh cross=1 targ v(clk) val=$&vh rise=2
   else
-    meas tran tdat when v(d)=$&vh cross=2
-    let xm = (tdat - tclk)*1e12
+    meas tran xmeas trig v(clk) val=$&vh rise=2 targ v(d) val=$&vh cross=2
   end
+  let xm = xmeas*1e12
   if ncross ge 1
-    meas tran tq when v(q)=$&vh cross=1 td=$&tw
-    let tcq = (tq - tclk)*1e12
-    let vnear = vdd*(0.02 + 0.96*d1)
-    meas tran tnear when v(q)=$&vnear cross=1 td=$&tw
-    let tail = time ge tnear
-    if d1 eq 1
-      let exc = 0.98 - vecmin(qv + 2*(1 - tail))
-    else
-      let exc = vecmax(qv - 2*(1 - tail)) - 0.02
-    end
-    if exc lt 0
-      let exc = 0
+    meas tran tcqm trig v(clk) val=$&vh rise=2 targ v(q) val=$&vh td=$&tw cross=1
+    let tcq = tcqm*1e12
+    * excursion back toward the old rail, once Q came within 2% of the new one
+    if abs(qend - d1) lt 0.02
+      let vnear = vdd*(0.02 + 0.96*d1)
+      meas tran tnear when v(q)=$&vnear cross=1 td=$&tw
+      let tail = time ge tnear
+      if d1 eq 1
+        let exc = 0.98 - vecmin(qv + 2*(1 - tail))
+      else
+        let exc = vecmax(qv - 2*(1 - tail)) - 0.02
+      end
+      if exc lt 0
+        let exc = 0
+      end
     end
   end
-  if abs(xm - x) lt 0.005 and abs(qpre - d0) lt 0.1
+  if abs(xm - x) lt 0.005 and abs(qpre - d0) lt 0.1 and qmove lt {{quiet_move}}
     let valid = 1
   end
   if valid eq 1 and ncross eq 1 and abs(qend - d1) lt 0.1
     let cap = 1
   end
 end
-echo "RUN $&runs $&j x=$&x xm=$&xm stop=$&stop tend=$&tend qpre=$&qpre qend=$&qend ncross=$&ncross tcq=$&tcq exc=$&exc valid=$&valid cap=$&cap"
+echo "RUN $&runs $&j x=$&x ts=$&ts xm=$&xm stop=$&stop tend=$&tend qpre=$&qpre qmove=$&qmove qend=$&qend ncross=$&ncross tcq=$&tcq exc=$&exc valid=$&valid cap=$&cap"
 let runs = runs + 1

@@ -1,4 +1,5 @@
-* passfail search: relaxed run, coarse steps inward, then bisection to under {{resolution}} ps
+* passfail search: relaxed run, coarse steps inward and bisection at the coarse time step, then the
+* bracket is confirmed again and bisected to under {{resolution}} ps at the fine time step
 {{setup}}
 let j = 0
 let phase = 0
@@ -7,6 +8,9 @@ let nudge = 0
 let done = 0
 let lo = 0
 let hi = 0
+let lofine = 0
+let hifine = 0
+let havehi = 0
 let cur = 0
 let step = 0
 let nrun = 0
@@ -23,6 +27,7 @@ while j lt nsearch
   let relax = 500 + cr/2 + dr/2
   let xmin = -(500 + cr/2 + dr/2)
   let bracket = s_top[j] gt -1e8
+  let ts = {{coarse_tstep}}
   if phase eq 0
     let x = relax
     if bracket
@@ -34,6 +39,13 @@ while j lt nsearch
   end
   if phase eq 2
     let x = (lo + hi)/2
+  end
+  if phase ge 3
+    let ts = {{fine_tstep}}
+    let x = cur
+  end
+  if phase eq 5
+    let x = (lofine + hifine)/2
   end
   let x = x + nudge
 {{run}}
@@ -49,18 +61,74 @@ while j lt nsearch
   else
     let retry = 0
     let nudge = 0
+
+    * fine bisection
+    if phase eq 5
+      if cap eq 1
+        let lofine = x
+      else
+        let hifine = x
+      end
+      if lofine - hifine lt {{resolution}}
+        echo "RESULT $&j lo=$&lofine hi=$&hifine lo5=$&lo hi5=$&hi nrun=$&nrun"
+        let prev[$&tcase] = lo
+        let done = 1
+      end
+    end
+
+    * fine confirmation below the coarse bracket: step down until a run fails
+    if phase eq 4
+      if cap eq 1
+        let lofine = x
+        let step = 2*step
+        let cur = x - step
+      else
+        let hifine = x
+        let phase = 5
+      end
+    end
+
+    * fine confirmation above the coarse bracket: step up until a run captures
+    if phase eq 3
+      if cap eq 1
+        let lofine = x
+        let cur = hi - {{fine_margin}}
+        let step = {{fine_margin}}
+        let phase = 4
+        if havehi
+          let phase = 5
+        end
+      else
+        let hifine = x
+        let havehi = 1
+        let step = 2*step
+        let cur = x + step
+      end
+      if phase eq 5
+        if lofine - hifine lt {{resolution}}
+          echo "RESULT $&j lo=$&lofine hi=$&hifine lo5=$&lo hi5=$&hi nrun=$&nrun"
+          let prev[$&tcase] = lo
+          let done = 1
+        end
+      end
+    end
+
+    * coarse bisection
     if phase eq 2
       if cap eq 1
         let lo = x
       else
         let hi = x
       end
-      if lo - hi lt {{resolution}}
-        echo "RESULT $&j lo=$&lo hi=$&hi nrun=$&nrun"
-        let prev[$&tcase] = lo
-        let done = 1
+      if lo - hi lt {{coarse_resolution}}
+        let phase = 3
+        let havehi = 0
+        let step = {{fine_margin}}
+        let cur = lo + step
       end
     end
+
+    * coarse steps inward
     if phase eq 1
       if cap eq 1 and bracket
         echo "SEARCH $&j wide"
@@ -83,6 +151,8 @@ while j lt nsearch
         let phase = 2
       end
     end
+
+    * relaxed run, or the top of a given bracket
     if phase eq 0
       if cap eq 1
         let lo = x
@@ -123,6 +193,7 @@ while j lt nsearch
     let nudge = 0
     let done = 0
     let nrun = 0
+    let havehi = 0
   end
 end
 echo "DECK done runs=$&runs"

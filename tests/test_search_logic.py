@@ -1,0 +1,131 @@
+import subprocess
+from types import SimpleNamespace
+
+import pytest
+
+from olflopwindow.decks_build import (COARSE_TSTEP_PS, FINE_TSTEP_PS, MAX_SEARCH_RUNS, RESOLUTION_PS, Point,
+                                      Priming, _setup, _vector)
+from olflopwindow.methods import passfail
+from olflopwindow.spice import parse_log, render
+
+# In place of a transient, a run captures at or above a boundary that depends on the time step, so the
+# search deck's own loop is tested against boundaries we choose.
+FAKE_RUN = """\
+  echo "BEGIN $&runs"
+  let edge = s_coarse[j]
+  if ts lt {coarse}
+    let edge = s_fine[j]
+  end
+  let valid = 1
+  let cap = 0
+  if x ge edge
+    let cap = 1
+  end
+  let tcq = 400 + 10/(x - edge + 1)
+  echo "RUN $&runs $&j x=$&x ts=$&ts tcq=$&tcq valid=$&valid cap=$&cap"
+  let runs = runs + 1
+""".format(coarse=COARSE_TSTEP_PS)
+
+USE = SimpleNamespace(vdd=1.8)
+PRIMING = Priming(1460.0, 2920.0, 1460.0)
+
+
+def search(tmp_path, boundaries, brackets=None):
+    """Run the search deck over (coarse, fine) boundaries, one search each; returns the parsed log."""
+    points = [Point("DR-QR", 0.01, 0.01 + 0.01 * k, bracket=(brackets or {}).get(k))
+              for k in range(len(boundaries))]
+    setup = _setup(USE, points, False, PRIMING).split("\n")
+    setup += _vector("s_coarse", [coarse for coarse, _fine in boundaries])
+    setup += _vector("s_fine", [fine for _coarse, fine in boundaries])
+    control = render("search.sp", {
+        "setup": "\n".join(setup), "run": FAKE_RUN, "resolution": RESOLUTION_PS, "coarse_resolution": 0.1,
+        "fine_margin": 0.14, "coarse_tstep": f"{COARSE_TSTEP_PS:g}", "fine_tstep": f"{FINE_TSTEP_PS:g}",
+        "nudge": 0.03, "coarse_step": 50.0, "seeded_step": 8.0, "max_runs": MAX_SEARCH_RUNS})
+    deck = tmp_path / "logic.sp"
+    deck.write_text(f"* search logic\nv1 a 0 1\nr1 a 0 1\n.control\n{control}\n.endc\n.end\n")
+    out = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    return parse_log(out.stdout, "logic")
+
+
+def runs_of(result, item):
+    return [run for run in result.runs if run.item == item]
+
+
+def check_bound(result, item, coarse, fine):
+    bound = passfail.boundary(result.results[item])
+    assert bound.failing < fine <= bound.passing
+    assert bound.passing - bound.failing < RESOLUTION_PS
+    assert bound.coarse_failing < coarse <= bound.coarse_passing
+    runs = runs_of(result, item)
+    at = {round(run.values["x"], 6): run for run in runs}
+    for value, captured in ((bound.passing, 1), (bound.failing, 0)):
+        run = at[round(value, 6)]
+        assert run.values["ts"] == FINE_TSTEP_PS
+        assert run.values["cap"] == captured
+    return bound, runs
+
+
+# the fine boundary on either side of the coarse one, near and far
+@pytest.mark.parametrize("shift", [0.0, 0.05, -0.05, 0.13, 0.15, -0.13, -0.15, 0.3, -0.3, 2.0, -2.0, 9.0])
+def test_fine_bounds_straddle_the_fine_boundary(tmp_path, shift):
+    coarse = 46.4518
+    result = search(tmp_path, [(coarse, coarse + shift)])
+    assert result.failures == {}
+    _bound, runs = check_bound(result, 0, coarse, coarse + shift)
+    fine_runs = [run for run in runs if run.values["ts"] == FINE_TSTEP_PS]
+    if abs(shift) < 0.14:
+        # both confirmations hold and two halvings finish the bracket
+        assert len(fine_runs) == 4
+
+
+def test_every_point_of_a_deck_finishes(tmp_path):
+    pairs = [(40.0, 40.2), (38.5, 38.1), (36.9, 36.9), (35.0, 37.5)]
+    result = search(tmp_path, pairs)
+    assert result.failures == {}
+    for item, (coarse, fine) in enumerate(pairs):
+        check_bound(result, item, coarse, fine)
+
+
+# the value is the passing fine bound, never moved after the bisection ends
+def test_value_is_the_last_fine_capture(tmp_path):
+    result = search(tmp_path, [(46.4518, 46.403)])
+    bound = passfail.boundary(result.results[0])
+    last_fine = [run for run in runs_of(result, 0) if run.values["ts"] == FINE_TSTEP_PS][-1]
+    assert passfail.value(bound) == bound.passing
+    assert last_fine.values["x"] in (pytest.approx(bound.passing), pytest.approx(bound.failing))
+
+
+# limits
+def test_run_limit_stops_a_search(tmp_path):
+    # the fine boundary far above: the upward steps run out of runs before one captures
+    result = search(tmp_path, [(46.4518, 46.4518 + 1e9)])
+    assert result.failures == {0: "limit"}
+    assert len(runs_of(result, 0)) == MAX_SEARCH_RUNS
+
+
+def test_relaxed_failure_stops_a_search(tmp_path):
+    result = search(tmp_path, [(2000.0, 2000.0)])
+    assert result.failures == {0: "norelax"}
+    assert len(runs_of(result, 0)) == 1
+
+
+@pytest.mark.parametrize("bracket, why", [((50.0, 47.0), "wide"), ((45.0, 40.0), "narrow")])
+def test_given_bracket_that_misses(tmp_path, bracket, why):
+    result = search(tmp_path, [(46.4518, 46.403)], {0: bracket})
+    assert result.failures == {0: why}
+
+
+def test_given_bracket_that_holds(tmp_path):
+    result = search(tmp_path, [(46.4518, 46.403)], {0: (48.3, 44.6)})
+    check_bound(result, 0, 46.4518, 46.403)
+
+
+# garbled result lines fail
+@pytest.mark.parametrize("line", [
+    {"lo": 46.45, "hi": 46.40, "lo5": 46.5, "nrun": 20},
+    {"lo": 46.40, "hi": 46.45, "lo5": 46.5, "hi5": 46.4, "nrun": 20},
+    {"lo": 46.60, "hi": 46.45, "lo5": 46.5, "hi5": 46.4, "nrun": 20},
+])
+def test_garbled_result_fails(line):
+    with pytest.raises(passfail.SearchError):
+        passfail.boundary(line)

@@ -1,15 +1,26 @@
 # olflopwindow
 
-olflopwindow measures the setup and hold times of sky130_fd_sc_hd flip-flops in ngspice by more than one definition, and writes each definition's result as a Liberty library that OpenSTA and Yosys read. The question behind it is which definition the shipped tables assume, and how much margin each definition costs at a hot, low-supply corner. Every number in the libraries comes from our own ngspice runs on the kit's transistor netlists. The shipped Liberty is read only for its header, its cell groups and function strings, and as a reference.
+olflopwindow measures the setup and hold times of sky130_fd_sc_hd flip-flops in ngspice by more than one definition, and writes each definition's result as a Liberty library that OpenSTA and Yosys read. The question behind it is which definition the shipped tables assume, and how much margin each definition costs at a hot, low-supply corner. Every number in the libraries comes from our own ngspice runs on the kit's cells, by default on their layouts extracted with capacitance. The shipped Liberty is read only for its header, its cell groups and function strings, and as a reference.
 
 This release characterises sky130_fd_sc_hd__dfrtp_4 (D pin, RESET_B held at 1) at the use `cabin` (tt, 25 C, the nominal supply of the shipped typical library) by two methods:
 
 | method | setup (or hold) is the offset where |
 |---|---|
-| passfail | the cell last captures, found by bisection to under 0.1 ps |
+| passfail | the cell last captures, found by bisection to under 0.1 ps, finished at a 1 ps time step |
 | slope | dt_CQ/dt_DC = -1, so D-to-Q delay is least |
 
 Everything not built yet is listed in `signoff/pending`.
+
+## Netlists
+
+Every command that simulates or reads results takes `--netlist`:
+
+| netlist | what is simulated | libraries |
+|---|---|---|
+| `extracted` (default) | the kit's layout extracted with capacitance, which `signoff extract signoff/olflopwindow.toml CELL` writes to `build/extracted/CELL.spice` | `olflopwindow_<method>_<use>.lib` |
+| `plain` | the kit's schematic netlist, with no wiring or junction capacitance | `olflopwindow_<method>_<use>_plain.lib` |
+
+The extracted netlists are the default because only they come close enough to the shipped tables to tell which definition those assume. The sweep runs the extraction for each cell, and stops with a message when `signoff` is missing, the extraction fails or the extracted subcircuit's ports differ from the schematic's. It never falls back to the plain netlist. The netlist's contents go into every deck hash, the results path and the library's name and comment, so results of one netlist are never read as the other's. `--signoff-config` names another configuration for the extraction.
 
 ## Required tools
 
@@ -18,7 +29,7 @@ Everything not built yet is listed in `signoff/pending`.
 | ngspice (45) | every simulation |
 | OpenSTA (`sta`) | reading the written libraries, in the tests |
 | Yosys | reading the written libraries, in the tests |
-| `signoff` | the project's sign-off |
+| `signoff` | the project's sign-off, and the extraction of the default netlists |
 | Python 3.11 or newer | the package |
 
 The kit is found through `$PDK_ROOT` (sky130A with sky130_fd_sc_hd and the combined device models).
@@ -40,16 +51,18 @@ Install and pass the tests:
 
 | command | does |
 |---|---|
-| `olflopwindow sweep --cells CELLS --use USE --methods slope,passfail` | runs the simulations and stores results in `build/results/` |
+| `olflopwindow sweep --cells CELLS --use USE --methods slope,passfail` | runs the simulations and stores results in `build/results/USE/NETLIST/` |
 | `olflopwindow liberty --use USE -o build/lib` | writes `olflopwindow_<method>_<use>.lib` for every swept method |
 | `olflopwindow verify --use USE` | runs the unseen-offset, unseen-slew and definition checks on the written libraries |
 | `olflopwindow scan --axis clock_slew --values ...` | passfail and slope along one slew axis, which is how the grids were chosen |
+
+`sweep`, `liberty`, `verify` and `scan` take `--netlist extracted` (the default) or `--netlist plain`.
 | `olflopwindow paths`, `olflopwindow report` | not built yet, exit with a message |
 
 `liberty` only reads stored results and stops with a message naming the `sweep` to run when they are missing. `verify` reads the written libraries and runs fresh simulations at offsets and slews that the sweep never used. When a table misses an accuracy check, the next `liberty` leaves it out of the library and names it, with its measured error, in the library's comment.
 
-Decks are rendered from the templates in `olflopwindow/decks/`, one model load per deck, and cached by hash in `build/cache/`. Each worker runs one single-threaded ngspice process in its own folder under `build/runs/`.
+Decks are rendered from the templates in `olflopwindow/decks/`, one model load per deck, and cached by hash in `build/cache/`. Each worker runs one single-threaded ngspice process in its own folder under `build/runs/`. The sweep first measures the netlist's relaxed clock-to-Q delay at the use, and sizes the priming pulse and the quiet time before the measured clock edge from it.
 
 ## Tests and CI
 
-`bash .ci/run` installs the package into `.venv`, runs the tests, characterises the sample afresh, runs the checks, writes both libraries and runs one whole sign-off. It prints `signoff/pending` at the end.
+`bash .ci/run` installs the package into `.venv`, runs the tests, characterises the sample afresh on the extracted netlist, runs the checks, writes both libraries and runs one whole sign-off. It prints `signoff/pending` at the end.
