@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-"Design review of the architecture" found R1 to R11, each shown with ngspice 45, Yosys 0.69 and OpenSTA 3.1.0 runs. A second review of the plan, done by reading the plan and the specification, added four cases (C1 to C4). This table keeps each finding with its failing case, what we did about it and what covers it now. Where a part is not built yet, its row in ``signoff/pending`` stands in until it is.
+"Design review of the architecture" found R1 to R11, each shown with ngspice 45, Yosys 0.69 and OpenSTA 3.1.0 runs. A second review of the plan, done by reading the plan and the specification, added four cases (C1 to C4). Its section "Review of the netlist and search-cost change" added R12 to R16, worked on the netlists that ``signoff extract`` writes. This table keeps each finding with its failing case, what we did about it and what covers it now. Where a part is not built yet, its row in ``signoff/pending`` stands in until it is.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ Design review findings
    * - R8
      - The shipped 0.01, 0.5, 1.5 ns index read dfxtp_1 setup 16.1 ps low at 0.255 ns data slew.
      - serious
-     - Each axis was chosen from a scan of ten slews along it for dfrtp_4 at cabin and is committed in ``olflopwindow/grids.toml`` with the scan.
+     - Each axis was chosen from a scan of ten slews along it for the extracted dfrtp_4 at cabin and is committed in ``olflopwindow/grids.toml`` with the scan. On the extracted netlist the grid is 9 clock slews by 7 data slews.
      - The unseen-slew check of ``olflopwindow verify``, at points in the first, a middle and the last interval of both axes.
    * - R9
      - Yosys and ``write_path_spice`` stopped on the two-cell library and the kit netlist.
@@ -87,3 +87,28 @@ Design review findings
      - serious
      - Not built yet. The report must print the netlist error beside the answer, and "not determined" where it exceeds the gap between methods.
      - ``planned:report:method_disagreement``
+   * - R12
+     - Extracted dfrtp_4 takes 390 ps from clock to Q at cabin and 654 ps at underhood, but the priming pulse ended at 400 ps and the measured edge could come at 600 ps. DR-QR at 0.01/0.01 ns was void with Q half-way at the edge, and valid runs read t_CQ 15 to 48 ps low.
+     - serious
+     - A probe of two relaxed runs measures the netlist's own t_CQ at the use. The priming pulse is three times it, the quiet time before the measured edge six times (three times left a priming 2 ns earlier moving t_CQ by 0.10 ps at cabin and 0.14 ps at underhood), and a run is void when Q moves by more than 1% of the supply in the last 100 ps before the measured clock ramp.
+     - ``tests/test_priming.py``: a priming 2 ns earlier moves t_CQ by at most 0.039 ps at cabin and 0.063 ps at underhood's models, supply and temperature on the extracted dfrtp_4, and the first slice's 300 ps pulse voids DR-QR at 46.5 ps by the quiet window alone.
+   * - R13
+     - dfrtp_4 clock-to-Q fall at 0.12 ns and 5 fF is 524 ps extracted and 342 ps plain, so replaying the plain netlist against an extracted library would miss the 10% path bound by far.
+     - serious
+     - Not built yet. The replay must include the netlist that the library names.
+     - ``planned:command:paths``
+   * - R14
+     - A log fit to the bisection's passing runs put the -1 point 2 to 3.7 times too far from t_0 (DF-QF at 0.01/0.01 ns, extracted).
+     - serious
+     - Not built yet. The slope step does not fit the bisection's runs, it samples at t_0 + 0.5 to 64 ps and refines, as R1 asked. Predicting the distance from the neighbouring grid point belongs to the search-cost work.
+     - ``planned:search:predicted_brackets``
+   * - R15
+     - DR-QF at 0.01/0.01 ns: confirming S at 1 ps after a 5 ps bisection stepped the planted failing bound up to within 0.0023 ps of the right value, so the definition check passed. The 5 ps and 1 ps boundaries also differ by up to 0.2 ps either way.
+     - serious
+     - The bisection itself finishes at the 1 ps step, so both reported bounds are 1 ps runs under 0.1 ps apart, and the value is never moved afterwards. The passfail definition check runs at 1 ps, at S and 0.1 ps earlier.
+     - ``tests/test_fine_step.py`` (the review's case: -38.8021 ps captures at 5 ps and fails at 1 ps, and the reported value captures at 1 ps), ``tests/test_search_logic.py``, ``tests/test_definition.py``, and ``[[fault]] failing_bound``.
+   * - R16
+     - The CI budget was set for a grid half the committed size.
+     - serious
+     - Not built yet for both uses and three methods. The time of this sample is recorded in "CI time and sample figures".
+     - ``planned:budget:ci_both_uses``

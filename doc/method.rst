@@ -3,10 +3,62 @@ Method notes
 
 We characterise each flip-flop with one transient per offset. The offset is measured between the 50% points of the D edge and the active clock edge, so a setup offset is t_DC and a hold offset is -t_DC. Every ramp is a straight line over slew / 0.6, which is the shipped driver waveform for 20 to 80% slews.
 
+Netlists
+--------
+
+By default we simulate the kit's layout of each cell, extracted with capacitance only. The sweep calls ``signoff extract signoff/olflopwindow.toml CELL``, which runs Magic and writes ``build/extracted/CELL.spice``, flat and with the schematic's port order. This is the netlist that signoff's own checks simulate when its configuration sets ``parasitics = "c"``. The kit's schematic netlist, which has no wiring or junction capacitance, stays available as ``--netlist plain``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Source
+     - Library name
+     - Kit median bound
+   * - extracted (default)
+     - ``signoff extract``, C only
+     - ``olflopwindow_<method>_<use>.lib``
+     - 10%
+   * - plain
+     - the kit's ``sky130_fd_sc_hd.spice``
+     - ``olflopwindow_<method>_<use>_plain.lib``
+     - 25%
+
+The extraction stops the command with a message when ``signoff`` is not on PATH, when it exits with an error or writes no file, and when the extracted subcircuit's ports differ from the schematic's in name or order. A file left by an earlier extraction is deleted first, so it is never read in place of a failed one, and nothing falls back to the plain netlist. The netlist file is included by every deck, so its contents go into every deck hash. Results are stored under ``build/results/USE/NETLIST/`` with the netlist's name and SHA-256, ``liberty`` and ``verify`` refuse results whose stored netlist is not the one asked for, and ``verify`` also refuses them when the extraction it runs gives another file. Each library names its netlist in its comment, and each cell names the file's SHA-256.
+
 Stimulus
 --------
 
 A fast clock edge (10 ps slew) at 100 ps first stores the level opposite to the one under test, so no internal node is set with ``.ic``. D then moves at the requested offset and the measured clock edge carries the grid's clock slew. Q drives 5 fF in every constraint run.
+
+The priming has to suit the netlist. The extracted dfrtp_4 takes 390 ps from clock to Q at cabin and 655 ps at underhood, about 100 ps more than its schematic, so a fixed 300 ps priming pulse left Q still moving when the measured edge came. Each sweep therefore starts with a probe: two relaxed runs (DR-QR and DF-QF at 0.01 ns slews) with a 3 ns priming pulse and 3 ns of quiet time measure the netlist's relaxed t_CQ at the use. The priming pulse is then three times the larger of the two, rounded up to 10 ps, the quiet time between the pulse and the first moment D or the measured clock edge may move is twice the pulse, and Q gets the pulse's length again (at least 1 ns) to settle after the measured edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Use
+     - Relaxed t_CQ, rise / fall
+     - Priming pulse
+     - Quiet time
+   * - cabin
+     - 390.0 / 484.6 ps
+     - 1460 ps
+     - 2920 ps
+   * - underhood
+     - 654.7 / 791.1 ps
+     - 2380 ps
+     - 4760 ps
+
+The quiet time is twice the architecture's three t_CQ because t_CQ keeps creeping after the priming pulse's falling edge. The clock's low time sets how far a slow internal node has settled, and the relaxed t_CQ of the Q-rising cases still grows by about 0.03 ps for each doubling of the quiet time at 40 ns. With three t_CQ of quiet time, a priming 2 ns earlier moved the relaxed t_CQ by 0.10 ps at cabin and 0.14 ps at underhood. With six it moves it by 0.039 ps at cabin and 0.063 ps at underhood, against a limit of 0.1 ps (``tests/test_priming.py``). The length of the pulse itself changed nothing beyond three t_CQ.
+
+A run is void when Q moves by more than 1% of the supply in the last 100 ps before the measured clock ramp begins. With the first slice's 300 ps pulse, DR-QR at 46.5 ps on the extracted netlist was back at the primed rail when the edge came, but had moved by 64% of the supply in those 100 ps. Runs with the sized priming move Q by under 0.06%.
+
+Time step
+---------
+
+The priming pulse and the quiet time run at the step that ngspice's error control picks, up to a fiftieth of the run. From 300 ps before the first moment D or the measured clock may move to the end of the run, the maximum step is 5 ps, or 1 ps in the runs that finish a passfail search. ngspice reads the step limit afresh when a paused transient resumes, so each run pauses there, drops the ``nostepsizelimit`` setting and resumes. Against runs with the maximum step throughout, this moved the capture boundary by nothing at 1 ps (DR-QF at cabin, DF-QR at underhood, 0.02 ps apart) and by 0.02 to 0.04 ps at 5 ps, and moved t_CQ away from the boundary by up to 0.13 ps at 5 ps and 0.02 ps at 1 ps. A 1 ps run takes about 1.4 s this way against 2.5 to 3.8 s with the step held throughout.
+
+``meas ... when`` keeps about seven digits of an absolute time, which is 10 fs once a run is 10 ns long, so offsets and delays are measured as differences with ``trig`` and ``targ``.
 
 .. list-table::
    :header-rows: 1
@@ -42,12 +94,14 @@ A run captures when it reached its stop time, Q started at the primed level, cro
 Void runs
 ---------
 
-A run is void when it stopped short of its stop time, when its measured offset differs from the requested one by 5 fs or more, or when ngspice logged an error, warning or abort inside that run's part of the log. The search loop inside the deck checks the first two before it branches, repeats a void run 0.03 ps away, and ends the search on a second void. Python splits the log by run and applies the third. A void run is never read as a failed capture, and a deck with a void run is not cached.
+A run is void when it stopped short of its stop time, when its measured offset differs from the requested one by 5 fs or more, when Q moved in the last 100 ps before the measured edge, or when ngspice logged an error, warning or abort inside that run's part of the log. The search loop inside the deck checks the first two before it branches, repeats a void run 0.03 ps away, and ends the search on a second void. Python splits the log by run and applies the third. A void run is never read as a failed capture, and a deck with a void run is not cached.
 
 Passfail
 --------
 
-The search starts at the relaxed offset, where D finishes its ramp 500 ps before the clock ramp begins, and must capture there. Coarse steps then move inward (50 ps, doubling, or 8 ps from the previous grid point's result) until a run fails, and bisection narrows the bracket to under 0.1 ps. Both bounds are stored and the passing one is the table value, rounded up to 1 fs.
+The search starts at the relaxed offset, where D finishes its ramp 500 ps before the clock ramp begins, and must capture there. Coarse steps then move inward (50 ps, doubling, or 8 ps from the previous grid point's result) until a run fails, and bisection at the 5 ps step narrows the bracket to under 0.1 ps.
+
+The boundary at a 5 ps step is not the one at 1 ps. On the extracted dfrtp_4 at cabin the two differed by 0.054 ps at the median and by up to 0.42 ps over the 224 searches of the sample (either way), and DR-QF at 0.01/0.01 ns captures at -38.8021 ps with the 5 ps step but fails there with 1 ps. So the search finishes at the 1 ps step. It runs 0.14 ps above the coarse bracket, stepping up with doubling steps until a run captures, and 0.14 ps below it, stepping down until one fails, then bisects at 1 ps to under 0.1 ps. Both reported bounds are therefore 1 ps runs, and the passing one is the table value, rounded up to 1 fs. It is never moved afterwards, because moving a finished value up until it captures would hide a bisection that returned its failing bound. The coarse bounds are stored beside the fine ones.
 
 Slope
 -----
@@ -76,7 +130,7 @@ Checks
      - none: every library must hold the four constraint tables and the four clock-to-Q tables
      - all present
    * - unseen offsets, passfail
-     - a fresh bracket 1.9137 ps above and 1.8763 ps below the table value, confirmed and bisected to 0.1 ps, at every grid point
+     - a fresh bracket 1.9137 ps above and 1.8763 ps below the table value, confirmed at 5 ps and searched as in the sweep, finishing at 1 ps, at every grid point
      - 2 ps
    * - unseen offsets, slope
      - three fresh runs 1.07 ps apart around the table value plus 0.137 ps give the -1 point from their parabola; where that lies more than 2 ps away, fresh slopes 2 ps either side must straddle -1
@@ -85,7 +139,7 @@ Checks
      - both methods and the clock-to-Q tables at the geometric mean of the first, a middle and the last interval of each axis
      - 5% or 2 ps, whichever is larger
    * - definition, passfail
-     - one grid point per table: capture at S and a failure 0.5 ps earlier
+     - one grid point per table, at the 1 ps step: capture at S and a failure 0.1 ps earlier
      - exact
    * - definition, slope
      - one grid point per table: runs at S - 1, S and S + 1 ps

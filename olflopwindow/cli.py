@@ -10,6 +10,8 @@ from .kit import KitError, load_kit
 from .uses import UseError, get_use
 
 METHODS = ("slope", "pushout", "passfail")
+# verify ran every check it was asked for and some missed; the next liberty leaves those tables out
+MISSES_FOUND = 4
 BUILT_METHODS = ("slope", "passfail")
 BUILT_USES = ("cabin",)
 
@@ -106,9 +108,23 @@ def cmd_verify(args):
             raise UseError(f"unknown check {check}; the checks are offsets, slews and definition")
     kind = _netlist_kind(args)
     runner = _runner(args)
-    code = verify_use(kit, use, args.build, runner, args.report, checks, kind, args.signoff_config)
+    misses = verify_use(kit, use, args.build, runner, args.report, checks, kind, args.signoff_config)
     print(f"verify: {runner.runs} runs, {runner.void} void", file=sys.stderr)
-    return code
+    return MISSES_FOUND if misses else 0
+
+
+def cmd_leftout(args):
+    from .leftout import judge
+    kit = load_kit(args.kit)
+    use = _use(kit, args.use, args.uses)
+    kind = _netlist_kind(args)
+    problems = judge(args.build, use.name, kind, args.pending, args.lib)
+    for problem in problems:
+        print(f"leftout: {problem}", file=sys.stderr)
+    if problems:
+        return 1
+    print(f"leftout: every table that missed a check at {use.name} on the {kind} netlist is left out and listed")
+    return 0
 
 
 def cmd_liberty(args):
@@ -172,6 +188,13 @@ def parser():
     netlist_option(liberty)
     liberty.set_defaults(run=cmd_liberty)
 
+    leftout = commands.add_parser("leftout", help="tables that missed are left out of the library and listed")
+    leftout.add_argument("--use", default="cabin")
+    leftout.add_argument("--pending", default="signoff/pending")
+    leftout.add_argument("--lib", default="build/lib", help="folder of the written libraries")
+    netlist_option(leftout)
+    leftout.set_defaults(run=cmd_leftout)
+
     scan = commands.add_parser("scan", help="passfail and slope along one slew axis, to choose a grid")
     scan.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_4")
     scan.add_argument("--use", default="cabin")
@@ -203,8 +226,10 @@ def main(argv=None):
         from .spice import SpiceError
         from .sweep import SweepError
         from .tables import GridError
+        from .leftout import LeftOutError
         from .verify import VerifyError
-        if isinstance(error, (SpiceError, SweepError, GridError, netlists.NetlistError, VerifyError)):
+        if isinstance(error, (SpiceError, SweepError, GridError, netlists.NetlistError, VerifyError,
+                              LeftOutError)):
             print(f"olflopwindow: {error}", file=sys.stderr)
             return 1
         raise

@@ -40,7 +40,7 @@ SEEDED_STEP_PS = 8.0
 MAX_SEARCH_RUNS = 48
 
 PER_RUN = ("x ts cr dr d0 d1 d2 kind tc t1 t2 stop tci tcf t1i t1f t2i t2f stops tsteps tpause tw tq tend tcq xm qpre "
-           "qmove qend ncross exc cap valid").split()
+           "qmove qend ncross exc cap valid x_w x_p").split()
 
 
 @dataclass(frozen=True)

@@ -121,7 +121,14 @@ _DECK = re.compile(r"^DECK done runs=(\S+)$")
 
 
 def _pairs(text):
-    return {key: float(value) for key, value in (part.split("=", 1) for part in text.split())}
+    """NAME=value words; NAME_w and NAME_p, a whole and a fractional part, are added up into NAME."""
+    pairs = {key: float(value) for key, value in (part.split("=", 1) for part in text.split())}
+    for key in [k for k in pairs if k.endswith("_w")]:
+        stem = key[:-2]
+        if f"{stem}_p" not in pairs:
+            raise SpiceError(f"{stem} has a whole part and no fractional part")
+        pairs[stem] = pairs.pop(key) + pairs.pop(f"{stem}_p")
+    return pairs
 
 
 def parse_log(text, name="deck"):

@@ -156,7 +156,7 @@ def verify_use(kit, use, build, runner, report_path=None, checks=("offsets", "sl
     if report_path:
         Path(report_path).write_text("\n".join(f.line() for f in findings) + "\n")
     print(f"{len(findings)} items, {len(misses)} misses", file=sys.stderr)
-    return 1 if misses else 0
+    return len(misses)
 
 
 def presence(cell, libraries):

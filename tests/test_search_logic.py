@@ -22,7 +22,9 @@ FAKE_RUN = """\
     let cap = 1
   end
   let tcq = 400 + 10/(x - edge + 1)
-  echo "RUN $&runs $&j x=$&x ts=$&ts tcq=$&tcq valid=$&valid cap=$&cap"
+  let x_w = floor(x)
+  let x_p = x - x_w
+  echo "RUN $&runs $&j x_w=$&x_w x_p=$&x_p ts=$&ts tcq=$&tcq valid=$&valid cap=$&cap"
   let runs = runs + 1
 """.format(coarse=COARSE_TSTEP_PS)
 
@@ -32,6 +34,7 @@ PRIMING = Priming(1460.0, 2920.0, 1460.0)
 
 def search(tmp_path, boundaries, brackets=None):
     """Run the search deck over (coarse, fine) boundaries, one search each; returns the parsed log."""
+    tmp_path.mkdir(parents=True, exist_ok=True)
     points = [Point("DR-QR", 0.01, 0.01 + 0.01 * k, bracket=(brackets or {}).get(k))
               for k in range(len(boundaries))]
     setup = _setup(USE, points, False, PRIMING).split("\n")
@@ -86,6 +89,31 @@ def test_every_point_of_a_deck_finishes(tmp_path):
         check_bound(result, item, coarse, fine)
 
 
+# searches seeded by the previous point of the deck, which step outward when the first step fails
+@pytest.mark.parametrize("rise", [7.9, 8.1, 20.0, 300.0, 460.0])
+def test_seeded_search_steps_outward(tmp_path, rise):
+    pairs = [(46.4518, 46.403), (46.4518 + rise, 46.403 + rise)]
+    result = search(tmp_path, pairs)
+    assert result.failures == {}
+    check_bound(result, 1, *pairs[1])
+    runs = runs_of(result, 1)
+    seeded = runs[1].values["x"]
+    assert seeded == pytest.approx(passfail.boundary(result.results[0]).coarse_passing + 8.0, abs=1e-6)
+    if rise > 8.1:
+        # every run up to the first capture above the seed steps outward, never back from the relaxed offset
+        failures = [run for run in runs[1:] if run.values["cap"] == 0 and run.values["ts"] == COARSE_TSTEP_PS]
+        assert failures[0].values["x"] == pytest.approx(seeded)
+        above = [run.values["x"] for run in runs[2:] if run.values["ts"] == COARSE_TSTEP_PS]
+        assert above[0] > seeded
+
+
+def test_seeded_search_costs_less_than_a_fresh_one(tmp_path):
+    pairs = [(46.4518, 46.403), (66.4518, 66.403)]
+    seeded = runs_of(search(tmp_path, pairs), 1)
+    fresh = runs_of(search(tmp_path / "fresh", [pairs[1]]), 0)
+    assert len(seeded) < len(fresh)
+
+
 # the value is the passing fine bound, never moved after the bisection ends
 def test_value_is_the_last_fine_capture(tmp_path):
     result = search(tmp_path, [(46.4518, 46.403)])
@@ -118,6 +146,16 @@ def test_given_bracket_that_misses(tmp_path, bracket, why):
 def test_given_bracket_that_holds(tmp_path):
     result = search(tmp_path, [(46.4518, 46.403)], {0: (48.3, 44.6)})
     check_bound(result, 0, 46.4518, 46.403)
+
+
+# the bounds travel as whole and fractional parts
+def test_bounds_keep_their_sub_femtosecond_digits(tmp_path):
+    coarse = 146.4518371
+    result = search(tmp_path, [(coarse, coarse - 0.0123456)])
+    bound = passfail.boundary(result.results[0])
+    assert bound.failing < coarse - 0.0123456 <= bound.passing
+    # six significant digits would round a bound above 100 ps to 1 fs
+    assert round(bound.passing, 3) != bound.passing or round(bound.failing, 3) != bound.failing
 
 
 # garbled result lines fail

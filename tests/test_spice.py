@@ -150,3 +150,17 @@ def test_deck_hash_same_mtime_new_content(tmp_path):
 def test_deck_hash_follows_version(tmp_path):
     text = write_tree(tmp_path)
     assert deck_hash(text, tmp_path, "45") != deck_hash(text, tmp_path, "44")
+
+
+# numbers sent as whole and fractional parts
+def test_parts_add_up_on_both_sides_of_zero():
+    text = "BEGIN 0\nRUN 0 0 x_w=100 x_p=0.4946537 y_w=-39 y_p=0.2435 valid=1\nDECK done runs=1\n"
+    run, = parse_log(text, "parts").runs
+    assert run.values["x"] == pytest.approx(100.4946537, abs=1e-12)
+    assert run.values["y"] == pytest.approx(-38.7565, abs=1e-12)
+    assert "x_w" not in run.values and "x_p" not in run.values
+
+
+def test_whole_part_alone_fails():
+    with pytest.raises(SpiceError, match="x"):
+        parse_log("BEGIN 0\nRUN 0 0 x_w=100 valid=1\nDECK done runs=1\n", "parts")

@@ -124,5 +124,7 @@ if tend ge stop - 0.01
     let cap = 1
   end
 end
-echo "RUN $&runs $&j x=$&x ts=$&ts xm=$&xm stop=$&stop tend=$&tend qpre=$&qpre qmove=$&qmove qend=$&qend ncross=$&ncross tcq=$&tcq exc=$&exc valid=$&valid cap=$&cap"
+let x_w = floor(x)
+let x_p = x - x_w
+echo "RUN $&runs $&j x_w=$&x_w x_p=$&x_p ts=$&ts xm=$&xm stop=$&stop tend=$&tend qpre=$&qpre qmove=$&qmove qend=$&qend ncross=$&ncross tcq=$&tcq exc=$&exc valid=$&valid cap=$&cap"
 let runs = runs + 1

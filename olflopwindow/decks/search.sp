@@ -11,6 +11,8 @@ let hi = 0
 let lofine = 0
 let hifine = 0
 let havehi = 0
+let finished = 0
+let dir = -1
 let cur = 0
 let step = 0
 let nrun = 0
@@ -70,9 +72,7 @@ while j lt nsearch
         let hifine = x
       end
       if lofine - hifine lt {{resolution}}
-        echo "RESULT $&j lo=$&lofine hi=$&hifine lo5=$&lo hi5=$&hi nrun=$&nrun"
-        let prev[$&tcase] = lo
-        let done = 1
+        let finished = 1
       end
     end
 
@@ -106,9 +106,7 @@ while j lt nsearch
       end
       if phase eq 5
         if lofine - hifine lt {{resolution}}
-          echo "RESULT $&j lo=$&lofine hi=$&hifine lo5=$&lo hi5=$&hi nrun=$&nrun"
-          let prev[$&tcase] = lo
-          let done = 1
+          let finished = 1
         end
       end
     end
@@ -128,27 +126,50 @@ while j lt nsearch
       end
     end
 
-    * coarse steps inward
+    * coarse steps inward, or outward when the first step from a seed fails
     if phase eq 1
       if cap eq 1 and bracket
         echo "SEARCH $&j wide"
         let done = 1
       end
-      if cap eq 1 and done eq 0
-        let lo = x
-        let step = 2*step
-        let cur = x - step
-        if cur lt xmin
-          let cur = xmin
-        end
-        if x le xmin
-          echo "SEARCH $&j nofail"
-          let done = 1
+      if dir gt 0 and done eq 0
+        if cap eq 1
+          let lo = x
+          let phase = 2
+        else
+          let hi = x
+          let step = 2*step
+          let cur = x + step
+          if cur ge lo
+            let phase = 2
+          end
         end
       end
-      if cap eq 0
-        let hi = x
-        let phase = 2
+      if dir le 0 and done eq 0
+        if cap eq 1
+          let lo = x
+          let dir = -1
+          let step = 2*step
+          let cur = x - step
+          if cur lt xmin
+            let cur = xmin
+          end
+          if x le xmin
+            echo "SEARCH $&j nofail"
+            let done = 1
+          end
+        else
+          let hi = x
+          let phase = 2
+          if dir eq 0
+            let dir = 1
+            let step = 2*step
+            let cur = x + step
+            if cur lt lo
+              let phase = 1
+            end
+          end
+        end
       end
     end
 
@@ -163,11 +184,14 @@ while j lt nsearch
         if bracket
           let cur = s_bottom[j]
         end
+        let dir = -1
         if seed gt xmin and bracket eq 0
           let step = {{seeded_step}}
           let cur = seed + step
+          let dir = 0
           if cur ge x
             let cur = x - step
+            let dir = -1
           end
         end
       else
@@ -179,6 +203,21 @@ while j lt nsearch
         let done = 1
       end
     end
+  end
+  * both bounds as whole and fractional parts, because echo keeps six digits
+  if finished eq 1
+    let lo_w = floor(lofine)
+    let hi_w = floor(hifine)
+    let lo5_w = floor(lo)
+    let hi5_w = floor(hi)
+    let lo_p = lofine - lo_w
+    let hi_p = hifine - hi_w
+    let lo5_p = lo - lo5_w
+    let hi5_p = hi - hi5_w
+    echo "RESULT $&j lo_w=$&lo_w lo_p=$&lo_p hi_w=$&hi_w hi_p=$&hi_p lo5_w=$&lo5_w lo5_p=$&lo5_p hi5_w=$&hi5_w hi5_p=$&hi5_p nrun=$&nrun"
+    let prev[$&tcase] = lo
+    let done = 1
+    let finished = 0
   end
   if nrun ge {{max_runs}}
     if done eq 0
@@ -194,6 +233,7 @@ while j lt nsearch
     let done = 0
     let nrun = 0
     let havehi = 0
+    let dir = -1
   end
 end
 echo "DECK done runs=$&runs"

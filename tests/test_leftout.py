@@ -1,0 +1,150 @@
+import json
+
+import made_up
+import pytest
+
+from olflopwindow.kit import load_kit
+from olflopwindow.leftout import LeftOutError, judge, row_key
+from olflopwindow.uses import get_use
+from olflopwindow.verify import summary_path
+from olflopwindow.write import write_use
+
+FLOP = made_up.FLOP
+KEY = "leftout:dfrtp_4:slope_cabin:hold_rising/fall_constraint"
+OFFSET_MISS = {"check": "offsets", "method": "slope", "cell": FLOP, "passed": False, "limit": 2.0,
+               "item": "dfrtp_4 hold_rising fall_constraint at 0.01/0.03 ns", "measured": 5.231,
+               "table": "fall_constraint", "timing_type": "hold_rising", "detail": "error ps", "extra": {}}
+SLEW_MISS = dict(OFFSET_MISS, check="slews", item="dfrtp_4 hold_rising fall_constraint at 0.017321/0.017321 ns",
+                 measured=2.383)
+ROW = f"{KEY}  unseen-offset error 5.231 ps at 0.01/0.03 ns and unseen-slew error 2.383 ps at 0.017321/0.017321 ns"
+
+
+def summary(build, misses, checks=("offsets", "slews", "definition"), netlist="extracted"):
+    path = summary_path(build, "cabin", netlist)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"use": "cabin", "netlist": netlist, "checks": list(checks), "findings": misses,
+                                "misses": misses}))
+
+
+@pytest.fixture
+def build(tmp_path):
+    build = tmp_path / "build"
+    made_up.store(build, "extracted")
+    return build
+
+
+def written(build, misses):
+    summary(build, misses)
+    kit = load_kit()
+    write_use(kit, get_use(kit, "cabin"), build, build / "lib", "extracted")
+
+
+def pending(tmp_path, *rows):
+    path = tmp_path / "pending"
+    path.write_text("planned:cell:other     a row of another kind\n" + "".join(row + "\n" for row in rows))
+    return path
+
+
+def test_row_key_names_cell_corner_and_table():
+    assert row_key(FLOP, "slope", "cabin", "extracted", "hold_rising", "fall_constraint") == KEY
+    assert row_key(FLOP, "passfail", "cabin", "plain", "setup_rising", "rise_constraint") == \
+        "leftout:dfrtp_4:passfail_cabin_plain:setup_rising/rise_constraint"
+
+
+def test_left_out_and_listed_passes(build, tmp_path):
+    written(build, [OFFSET_MISS, SLEW_MISS])
+    assert judge(build, "cabin", "extracted", pending(tmp_path, ROW), build / "lib") == []
+
+
+@pytest.mark.parametrize("order", [(OFFSET_MISS, SLEW_MISS), (SLEW_MISS, OFFSET_MISS)])
+def test_both_items_must_be_named_in_either_order(build, tmp_path, order):
+    written(build, list(order))
+    only_one = f"{KEY}  unseen-offset error 5.231 ps at 0.01/0.03 ns"
+    problems = judge(build, "cabin", "extracted", pending(tmp_path, only_one), build / "lib")
+    assert len(problems) == 1 and "0.017321/0.017321" in problems[0]
+
+
+def test_unlisted_miss_fails(build, tmp_path):
+    written(build, [OFFSET_MISS])
+    problems = judge(build, "cabin", "extracted", pending(tmp_path), build / "lib")
+    assert problems == [f"{KEY}: not in the pending list (dfrtp_4 hold_rising fall_constraint at 0.01/0.03 ns 5.231)"]
+
+
+def test_table_still_in_the_library_fails(build, tmp_path):
+    written(build, [])
+    summary(build, [OFFSET_MISS, SLEW_MISS])
+    problems = judge(build, "cabin", "extracted", pending(tmp_path, ROW), build / "lib")
+    assert problems == [f"{KEY}: olflopwindow_slope_cabin.lib still holds the table"]
+
+
+def test_row_with_another_error_fails(build, tmp_path):
+    written(build, [OFFSET_MISS, SLEW_MISS])
+    problems = judge(build, "cabin", "extracted", pending(tmp_path, ROW.replace("5.231", "5.232")), build / "lib")
+    assert len(problems) == 1 and "5.231" in problems[0]
+
+
+def test_row_with_nothing_missed_fails(build, tmp_path):
+    written(build, [])
+    problems = judge(build, "cabin", "extracted", pending(tmp_path, ROW), build / "lib")
+    assert problems == [f"{KEY}: nothing missed under this row in this run"]
+
+
+def test_rows_of_other_corners_are_not_judged(build, tmp_path):
+    written(build, [])
+    rows = [ROW.replace("slope_cabin:", "slope_underhood:"), ROW.replace("slope_cabin:", "slope_cabin_plain:")]
+    assert judge(build, "cabin", "extracted", pending(tmp_path, *rows), build / "lib") == []
+
+
+def test_garbled_row_key_fails(build, tmp_path):
+    written(build, [])
+    problems = judge(build, "cabin", "extracted", pending(tmp_path, "leftout:dfrtp_4:slope_cabin  no table"),
+                     build / "lib")
+    assert len(problems) == 1 and "not a leftout" in problems[0]
+
+
+# inputs that are missing or garbled
+def test_missing_summary_fails(build, tmp_path):
+    with pytest.raises(LeftOutError, match="verify"):
+        judge(build, "cabin", "extracted", pending(tmp_path), build / "lib")
+
+
+def test_garbled_summary_fails(build, tmp_path):
+    path = summary_path(build, "cabin", "extracted")
+    path.parent.mkdir(parents=True)
+    path.write_text('{"use": "cabin", "misses": [')
+    with pytest.raises(LeftOutError, match="not a verify summary"):
+        judge(build, "cabin", "extracted", pending(tmp_path), build / "lib")
+
+
+def test_summary_of_some_checks_only_fails(build, tmp_path):
+    summary(build, [], checks=("definition",))
+    with pytest.raises(LeftOutError, match="not every check"):
+        judge(build, "cabin", "extracted", pending(tmp_path), build / "lib")
+
+
+def test_summary_of_the_other_netlist_fails(build, tmp_path):
+    path = summary_path(build, "cabin", "extracted")
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"use": "cabin", "netlist": "plain", "checks": [], "misses": []}))
+    with pytest.raises(LeftOutError, match="plain"):
+        judge(build, "cabin", "extracted", pending(tmp_path), build / "lib")
+
+
+def test_miss_without_a_table_fails(build, tmp_path):
+    summary(build, [dict(OFFSET_MISS, table="", timing_type="")])
+    with pytest.raises(LeftOutError, match="names no table"):
+        judge(build, "cabin", "extracted", pending(tmp_path), build / "lib")
+
+
+def test_missing_pending_list_fails(build, tmp_path):
+    written(build, [])
+    with pytest.raises(LeftOutError, match="pending"):
+        judge(build, "cabin", "extracted", tmp_path / "absent", build / "lib")
+
+
+def test_row_without_a_reason_fails(build, tmp_path):
+    written(build, [])
+    path = tmp_path / "pending"
+    path.write_text(f"{KEY}\n")
+    with pytest.raises(LeftOutError, match="key and a reason"):
+        judge(build, "cabin", "extracted", path, build / "lib")
