@@ -31,7 +31,7 @@ Stimulus
 
 A fast clock edge (10 ps slew) at 100 ps first stores the level opposite to the one under test, so no internal node is set with ``.ic``. D then moves at the requested offset and the measured clock edge carries the grid's clock slew. Q drives 5 fF in every constraint run.
 
-The priming has to suit the netlist. The extracted dfrtp_4 takes 390 ps from clock to Q at cabin and 655 ps at underhood, about 100 ps more than its schematic, so a fixed 300 ps priming pulse left Q still moving when the measured edge came. Each sweep therefore starts with a probe: two relaxed runs (DR-QR and DF-QF at 0.01 ns slews) with a 3 ns priming pulse and 3 ns of quiet time measure the netlist's relaxed t_CQ at the use. The priming pulse is then three times the larger of the two, rounded up to 10 ps, the quiet time between the pulse and the first moment D or the measured clock edge may move is twice the pulse, and Q gets the pulse's length again (at least 1 ns) to settle after the measured edge.
+The priming has to suit the netlist. The extracted dfrtp_4 takes 390 ps from clock to Q at cabin and 655 ps at underhood, about 100 ps more than its schematic, so a fixed 300 ps priming pulse left Q still moving when the measured edge came. Each sweep therefore starts with a probe: two relaxed runs (DR-QR and DF-QF at 0.01 ns slews) with a 3 ns priming pulse and 3 ns of quiet time measure the netlist's relaxed t_CQ at the use. The priming pulse is then three times the larger of the two, rounded up to 10 ps, the quiet time between the pulse and the first moment D or the measured clock edge may move is twice the pulse, and Q gets twice the relaxed t_CQ (at least 1 ns) to settle after the measured edge.
 
 .. list-table::
    :header-rows: 1
@@ -40,14 +40,17 @@ The priming has to suit the netlist. The extracted dfrtp_4 takes 390 ps from clo
      - Relaxed t_CQ, rise / fall
      - Priming pulse
      - Quiet time
+     - Settling window
    * - cabin
      - 390.0 / 484.6 ps
      - 1460 ps
      - 2920 ps
+     - 1000 ps
    * - underhood
      - 654.7 / 791.1 ps
      - 2380 ps
      - 4760 ps
+     - 1590 ps
 
 The quiet time is twice the architecture's three t_CQ because t_CQ keeps creeping after the priming pulse's falling edge. The clock's low time sets how far a slow internal node has settled, and the relaxed t_CQ of the Q-rising cases still grows by about 0.03 ps for each doubling of the quiet time at 40 ns. With three t_CQ of quiet time, a priming 2 ns earlier moved the relaxed t_CQ by 0.10 ps at cabin and 0.14 ps at underhood. With six it moves it by 0.039 ps at cabin and 0.063 ps at underhood, against a limit of 0.1 ps (``tests/test_priming.py``). The length of the pulse itself changed nothing beyond three t_CQ.
 
@@ -56,7 +59,9 @@ A run is void when Q moves by more than 1% of the supply in the last 100 ps befo
 Time step
 ---------
 
-The priming pulse and the quiet time run at the step that ngspice's error control picks, up to a fiftieth of the run. From 300 ps before the first moment D or the measured clock may move to the end of the run, the maximum step is 5 ps, or 1 ps in the runs that finish a passfail search. ngspice reads the step limit afresh when a paused transient resumes, so each run pauses there, drops the ``nostepsizelimit`` setting and resumes. Against runs with the maximum step throughout, this moved the capture boundary by nothing at 1 ps (DR-QF at cabin, DF-QR at underhood, 0.02 ps apart) and by 0.02 to 0.04 ps at 5 ps, and moved t_CQ away from the boundary by up to 0.13 ps at 5 ps and 0.02 ps at 1 ps. A 1 ps run takes about 1.4 s this way against 2.5 to 3.8 s with the step held throughout.
+The priming pulse and the quiet time run at the step that ngspice's error control picks, up to a fiftieth of the run. From 300 ps before the first moment D or the measured clock may move, the maximum step is 5 ps, or 1 ps in the runs that finish a passfail search, until Q has come within 2% of the new rail. The rest of the window only shows that Q stays there, and runs at the error-controlled step again. ngspice reads the step limit afresh when a paused transient resumes, so each run pauses at those two moments, changes the ``nostepsizelimit`` setting and resumes.
+
+Against runs with the maximum step throughout, the error-controlled priming moved the capture boundary by nothing at 1 ps (DR-QF at cabin and DF-QR at underhood, to 0.02 ps) and by 0.02 to 0.04 ps at 5 ps, and moved t_CQ away from the boundary by up to 0.13 ps at 5 ps and 0.02 ps at 1 ps. A 1 ps run of DR-QF at cabin took 1.3 s against 2.5 s. The second pause waits on Q alone. In a trial, a pause that waited on the time as well moved t_CQ by up to 0.2 ps, while the pause on Q left every capture and every t_CQ of 35 runs (four cases, setup and hold, 0.01 to 1.5 ns slews, at both steps) exactly as they were, and saved 11% of the time at 5 ps and 19% at 1 ps.
 
 ``meas ... when`` keeps about seven digits of an absolute time, which is 10 fs once a run is 10 ns long, so offsets and delays are measured as differences with ``trig`` and ``targ``.
 

@@ -18,7 +18,8 @@ CASE_ORDER = list(CASES)
 RAMP = 1 / 0.6          # full ramp over the 20 to 80% slew
 PRIME_SLEW_PS = 10.0
 PRIME_AT_PS = 100.0
-PRIME_TCQ = 3.0         # priming pulse and settling window, in relaxed t_CQ
+PRIME_TCQ = 3.0         # priming pulse, in relaxed t_CQ
+SETTLE_TCQ = 2.0        # time Q is given after the measured clock edge, in relaxed t_CQ, at least SETTLE_PS
 # The quiet time is twice the pulse. t_CQ creeps up for tens of ns after the pulse's falling edge, and
 # with a quiet time of 3 t_CQ a priming 2 ns earlier moved the relaxed t_CQ of extracted dfrtp_4 by
 # 0.10 ps at cabin and 0.14 ps at underhood.
@@ -32,15 +33,15 @@ COARSE_TSTEP_PS = 5.0
 FINE_TSTEP_PS = 1.0
 QLOAD_PF = 0.005
 RESOLUTION_PS = 0.1
-COARSE_RESOLUTION_PS = 0.1
-FINE_MARGIN_PS = 0.14
+COARSE_RESOLUTION_PS = 0.05
+FINE_MARGIN_PS = 0.07
 NUDGE_PS = 0.03
 COARSE_STEP_PS = 50.0
 SEEDED_STEP_PS = 8.0
 MAX_SEARCH_RUNS = 48
 
 PER_RUN = ("x ts cr dr d0 d1 d2 kind tc t1 t2 stop tci tcf t1i t1f t2i t2f stops tsteps tpause tw tq tend tcq xm qpre "
-           "qmove qend ncross exc cap valid x_w x_p").split()
+           "qmove qend ncross exc cap valid x_w x_p vsettle").split()
 
 
 @dataclass(frozen=True)
@@ -56,7 +57,8 @@ class Priming:
     def from_tcq(cls, relaxed_tcq):
         # rounded up to 10 ps, so the decks do not change with the last digits of the probe
         span = math.ceil(PRIME_TCQ * relaxed_tcq / 10.0) * 10.0
-        return cls(span, QUIET_SPANS * span, max(span, SETTLE_PS))
+        settle = math.ceil(SETTLE_TCQ * relaxed_tcq / 10.0) * 10.0
+        return cls(span, QUIET_SPANS * span, max(settle, SETTLE_PS))
 
     def times(self):
         """Clock corners of the pulse, and tp, the first moment the measured edge or D may move."""

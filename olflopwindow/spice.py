@@ -3,6 +3,7 @@
 import hashlib
 import json
 import os
+import queue
 import re
 import shutil
 import subprocess
@@ -190,7 +191,11 @@ class Runner:
         self.progress = progress
         self._local = threading.local()
         self._lock = threading.Lock()
-        self._slots = list(range(self.workers))
+        # one slot a worker, shared by every caller, so steps run from several threads never start
+        # more ngspice processes than there are workers
+        self._slots = queue.Queue()
+        for slot in range(self.workers):
+            self._slots.put(slot)
         self.ran = 0
         self.cached = 0
         self.runs = 0
@@ -231,14 +236,12 @@ class Runner:
             with self._lock:
                 self.cached += 1
             return result, True
-        with self._lock:
-            slot = self._slots.pop()
+        slot = self._slots.get()
         self._local.slot = slot
         try:
             log = self._simulate(name, text)
         finally:
-            with self._lock:
-                self._slots.append(slot)
+            self._slots.put(slot)
         result = parse_log(log, name)
         if not any(run.void for run in result.runs) and not result.failures:
             path.write_text(json.dumps({"name": name, "log": log}))
@@ -248,8 +251,11 @@ class Runner:
             self.void += sum(run.void for run in result.runs)
         return result, False
 
-    def run_many(self, decks):
-        """Run (name, text) pairs on the workers; results come back in order."""
+    def run_many(self, decks, weights=None):
+        """Run (name, text) pairs on the workers; results come back in order.
+
+        Decks with the larger weight start first, so the last ones to finish are short.
+        """
         done = [0]
 
         def one(pair):
@@ -260,5 +266,18 @@ class Runner:
                     self.progress(done[0], len(decks))
             return result
 
+        order = range(len(decks)) if weights is None else sorted(range(len(decks)), key=lambda k: -weights[k])
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            return list(pool.map(one, decks))
+            futures = {k: pool.submit(one, decks[k]) for k in order}
+            return [futures[k].result() for k in range(len(decks))]
+
+
+def together(*steps):
+    """Run steps, each a function of no arguments, side by side; returns their results in order.
+
+    Each step waits for the runner's slots, so the workers stay busy while one step has its last deck
+    running.
+    """
+    with ThreadPoolExecutor(max_workers=len(steps)) as pool:
+        futures = [pool.submit(step) for step in steps]
+        return [future.result() for future in futures]

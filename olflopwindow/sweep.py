@@ -13,7 +13,7 @@ from .decks_build import (CASE_ORDER, COARSE_TSTEP_PS, NUDGE_PS, PRIME_SLEW_PS, 
                           QUIET_MOVE, QUIET_WINDOW_PS, RAMP, Point, Priming, constraint_deck, ports,
                           relaxed_offset)
 from .methods import passfail, slope
-from .spice import render
+from .spice import render, together
 
 DELAY_WINDOW_PS = 4000.0
 DELAY_TSTEP = "5p"
@@ -41,6 +41,11 @@ DELAYS_PER_DECK = 16
 def _chunks(items, size):
     """Fixed-size chunks, so a deck's text and hash never depend on the number of workers."""
     return [items[k:k + size] for k in range(0, len(items), size)]
+
+
+def _weight(point):
+    """A rough cost of a run, so that the costliest decks start first."""
+    return (1.0 + point.clock_slew + point.data_slew) * (3.0 if point.step != COARSE_TSTEP_PS else 1.0)
 
 
 def results_path(build, use, cell, netlist=netlists.DEFAULT):
@@ -102,8 +107,9 @@ class Sweeper:
         order = sorted(points, key=lambda p: (CASE_ORDER.index(p.case), p.clock_slew, p.data_slew))
         chunks = _chunks(order, SEARCHES_PER_DECK)
         decks = self._decks(chunks, True, label)
+        weights = [sum(map(_weight, chunk)) for chunk in chunks]
         found = {}
-        for (name, _text), chunk, (result, _cached) in zip(decks, chunks, self.runner.run_many(decks)):
+        for (name, _text), chunk, (result, _cached) in zip(decks, chunks, self.runner.run_many(decks, weights)):
             for index, why in sorted(result.failures.items()):
                 point = chunk[index]
                 if why in tolerate:
@@ -153,8 +159,9 @@ class Sweeper:
     def _list(self, points, label, priming=None):
         chunks = _chunks(list(points), RUNS_PER_DECK)
         decks = self._decks(chunks, False, label, priming)
+        weights = [sum(map(_weight, chunk)) for chunk in chunks]
         measured = {}
-        for chunk, (result, _cached) in zip(chunks, self.runner.run_many(decks)):
+        for chunk, (result, _cached) in zip(chunks, self.runner.run_many(decks, weights)):
             by_item = {run.item: run for run in result.runs}
             for index, point in enumerate(chunk):
                 run = by_item.get(index)
@@ -168,8 +175,10 @@ class Sweeper:
             base = found["bound"].passing
             state[point] = {"base": base, "samples": dict(found["samples"]), "estimate": None,
                             "rounds": 0, "error": None, "settled": False}
+        # a sample within the thinning spacing of a passing search run would be thinned out again
         wanted = [Point(p.case, p.clock_slew, p.data_slew, state[p]["base"] + step_ps)
-                  for p in searched for step_ps in samples]
+                  for p in searched for step_ps in samples
+                  if not any(abs(x - state[p]["base"] - step_ps) < slope.SPACING_PS for x in state[p]["samples"])]
         self._add(state, wanted, label)
         for point, entry in state.items():
             self._estimate(point, entry)
@@ -228,6 +237,7 @@ class Sweeper:
     def delays(self, slews, loads, label="delay"):
         pairs = [(s, c) for s in slews for c in loads]
         chunks = _chunks(pairs, DELAYS_PER_DECK)
+        weights = [sum(1.0 + s for s, _c in chunk) for chunk in chunks]
         inst, sources = cellmod.instance(self.cell, ports(self.kit, self.cell))
         if self.priming is None:
             raise SweepError("the priming is not sized yet; the probe step runs first")
@@ -255,7 +265,7 @@ class Sweeper:
                 "window": f"{DELAY_WINDOW_PS:g}", "setup": "\n".join(setup), "tstep": DELAY_TSTEP})
             decks.append((f"{self.tag}_{label}{number}", text))
         tables = {name: {} for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-        for (name, _), chunk, (result, _cached) in zip(decks, chunks, self.runner.run_many(decks)):
+        for (name, _), chunk, (result, _cached) in zip(decks, chunks, self.runner.run_many(decks, weights)):
             by_item = {run.item: run for run in result.runs}
             for index, pair in enumerate(chunk):
                 run = by_item.get(index)
@@ -353,10 +363,15 @@ def characterise(kit, use, cell, grid, methods, build, runner, netlist):
     sweeper = Sweeper(kit, use, cell, build, runner, netlist)
     probe = sweeper.probe()
     points = [Point(case, cs, ds) for case in CASE_ORDER for cs in grid.clock for ds in grid.data]
-    searched = sweeper.search(points)
-    slopes = sweeper.slope(searched) if "slope" in methods else {}
-    delay = sweeper.delays(grid.slew, grid.load)
-    caps = sweeper.capacitance()
+
+    def constraints():
+        searched = sweeper.search(points)
+        return searched, (sweeper.slope(searched) if "slope" in methods else {})
+
+    def clock_to_q():
+        return sweeper.delays(grid.slew, grid.load), sweeper.capacitance()
+
+    (searched, slopes), (delay, caps) = together(constraints, clock_to_q)
 
     records = []
     for point in points:

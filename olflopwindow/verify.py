@@ -11,6 +11,7 @@ from . import cells as cellmod
 from . import netlists
 from .decks_build import CASES, CASE_ORDER, FINE_TSTEP_PS, Point
 from .liberty import read_library, table_from_group
+from .spice import together
 from .sweep import load_results, sweeper_for
 from .tables import interpolate, off_grid
 
@@ -131,12 +132,12 @@ def verify_use(kit, use, build, runner, report_path=None, checks=("offsets", "sl
             path = output / f"olflopwindow_{method}_{use.name}{netlists.suffix(kind)}.lib"
             libraries[method] = library_tables(path, cell)
         findings += presence(cell, libraries)
-        if "offsets" in checks:
-            findings += unseen_offsets(sweeper, cell, results, libraries)
-        if "slews" in checks:
-            findings += unseen_slews(sweeper, cell, results, libraries)
-        if "definition" in checks:
-            findings += definitions(sweeper, cell, libraries)
+        steps = {"offsets": lambda: unseen_offsets(sweeper, cell, results, libraries),
+                 "slews": lambda: unseen_slews(sweeper, cell, results, libraries),
+                 "definition": lambda: definitions(sweeper, cell, libraries)}
+        chosen = [name for name in steps if name in checks]
+        for found in together(*(steps[name] for name in chosen)):
+            findings += found
     misses = [f for f in findings if not f.passed]
     for finding in findings:
         print(finding.line())
@@ -175,6 +176,12 @@ def presence(cell, libraries):
 
 
 def unseen_offsets(sweeper, cell, results, libraries):
+    passfail_part, slope_part = together(lambda: unseen_passfail(sweeper, cell, results, libraries),
+                                         lambda: unseen_slope(sweeper, cell, libraries))
+    return passfail_part + slope_part
+
+
+def unseen_passfail(sweeper, cell, results, libraries):
     findings = []
     grid = {(r["case"], r["clock_slew"], r["data_slew"]) for r in results["points"]}
     passfail_tables = libraries.get("passfail", ({}, {}))[0]
@@ -206,6 +213,11 @@ def unseen_offsets(sweeper, cell, results, libraries):
         error = abs(entry["bound"].passing - stored)
         findings.append(Finding("offsets", "passfail", cell.name, item, error, OFFSET_LIMIT_PS,
                                 error <= OFFSET_LIMIT_PS, key[1], key[0], "error ps", {"error": True}))
+    return findings
+
+
+def unseen_slope(sweeper, cell, libraries):
+    findings = []
     if "slope" not in libraries:
         return findings
     slope_tables = libraries["slope"][0]
@@ -269,8 +281,13 @@ def unseen_slews(sweeper, cell, results, libraries):
     grid = results["grid"]
     clocks, datas = off_grid(grid["clock_slew"]), off_grid(grid["data_slew"])
     points = [Point(case, c, d) for case in CASE_ORDER for c in clocks for d in datas]
-    found = sweeper.search(points, label="offgrid_")
-    state = sweeper.slope(found, label="offgrid_slope") if "slope" in libraries else {}
+    slews, loads = off_grid(grid["slew"]), off_grid(grid["load"])
+
+    def constraints():
+        found = sweeper.search(points, label="offgrid_")
+        return found, (sweeper.slope(found, label="offgrid_slope") if "slope" in libraries else {})
+
+    (found, state), fresh = together(constraints, lambda: sweeper.delays(slews, loads, label="offgrid_delay"))
     for method, (tables, _delays) in libraries.items():
         for point in points:
             key = _table_key(point.case)
@@ -293,8 +310,6 @@ def unseen_slews(sweeper, cell, results, libraries):
                                     slew_limit(measured), ok, key[1], key[0],
                                     f"table {predicted:.2f} ps, ngspice {measured:.2f} ps, error ps",
                                     {"error": True}))
-    slews, loads = off_grid(grid["slew"]), off_grid(grid["load"])
-    fresh = sweeper.delays(slews, loads, label="offgrid_delay")
     for method, (_tables, delays) in libraries.items():
         for name, table in delays.items():
             for a, slew in enumerate(slews):

@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from olflopwindow.decks_build import PRIME_TCQ, QUIET_MOVE, QUIET_SPANS, Point, Priming, constraint_deck, relaxed_offset
+from olflopwindow.decks_build import (PRIME_TCQ, QUIET_MOVE, QUIET_SPANS, SETTLE_TCQ, Point, Priming, constraint_deck,
+                                      relaxed_offset)
 from olflopwindow.spice import Runner
 from olflopwindow.sweep import Sweeper
 
@@ -28,7 +29,10 @@ def test_priming_is_sized_from_the_relaxed_tcq(primed):
     assert delays["DR-QR"] == pytest.approx(rise, abs=2.0)
     assert delays["DF-QF"] == pytest.approx(fall, abs=2.0)
     span = math.ceil(PRIME_TCQ * fall / 10) * 10
-    assert sweeper.priming == Priming(span, QUIET_SPANS * span, max(span, 1000.0))
+    settle = max(math.ceil(SETTLE_TCQ * fall / 10) * 10, 1000.0)
+    assert sweeper.priming == Priming(span, QUIET_SPANS * span, settle)
+    # the settling window follows the netlist: the first slice's 1 ns at cabin, longer at underhood
+    assert settle == (1000.0 if use.name == "cabin" else 1590.0)
 
 
 def test_earlier_priming_moves_tcq_under_the_limit(primed):

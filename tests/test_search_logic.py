@@ -3,8 +3,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from olflopwindow.decks_build import (COARSE_TSTEP_PS, FINE_TSTEP_PS, MAX_SEARCH_RUNS, RESOLUTION_PS, Point,
-                                      Priming, _setup, _vector)
+from olflopwindow.decks_build import (COARSE_RESOLUTION_PS, COARSE_TSTEP_PS, FINE_MARGIN_PS, FINE_TSTEP_PS,
+                                      MAX_SEARCH_RUNS, RESOLUTION_PS, Point, Priming, _setup, _vector)
 from olflopwindow.methods import passfail
 from olflopwindow.spice import parse_log, render
 
@@ -41,8 +41,8 @@ def search(tmp_path, boundaries, brackets=None):
     setup += _vector("s_coarse", [coarse for coarse, _fine in boundaries])
     setup += _vector("s_fine", [fine for _coarse, fine in boundaries])
     control = render("search.sp", {
-        "setup": "\n".join(setup), "run": FAKE_RUN, "resolution": RESOLUTION_PS, "coarse_resolution": 0.1,
-        "fine_margin": 0.14, "coarse_tstep": f"{COARSE_TSTEP_PS:g}", "fine_tstep": f"{FINE_TSTEP_PS:g}",
+        "setup": "\n".join(setup), "run": FAKE_RUN, "resolution": RESOLUTION_PS,
+        "coarse_resolution": COARSE_RESOLUTION_PS, "fine_margin": FINE_MARGIN_PS, "coarse_tstep": f"{COARSE_TSTEP_PS:g}", "fine_tstep": f"{FINE_TSTEP_PS:g}",
         "nudge": 0.03, "coarse_step": 50.0, "seeded_step": 8.0, "max_runs": MAX_SEARCH_RUNS})
     deck = tmp_path / "logic.sp"
     deck.write_text(f"* search logic\nv1 a 0 1\nr1 a 0 1\n.control\n{control}\n.endc\n.end\n")
@@ -69,16 +69,17 @@ def check_bound(result, item, coarse, fine):
 
 
 # the fine boundary on either side of the coarse one, near and far
-@pytest.mark.parametrize("shift", [0.0, 0.05, -0.05, 0.13, 0.15, -0.13, -0.15, 0.3, -0.3, 2.0, -2.0, 9.0])
+@pytest.mark.parametrize("shift", [0.0, 0.01, -0.01, 0.05, -0.05, 0.069, 0.071, -0.069, -0.071, 0.3, -0.3, 2.0,
+                                   -2.0, 9.0])
 def test_fine_bounds_straddle_the_fine_boundary(tmp_path, shift):
     coarse = 46.4518
     result = search(tmp_path, [(coarse, coarse + shift)])
     assert result.failures == {}
     _bound, runs = check_bound(result, 0, coarse, coarse + shift)
     fine_runs = [run for run in runs if run.values["ts"] == FINE_TSTEP_PS]
-    if abs(shift) < 0.14:
-        # both confirmations hold and two halvings finish the bracket
-        assert len(fine_runs) == 4
+    if -(FINE_MARGIN_PS - COARSE_RESOLUTION_PS) < shift <= FINE_MARGIN_PS:
+        # both confirmations hold and one halving finishes the bracket
+        assert len(fine_runs) == 3
 
 
 def test_every_point_of_a_deck_finishes(tmp_path):

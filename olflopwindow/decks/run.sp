@@ -64,14 +64,27 @@ alterparam t2f = $&t2f
 reset
 
 * The priming pulse and the quiet time run at the step that ngspice's error control picks, up to
-* a fiftieth of the run, and the maximum step holds from {{fine_from}} ps before tp to the end. ngspice
-* takes the step limit afresh when a paused transient resumes.
+* a fiftieth of the run, and the maximum step holds from {{fine_from}} ps before tp until Q is within
+* 2% of the new rail, when only the settling is left. ngspice takes the step limit afresh each time a
+* paused transient resumes.
 set nostepsizelimit
 stop when time > $&tpause
 tran $&tsteps $&stops
 delete all
 unset nostepsizelimit
+let vsettle = vdd*(0.02 + 0.96*d1)
+if d1 eq 1
+  stop when v(q) > $&vsettle
+else
+  stop when v(q) < $&vsettle
+end
 resume
+delete all
+if time[length(time)-1] lt stops - 1e-15
+  set nostepsizelimit
+  resume
+  unset nostepsizelimit
+end
 let tend = time[length(time)-1]*1e12
 
 * capture and measures
