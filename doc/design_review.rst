@@ -50,7 +50,7 @@ Design review findings
    * - R8
      - The shipped 0.01, 0.5, 1.5 ns index read dfxtp_1 setup 16.1 ps low at 0.255 ns data slew.
      - serious
-     - Each axis was chosen from a scan of ten slews along it for the extracted dfrtp_4 at cabin and is committed in ``olflopwindow/grids.toml`` with the scan. On the extracted netlist the grid is 9 clock slews by 7 data slews.
+     - Each axis was chosen from a scan of ten slews along it for the extracted dfrtp_4 at cabin and is committed in ``olflopwindow/grids.toml`` with the scan. On the extracted netlist the grid is 9 clock slews by 6 data slews.
      - The unseen-slew check of ``olflopwindow verify``, at points in the first, a middle and the last interval of both axes.
    * - R9
      - Yosys and ``write_path_spice`` stopped on the two-cell library and the kit netlist.
@@ -80,7 +80,7 @@ Design review findings
    * - C3
      - Repeating every method at every grid point doubles the sweep and breaks the 60-minute limit.
      - serious
-     - The unseen-offset check starts from the stored value. For passfail, a fresh bracket 1.9137 ps above and 1.8763 ps below is confirmed by a capture and a failure and bisected to under 0.1 ps. For slope, three fresh runs 1.07 ps apart around the stored value give the slope and curvature, and so the -1 point.
+     - The unseen-offset check starts from the stored value. For passfail, a fresh bracket 0.4784 ps above and 0.4691 ps below, or 1.9137 ps above and 1.8763 ps below where that one does not hold, is confirmed by a capture and a failure and searched again to under 0.1 ps. For slope, three fresh runs 1.07 ps apart around the stored value give the slope and curvature, and so the -1 point.
      - The timed ``.ci/run`` in "CI time and sample figures".
    * - C4
      - Plain netlists may sit 25% from the shipped tables, more than the gap between methods, so placing a shipped setup on our t_CQ curve cannot name its definition.
@@ -91,7 +91,7 @@ Design review findings
      - Extracted dfrtp_4 takes 390 ps from clock to Q at cabin and 654 ps at underhood, but the priming pulse ended at 400 ps and the measured edge could come at 600 ps. DR-QR at 0.01/0.01 ns was void with Q half-way at the edge, and valid runs read t_CQ 15 to 48 ps low.
      - serious
      - A probe of two relaxed runs measures the netlist's own t_CQ at the use. The priming pulse is three times it, the quiet time before the measured edge six times (three times left a priming 2 ns earlier moving t_CQ by 0.10 ps at cabin and 0.14 ps at underhood), and a run is void when Q moves by more than 1% of the supply in the last 100 ps before the measured clock ramp.
-     - ``tests/test_priming.py``: a priming 2 ns earlier moves t_CQ by at most 0.039 ps at cabin and 0.063 ps at underhood's models, supply and temperature on the extracted dfrtp_4, and the first slice's 300 ps pulse voids DR-QR at 46.5 ps by the quiet window alone.
+     - ``tests/test_priming.py``: a priming 2 ns earlier moves t_CQ by at most 0.055 ps at cabin and 0.068 ps at underhood's models, supply and temperature on the extracted dfrtp_4, and the first slice's 300 ps pulse voids DR-QR at 46.5 ps by the quiet window alone.
    * - R13
      - dfrtp_4 clock-to-Q fall at 0.12 ns and 5 fF is 524 ps extracted and 342 ps plain, so replaying the plain netlist against an extracted library would miss the 10% path bound by far.
      - serious

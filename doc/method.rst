@@ -52,14 +52,14 @@ The priming has to suit the netlist. The extracted dfrtp_4 takes 390 ps from clo
      - 4760 ps
      - 1590 ps
 
-The quiet time is twice the architecture's three t_CQ because t_CQ keeps creeping after the priming pulse's falling edge. The clock's low time sets how far a slow internal node has settled, and the relaxed t_CQ of the Q-rising cases still grows by about 0.03 ps for each doubling of the quiet time at 40 ns. With three t_CQ of quiet time, a priming 2 ns earlier moved the relaxed t_CQ by 0.10 ps at cabin and 0.14 ps at underhood. With six it moves it by 0.039 ps at cabin and 0.063 ps at underhood, against a limit of 0.1 ps (``tests/test_priming.py``). The length of the pulse itself changed nothing beyond three t_CQ.
+The quiet time is twice the architecture's three t_CQ because t_CQ keeps creeping after the priming pulse's falling edge. The clock's low time sets how far a slow internal node has settled, and the relaxed t_CQ of the Q-rising cases still grows by about 0.03 ps for each doubling of the quiet time at 40 ns. With three t_CQ of quiet time, a priming 2 ns earlier moved the relaxed t_CQ by 0.10 ps at cabin and 0.14 ps at underhood. With six it moves it by 0.055 ps at cabin and 0.068 ps at underhood, against a limit of 0.1 ps (``tests/test_priming.py``). The length of the pulse itself changed nothing beyond three t_CQ.
 
 A run is void when Q moves by more than 1% of the supply in the last 100 ps before the measured clock ramp begins. With the first slice's 300 ps pulse, DR-QR at 46.5 ps on the extracted netlist was back at the primed rail when the edge came, but had moved by 64% of the supply in those 100 ps. Runs with the sized priming move Q by under 0.06%.
 
 Time step
 ---------
 
-The priming pulse and the quiet time run at the step that ngspice's error control picks, up to a fiftieth of the run. From 300 ps before the first moment D or the measured clock may move, the maximum step is 5 ps, or 1 ps in the runs that finish a passfail search, until Q has come within 2% of the new rail. The rest of the window only shows that Q stays there, and runs at the error-controlled step again. ngspice reads the step limit afresh when a paused transient resumes, so each run pauses at those two moments, changes the ``nostepsizelimit`` setting and resumes.
+The priming pulse and the quiet time run at the step that ngspice's error control picks, up to a fiftieth of the run. From 150 ps before the first moment D or the measured clock may move, the maximum step is 5 ps, or 1 ps in the runs that finish a passfail search, until Q has come within 2% of the new rail. The rest of the window only shows that Q stays there, and runs at the error-controlled step again. ngspice reads the step limit afresh when a paused transient resumes, so each run pauses at those two moments, changes the ``nostepsizelimit`` setting and resumes.
 
 Against runs with the maximum step throughout, the error-controlled priming moved the capture boundary by nothing at 1 ps (DR-QF at cabin and DF-QR at underhood, to 0.02 ps) and by 0.02 to 0.04 ps at 5 ps, and moved t_CQ away from the boundary by up to 0.13 ps at 5 ps and 0.02 ps at 1 ps. A 1 ps run of DR-QF at cabin took 1.3 s against 2.5 s. The second pause waits on Q alone. In a trial, a pause that waited on the time as well moved t_CQ by up to 0.2 ps, while the pause on Q left every capture and every t_CQ of 35 runs (four cases, setup and hold, 0.01 to 1.5 ns slews, at both steps) exactly as they were, and saved 11% of the time at 5 ps and 19% at 1 ps.
 
@@ -104,9 +104,9 @@ A run is void when it stopped short of its stop time, when its measured offset d
 Passfail
 --------
 
-The search starts at the relaxed offset, where D finishes its ramp 500 ps before the clock ramp begins, and must capture there. Coarse steps then move inward (50 ps, doubling, or 8 ps from the previous grid point's result) until a run fails, and bisection at the 5 ps step narrows the bracket to under 0.1 ps.
+The search starts at the relaxed offset, where D finishes its ramp 500 ps before the clock ramp begins, and must capture there. Coarse steps then move inward (50 ps, doubling) until a run fails. A search that follows another of the same case in its deck starts 8 ps above the previous result instead, and steps outward from there, doubling, when that run fails. Bisection at the 5 ps step then narrows the bracket.
 
-The boundary at a 5 ps step is not the one at 1 ps. On the extracted dfrtp_4 at cabin the two differed by 0.054 ps at the median and by up to 0.42 ps over the 224 searches of the sample (either way), and DR-QF at 0.01/0.01 ns captures at -38.8021 ps with the 5 ps step but fails there with 1 ps. So the search finishes at the 1 ps step. It runs 0.14 ps above the coarse bracket, stepping up with doubling steps until a run captures, and 0.14 ps below it, stepping down until one fails, then bisects at 1 ps to under 0.1 ps. Both reported bounds are therefore 1 ps runs, and the passing one is the table value, rounded up to 1 fs. It is never moved afterwards, because moving a finished value up until it captures would hide a bisection that returned its failing bound. The coarse bounds are stored beside the fine ones.
+The boundary at a 5 ps step is not the one at 1 ps. On the extracted dfrtp_4 at cabin the two differed by 0.054 ps at the median and by up to 0.42 ps over the 224 searches of the sample (either way), and DR-QF at 0.01/0.01 ns captures at -38.8021 ps with the 5 ps step but fails there with 1 ps. So the coarse bisection goes on to under 0.05 ps, and the search finishes at the 1 ps step. It runs 0.07 ps above the coarse bracket, stepping up with doubling steps until a run captures, and 0.07 ps below it, stepping down until one fails, then bisects at 1 ps to under 0.1 ps. When both first runs hold, that is three runs at 1 ps. Both reported bounds are therefore 1 ps runs, and the passing one is the table value, rounded up to 1 fs. It is never moved afterwards, because moving a finished value up until it captures would hide a bisection that returned its failing bound. The coarse bounds are stored beside the fine ones.
 
 Slope
 -----
@@ -135,7 +135,7 @@ Checks
      - none: every library must hold the four constraint tables and the four clock-to-Q tables
      - all present
    * - unseen offsets, passfail
-     - a fresh bracket 1.9137 ps above and 1.8763 ps below the table value, confirmed at 5 ps and searched as in the sweep, finishing at 1 ps, at every grid point
+     - a fresh bracket 0.4784 ps above and 0.4691 ps below the table value, or 1.9137 ps above and 1.8763 ps below where that one does not hold, confirmed at 5 ps and searched as in the sweep, finishing at 1 ps, at every grid point
      - 2 ps
    * - unseen offsets, slope
      - three fresh runs 1.07 ps apart around the table value plus 0.137 ps give the -1 point from their parabola; where that lies more than 2 ps away, fresh slopes 2 ps either side must straddle -1

@@ -33,8 +33,8 @@ def progress_line(label):
     return show
 
 
-SEARCHES_PER_DECK = 16
-RUNS_PER_DECK = 128
+SEARCHES_PER_DECK = 24
+RUNS_PER_DECK = 192
 DELAYS_PER_DECK = 16
 
 

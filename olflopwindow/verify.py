@@ -18,7 +18,9 @@ from .tables import interpolate, off_grid
 OFFSET_LIMIT_PS = 2.0
 SLEW_LIMIT_PCT = 5.0
 SLEW_LIMIT_PS = 2.0
-# fresh offsets sit off every step the sweep can take
+# fresh offsets sit off every step the sweep can take; the narrow bracket comes first, and the wide
+# one, which reaches nearly to the limit, only where the narrow one does not hold
+NARROW_BRACKET_PS = (0.4784, 0.4691)
 BRACKET_PS = (1.9137, 1.8763)
 SHIFT_PS = 0.137
 SHIFTED_STEP_PS = 1.07
@@ -185,24 +187,18 @@ def unseen_passfail(sweeper, cell, results, libraries):
     findings = []
     grid = {(r["case"], r["clock_slew"], r["data_slew"]) for r in results["points"]}
     passfail_tables = libraries.get("passfail", ({}, {}))[0]
-    searches = []
+    stored = {}
     for case in CASE_ORDER:
         table = passfail_tables.get(_table_key(case))
         if table is None:
             continue
         for i, clock in enumerate(table.index_1):
             for j, data in enumerate(table.index_2):
-                if (case, clock, data) not in grid:
-                    continue
-                stored = table.values[i, j] * 1000
-                searches.append(Point(case, clock, data,
-                                      bracket=(stored + BRACKET_PS[0], stored - BRACKET_PS[1])))
-    if not searches:
-        return findings
-    found = sweeper.search(searches, label="unseen_", tolerate=("wide", "narrow"))
-    for point in searches:
+                if (case, clock, data) in grid:
+                    stored[Point(case, clock, data)] = table.values[i, j] * 1000
+    found = fresh_brackets(sweeper, stored, (NARROW_BRACKET_PS, BRACKET_PS))
+    for point, value in stored.items():
         entry = found[point]
-        stored = point.bracket[0] - BRACKET_PS[0]
         key = _table_key(point.case)
         item = f"{cell.short} {key[0]} {key[1]} at {point.clock_slew:g}/{point.data_slew:g} ns"
         if entry.get("why"):
@@ -210,10 +206,26 @@ def unseen_passfail(sweeper, cell, results, libraries):
                                     key[1], key[0], f"fresh bracket was {entry['why']}, error over",
                                     {"error": True}))
             continue
-        error = abs(entry["bound"].passing - stored)
+        error = abs(entry["bound"].passing - value)
         findings.append(Finding("offsets", "passfail", cell.name, item, error, OFFSET_LIMIT_PS,
                                 error <= OFFSET_LIMIT_PS, key[1], key[0], "error ps", {"error": True}))
     return findings
+
+
+def fresh_brackets(sweeper, stored, brackets):
+    """A passfail search around each stored value, from the first bracket that a capture and a failure
+    confirm; a point whose last bracket does not hold keeps the reason ('wide' or 'narrow')."""
+    found, left = {}, dict(stored)
+    for number, (above, below) in enumerate(brackets):
+        if not left:
+            break
+        searches = {Point(p.case, p.clock_slew, p.data_slew, bracket=(value + above, value - below)): p
+                    for p, value in left.items()}
+        result = sweeper.search(list(searches), label=f"unseen{number}_", tolerate=("wide", "narrow"))
+        for search, point in searches.items():
+            found[point] = result[search]
+        left = {p: left[p] for p in left if found[p].get("why")}
+    return found
 
 
 def unseen_slope(sweeper, cell, libraries):

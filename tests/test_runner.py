@@ -51,7 +51,9 @@ def test_heaviest_decks_start_first(runner):
     runner, state = runner
     given = decks("d", 4)
     results = runner.run_many(given, weights=[1.0, 5.0, 2.0, 9.0])
-    assert state["started"][:2] == ["d3", "d1"]
+    # two workers take the two heaviest first, in either order
+    assert set(state["started"][:2]) == {"d3", "d1"}
+    assert set(state["started"][2:]) == {"d2", "d0"}
     assert len(results) == 4
 
 
