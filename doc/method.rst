@@ -99,7 +99,7 @@ A run captures when it reached its stop time, Q started at the primed level, cro
 Void runs
 ---------
 
-A run is void when it stopped short of its stop time, when its measured offset differs from the requested one by 5 fs or more, when Q moved in the last 100 ps before the measured edge, or when ngspice logged an error, warning or abort inside that run's part of the log. The search loop inside the deck checks the first two before it branches, repeats a void run 0.03 ps away, and ends the search on a second void. Python splits the log by run and applies the third. A void run is never read as a failed capture, and a deck with a void run is not cached.
+A run is void when it stopped short of its stop time, when its measured offset differs from the requested one by 5 fs or more, when Q moved in the last 100 ps before the measured edge, or when ngspice logged an error, warning or abort inside that run's part of the log. The search loop inside the deck checks the first three before it branches, repeats a void run 0.03 ps away, and ends the search on a second void. Python splits the log by run and applies the third. A void run is never read as a failed capture, and a deck with a void run is not cached.
 
 Passfail
 --------
@@ -111,9 +111,9 @@ The boundary at a 5 ps step is not the one at 1 ps. On the extracted dfrtp_4 at 
 Slope
 -----
 
-The slope method samples t_CQ at t_0 + 0.5, 1, 2, 4, 8, 16, 32 and 64 ps beyond the passing bound, adds every passing run of the search, drops samples closer than 0.25 ps to the previous one, and takes the first offset where the PCHIP fit's slope rises through -1. The samples must bracket -1 on the slopes between them, or the point has no value and its table is left out. Up to three rounds of runs at S - 1, S and S + 1 ps then refine the estimate. Inside the stencil the local parabola gives the -1 point directly, and outside it a Newton step of at most 8 ps moves the stencil. The refinement stops once the estimate moves by less than 0.2 ps. At slow clock slews t_CQ follows D with a slope near -1 for several picoseconds, and the estimate can still move after three rounds. Those values stand, and the unseen-offset check judges them.
+The slope method samples t_CQ at t_0 + 0.5, 1, 2, 4, 8, 16, 32 and 64 ps beyond the passing bound, adds every passing run of the search at the 5 ps step, drops samples closer than 0.25 ps to the previous one (a sample that would land that close to a search run is not run at all), and takes the first offset where the PCHIP fit's slope rises through -1. The samples must bracket -1 on the slopes between them, or the point has no value and its table is left out. Up to three rounds of runs at S - 1, S and S + 1 ps then refine the estimate. Inside the stencil the local parabola gives the -1 point directly, and outside it a Newton step of at most 8 ps moves the stencil. The refinement stops once the estimate moves by less than 0.2 ps. At slow clock slews t_CQ follows D with a slope near -1 for several picoseconds, and the estimate can still move after three rounds. Those values stand, and the unseen-offset check judges them.
 
-Per input, t_pcq is t_CQ at the setup point, t_ccq is the least t_CQ of every passing run at that grid point, and t_DQ is t_pcq plus setup.
+Per input, t_pcq is t_CQ at the setup point (for passfail, of the 1 ps run at the passing bound), t_ccq is the least t_CQ of every passing run at that grid point, and t_DQ is t_pcq plus setup.
 
 Clock to Q and capacitance
 --------------------------

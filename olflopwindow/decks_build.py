@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 
 from . import cells as cellmod
+from .netlists import ports as netlist_ports
 from .spice import render
 
 # transition cases: kind 0 tests setup (D moves before the edge), kind 1 hold (D moves after it)
@@ -93,8 +94,7 @@ def relaxed_offset(point):
 
 
 def ports(kit, cell):
-    head = kit.subckt(cell.name).splitlines()[0].split()
-    return head[2:]
+    return netlist_ports(kit.subckt(cell.name), cell.name, "the kit's schematic netlist")
 
 
 def _vector(name, values):

@@ -245,6 +245,7 @@ class Kit:
     typical_lib: Path
     header_facts: Header = field(default=None, init=False, repr=False)
     cells: dict = field(default_factory=dict, init=False, repr=False)
+    subckts: dict = field(default_factory=dict, init=False, repr=False)
 
     def header(self) -> Header:
         if self.header_facts is None:
@@ -263,20 +264,13 @@ class Kit:
         return self.cells[name]
 
     def subckt(self, name) -> str:
-        lines = []
-        with open(self.netlist) as stream:
-            for line in stream:
-                words = line.split()
-                if not lines:
-                    if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-                        lines.append(line)
-                    continue
-                lines.append(line)
-                if words and words[0].lower() == ".ends":
-                    return "".join(lines)
-        if lines:
-            raise KitError(f"subckt {name} in {self.netlist} has no .ends")
-        raise KitError(f"subckt {name} is not in {self.netlist}")
+        from .netlists import NetlistError, subckt_text
+        if name not in self.subckts:
+            try:
+                self.subckts[name] = subckt_text(self.netlist.read_text(), name, self.netlist)
+            except NetlistError as error:
+                raise KitError(str(error)) from error
+        return self.subckts[name]
 
     def lib_for(self, process, temperature, vdd):
         temperature_part = temperature_tag(temperature)

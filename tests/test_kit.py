@@ -55,6 +55,11 @@ def test_subckt():
     assert text.rstrip().lower().endswith(".ends")
 
 
+def test_subckt_of_an_unknown_cell_fails():
+    with pytest.raises(KitError, match="no subckt sky130_fd_sc_hd__nocell_1"):
+        load_kit().subckt("sky130_fd_sc_hd__nocell_1")
+
+
 def test_lib_for():
     kit = load_kit()
     assert kit.lib_for("tt", 25, 1.8) == kit.typical_lib
