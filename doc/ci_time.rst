@@ -1,43 +1,60 @@
 CI time and sample figures
 ==========================
 
-``bash .ci/run`` took 26 min 33 s (1593 s) on two cores for commit 170ed7b, started as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true`` on the 8-core development machine. For most of that time another ``.ci/run`` ran beside it on cores 2 and 3. An earlier run of commit 118d026 on cores 2 and 3 took 28 min 47 s. The limit is 60 minutes.
-
-The main steps of that run, as the CI log shows them:
+``bash .ci/run`` took {ci_total} on two cores for commit {ci_commit}, started as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with the design documents copied beside the clone, on the 8-core development machine with nothing else running. The limit is 60 minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Work
-   * - install and ``pytest``
-     - 197 tests, 99 s for the tests
-   * - ``sweep``
-     - 40 decks: 192 passfail searches (8 clock slews, 6 data slews, 4 cases), their slope samples and up to three refinement rounds, 49 clock-to-Q points and the pin charge run
-   * - ``liberty``, ``verify``, ``liberty``
-     - 536 check items, 0 misses
-   * - ``signoff run``
-     - SIGNOFF OPEN, with the three planted faults caught in 129 s
+     - Time
+{ci_steps}
 
-The figures of that run's checks:
+The tests run beside the sweep because they keep one core busy at most. Before that change, and before the settling window, the fine-step margins and the deck sizes were set as they are now, the same sample on a 9 by 7 grid took 64 min 31 s (tests 4 min 8 s, sweep 32 min, checks 23.6 min, signoff 4 min).
+
+Sample figures
+--------------
+
+The figures of dfrtp_4 at cabin below come from the checks of that CI run for the extracted netlist, and from one run of ``sweep``, ``liberty``, ``verify``, ``liberty`` and ``signoff run signoff/olflopwindow_plain.toml --only reference,arcs`` with ``--netlist plain`` at commit 2e60262, whose decks are those of {ci_commit}. Both used the committed 9 by 6 grid.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Passfail
-     - Slope
-   * - worst unseen-offset error (limit 2 ps)
-     - 0.1 ps
-     - 0.58 ps (hold_rising fall_constraint at 0.01/0.06 ns)
-   * - worst unseen-slew error, constraints
-     - 1.47 ps of 2 ps allowed
-     - 2.63 ps of 3.27 ps allowed
+     - Extracted (default)
+     - Plain
+   * - relaxed t_CQ, priming pulse, quiet time
+     - 484.6 ps, 1460 ps, 2920 ps
+     - 307.8 ps, 930 ps, 1860 ps
+   * - kit median of delays and slews (signoff's reference check)
+     - {ext_median} (limit 10%)
+     - 22.39% (limit 25%)
+   * - constraints from the kit's at the median, not judged (slope, passfail)
+     - {ext_constraints}
+     - 31.5%, 41.0%
+   * - runs in the sweep and in the checks, and void runs
+     - {ext_runs}
+     - 6816 and 4112, none void
+   * - check items and misses
+     - 584 items, 3 misses, all slope
+     - 584 items, no miss
+   * - worst unseen-offset error, passfail (limit 2 ps)
+     - 0.075 ps (setup fall at 0.18/1.5 ns)
+     - 0.079 ps (setup rise at 0.1/0.18 ns)
+   * - worst unseen-offset error, slope (limit 2 ps)
+     - missed at setup rise 1.5/0.01 ns, where fresh slopes 2 ps either side are both steeper than -1
+     - 0.315 ps (hold fall at 1.5/0.75 ns)
+   * - worst unseen-slew error, passfail constraints
+     - 2.31 of 2.63 ps (setup fall at 1.22/0.024 ns)
+     - 1.66 of 2 ps (hold fall at 1.22/0.024 ns)
+   * - worst unseen-slew error, slope constraints
+     - missed by 2.17 of 2 ps (setup fall at 1.22/0.024 ns) and 3.00 of 2 ps (hold fall at 0.017/0.024 ns)
+     - 2.93 of 3.4 ps (hold rise at 0.23/1.06 ns)
    * - worst unseen-slew error, clock to Q
-     - 6.87 ps of 18.4 ps allowed (cell_rise at 0.988 ns, 9.26 fF)
-     - the same tables
-   * - kit median of delays and slews (signoff, limit 25%)
-     - 22.4%
-     - 22.4%
+     - 8.80 of 29.6 ps (cell_rise at 0.988 ns, 9.26 fF)
+     - 6.88 of 18.4 ps (cell_rise at 0.988 ns, 9.26 fF)
 
-The passfail unseen-offset error is the bisection's own resolution, because the fresh bracket ends within 0.1 ps of the stored value at every point.
+The slope library of the extracted netlist therefore carries only its hold rise_constraint table. The three slope tables that missed are left out and stand in ``signoff/pending`` with their errors. All three misses lie where t_CQ runs near slope -1 for several picoseconds, and the slope value there moved by more than 2 ps between states of the decks that changed no capture, so they show how loosely the method's value is placed there rather than a fault of the grid alone.
+
+The passfail boundary at the 5 ps step differed from the 1 ps one by 0.070 ps at the median and by up to 0.42 ps, either way, over the 216 searches of the extracted sample. A search took 19.0 runs on average, 15.6 of them at 5 ps and 3.3 at 1 ps.

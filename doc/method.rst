@@ -106,7 +106,7 @@ Passfail
 
 The search starts at the relaxed offset, where D finishes its ramp 500 ps before the clock ramp begins, and must capture there. Coarse steps then move inward (50 ps, doubling) until a run fails. A search that follows another of the same case in its deck starts 8 ps above the previous result instead, and steps outward from there, doubling, when that run fails. Bisection at the 5 ps step then narrows the bracket.
 
-The boundary at a 5 ps step is not the one at 1 ps. On the extracted dfrtp_4 at cabin the two differed by 0.054 ps at the median and by up to 0.42 ps over the 224 searches of the sample (either way), and DR-QF at 0.01/0.01 ns captures at -38.8021 ps with the 5 ps step but fails there with 1 ps. So the coarse bisection goes on to under 0.05 ps, and the search finishes at the 1 ps step. It runs 0.07 ps above the coarse bracket, stepping up with doubling steps until a run captures, and 0.07 ps below it, stepping down until one fails, then bisects at 1 ps to under 0.1 ps. When both first runs hold, that is three runs at 1 ps. Both reported bounds are therefore 1 ps runs, and the passing one is the table value, rounded up to 1 fs. It is never moved afterwards, because moving a finished value up until it captures would hide a bisection that returned its failing bound. The coarse bounds are stored beside the fine ones.
+The boundary at a 5 ps step is not the one at 1 ps. On the extracted dfrtp_4 at cabin the two differed by 0.070 ps at the median and by up to 0.42 ps, either way, over the 216 searches of the sample, and DR-QF at 0.01/0.01 ns captures at -38.8021 ps with the 5 ps step but fails there with 1 ps. So the coarse bisection goes on to under 0.05 ps, and the search finishes at the 1 ps step. It runs 0.07 ps above the coarse bracket, stepping up with doubling steps until a run captures, and 0.07 ps below it, stepping down until one fails, then bisects at 1 ps to under 0.1 ps. When both first runs hold, that is three runs at 1 ps. Both reported bounds are therefore 1 ps runs, and the passing one is the table value, rounded up to 1 fs. It is never moved afterwards, because moving a finished value up until it captures would hide a bisection that returned its failing bound. The coarse bounds are stored beside the fine ones.
 
 Slope
 -----
@@ -123,7 +123,7 @@ Each clock-to-Q run has two measured edges with D settled long before, the first
 Checks
 ------
 
-``olflopwindow verify`` reads the written libraries.
+``olflopwindow verify`` first writes every table of the stored results, through the same Liberty writer as ``liberty``, into ``build/verify/lib/`` and reads them back, so it judges the full tables and gives the same misses however often it is run; ``liberty`` then leaves out what missed. Its summary names the SHA-256 of the results it judged, and ``liberty`` stops when the stored results have changed since.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +132,7 @@ Checks
      - Runs
      - Bound
    * - presence
-     - none: every library must hold the four constraint tables and the four clock-to-Q tables
+     - none: the full tables of each method must include the four constraint tables, which a slope point without a value takes away, and the four clock-to-Q tables
      - all present
    * - unseen offsets, passfail
      - a fresh bracket 0.4784 ps above and 0.4691 ps below the table value, or 1.9137 ps above and 1.8763 ps below where that one does not hold, confirmed at 5 ps and searched as in the sweep, finishing at 1 ps, at every grid point

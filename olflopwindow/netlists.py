@@ -73,18 +73,13 @@ def subckt_text(text, name, where):
 
 def ports(text, name, where):
     """Port names of one subcircuit, continuation lines included."""
-    head = []
-    for line in subckt_text(text, name, where).splitlines():
+    first, *rest = subckt_text(text, name, where).splitlines()
+    head = first.split()[2:]
+    for line in rest:
         words = line.split()
-        if not head:
-            head = words[2:]
-            continue
-        if words and words[0] == "+":
-            head += words[1:]
-        elif words and words[0].startswith("+"):
-            head += [words[0][1:]] + words[1:]
-        else:
+        if not words or not words[0].startswith("+"):
             break
+        head += ([words[0][1:]] if words[0] != "+" else []) + words[1:]
     return [word for word in head if "=" not in word]
 
 

@@ -1,4 +1,4 @@
-"""Unseen-offset, unseen-slew and definition checks on the written libraries."""
+"""Unseen-offset, unseen-slew and definition checks on the full tables as written in Liberty."""
 
 import json
 import sys
@@ -121,11 +121,21 @@ def summary_path(build, use, kind):
     return Path(build) / "verify" / f"{use}{netlists.suffix(kind)}.json"
 
 
+def full_library_dir(build):
+    return Path(build) / "verify" / "lib"
+
+
 def verify_use(kit, use, build, runner, report_path=None, checks=("offsets", "slews", "definition"),
                kind=netlists.DEFAULT, config=netlists.SIGNOFF_CONFIG):
+    from .write import results_digest, write_use
     findings = []
-    output = Path(build) / "lib"
+    # the full tables as swept, written through the same Liberty writer; the library that liberty
+    # writes afterwards leaves out those that miss here
+    output = full_library_dir(build)
+    write_use(kit, use, build, output, kind, leave_out=False)
+    judged = {}
     for cell in [c for c in cellmod.CELLS.values() if c.built]:
+        judged[cell.name] = results_digest(build, use.name, cell.name, kind)
         results = load_results(build, use.name, cell.name, kind)
         netlist = netlists.prepare(kit, cell.name, build, kind, config)
         sweeper = sweeper_for(kit, use, cell, build, runner, netlist, results)
@@ -147,7 +157,7 @@ def verify_use(kit, use, build, runner, report_path=None, checks=("offsets", "sl
         finding.passed = bool(finding.passed)
         finding.measured = float(finding.measured)
         finding.limit = float(finding.limit)
-    summary = {"use": use.name, "netlist": kind, "checks": list(checks),
+    summary = {"use": use.name, "netlist": kind, "checks": list(checks), "results": judged,
                "findings": [f.__dict__ for f in findings], "misses": [f.__dict__ for f in misses]}
     for check in checks:
         found = worst(findings, check)

@@ -1,5 +1,6 @@
 """Tables from the swept results, and one library per method."""
 
+import hashlib
 import json
 import math
 import subprocess
@@ -13,7 +14,7 @@ from .decks_build import CASES
 from .liberty import write_library
 from .methods import passfail
 from .model import CellModel, ConstraintArc, DelayArc, Table
-from .sweep import load_results
+from .sweep import load_results, results_path
 from .verify import summary_path
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -106,12 +107,30 @@ def _commit():
         return "unknown"
 
 
-def write_use(kit, use, build, output, kind=netlists.DEFAULT):
-    """Every method swept at this use on one netlist, one library each; returns the written paths."""
-    report = verify_report(build, use.name, kind)
+def results_digest(build, use, cell, kind):
+    """sha256 of one stored results file, so that a verify summary names the results it judged."""
+    return hashlib.sha256(results_path(build, use, cell, kind).read_bytes()).hexdigest()
+
+
+def write_use(kit, use, build, output, kind=netlists.DEFAULT, leave_out=True):
+    """Every method swept at this use on one netlist, one library each; returns the written paths.
+
+    With leave_out, tables that missed in the verify summary are left out and named in the comment; verify
+    itself writes the full tables (leave_out False) and judges those."""
+    report = verify_report(build, use.name, kind) if leave_out else None
     written = []
     cells = [c for c in cellmod.CELLS.values() if c.built]
     results = {c.name: load_results(build, use.name, c.name, kind) for c in cells}
+    if report is not None:
+        judged = report.get("results")
+        if not isinstance(judged, dict):
+            raise WriteError(f"{summary_path(build, use.name, kind)} names no results; run olflopwindow verify "
+                             f"--use {use.name} --netlist {kind} again")
+        for cell in cells:
+            if judged.get(cell.name) != results_digest(build, use.name, cell.name, kind):
+                raise WriteError(f"{summary_path(build, use.name, kind)} judged other results of {cell.name} "
+                                 f"than the stored ones; run olflopwindow verify --use {use.name} "
+                                 f"--netlist {kind} again")
     methods = sorted({m for r in results.values() for m in r["methods"]})
     for method in methods:
         models, notes = [], []
@@ -142,8 +161,10 @@ def write_use(kit, use, build, output, kind=netlists.DEFAULT):
         comments = [f"written by the liberty command from ngspice-{ngspice} runs at commit {_commit()}",
                     f"netlist {kind}: {netlists.DESCRIPTION[kind]}",
                     f"constraint runs load Q with {data['qload_pf'] * 1000:g} fF",
-                    "accuracy checks: " + ("none run" if report is None else
-                                            f"{len(report['misses'])} misses")] + notes
+                    "accuracy checks: " + ("full tables, written for verify to judge" if not leave_out else
+                                           "none run" if report is None else
+                                           f"{', '.join(report.get('checks', []))}: {len(report['misses'])} "
+                                           f"misses")] + notes
         name = f"olflopwindow_{method}_{use.name}{netlists.suffix(kind)}"
         path = Path(output) / f"{name}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -6,8 +6,9 @@ import pytest
 from olflopwindow.kit import load_kit
 from olflopwindow.leftout import LeftOutError, judge, row_key
 from olflopwindow.uses import get_use
-from olflopwindow.verify import summary_path
-from olflopwindow.write import write_use
+from olflopwindow.cells import get_cell
+from olflopwindow.verify import library_tables, summary_path
+from olflopwindow.write import WriteError, results_digest, write_use
 
 FLOP = made_up.FLOP
 KEY = "leftout:dfrtp_4:slope_cabin:hold_rising/fall_constraint"
@@ -22,8 +23,9 @@ ROW = f"{KEY}  unseen-offset error 5.231 ps at 0.01/0.03 ns and unseen-slew erro
 def summary(build, misses, checks=("offsets", "slews", "definition"), netlist="extracted"):
     path = summary_path(build, "cabin", netlist)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"use": "cabin", "netlist": netlist, "checks": list(checks), "findings": misses,
-                                "misses": misses}))
+    digests = {FLOP: results_digest(build, "cabin", FLOP, netlist)}
+    path.write_text(json.dumps({"use": "cabin", "netlist": netlist, "checks": list(checks), "results": digests,
+                                "findings": misses, "misses": misses}))
 
 
 @pytest.fixture
@@ -148,3 +150,37 @@ def test_row_without_a_reason_fails(build, tmp_path):
     path.write_text(f"{KEY}\n")
     with pytest.raises(LeftOutError, match="key and a reason"):
         judge(build, "cabin", "extracted", path, build / "lib")
+
+
+def test_summary_of_other_results_stops_liberty(build):
+    summary(build, [OFFSET_MISS])
+    path = made_up.store(build, "extracted")
+    stored = json.loads(path.read_text())
+    stored["points"][0]["passfail"]["passing"] += 0.5
+    path.write_text(json.dumps(stored))
+    kit = load_kit()
+    with pytest.raises(WriteError, match="judged other results"):
+        write_use(kit, get_use(kit, "cabin"), build, build / "lib", "extracted")
+
+
+def test_summary_without_results_stops_liberty(build):
+    path = summary_path(build, "cabin", "extracted")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"use": "cabin", "netlist": "extracted", "checks": [], "misses": []}))
+    kit = load_kit()
+    with pytest.raises(WriteError, match="names no results"):
+        write_use(kit, get_use(kit, "cabin"), build, build / "lib", "extracted")
+
+
+def test_full_tables_for_verify_keep_what_missed(build):
+    # verify judges the full tables, so a second verify after liberty still sees the table that missed
+    summary(build, [OFFSET_MISS])
+    kit = load_kit()
+    use = get_use(kit, "cabin")
+    write_use(kit, use, build, build / "full", "extracted", leave_out=False)
+    write_use(kit, use, build, build / "lib", "extracted")
+    cell = get_cell(FLOP)
+    full = library_tables(build / "full" / "olflopwindow_slope_cabin.lib", cell)[0]
+    left = library_tables(build / "lib" / "olflopwindow_slope_cabin.lib", cell)[0]
+    assert ("hold_rising", "fall_constraint") in full
+    assert ("hold_rising", "fall_constraint") not in left

@@ -47,10 +47,10 @@ def test_file_names_carry_only_the_other_netlist():
 
 
 # ports
-def test_ports_on_continuation_lines_pass(schematic):
-    assert netlists.ports(case("ports_continued.spice"), FLOP, "case") == \
-        ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
-    netlists.check_ports(case("ports_continued.spice"), schematic, FLOP, "case")
+@pytest.mark.parametrize("name", ["ports_continued.spice", "ports_all_continued.spice"])
+def test_ports_on_continuation_lines_pass(schematic, name):
+    assert netlists.ports(case(name), FLOP, "case") == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    netlists.check_ports(case(name), schematic, FLOP, "case")
 
 
 @pytest.mark.parametrize("name, said", [

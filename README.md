@@ -41,7 +41,7 @@ A library counts as signed off only when the last line of `signoff run signoff/o
 
 Install and run the main job on its built-in defaults (dfrtp_4 at cabin, slope and passfail, then the checks and both libraries):
 
-    python3 -m venv .venv && .venv/bin/pip install . && .venv/bin/olflopwindow sweep && .venv/bin/olflopwindow liberty && .venv/bin/olflopwindow verify && .venv/bin/olflopwindow liberty
+    python3 -m venv .venv && .venv/bin/pip install . && .venv/bin/olflopwindow sweep && .venv/bin/olflopwindow verify; .venv/bin/olflopwindow liberty
 
 Install and pass the tests:
 
@@ -53,14 +53,14 @@ Install and pass the tests:
 |---|---|
 | `olflopwindow sweep --cells CELLS --use USE --methods slope,passfail` | runs the simulations and stores results in `build/results/USE/NETLIST/` |
 | `olflopwindow liberty --use USE -o build/lib` | writes `olflopwindow_<method>_<use>.lib` for every swept method |
-| `olflopwindow verify --use USE` | runs the unseen-offset, unseen-slew and definition checks on the written libraries; exit 4 when tables missed |
+| `olflopwindow verify --use USE` | writes the full tables to `build/verify/lib/` and runs the unseen-offset, unseen-slew and definition checks on them; exit 4 when tables missed |
 | `olflopwindow leftout --use USE` | fails unless every table that missed is gone from its library and listed in `signoff/pending` with its error |
 | `olflopwindow scan --axis clock_slew --values ...` | passfail and slope along one slew axis, which is how the grids were chosen |
-
-`sweep`, `liberty`, `verify`, `leftout` and `scan` take `--netlist extracted` (the default) or `--netlist plain`.
 | `olflopwindow paths`, `olflopwindow report` | not built yet, exit with a message |
 
-`liberty` only reads stored results and stops with a message naming the `sweep` to run when they are missing. `verify` reads the written libraries and runs fresh simulations at offsets and slews that the sweep never used. When a table misses an accuracy check, the next `liberty` leaves it out of the library and names it, with its measured error, in the library's comment, and the table stands in `signoff/pending` under `leftout:CELL:METHOD_USE:TIMING_TYPE/TABLE` with the missed points and errors until it passes.
+`sweep`, `liberty`, `verify`, `leftout` and `scan` take `--netlist extracted` (the default) or `--netlist plain`.
+
+`liberty` only reads stored results and stops with a message naming the `sweep` to run when they are missing. `verify` writes every table of the stored results through the same Liberty writer into `build/verify/lib/`, reads them back and runs fresh simulations at offsets and slews that the sweep never used; its summary names the results it judged, and `liberty` stops when the stored results have changed since. When a table misses an accuracy check, `liberty` leaves it out of the library and names it, with its measured error, in the library's comment, and the table stands in `signoff/pending` under `leftout:CELL:METHOD_USE:TIMING_TYPE/TABLE` with the missed points and errors until it passes.
 
 Decks are rendered from the templates in `olflopwindow/decks/`, one model load per deck, and cached by hash in `build/cache/`. Each worker runs one single-threaded ngspice process in its own folder under `build/runs/`. The sweep first measures the netlist's relaxed clock-to-Q delay at the use, and sizes the priming pulse and the quiet time before the measured clock edge from it.
 
