@@ -1,7 +1,7 @@
 CI time and sample figures
 ==========================
 
-``bash .ci/run`` took {ci_total} on two cores for commit {ci_commit}, started as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with the design documents copied beside the clone, on the 8-core development machine with nothing else running. The limit is 60 minutes.
+``bash .ci/run`` took 52 min 10 s on two cores for commit cc94504, started as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with the design documents copied beside the clone, on the 8-core development machine while other simulations ran on its other six cores. The limit is 60 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -9,14 +9,31 @@ CI time and sample figures
    * - Step
      - Work
      - Time
-{ci_steps}
+   * - install
+     - venv and the package
+     - 1 min 13 s
+   * - tests, beside the sweep
+     - 317 tests
+     - 8 min 15 s
+   * - sweep
+     - 7039 runs, two methods
+     - 27 min 47 s
+   * - verify
+     - 4144 runs, 584 items
+     - 19 min 14 s
+   * - liberty and leftout
+     - both libraries, 3 tables left out
+     - 1 s
+   * - signoff run
+     - every check, faults 218 s
+     - 7 min 3 s
 
 The tests run beside the sweep because they keep one core busy at most. Before that change, and before the settling window, the fine-step margins and the deck sizes were set as they are now, the same sample on a 9 by 7 grid took 64 min 31 s (tests 4 min 8 s, sweep 32 min, checks 23.6 min, signoff 4 min).
 
 Sample figures
 --------------
 
-The figures of dfrtp_4 at cabin below come from the checks of that CI run for the extracted netlist, and from one run of ``sweep``, ``liberty``, ``verify``, ``liberty`` and ``signoff run signoff/olflopwindow_plain.toml --only reference,arcs`` with ``--netlist plain`` at commit 2e60262, whose decks are those of {ci_commit}. Both used the committed 9 by 6 grid.
+The figures of dfrtp_4 at cabin below come from the checks of that CI run for the extracted netlist, and from one run of ``sweep``, ``liberty``, ``verify``, ``liberty`` and ``signoff run signoff/olflopwindow_plain.toml --only reference,arcs`` with ``--netlist plain`` at commit 2e60262, whose decks are those of cc94504. Both used the committed 9 by 6 grid.
 
 .. list-table::
    :header-rows: 1
@@ -28,13 +45,13 @@ The figures of dfrtp_4 at cabin below come from the checks of that CI run for th
      - 484.6 ps, 1460 ps, 2920 ps
      - 307.8 ps, 930 ps, 1860 ps
    * - kit median of delays and slews (signoff's reference check)
-     - {ext_median} (limit 10%)
+     - 3.16% (limit 10%)
      - 22.39% (limit 25%)
    * - constraints from the kit's at the median, not judged (slope, passfail)
-     - {ext_constraints}
+     - 14.7%, 22.1%
      - 31.5%, 41.0%
    * - runs in the sweep and in the checks, and void runs
-     - {ext_runs}
+     - 7039 and 4144, none void
      - 6816 and 4112, none void
    * - check items and misses
      - 584 items, 3 misses, all slope
