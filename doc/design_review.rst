@@ -65,8 +65,8 @@ Design review findings
    * - R11
      - At underhood the least t_CQ came at 0.3 ns offset, below its relaxed value.
      - minor
-     - t_ccq is the least t_CQ over every passing run of the point, search runs included. The pushout reference at the relaxed offset waits for the pushout method.
-     - ``tests/test_methods.py`` (a curve with a dip), ``tests/test_figures.py``, and ``planned:method:pushout``.
+     - t_ccq is the least t_CQ over every passing run of the point, search runs included. The pushout reference is t_CQ of the relaxed run itself, never the least t_CQ.
+     - ``tests/test_methods.py`` (a curve with a dip), ``tests/test_figures.py``, ``tests/test_pushout.py`` (a reference with a lower t_CQ among the samples), and ``[[fault]] shortest_offset_reference``.
    * - C1
      - With no D-to-Q arc on dlxtp_1, STA ends a path at the open latch and reports its output early by the first flip-flop's delay.
      - serious
@@ -100,8 +100,8 @@ Design review findings
    * - R14
      - A log fit to the bisection's passing runs put the -1 point 2 to 3.7 times too far from t_0 (DF-QF at 0.01/0.01 ns, extracted).
      - serious
-     - Not built yet. The slope step does not fit the bisection's runs, it samples at t_0 + 0.5 to 64 ps and refines, as R1 asked. Predicting the distance from the neighbouring grid point belongs to the search-cost work.
-     - ``planned:search:predicted_brackets``
+     - The slope step never fits the bisection's runs. Anchors on the first clock and data slew of each case take the full ladder, and an inner point samples at half, one and two times the distance d(i, 0) + d(0, j) - d(0, 0) that the anchors predict, falling back to the ladder when those samples hold no crossing. Every value still ends on ±1 ps stencils. Passfail searches of inner points start from the bracket that their three neighbours predict, confirmed at 1 ps.
+     - ``tests/test_slope_predict.py`` (a prediction 10 ps off and samples all past -1 on a synthetic curve), ``tests/test_search_logic.py`` (predicted brackets on both sides), the run counts and the unseen-offset check of the counted CI run in "CI time and sample figures". The underhood half waits in ``planned:use:underhood``.
    * - R15
      - DR-QF at 0.01/0.01 ns: confirming S at 1 ps after a 5 ps bisection stepped the planted failing bound up to within 0.0023 ps of the right value, so the definition check passed. The 5 ps and 1 ps boundaries also differ by up to 0.2 ps either way.
      - serious
@@ -110,5 +110,5 @@ Design review findings
    * - R16
      - The CI budget was set for a grid half the committed size.
      - serious
-     - Not built yet for both uses and three methods. The time of this sample is recorded in "CI time and sample figures".
+     - Not met yet for both uses. The time of dfrtp_4 at cabin by three methods, with predicted brackets, is recorded in "CI time and sample figures".
      - ``planned:budget:ci_both_uses``

@@ -104,7 +104,9 @@ A run is void when it stopped short of its stop time, when its measured offset d
 Passfail
 --------
 
-The search starts at the relaxed offset, where D finishes its ramp 500 ps before the clock ramp begins, and must capture there. Coarse steps then move inward (50 ps, doubling) until a run fails. A search that follows another of the same case in its deck starts 8 ps above the previous result instead, and steps outward from there, doubling, when that run fails. Bisection at the 5 ps step then narrows the bracket.
+The search starts at the relaxed offset, where D finishes its ramp 500 ps before the clock ramp begins, and must capture there. That run's t_CQ is also the pushout reference. Coarse steps then move inward (50 ps, doubling) until a run fails. A search that follows another of the same case in its deck starts 8 ps above the previous result instead, and steps outward from there, doubling, when that run fails. On the first data slew the seed is the result one clock slew lower rather than the end of the previous row, which lies hundreds of picoseconds away. Bisection at the 5 ps step then narrows the bracket.
+
+Each case's grid points are searched in one deck, row by row, so most points have three neighbours searched before them. For a point at clock index i and data index j, the deck predicts its value as v(i-1, j) + v(i, j-1) - v(i-1, j-1) and runs the bracket 1.55 ps above and below the prediction at the 1 ps step. When the top captures and the bottom fails, five halvings at 1 ps take the 3.1 ps bracket under 0.1 ps, so such a search takes eight runs, the relaxed one included, and has no coarse bounds. When the top fails, coarse steps go up from it, and when the bottom captures, they go down from it, and the search goes on as an unpredicted one. The prediction only places the first two runs. The value still rests on a 1 ps capture and a 1 ps failure under 0.1 ps apart. On the extracted sample at commit b82b164, the prediction was within 1.5 ps of the value at 93% of the 160 inner points, and 4.2 ps away at worst. Points on the first clock or data slew of a case, and the searches of ``scan``, have no such neighbours and are searched as before.
 
 The boundary at a 5 ps step is not the one at 1 ps. On the extracted dfrtp_4 at cabin the two differed by 0.070 ps at the median and by up to 0.42 ps, either way, over the 216 searches of the sample, and DR-QF at 0.01/0.01 ns captures at -38.8021 ps with the 5 ps step but fails there with 1 ps. So the coarse bisection goes on to under 0.05 ps, and the search finishes at the 1 ps step. It runs 0.07 ps above the coarse bracket, stepping up with doubling steps until a run captures, and 0.07 ps below it, stepping down until one fails, then bisects at 1 ps to under 0.1 ps. When both first runs hold, that is three runs at 1 ps. Both reported bounds are therefore 1 ps runs, and the passing one is the table value, rounded up to 1 fs. It is never moved afterwards, because moving a finished value up until it captures would hide a bisection that returned its failing bound. The coarse bounds are stored beside the fine ones.
 
@@ -112,6 +114,13 @@ Slope
 -----
 
 The slope method samples t_CQ at t_0 + 0.5, 1, 2, 4, 8, 16, 32 and 64 ps beyond the passing bound, adds every passing run of the search at the 5 ps step, drops samples closer than 0.25 ps to the previous one (a sample that would land that close to a search run is not run at all), and takes the first offset where the PCHIP fit's slope rises through -1. The samples must bracket -1 on the slopes between them, or the point has no value and its table is left out. Up to three rounds of runs at S - 1, S and S + 1 ps then refine the estimate. Inside the stencil the local parabola gives the -1 point directly, and outside it a Newton step of at most 8 ps moves the stencil. The refinement stops once the estimate moves by less than 0.2 ps. At slow clock slews t_CQ follows D with a slope near -1 for several picoseconds, and the estimate can still move after three rounds. Those values stand, and the unseen-offset check judges them.
+
+Only the first point of each case's grid is sampled that way. The other points on its first clock slew and first data slew (the anchors, 13 per case) take its distance d from t_0 to the -1 point as their prediction. For an inner point we predict d as d(i, 0) + d(0, j) - d(0, 0) from the anchors, because d changes smoothly across the grid (27.1 ps at 0.01/0.01 ns and 27.5 ps at 0.3/0.3 ns for DF-QF). A log fit to the search's own passing runs does not serve here, because those runs lie within a few ps of t_0 and put the -1 point two to four times too far out. A predicted point samples at t_0 + d/2, d and 2d, and when the slope between the first two is not steeper than -1, or the slope between the last two is not shallower, the point falls back to the full ladder. Either way the estimate then goes through the same ±1 ps rounds, which also end when a stencil straddles -1, with its left slope steeper than -1 and its right one not, because the -1 point then lies inside it. A table with one point that has no value is left out whole, so once a point of a case has no value the step runs no more points of that case and names that point in their errors.
+
+Pushout
+-------
+
+The reference is t_CQ at the relaxed offset, the search's first run. It is taken there and not at the least t_CQ, because t_CQ can dip below its relaxed value at intermediate offsets. The pushout point is where t_CQ has grown to 1.10 times the reference. Its first bracket comes from the passing runs that the search and the slope step already made: going out from t_0, the last run at or above the target and the first below it, with the failing bound counting as above. Each round then runs a pair 0.48 ps apart around the crossing of a PCHIP through those runs (one run at the middle once the bracket is under 0.96 ps), until the bracket is under 0.5 ps, for at most twelve rounds. A run that fails to capture counts as above the target. The value is the linear crossing between the bracket's ends. On the extracted dfrtp_4 at cabin the pushout point lies between t_0 and the slope point, at about 0.7 of the slope step's distance, so the first bracket is usually d/2 and d wide and one pair of runs closes it.
 
 Per input, t_pcq is t_CQ at the setup point (for passfail, of the 1 ps run at the passing bound), t_ccq is the least t_CQ of every passing run at that grid point, and t_DQ is t_pcq plus setup.
 
@@ -140,8 +149,11 @@ Checks
    * - unseen offsets, slope
      - three fresh runs 1.07 ps apart around the table value plus 0.137 ps give the -1 point from their parabola; where that lies more than 2 ps away, fresh slopes 2 ps either side must straddle -1
      - 2 ps
+   * - unseen offsets, pushout
+     - a fresh reference at the relaxed offset and runs 1.07 ps either side of the table value plus 0.137 ps, whose crossing of 1.10 times the reference is linear between them; where they do not straddle it, two runs 1.954 ps either side of the table value must
+     - 2 ps
    * - unseen slews
-     - both methods and the clock-to-Q tables at the geometric mean of the first, a middle and the last interval of each axis
+     - the three methods and the clock-to-Q tables at the geometric mean of the first, a middle and the last interval of each axis
      - 5% or 2 ps, whichever is larger
    * - definition, passfail
      - one grid point per table, at the 1 ps step: capture at S and a failure 0.1 ps earlier
@@ -149,5 +161,8 @@ Checks
    * - definition, slope
      - one grid point per table: runs at S - 1, S and S + 1 ps
      - -1 point within 2 ps
+   * - definition, pushout
+     - one grid point per table: a fresh reference at the relaxed offset and runs at S - 2, S and S + 2 ps. The crossing of 1.10 times the reference is placed linearly between S and the run on the far side of it, or extrapolated from S and the next run when that run has not crossed yet, and a failed capture counts as above.
+     - crossing within 2 ps
 
 A table that misses is left out of the next library that ``liberty`` writes, and the library's comment names it.

@@ -12,7 +12,7 @@ from .uses import UseError, get_use
 METHODS = ("slope", "pushout", "passfail")
 # verify ran every check it was asked for and some missed; the next liberty leaves those tables out
 MISSES_FOUND = 4
-BUILT_METHODS = ("slope", "passfail")
+BUILT_METHODS = ("slope", "pushout", "passfail")
 BUILT_USES = ("cabin",)
 
 
@@ -79,6 +79,9 @@ def cmd_sweep(args):
               f"pulse {priming['width']:g} ps, quiet time {priming['quiet']:g} ps")
         print(f"{cell.name} at {use.name}: {runner.ran} decks run ({runner.runs} runs, {runner.void} void), "
               f"{runner.cached} from the cache")
+        counts = stored["runs_per_point"]
+        print(f"{cell.name} at {use.name}: runs per transition and grid point, from the decks' run lines: "
+              + ", ".join(f"{kind} {counts[kind]:.1f}" for kind in ("passfail", "slope", "pushout", "total")))
         table = write_csv(stored, results_path(args.build, use.name, cell.name, kind).with_suffix(".inputs.csv"))
         print("method    input  setup ps  hold ps  t_pcq ps  t_ccq ps  t_DQ ps   (clock and data slew "
               f"{grid.clock[0]:g} ns)")
@@ -87,12 +90,13 @@ def cmd_sweep(args):
                 print(f"{row['method']:9} {row['input']:5} {row['setup_ps']:9.3f} {row['hold_ps']:8.3f} "
                       f"{row['tpcq_ps']:9.3f} {row['tccq_ps']:9.3f} {row['tdq_ps']:8.3f}")
         for record in stored["points"]:
-            error = (record.get("slope") or {}).get("error")
-            if error:
-                failed += 1
-                print(f"slope: {error}", file=sys.stderr)
+            for method in ("slope", "pushout"):
+                error = (record.get(method) or {}).get("error")
+                if error:
+                    failed += 1
+                    print(f"{method}: {error}", file=sys.stderr)
     if failed:
-        print(f"olflopwindow: {failed} slope points have no value, so their tables will be left out",
+        print(f"olflopwindow: {failed} slope or pushout points have no value, so their tables will be left out",
               file=sys.stderr)
         return 0 if args.keep_going else 1
     return 0
@@ -169,7 +173,7 @@ def parser():
     sweep = commands.add_parser("sweep", help="run the simulations of cells at a use")
     sweep.add_argument("--cells", default="sky130_fd_sc_hd__dfrtp_4")
     sweep.add_argument("--use", default="cabin")
-    sweep.add_argument("--methods", default="slope,passfail")
+    sweep.add_argument("--methods", default="slope,pushout,passfail")
     sweep.add_argument("--keep-going", action="store_true",
                        help="exit 0 when slope points have no value; their tables are left out")
     netlist_option(sweep)
@@ -228,8 +232,11 @@ def main(argv=None):
         from .tables import GridError
         from .leftout import LeftOutError
         from .verify import VerifyError
+        from .methods.passfail import SearchError
+        from .methods.pushout import PushoutError
+        from .write import WriteError
         if isinstance(error, (SpiceError, SweepError, GridError, netlists.NetlistError, VerifyError,
-                              LeftOutError)):
+                              LeftOutError, SearchError, PushoutError, WriteError)):
             print(f"olflopwindow: {error}", file=sys.stderr)
             return 1
         raise

@@ -39,6 +39,10 @@ FINE_MARGIN_PS = 0.07
 NUDGE_PS = 0.03
 COARSE_STEP_PS = 50.0
 SEEDED_STEP_PS = 8.0
+# half the predicted bracket: five fine halvings take its 3.1 ps under 0.1 ps; with the parallelogram
+# prediction a + b - c, 6.9% of the 160 inner points of the extracted sample at commit b82b164 lay
+# further from the value than 1.5 ps
+PREDICT_MARGIN_PS = 1.55
 MAX_SEARCH_RUNS = 48
 
 PER_RUN = ("x ts cr dr d0 d1 d2 kind tc t1 t2 stop tci tcf t1i t1f t2i t2f stops tsteps tpause tw tq tend tcq xm qpre "
@@ -77,7 +81,8 @@ PROBE = Priming(PROBE_PS, PROBE_PS, PROBE_PS)
 class Point:
     """One search or run: a transition case at a clock and data slew (ns), an offset and a time step (ps).
 
-    A search with a bracket (top, bottom) starts there instead of at the relaxed offset.
+    A search with a bracket (top, bottom) starts there instead of at the relaxed offset; one with a
+    predicted value confirms a bracket around it after the relaxed run, in place of its neighbours'.
     """
 
     case: str
@@ -86,6 +91,7 @@ class Point:
     offset: float = 0.0
     bracket: tuple = None
     step: float = COARSE_TSTEP_PS
+    predicted: float = None
 
 
 def relaxed_offset(point):
@@ -121,7 +127,52 @@ def _setup(use, points, with_offsets, priming):
         lines += _vector("prev", [-1e9] * len(CASES))
         lines += _vector("s_top", [p.bracket[0] if p.bracket else -1e9 for p in points])
         lines += _vector("s_bottom", [p.bracket[1] if p.bracket else -1e9 for p in points])
+        lines += _vector("s_pred", [p.predicted if p.predicted is not None else -1e9 for p in points])
+        found = neighbours(points)
+        for k, name in enumerate(("s_n1", "s_n2", "s_n3")):
+            lines += _vector(name, [n[k] for n in found])
+        lines += _vector("s_seed", seeds(points))
+        lines += _vector("res", [-1e9] * len(points))
     return "\n".join(lines)
+
+
+def seeds(points):
+    """Per search, the index in this deck of the search one clock slew lower on the first data slew of the
+    same case, or -1, where the previous search of the case seeds it."""
+    index = {(p.case, p.clock_slew, p.data_slew): k for k, p in enumerate(points)}
+    clocks = {case: sorted({p.clock_slew for p in points if p.case == case}) for case in CASES}
+    datas = {case: sorted({p.data_slew for p in points if p.case == case}) for case in CASES}
+    found = []
+    for k, p in enumerate(points):
+        i = clocks[p.case].index(p.clock_slew)
+        if i == 0 or p.data_slew != datas[p.case][0] or p.bracket:
+            found.append(-1)
+            continue
+        below = index.get((p.case, clocks[p.case][i - 1], p.data_slew))
+        found.append(below if below is not None and below < k else -1)
+    return found
+
+
+def neighbours(points):
+    """Per search, the indices in this deck of the searches one clock slew lower, one data slew lower and
+    both lower on the same case's grid, each earlier in the deck, or -1 where there is none."""
+    index = {(p.case, p.clock_slew, p.data_slew): k for k, p in enumerate(points)}
+    clocks = {case: sorted({p.clock_slew for p in points if p.case == case}) for case in CASES}
+    datas = {case: sorted({p.data_slew for p in points if p.case == case}) for case in CASES}
+    found = []
+    for k, p in enumerate(points):
+        i, j = clocks[p.case].index(p.clock_slew), datas[p.case].index(p.data_slew)
+        if i == 0 or j == 0 or p.bracket or p.predicted is not None:
+            found.append((-1, -1, -1))
+            continue
+        lower_clock, lower_data = clocks[p.case][i - 1], datas[p.case][j - 1]
+        wanted = [index.get((p.case, lower_clock, p.data_slew)), index.get((p.case, p.clock_slew, lower_data)),
+                  index.get((p.case, lower_clock, lower_data))]
+        if any(n is None or n >= k for n in wanted):
+            found.append((-1, -1, -1))
+            continue
+        found.append(tuple(wanted))
+    return found
 
 
 def constraint_deck(kit, use, cell, netlist, priming, points, search, title):
@@ -135,7 +186,7 @@ def constraint_deck(kit, use, cell, netlist, priming, points, search, title):
         values.update(resolution=RESOLUTION_PS, coarse_resolution=COARSE_RESOLUTION_PS,
                       fine_margin=FINE_MARGIN_PS, coarse_tstep=f"{COARSE_TSTEP_PS:g}",
                       fine_tstep=f"{FINE_TSTEP_PS:g}", nudge=NUDGE_PS, coarse_step=COARSE_STEP_PS,
-                      seeded_step=SEEDED_STEP_PS, max_runs=MAX_SEARCH_RUNS)
+                      seeded_step=SEEDED_STEP_PS, max_runs=MAX_SEARCH_RUNS, predict_margin=PREDICT_MARGIN_PS)
     control = render("search.sp" if search else "list.sp", values)
     times = priming.times()
     clock = {name: f"{value:.9g}" for name, value in times.items() if name != "tp"}

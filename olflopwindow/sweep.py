@@ -3,6 +3,7 @@
 import json
 import math
 import sys
+import threading
 import time
 from dataclasses import asdict
 from pathlib import Path
@@ -12,7 +13,7 @@ from . import netlists
 from .decks_build import (CASE_ORDER, COARSE_TSTEP_PS, NUDGE_PS, PRIME_SLEW_PS, PROBE, QLOAD_PF,
                           QUIET_MOVE, QUIET_WINDOW_PS, RAMP, Point, Priming, constraint_deck, ports,
                           relaxed_offset)
-from .methods import passfail, slope
+from .methods import passfail, pushout, slope
 from .spice import render, together
 
 DELAY_WINDOW_PS = 4000.0
@@ -33,7 +34,7 @@ def progress_line(label):
     return show
 
 
-SEARCHES_PER_DECK = 24
+SEARCHES_PER_DECK = 60
 RUNS_PER_DECK = 192
 DELAYS_PER_DECK = 16
 
@@ -77,6 +78,9 @@ class Sweeper:
         self.netlist = netlist
         self.priming = priming
         self.tag = f"{cell.short}_{use.name}{netlists.suffix(netlist.kind)}"
+        # runs per step, counted from the decks' own run lines
+        self.counts = {}
+        self._lock = threading.Lock()
 
     def _decks(self, chunks, search, label, priming=None):
         priming = priming or self.priming
@@ -92,7 +96,7 @@ class Sweeper:
         clock = PRIME_SLEW_PS / 1000
         points = [Point(case, clock, clock) for case in ("DR-QR", "DF-QF")]
         points = [Point(p.case, p.clock_slew, p.data_slew, relaxed_offset(p)) for p in points]
-        measured = self.offsets(points, "probe", PROBE)
+        measured = self.offsets(points, "probe", PROBE, kind="probe")
         delays = {}
         for point, values in measured.items():
             if values.get("cap") != 1:
@@ -102,53 +106,32 @@ class Sweeper:
         self.priming = Priming.from_tcq(max(delays.values()))
         return delays
 
-    # passfail search
-    def search(self, points, label="search", tolerate=()):
-        order = sorted(points, key=lambda p: (CASE_ORDER.index(p.case), p.clock_slew, p.data_slew))
-        chunks = _chunks(order, SEARCHES_PER_DECK)
+    # search decks: one case each, so that a point's neighbours are searched earlier in its deck
+    def run_searches(self, order, label):
+        chunks = []
+        for case in CASE_ORDER:
+            chunks += _chunks([p for p in order if p.case == case], SEARCHES_PER_DECK)
         decks = self._decks(chunks, True, label)
         weights = [sum(map(_weight, chunk)) for chunk in chunks]
-        found = {}
+        ran = []
         for (name, _text), chunk, (result, _cached) in zip(decks, chunks, self.runner.run_many(decks, weights)):
-            for index, why in sorted(result.failures.items()):
-                point = chunk[index]
-                if why in tolerate:
-                    found[point] = {"why": why}
-                    continue
-                raise SweepError(f"deck {name}: search for {point.case} at clock {point.clock_slew:g} ns, "
-                                 f"data {point.data_slew:g} ns stopped ({why})")
-            for index, point in enumerate(chunk):
-                if point in found:
-                    continue
-                runs = [run for run in result.runs if run.item == index]
-                trusted = [run for run in runs if run.values.get("valid") == 1]
-                noisy = [run for run in trusted if run.void]
-                if noisy:
-                    raise SweepError(f"deck {name}: a run of {point.case} at {point.clock_slew:g}/"
-                                     f"{point.data_slew:g} ns logged {noisy[0].log[:1]} and the deck "
-                                     "branched on it")
-                if index not in result.results:
-                    raise SweepError(f"deck {name}: no result for {point.case} at {point.clock_slew:g}/"
-                                     f"{point.data_slew:g} ns")
-                bound = passfail.boundary(result.results[index])
-                passing = [run for run in runs if not run.void and run.values.get("cap") == 1]
-                samples = [(run.values["x"], run.values["tcq"]) for run in passing
-                           if run.values["ts"] == COARSE_TSTEP_PS]
-                fine = [(run.values["x"], run.values["tcq"]) for run in passing
-                        if run.values["ts"] != COARSE_TSTEP_PS]
-                found[point] = {"bound": bound, "relaxed_tcq": runs[0].values["tcq"] if runs else None,
-                                "samples": samples, "fine": fine, "void": sum(run.void for run in runs)}
-        return found
+            self._count("passfail", len(result.runs))
+            ran.append((name, chunk, result))
+        return ran
+
+    def _count(self, kind, runs):
+        with self._lock:
+            self.counts[kind] = self.counts.get(kind, 0) + runs
 
     # fixed offsets, with one nudged retry of void runs
-    def offsets(self, points, label, priming=None):
+    def offsets(self, points, label, priming=None, kind="other"):
         if not points:
             return {}
-        measured = self._list(points, label, priming)
+        measured = self._list(points, label, priming, kind)
         void = [point for point in points if measured[point] is None]
         if void:
             nudged = [Point(p.case, p.clock_slew, p.data_slew, p.offset + NUDGE_PS, step=p.step) for p in void]
-            again = self._list(nudged, label + "_retry", priming)
+            again = self._list(nudged, label + "_retry", priming, kind)
             for point, retry in zip(void, nudged):
                 if again[retry] is None:
                     raise SweepError(f"{label}: run of {point.case} at offset {point.offset:.3f} ps was void "
@@ -156,82 +139,18 @@ class Sweeper:
                 measured[point] = again[retry]
         return measured
 
-    def _list(self, points, label, priming=None):
+    def _list(self, points, label, priming=None, kind="other"):
         chunks = _chunks(list(points), RUNS_PER_DECK)
         decks = self._decks(chunks, False, label, priming)
         weights = [sum(map(_weight, chunk)) for chunk in chunks]
         measured = {}
         for chunk, (result, _cached) in zip(chunks, self.runner.run_many(decks, weights)):
+            self._count(kind, len(result.runs))
             by_item = {run.item: run for run in result.runs}
             for index, point in enumerate(chunk):
                 run = by_item.get(index)
                 measured[point] = None if run is None or run.void else run.values
         return measured
-
-    # slope samples and refinement
-    def slope(self, searched, samples=slope.SAMPLES_PS, step=slope.STEP_PS, label="slope"):
-        state = {}
-        for point, found in searched.items():
-            base = found["bound"].passing
-            state[point] = {"base": base, "samples": dict(found["samples"]), "estimate": None,
-                            "rounds": 0, "error": None, "settled": False}
-        # a sample within the thinning spacing of a passing search run would be thinned out again
-        wanted = [Point(p.case, p.clock_slew, p.data_slew, state[p]["base"] + step_ps)
-                  for p in searched for step_ps in samples
-                  if not any(abs(x - state[p]["base"] - step_ps) < slope.SPACING_PS for x in state[p]["samples"])]
-        self._add(state, wanted, label)
-        for point, entry in state.items():
-            self._estimate(point, entry)
-        for round_number in range(1, slope.ROUNDS + 1):
-            active = [p for p, entry in state.items() if entry["error"] is None and not entry["settled"]]
-            if not active:
-                break
-            stencils = {p: slope.refine_offsets(state[p]["estimate"], step) for p in active}
-            wanted = [Point(p.case, p.clock_slew, p.data_slew, offset) for p in active for offset in stencils[p]]
-            measured = self._add(state, wanted, f"{label}_refine{round_number}")
-            for point in active:
-                entry = state[point]
-                previous = entry["estimate"]
-                runs = [measured[Point(point.case, point.clock_slew, point.data_slew, offset)]
-                        for offset in stencils[point]]
-                self._estimate(point, entry)
-                entry["rounds"] = round_number
-                if entry["error"] is not None:
-                    continue
-                if all(run.get("cap") == 1 for run in runs):
-                    try:
-                        entry["estimate"] = slope.refine(previous, *(run["tcq"] for run in runs), step,
-                                                         fallback=entry["estimate"])
-                    except slope.SlopeError as error:
-                        entry["error"] = str(error)
-                        continue
-                if slope.settled(previous, entry["estimate"]):
-                    entry["settled"] = True
-        # an estimate still moving after the last round stands, and the unseen-offset check judges it
-        for point, entry in state.items():
-            if entry["error"] is None:
-                curve = slope.fit(*zip(*slope.thin(sorted(entry["samples"].items()))))
-                entry["tcq"] = float(curve(entry["estimate"]))
-        return state
-
-    def _add(self, state, wanted, label):
-        measured = self.offsets(wanted, label)
-        for point, values in measured.items():
-            key = Point(point.case, point.clock_slew, point.data_slew)
-            if values.get("cap") == 1:
-                state[key]["samples"][values["x"]] = values["tcq"]
-        return measured
-
-    def _estimate(self, point, entry):
-        samples = slope.thin((x, t) for x, t in entry["samples"].items() if x > entry["base"])
-        where = f"{point.case} at clock {point.clock_slew:g} ns, data {point.data_slew:g} ns"
-        try:
-            offsets = [x for x, _ in samples]
-            delays = [t for _, t in samples]
-            entry["estimate"], entry["tcq"] = slope.estimate(offsets, delays, where)
-            entry["error"] = None
-        except slope.SlopeError as error:
-            entry["error"] = str(error)
 
     # clock to Q
     def delays(self, slews, loads, label="delay"):
@@ -358,42 +277,68 @@ def pin_capacitance(windows, values):
     return caps
 
 
+def constraint_steps(sweeper, points, methods, label=""):
+    """The methods' steps in their order: the passfail search, then the slope step, whose samples the
+    pushout step starts from. Returns (searched, slope entries, pushout entries)."""
+    searched = passfail.search(sweeper, points, label=f"{label}search")
+    slopes = slope.step(sweeper, searched, label=f"{label}slope") if {"slope", "pushout"} & set(methods) else {}
+    pushed = pushout.step(sweeper, searched, slopes, label=f"{label}pushout") if "pushout" in methods else {}
+    return searched, slopes, pushed
+
+
+def point_record(point, found, slopes, pushed, methods):
+    """One grid point's stored results: each method's value and the runs it rests on."""
+    samples = dict(found["samples"])
+    record = {"case": point.case, "clock_slew": point.clock_slew, "data_slew": point.data_slew,
+              "passfail": asdict(found["bound"]), "relaxed_tcq": found["relaxed_tcq"],
+              "runs": {"passfail": found["runs"]}}
+    if point in slopes:
+        entry = slopes[point]
+        samples.update(entry["samples"])
+        record["runs"]["slope"] = entry["runs"]
+        if "slope" in methods:
+            record["slope"] = {"value": entry["estimate"], "tcq": entry.get("tcq"), "rounds": entry["rounds"],
+                               "settled": entry["settled"], "error": entry["error"],
+                               "predicted_ps": entry["predicted"], "fell_back": entry["fell_back"]}
+    if point in pushed:
+        entry = pushed[point]
+        samples.update(entry["samples"])
+        record["runs"]["pushout"] = entry["runs"]
+        record["pushout"] = {"value": entry["value"], "tcq": entry.get("target"),
+                             "reference": entry.get("reference"), "rounds": entry["rounds"],
+                             "bracket": [list(end) for end in entry["bracket"]] if entry.get("bracket") else None,
+                             "error": entry["error"]}
+    record["samples"] = sorted([x, t] for x, t in samples.items())
+    record["fine_samples"] = sorted([x, t] for x, t in found["fine"])
+    record["tccq"] = least_delay(samples | dict(found["fine"]))
+    return record
+
+
+def run_counts(sweeper, points):
+    """Runs per transition and grid point for each constraint step and in total."""
+    counts = {kind: sweeper.counts.get(kind, 0) / len(points) for kind in ("passfail", "slope", "pushout")}
+    counts["total"] = sum(counts.values())
+    return counts
+
+
 def characterise(kit, use, cell, grid, methods, build, runner, netlist):
     """The whole sweep of one cell at one use on one netlist; returns the stored results."""
     sweeper = Sweeper(kit, use, cell, build, runner, netlist)
     probe = sweeper.probe()
     points = [Point(case, cs, ds) for case in CASE_ORDER for cs in grid.clock for ds in grid.data]
 
-    def constraints():
-        searched = sweeper.search(points)
-        return searched, (sweeper.slope(searched) if "slope" in methods else {})
-
     def clock_to_q():
         return sweeper.delays(grid.slew, grid.load), sweeper.capacitance()
 
-    (searched, slopes), (delay, caps) = together(constraints, clock_to_q)
-
-    records = []
-    for point in points:
-        found = searched[point]
-        samples = dict(found["samples"])
-        record = {"case": point.case, "clock_slew": point.clock_slew, "data_slew": point.data_slew,
-                  "passfail": asdict(found["bound"]), "relaxed_tcq": found["relaxed_tcq"]}
-        if point in slopes:
-            entry = slopes[point]
-            samples.update(entry["samples"])
-            record["slope"] = {"value": entry["estimate"], "tcq": entry.get("tcq"), "rounds": entry["rounds"],
-                               "settled": entry["settled"], "error": entry["error"]}
-        record["samples"] = sorted([x, t] for x, t in samples.items())
-        record["fine_samples"] = sorted([x, t] for x, t in found["fine"])
-        record["tccq"] = least_delay(samples | dict(found["fine"]))
-        records.append(record)
-
+    (searched, slopes, pushed), (delay, caps) = together(lambda: constraint_steps(sweeper, points, methods),
+                                                         clock_to_q)
+    records = [point_record(point, searched[point], slopes, pushed, methods) for point in points]
     stored = {"cell": cell.name, "use": asdict(use) | {"extrapolated": use.extrapolated},
               "netlist": netlist.identity(), "priming": asdict(sweeper.priming), "probe_tcq": probe,
               "ngspice": runner.version, "methods": sorted(methods), "qload_pf": QLOAD_PF,
               "grid": {"clock_slew": list(grid.clock), "data_slew": list(grid.data),
                        "slew": list(grid.slew), "load": list(grid.load)},
+              "runs_per_point": run_counts(sweeper, points),
               "points": records, "delay": delay, "capacitance": caps}
     path = results_path(build, use.name, cell.name, netlist.kind)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -418,8 +363,7 @@ def scan_axis(kit, use, cell, axis, values, fixed, build, runner, netlist):
         points = [Point(case, v, fixed) for case in CASE_ORDER for v in values]
     else:
         points = [Point(case, fixed, v) for case in CASE_ORDER for v in values]
-    searched = sweeper.search(points, label=f"scan_{axis}_")
-    slopes = sweeper.slope(searched)
+    searched, slopes, _ = constraint_steps(sweeper, points, ("slope",), label=f"scan_{axis}_")
     rows = []
     for point in points:
         entry = slopes[point]

@@ -1,6 +1,7 @@
 """Unseen-offset, unseen-slew and definition checks on the full tables as written in Liberty."""
 
 import json
+import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,10 +10,11 @@ import numpy as np
 
 from . import cells as cellmod
 from . import netlists
-from .decks_build import CASES, CASE_ORDER, FINE_TSTEP_PS, Point
+from .decks_build import CASES, CASE_ORDER, FINE_TSTEP_PS, Point, relaxed_offset
 from .liberty import read_library, table_from_group
 from .spice import together
-from .sweep import load_results, sweeper_for
+from .methods import passfail
+from .sweep import constraint_steps, load_results, sweeper_for
 from .tables import interpolate, off_grid
 
 OFFSET_LIMIT_PS = 2.0
@@ -25,6 +27,10 @@ BRACKET_PS = (1.9137, 1.8763)
 SHIFT_PS = 0.137
 SHIFTED_STEP_PS = 1.07
 PASSFAIL_EARLY_PS = 0.1
+# the pushout definition, written here again so that the check shares no code with the method
+PUSHOUT_FACTOR = 1.10
+INSIDE_LIMIT = 0.977
+PUSHOUT_DEFINITION_STEP_PS = 2.0
 DEFINITION_STEP_PS = 1.0
 
 
@@ -188,9 +194,85 @@ def presence(cell, libraries):
 
 
 def unseen_offsets(sweeper, cell, results, libraries):
-    passfail_part, slope_part = together(lambda: unseen_passfail(sweeper, cell, results, libraries),
-                                         lambda: unseen_slope(sweeper, cell, libraries))
-    return passfail_part + slope_part
+    parts = together(lambda: unseen_passfail(sweeper, cell, results, libraries),
+                     lambda: unseen_slope(sweeper, cell, libraries),
+                     lambda: unseen_pushout(sweeper, cell, libraries))
+    return [finding for part in parts for finding in part]
+
+
+def pushout_crossing(offsets, delays, goal):
+    """The offset where t_CQ falls through goal, linear between the first neighbouring pair of captures
+    that straddles it; None where no such pair does, also where a failed capture (None) sits next to a
+    run under the goal, because the crossing then cannot be placed."""
+    for (x0, t0), (x1, t1) in zip(zip(offsets, delays), list(zip(offsets, delays))[1:]):
+        above = t0 is None or t0 >= goal
+        if above and t1 is not None and t1 < goal:
+            if t0 is None:
+                return None
+            return x0 + (t0 - goal) / (t0 - t1) * (x1 - x0)
+    return None
+
+
+def _tcq(values):
+    return values["tcq"] if values.get("cap") == 1 else None
+
+
+def unseen_pushout(sweeper, cell, libraries):
+    """A fresh reference at the relaxed offset and two runs around each table value, shifted off the
+    sweep's offsets; where the two do not straddle 1.10 times the reference, two runs just inside the
+    limit on either side must."""
+    findings = []
+    if "pushout" not in libraries:
+        return findings
+    plan, runs = [], []
+    for key, table in libraries["pushout"][0].items():
+        case = next(c for c in CASE_ORDER if _table_key(c) == key)
+        for i, clock in enumerate(table.index_1):
+            for j, data in enumerate(table.index_2):
+                stored = table.values[i, j] * 1000
+                base = Point(case, float(clock), float(data))
+                centre = stored + SHIFT_PS
+                wanted = [Point(case, base.clock_slew, base.data_slew, relaxed_offset(base))]
+                wanted += [Point(case, base.clock_slew, base.data_slew, centre + k * SHIFTED_STEP_PS)
+                           for k in (-1, 1)]
+                plan.append((key, base, stored, wanted))
+                runs += wanted
+    measured = sweeper.offsets(runs, "unseen_pushout")
+    doubtful = []
+    for key, base, stored, wanted in plan:
+        item = _item(cell, key, base)
+        values = [measured[p] for p in wanted]
+        reference = _tcq(values[0])
+        if reference is None:
+            findings.append(Finding("offsets", "pushout", cell.name, item, float("inf"), OFFSET_LIMIT_PS, False,
+                                    key[1], key[0], "the fresh relaxed run did not capture, error"))
+            continue
+        goal = PUSHOUT_FACTOR * reference
+        found = pushout_crossing([p.offset for p in wanted[1:]], [_tcq(v) for v in values[1:]], goal)
+        if found is None:
+            finding = Finding("offsets", "pushout", cell.name, item, float("inf"), OFFSET_LIMIT_PS, False,
+                              key[1], key[0], f"runs {SHIFTED_STEP_PS:g} ps either side of the table value do "
+                              f"not straddle {PUSHOUT_FACTOR:g} x {reference:.2f} ps, error",
+                              {"error": True})
+            doubtful.append((finding, base, stored, goal))
+        else:
+            error = abs(found - stored)
+            finding = Finding("offsets", "pushout", cell.name, item, error, OFFSET_LIMIT_PS,
+                              error <= OFFSET_LIMIT_PS, key[1], key[0], "error ps", {"error": True})
+        findings.append(finding)
+    wanted = []
+    for _finding, base, stored, _goal in doubtful:
+        for edge in (-OFFSET_LIMIT_PS, OFFSET_LIMIT_PS):
+            wanted.append(Point(base.case, base.clock_slew, base.data_slew, stored + edge * INSIDE_LIMIT))
+    measured = sweeper.offsets(wanted, "unseen_pushout_limit") if wanted else {}
+    for index, (finding, base, stored, goal) in enumerate(doubtful):
+        early, late = (_tcq(measured[p]) for p in wanted[2 * index:2 * index + 2])
+        if (early is None or early >= goal) and late is not None and late < goal:
+            finding.passed = True
+            finding.measured = OFFSET_LIMIT_PS
+            finding.detail = (f"t_CQ {'fails' if early is None else f'{early:.2f} ps'} and {late:.2f} ps just "
+                              f"inside the limit on either side straddle {goal:.2f} ps, error ps under")
+    return findings
 
 
 def unseen_passfail(sweeper, cell, results, libraries):
@@ -231,7 +313,7 @@ def fresh_brackets(sweeper, stored, brackets):
             break
         searches = {Point(p.case, p.clock_slew, p.data_slew, bracket=(value + above, value - below)): p
                     for p, value in left.items()}
-        result = sweeper.search(list(searches), label=f"unseen{number}_", tolerate=("wide", "narrow"))
+        result = passfail.search(sweeper, list(searches), label=f"unseen{number}_", tolerate=("wide", "narrow"))
         for search, point in searches.items():
             found[point] = result[search]
         left = {p: left[p] for p in left if found[p].get("why")}
@@ -305,11 +387,8 @@ def unseen_slews(sweeper, cell, results, libraries):
     points = [Point(case, c, d) for case in CASE_ORDER for c in clocks for d in datas]
     slews, loads = off_grid(grid["slew"]), off_grid(grid["load"])
 
-    def constraints():
-        found = sweeper.search(points, label="offgrid_")
-        return found, (sweeper.slope(found, label="offgrid_slope") if "slope" in libraries else {})
-
-    (found, state), fresh = together(constraints, lambda: sweeper.delays(slews, loads, label="offgrid_delay"))
+    (found, state, pushed), fresh = together(lambda: constraint_steps(sweeper, points, list(libraries), "offgrid_"),
+                                             lambda: sweeper.delays(slews, loads, label="offgrid_delay"))
     for method, (tables, _delays) in libraries.items():
         for point in points:
             key = _table_key(point.case)
@@ -319,12 +398,12 @@ def unseen_slews(sweeper, cell, results, libraries):
             if method == "passfail":
                 measured = found[point]["bound"].passing
             else:
-                entry = state[point]
+                entry = (state if method == "slope" else pushed)[point]
                 if entry["error"]:
                     findings.append(Finding("slews", method, cell.name, _item(cell, key, point), float("inf"),
                                             SLEW_LIMIT_PCT, False, key[1], key[0], entry["error"]))
                     continue
-                measured = entry["estimate"]
+                measured = entry["estimate"] if method == "slope" else entry["value"]
             predicted = interpolate(table.index_1, table.index_2, table.values * 1000,
                                     point.clock_slew, point.data_slew)
             ok, error = within_slew_limit(measured, predicted)
@@ -367,6 +446,10 @@ def definitions(sweeper, cell, libraries):
             else:
                 wanted = [Point(base.case, base.clock_slew, base.data_slew, o)
                           for o in (value - DEFINITION_STEP_PS, value, value + DEFINITION_STEP_PS)]
+            if method == "pushout":
+                wanted = [Point(base.case, base.clock_slew, base.data_slew, o)
+                          for o in (value - PUSHOUT_DEFINITION_STEP_PS, value, value + PUSHOUT_DEFINITION_STEP_PS)]
+                wanted.append(Point(base.case, base.clock_slew, base.data_slew, relaxed_offset(base)))
             plan.append((method, key, base, value, wanted))
             runs += wanted
     measured = sweeper.offsets(runs, "definition")
@@ -382,6 +465,9 @@ def definitions(sweeper, cell, libraries):
                                     f"{PASSFAIL_EARLY_PS} ps earlier: {'no' if early else 'yes'}, S ps"))
             continue
         delays = [v["tcq"] if v.get("cap") == 1 else None for v in values]
+        if method == "pushout":
+            findings.append(pushout_definition(cell, item, key, delays[:3], delays[3]))
+            continue
         try:
             error, local = implied_offset_error(*delays, DEFINITION_STEP_PS)
         except VerifyError as problem:
@@ -392,3 +478,39 @@ def definitions(sweeper, cell, libraries):
                                 abs(error) <= OFFSET_LIMIT_PS, key[1], key[0],
                                 f"slope {local:.3f} at S, -1 point off by ps", {"error": True}))
     return findings
+
+
+def pushout_definition(cell, item, key, delays, reference):
+    """Where t_CQ crosses 1.10 times a fresh reference, against S, from runs 2 ps either side of S: linear
+    between S and the side whose run straddles the goal with it, or extrapolated from S and the next run
+    where neither does. A failed capture counts as above the goal."""
+    before, at, after = delays
+    values = (reference, *delays)
+    if any(v is not None and not math.isfinite(v) for v in values):
+        return Finding("definition", "pushout", cell.name, item, float("inf"), OFFSET_LIMIT_PS, False, key[1],
+                       key[0], "a run gave no finite t_CQ, error")
+    if reference is None or at is None:
+        return Finding("definition", "pushout", cell.name, item, float("inf"), OFFSET_LIMIT_PS, False, key[1],
+                       key[0], "the run at S or at the relaxed offset did not capture, error")
+    goal = PUSHOUT_FACTOR * reference
+    step = PUSHOUT_DEFINITION_STEP_PS
+    if at >= goal:
+        # the crossing lies after S
+        if after is None or after >= at:
+            return Finding("definition", "pushout", cell.name, item, float("inf"), OFFSET_LIMIT_PS, False,
+                           key[1], key[0], f"t_CQ does not fall after S ({at:.2f} ps, then "
+                           f"{'no capture' if after is None else f'{after:.2f} ps'}), error")
+        offset = step * (at - goal) / (at - after)
+    else:
+        # the crossing lies before S; a failed capture there leaves it somewhere inside the step
+        if before is None:
+            offset = step
+        elif before <= at:
+            return Finding("definition", "pushout", cell.name, item, float("inf"), OFFSET_LIMIT_PS, False,
+                           key[1], key[0], f"t_CQ does not fall across S ({before:.2f} ps, then {at:.2f} ps), "
+                           "error")
+        else:
+            offset = step * (goal - at) / (before - at)
+    return Finding("definition", "pushout", cell.name, item, offset, OFFSET_LIMIT_PS, offset <= OFFSET_LIMIT_PS,
+                   key[1], key[0], f"t_CQ {at:.2f} ps at S against {PUSHOUT_FACTOR:g} x {reference:.2f} ps "
+                   f"= {goal:.2f} ps, crossing off by ps", {"error": True})

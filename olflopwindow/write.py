@@ -32,8 +32,8 @@ def safe_up(value_ps):
 def method_value(record, method):
     if method == "passfail":
         return passfail.value(passfail.Boundary(**record["passfail"]))
-    if method == "slope":
-        entry = record.get("slope")
+    if method in ("slope", "pushout"):
+        entry = record.get(method)
         if not entry or entry.get("error") or entry.get("value") is None:
             return None
         return entry["value"]
@@ -57,7 +57,7 @@ def constraint_tables(results, method):
                     raise WriteError(f"{results['cell']}: no result for {case} at {clock}/{data} ns")
                 value = method_value(record, method)
                 if value is None:
-                    reasons.append(f"{clock:g}/{data:g} ns: {record['slope'].get('error')}")
+                    reasons.append(f"{clock:g}/{data:g} ns: {(record.get(method) or {}).get('error')}")
                     continue
                 values[i, j] = safe_up(value)
         if reasons:

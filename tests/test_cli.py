@@ -44,7 +44,6 @@ def assert_nothing_ran(simulator):
     ["paths", "--use", "cabin"],
     ["report", "--use", "cabin"],
     ["sweep", "--cells", "all"],
-    ["sweep", "--methods", "pushout"],
     ["sweep", "--use", "underhood"],
     ["sweep", "--cells", "sky130_fd_sc_hd__dfxtp_1"],
     ["liberty", "--use", "underhood"],

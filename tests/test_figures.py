@@ -1,6 +1,7 @@
 import pytest
 
 from olflopwindow.decks_build import Point
+from olflopwindow.methods import passfail, slope
 from olflopwindow.spice import Runner
 from olflopwindow.sweep import Sweeper
 
@@ -19,8 +20,8 @@ def figures(flop):
                       flop["extracted"])
     sweeper.probe()
 
-    searched = sweeper.search([SETUP, HOLD])
-    slopes = sweeper.slope(searched)
+    searched = passfail.search(sweeper, [SETUP, HOLD])
+    slopes = slope.step(sweeper, searched)
 
     entry = slopes[SETUP]
     assert entry["error"] is None

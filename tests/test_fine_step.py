@@ -15,7 +15,7 @@ def finished(flop):
     sweeper = Sweeper(flop["kit"], flop["cabin"], flop["cell"], flop["build"], Runner(flop["build"], workers=1),
                       flop["extracted"])
     sweeper.probe()
-    bound = sweeper.search([POINT], label="fine_step")[POINT]["bound"]
+    bound = passfail.search(sweeper, [POINT], label="fine_step")[POINT]["bound"]
     value = passfail.value(bound)
     wanted = {"coarse_passing": (bound.coarse_passing, COARSE_TSTEP_PS),
               "coarse_failing": (bound.coarse_failing, COARSE_TSTEP_PS),

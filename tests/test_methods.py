@@ -167,12 +167,19 @@ def test_value_is_passing_bound():
     assert (bound.coarse_passing, bound.coarse_failing) == (-7.36, -7.45)
 
 
-@pytest.mark.parametrize("missing", ["hi", "lo5", "hi5"])
-def test_boundary_without_a_bound_raises(missing):
+@pytest.mark.parametrize("missing, message", [("hi", "hi"), ("lo5", "one coarse bound"),
+                                              ("hi5", "one coarse bound")])
+def test_boundary_without_a_bound_raises(missing, message):
     result = {"lo": 12.34, "hi": 12.3, "nrun": 15, "lo5": 12.4, "hi5": 12.32}
     del result[missing]
-    with pytest.raises(SearchError, match=missing):
+    with pytest.raises(SearchError, match=message):
         passfail.boundary(result)
+
+
+def test_predicted_boundary_has_no_coarse_bounds():
+    bound = passfail.boundary({"lo": 12.34, "hi": 12.3, "nrun": 8, "predicted": 1, "fellback": 0})
+    assert bound.coarse_passing is None and bound.coarse_failing is None
+    assert bound.predicted and not bound.fell_back
 
 
 @pytest.mark.parametrize("result", [

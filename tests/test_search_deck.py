@@ -4,7 +4,7 @@ import olflopwindow.sweep as sweepmod
 from olflopwindow.decks_build import FINE_TSTEP_PS, NUDGE_PS, RESOLUTION_PS, Point, constraint_deck
 from olflopwindow.methods import passfail
 from olflopwindow.spice import Runner, parse_log
-from olflopwindow.sweep import Sweeper, SweepError
+from olflopwindow.sweep import Sweeper
 
 SETUP = Point("DR-QR", 0.01, 0.01)
 HOLD = Point("DF-QR", 0.01, 0.01)
@@ -115,14 +115,15 @@ def test_all_runs_void_stop_the_search(bench, monkeypatch):
 
     monkeypatch.setattr(sweepmod, "constraint_deck", broken)
     sweeper = bench["sweeper"]
-    with pytest.raises(SweepError, match=f"deck {sweeper.tag}_voided0"):
-        sweeper.search([SETUP, HOLD], label="voided")
+    with pytest.raises(passfail.SearchError, match=f"deck {sweeper.tag}_voided0"):
+        passfail.search(sweeper, [SETUP, HOLD], label="voided")
 
+    # each case has its own deck, and the setup one stops first
     log = bench["build"] / "runs" / "worker0" / f"{sweeper.tag}_voided0.log"
     result = parse_log(log.read_text(errors="replace"), log.stem)
     assert result.results == {}
-    assert result.failures == {0: "void", 1: "void"}
-    assert len(result.runs) == 4
+    assert result.failures == {0: "void"}
+    assert len(result.runs) == 2
     assert all(run.void and run.values["valid"] == 0 for run in result.runs)
     assert all(any("skipped" in line for line in run.log) for run in result.runs)
 
@@ -135,7 +136,8 @@ def test_bracketed_searches(bench, clean):
     wide = Point("DR-QR", 0.01, 0.01, bracket=(boundary + 3.0, boundary + 1.0))
     narrow = Point("DR-QR", 0.01, 0.01, bracket=(boundary - 1.5, boundary - 3.0))
 
-    found = bench["sweeper"].search([good, wide, narrow], label="bracket", tolerate=("wide", "narrow"))
+    found = passfail.search(bench["sweeper"], [good, wide, narrow], label="bracket",
+                            tolerate=("wide", "narrow"))
     assert found[good]["bound"].passing == pytest.approx(boundary, abs=RESOLUTION_PS)
     assert found[good]["bound"].passing - found[good]["bound"].failing < RESOLUTION_PS
     assert found[wide] == {"why": "wide"}
@@ -145,6 +147,6 @@ def test_bracketed_searches(bench, clean):
 # a deck of one point, whose per-point vectors have length one
 def test_single_point_search(bench, clean):
     _text, reference = clean
-    found = bench["sweeper"].search([SETUP], label="single")
+    found = passfail.search(bench["sweeper"], [SETUP], label="single")
     assert found[SETUP]["bound"].passing == pytest.approx(
         passfail.boundary(reference.results[0]).passing, abs=RESOLUTION_PS)

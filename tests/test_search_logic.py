@@ -4,7 +4,8 @@ from types import SimpleNamespace
 import pytest
 
 from olflopwindow.decks_build import (COARSE_RESOLUTION_PS, COARSE_TSTEP_PS, FINE_MARGIN_PS, FINE_TSTEP_PS,
-                                      MAX_SEARCH_RUNS, RESOLUTION_PS, Point, Priming, _setup, _vector)
+                                      MAX_SEARCH_RUNS, PREDICT_MARGIN_PS, RESOLUTION_PS, SEEDED_STEP_PS, Point,
+                                      Priming, _setup, _vector, relaxed_offset)
 from olflopwindow.methods import passfail
 from olflopwindow.spice import parse_log, render
 
@@ -32,18 +33,22 @@ USE = SimpleNamespace(vdd=1.8)
 PRIMING = Priming(1460.0, 2920.0, 1460.0)
 
 
-def search(tmp_path, boundaries, brackets=None):
+def search(tmp_path, boundaries, brackets=None, predicted=None, points=None):
     """Run the search deck over (coarse, fine) boundaries, one search each; returns the parsed log."""
     tmp_path.mkdir(parents=True, exist_ok=True)
-    points = [Point("DR-QR", 0.01, 0.01 + 0.01 * k, bracket=(brackets or {}).get(k))
-              for k in range(len(boundaries))]
+    if points is None:
+        points = [Point("DR-QR", 0.01, 0.01 + 0.01 * k, bracket=(brackets or {}).get(k),
+                        predicted=(predicted or {}).get(k))
+                  for k in range(len(boundaries))]
     setup = _setup(USE, points, False, PRIMING).split("\n")
     setup += _vector("s_coarse", [coarse for coarse, _fine in boundaries])
     setup += _vector("s_fine", [fine for _coarse, fine in boundaries])
     control = render("search.sp", {
         "setup": "\n".join(setup), "run": FAKE_RUN, "resolution": RESOLUTION_PS,
-        "coarse_resolution": COARSE_RESOLUTION_PS, "fine_margin": FINE_MARGIN_PS, "coarse_tstep": f"{COARSE_TSTEP_PS:g}", "fine_tstep": f"{FINE_TSTEP_PS:g}",
-        "nudge": 0.03, "coarse_step": 50.0, "seeded_step": 8.0, "max_runs": MAX_SEARCH_RUNS})
+        "coarse_resolution": COARSE_RESOLUTION_PS, "fine_margin": FINE_MARGIN_PS,
+        "coarse_tstep": f"{COARSE_TSTEP_PS:g}", "fine_tstep": f"{FINE_TSTEP_PS:g}",
+        "nudge": 0.03, "coarse_step": 50.0, "seeded_step": SEEDED_STEP_PS, "max_runs": MAX_SEARCH_RUNS,
+        "predict_margin": PREDICT_MARGIN_PS})
     deck = tmp_path / "logic.sp"
     deck.write_text(f"* search logic\nv1 a 0 1\nr1 a 0 1\n.control\n{control}\n.endc\n.end\n")
     out = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
@@ -99,7 +104,7 @@ def test_seeded_search_steps_outward(tmp_path, rise):
     check_bound(result, 1, *pairs[1])
     runs = runs_of(result, 1)
     seeded = runs[1].values["x"]
-    assert seeded == pytest.approx(passfail.boundary(result.results[0]).coarse_passing + 8.0, abs=1e-6)
+    assert seeded == pytest.approx(passfail.boundary(result.results[0]).passing + SEEDED_STEP_PS, abs=1e-6)
     if rise > 8.1:
         # every run up to the first capture above the seed steps outward, never back from the relaxed offset
         failures = [run for run in runs[1:] if run.values["cap"] == 0 and run.values["ts"] == COARSE_TSTEP_PS]
@@ -168,3 +173,195 @@ def test_bounds_keep_their_sub_femtosecond_digits(tmp_path):
 def test_garbled_result_fails(line):
     with pytest.raises(passfail.SearchError):
         passfail.boundary(line)
+
+
+# predicted brackets
+BOUNDARY = 46.403
+COARSE = 46.4518
+HALVINGS = 5
+
+
+def check_fine(result, item, fine):
+    bound = passfail.boundary(result.results[item])
+    assert bound.failing < fine <= bound.passing
+    assert bound.passing - bound.failing < RESOLUTION_PS
+    assert bound.runs == len(runs_of(result, item))
+    at = {round(run.values["x"], 6): run for run in runs_of(result, item)}
+    for value, captured in ((bound.passing, 1), (bound.failing, 0)):
+        run = at[round(value, 6)]
+        assert run.values["ts"] == FINE_TSTEP_PS
+        assert run.values["cap"] == captured
+    return bound
+
+
+def predicted_search(tmp_path, miss):
+    return search(tmp_path, [(COARSE, BOUNDARY)], predicted={0: BOUNDARY + miss})
+
+
+@pytest.mark.parametrize("miss", [0.0, 0.4, -0.4, 1.5, -1.5])
+def test_prediction_within_the_margin(tmp_path, miss):
+    result = predicted_search(tmp_path, miss)
+    assert result.failures == {}
+    bound = check_fine(result, 0, BOUNDARY)
+    assert bound.predicted and not bound.fell_back
+    assert bound.coarse_passing is None and bound.coarse_failing is None
+    runs = runs_of(result, 0)
+    assert runs[0].values["ts"] == COARSE_TSTEP_PS
+    assert all(run.values["ts"] == FINE_TSTEP_PS for run in runs[1:])
+    top, bottom = runs[1].values, runs[2].values
+    assert (top["x"], top["cap"]) == (pytest.approx(BOUNDARY + miss + PREDICT_MARGIN_PS, abs=1e-6), 1)
+    assert (bottom["x"], bottom["cap"]) == (pytest.approx(BOUNDARY + miss - PREDICT_MARGIN_PS, abs=1e-6), 0)
+    assert len(runs) <= 1 + 2 + HALVINGS
+
+
+def test_predicted_search_costs_less_than_an_unpredicted_one(tmp_path):
+    predicted = runs_of(predicted_search(tmp_path / "predicted", 0.4), 0)
+    plain = runs_of(search(tmp_path / "plain", [(COARSE, BOUNDARY)]), 0)
+    assert len(predicted) < len(plain)
+
+
+# a prediction 10 ps off: the failed confirmation sends coarse steps outward from it
+@pytest.mark.parametrize("miss", [-10.0, 10.0])
+def test_prediction_off_falls_back(tmp_path, miss):
+    result = predicted_search(tmp_path, miss)
+    assert result.failures == {}
+    bound = check_fine(result, 0, BOUNDARY)
+    assert bound.predicted and bound.fell_back
+    assert bound.coarse_passing is None
+    runs = runs_of(result, 0)
+    top = runs[1].values
+    assert top["x"] == pytest.approx(BOUNDARY + miss + PREDICT_MARGIN_PS, abs=1e-6)
+    assert top["ts"] == FINE_TSTEP_PS
+    if miss < 0:
+        moved = runs[2].values
+        assert top["cap"] == 0
+        assert moved["ts"] == COARSE_TSTEP_PS
+        assert moved["x"] > top["x"]
+    else:
+        bottom = runs[2].values
+        assert top["cap"] == 1
+        assert (bottom["x"], bottom["cap"], bottom["ts"]) == (
+            pytest.approx(BOUNDARY + miss - PREDICT_MARGIN_PS, abs=1e-6), 1, FINE_TSTEP_PS)
+        moved = runs[3].values
+        assert moved["ts"] == COARSE_TSTEP_PS
+        assert moved["x"] < bottom["x"]
+
+
+@pytest.mark.parametrize("miss", [-10.0, 10.0])
+def test_first_step_after_a_failed_confirmation_is_the_seeded_step(tmp_path, miss):
+    result = predicted_search(tmp_path, miss)
+    runs = runs_of(result, 0)
+    failed = runs[1] if miss < 0 else runs[2]
+    moved = runs[runs.index(failed) + 1]
+    assert abs(moved.values["x"] - failed.values["x"]) == pytest.approx(SEEDED_STEP_PS, abs=1e-6)
+
+
+# the coarse bisection after a fall-back may start from a 1 ps run, so no coarse bounds are reported
+@pytest.mark.parametrize("miss, coarse", [(PREDICT_MARGIN_PS + 0.01, BOUNDARY + 0.0488),
+                                          (-(PREDICT_MARGIN_PS + 0.01), BOUNDARY - 0.0488)])
+def test_no_coarse_bounds_after_a_fall_back(tmp_path, miss, coarse):
+    result = search(tmp_path, [(coarse, BOUNDARY)], predicted={0: BOUNDARY + miss})
+    bound = check_fine(result, 0, BOUNDARY)
+    assert bound.fell_back
+    assert bound.coarse_passing is None and bound.coarse_failing is None
+
+
+# either side of the margin, on the top and on the bottom
+@pytest.mark.parametrize("miss, falls_back", [
+    (-(PREDICT_MARGIN_PS + 0.01), True),
+    (-(PREDICT_MARGIN_PS - 0.01), False),
+    (PREDICT_MARGIN_PS - 0.01, False),
+    (PREDICT_MARGIN_PS + 0.01, True),
+])
+def test_prediction_at_the_edge_of_the_margin(tmp_path, miss, falls_back):
+    result = predicted_search(tmp_path, miss)
+    assert result.failures == {}
+    bound = check_fine(result, 0, BOUNDARY)
+    assert bound.predicted
+    assert bound.fell_back is falls_back
+    if not falls_back:
+        assert len(runs_of(result, 0)) <= 1 + 2 + HALVINGS
+        assert bound.coarse_passing is None
+
+
+# a predicted top just under and just over the relaxed run
+@pytest.mark.parametrize("below, predicted", [(0.01, True), (-0.01, False)])
+def test_prediction_just_under_the_relaxed_run(tmp_path, below, predicted):
+    point = Point("DR-QR", 0.01, 0.01)
+    relaxed = relaxed_offset(point)
+    edge = relaxed - 1.0
+    guess = relaxed - PREDICT_MARGIN_PS - below
+    result = search(tmp_path, [(edge, edge)], points=[Point("DR-QR", 0.01, 0.01, predicted=guess)])
+    assert result.failures == {}
+    bound = check_fine(result, 0, edge)
+    assert bound.predicted is predicted
+    assert not bound.fell_back
+
+
+# neighbours searched earlier in the deck predict the last point of a 2 x 2 grid
+CLOCKS, DATAS = (0.01, 0.1), (0.02, 0.2)
+
+
+class Decks:
+    """Hands passfail.search's order to the fake-run deck, one case a deck."""
+
+    def __init__(self, tmp_path, fine):
+        self.tmp_path, self.fine = tmp_path, fine
+        self.orders = []
+
+    def run_searches(self, order, label):
+        self.orders.append(order)
+        boundaries = [(self.fine[p] + 0.0488, self.fine[p]) for p in order]
+        return [(label, order, search(self.tmp_path, boundaries, points=order))]
+
+
+def test_neighbours_predict_the_inner_point(tmp_path):
+    fine = {Point("DF-QF", CLOCKS[i], DATAS[j]): 40.0 + 3.25 * i + 7.5 * j for i in range(2) for j in range(2)}
+    low_clock, low_data, both, inner = (Point("DF-QF", CLOCKS[i], DATAS[j]) for i, j in ((0, 1), (1, 0), (0, 0),
+                                                                                           (1, 1)))
+    assert fine[inner] == fine[low_clock] + fine[low_data] - fine[both]
+    decks = Decks(tmp_path, fine)
+    found = passfail.search(decks, [inner, low_data, both, low_clock])
+    order, = decks.orders
+    assert order == [both, low_clock, low_data, inner]
+    for point in order:
+        bound = found[point]["bound"]
+        assert bound.failing < fine[point] <= bound.passing
+        assert bound.predicted is (point == inner)
+        assert not bound.fell_back
+    bound = found[inner]["bound"]
+    assert bound.coarse_passing is None
+    assert bound.runs == found[inner]["runs"] <= 1 + 2 + HALVINGS
+    # the relaxed run is the only coarse-step sample
+    assert [x for x, _tcq in found[inner]["samples"]] == [pytest.approx(relaxed_offset(inner))]
+
+    # the same search with no neighbours before it
+    alone = search(tmp_path / "alone", [(fine[inner] + 0.0488, fine[inner])], points=[inner])
+    assert not passfail.boundary(alone.results[0]).predicted
+    assert bound.runs < len(runs_of(alone, 0))
+
+
+def test_deck_result_flags_the_predicted_search(tmp_path):
+    fine = [40.0, 47.5, 43.25, 50.75]
+    points = [Point("DF-QF", c, d) for c in CLOCKS for d in DATAS]
+    result = search(tmp_path, [(value + 0.0488, value) for value in fine], points=points)
+    assert result.failures == {}
+    assert [result.results[k]["predicted"] for k in range(4)] == [0, 0, 0, 1]
+    passing = [passfail.boundary(result.results[k]).passing for k in range(3)]
+    top = runs_of(result, 3)[1].values
+    assert top["x"] == pytest.approx(passing[1] + passing[2] - passing[0] + PREDICT_MARGIN_PS, abs=1e-6)
+    assert top["ts"] == FINE_TSTEP_PS
+
+
+# on the first data slew, the point one clock slew lower seeds the search, not the end of the row before
+def test_first_data_slew_seeded_from_one_clock_slew_lower(tmp_path):
+    points = [Point("DF-QF", 0.01, 0.01), Point("DF-QF", 0.01, 0.75), Point("DF-QF", 0.1, 0.01)]
+    boundaries = [(95.96, 95.93), (412.27, 412.23), (68.0, 67.97)]
+    result = search(tmp_path, boundaries, points=points)
+    assert result.failures == {}
+    for item, (coarse, fine) in enumerate(boundaries):
+        check_bound(result, item, coarse, fine)
+    seeded = runs_of(result, 2)[1].values["x"]
+    assert seeded == pytest.approx(passfail.boundary(result.results[0]).passing + SEEDED_STEP_PS, abs=1e-6)
+    far = runs_of(search(tmp_path / "far", boundaries[1:], points=points[1:]), 1)
+    assert len(runs_of(result, 2)) < len(far)

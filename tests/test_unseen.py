@@ -1,5 +1,7 @@
 import pytest
 
+import olflopwindow.verify as verify
+
 from olflopwindow.decks_build import Point
 from olflopwindow.methods.passfail import Boundary
 from olflopwindow.verify import BRACKET_PS, NARROW_BRACKET_PS, fresh_brackets
@@ -28,6 +30,13 @@ class Searched:
 
 
 POINTS = [Point("DR-QR", 0.01, 0.01), Point("DF-QF", 0.1, 0.03), Point("DR-QF", 0.5, 0.5)]
+
+
+@pytest.fixture(autouse=True)
+def fake_search(monkeypatch):
+    # the bracketed searches go to the fake in place of the search decks
+    monkeypatch.setattr(verify.passfail, "search",
+                        lambda sweeper, points, label, tolerate: sweeper.search(points, label, tolerate))
 
 
 def run(shifts):

@@ -1,5 +1,9 @@
 * passfail search: relaxed run, coarse steps inward and bisection at the coarse time step, then the
-* bracket is confirmed again and bisected to under {{resolution}} ps at the fine time step
+* bracket is confirmed again and bisected to under {{resolution}} ps at the fine time step.
+* Where the three neighbours (clock - 1, data - 1, both - 1) were searched earlier in this deck, their
+* values predict this one (a + b - c), and a bracket of +-{{predict_margin}} ps around the prediction,
+* confirmed at the fine time step by a capture at its top and a failure at its bottom, replaces the
+* coarse steps; when either confirmation fails, coarse steps go on outward from the run that failed it.
 {{setup}}
 let j = 0
 let phase = 0
@@ -19,6 +23,13 @@ let nrun = 0
 let seed = 0
 let relax = 0
 let xmin = 0
+let pred = 0
+let predicted = 0
+let fellback = 0
+let coarse = 0
+let n1 = -1
+let n2 = -1
+let n3 = -1
 while j lt nsearch
   let cr = s_cr[j]
   let dr = s_dr[j]
@@ -119,6 +130,7 @@ while j lt nsearch
         let hi = x
       end
       if lo - hi lt {{coarse_resolution}}
+        let coarse = 1
         let phase = 3
         let havehi = 0
         let step = {{fine_margin}}
@@ -173,6 +185,40 @@ while j lt nsearch
       end
     end
 
+    * predicted bracket: its bottom must fail, or coarse steps go on down from it
+    if phase eq 7
+      if cap eq 1
+        let fellback = 1
+        let lo = x
+        let phase = 1
+        let step = {{seeded_step}}
+        let cur = x - step
+        let dir = -1
+      else
+        let hifine = x
+        let phase = 5
+      end
+    end
+
+    * predicted bracket: its top must capture, or coarse steps go up from it towards the relaxed run
+    if phase eq 6
+      if cap eq 1
+        let lofine = x
+        let cur = pred - {{predict_margin}}
+        let phase = 7
+      else
+        let fellback = 1
+        let hi = x
+        let phase = 1
+        let step = {{seeded_step}}
+        let cur = x + step
+        let dir = 1
+        if cur ge lo
+          let phase = 2
+        end
+      end
+    end
+
     * relaxed run, or the top of a given bracket
     if phase eq 0
       if cap eq 1
@@ -181,6 +227,13 @@ while j lt nsearch
         let step = {{coarse_step}}
         let cur = x - step
         let seed = prev[$&tcase]
+        * on the first data slew, the point one clock slew lower seeds the search, not the row before
+        let ns = s_seed[j]
+        if ns ge 0
+          if res[$&ns] gt -1e8
+            let seed = res[$&ns]
+          end
+        end
         if bracket
           let cur = s_bottom[j]
         end
@@ -192,6 +245,40 @@ while j lt nsearch
           if cur ge x
             let cur = x - step
             let dir = -1
+          end
+        end
+        * a prediction given with the search, or one from all three neighbours, each finished earlier
+        * in this deck
+        let n1 = s_n1[j]
+        let n2 = s_n2[j]
+        let n3 = s_n3[j]
+        let known = 0
+        let given = 0
+        if bracket eq 0 and s_pred[j] gt -1e8
+          let given = 1
+          let known = 1
+          let pred = s_pred[j]
+        end
+        if bracket eq 0 and given eq 0 and n1 ge 0 and n2 ge 0 and n3 ge 0
+          let known = 1
+          if res[$&n1] lt -1e8
+            let known = 0
+          end
+          if res[$&n2] lt -1e8
+            let known = 0
+          end
+          if res[$&n3] lt -1e8
+            let known = 0
+          end
+          if known eq 1
+            let pred = res[$&n1] + res[$&n2] - res[$&n3]
+          end
+        end
+        if known eq 1
+          if pred + {{predict_margin}} lt x
+            let predicted = 1
+            let phase = 6
+            let cur = pred + {{predict_margin}}
           end
         end
       else
@@ -208,14 +295,23 @@ while j lt nsearch
   if finished eq 1
     let lo_w = floor(lofine)
     let hi_w = floor(hifine)
-    let lo5_w = floor(lo)
-    let hi5_w = floor(hi)
     let lo_p = lofine - lo_w
     let hi_p = hifine - hi_w
-    let lo5_p = lo - lo5_w
-    let hi5_p = hi - hi5_w
-    echo "RESULT $&j lo_w=$&lo_w lo_p=$&lo_p hi_w=$&hi_w hi_p=$&hi_p lo5_w=$&lo5_w lo5_p=$&lo5_p hi5_w=$&hi5_w hi5_p=$&hi5_p nrun=$&nrun"
-    let prev[$&tcase] = lo
+    * a search that fell back may have bisected from a 1 ps run, so it reports no coarse bounds
+    if fellback eq 1
+      let coarse = 0
+    end
+    if coarse eq 1
+      let lo5_w = floor(lo)
+      let hi5_w = floor(hi)
+      let lo5_p = lo - lo5_w
+      let hi5_p = hi - hi5_w
+      echo "RESULT $&j lo_w=$&lo_w lo_p=$&lo_p hi_w=$&hi_w hi_p=$&hi_p lo5_w=$&lo5_w lo5_p=$&lo5_p hi5_w=$&hi5_w hi5_p=$&hi5_p nrun=$&nrun predicted=$&predicted fellback=$&fellback"
+    else
+      echo "RESULT $&j lo_w=$&lo_w lo_p=$&lo_p hi_w=$&hi_w hi_p=$&hi_p nrun=$&nrun predicted=$&predicted fellback=$&fellback"
+    end
+    let prev[$&tcase] = lofine
+    let res[$&j] = lofine
     let done = 1
     let finished = 0
   end
@@ -234,6 +330,9 @@ while j lt nsearch
     let nrun = 0
     let havehi = 0
     let dir = -1
+    let predicted = 0
+    let fellback = 0
+    let coarse = 0
   end
 end
 echo "DECK done runs=$&runs"

@@ -114,3 +114,202 @@ def refine_offsets(point, step=STEP_PS):
 
 def settled(previous, current):
     return abs(current - previous) < SETTLED_PS
+
+
+def straddles(before, at, after, step=STEP_PS, criterion=CRITERION):
+    """A stencil whose left secant is steeper than the criterion and whose right one is not holds a
+    crossing between its outer runs."""
+    return (at - before) / step < criterion <= (after - at) / step
+
+
+# Prediction of the distance d from t_0 to the -1 point. The first point of a case's grid takes the
+# full ladder of SAMPLES_PS. The other points on its first clock or data slew (the anchors) take its
+# distance, and an inner point takes d(i, 0) + d(0, j) - d(0, 0) from the anchors. A predicted point is
+# sampled at PREDICTED of its distance.
+PREDICTED = (0.5, 1.0, 2.0)
+LEAST_DISTANCE_PS = 2.0
+
+
+def grid_positions(points):
+    """point -> (clock index, data index) on its own case's grid of the given points."""
+    clocks, datas = {}, {}
+    for p in points:
+        clocks.setdefault(p.case, set()).add(p.clock_slew)
+        datas.setdefault(p.case, set()).add(p.data_slew)
+    clocks = {case: sorted(values) for case, values in clocks.items()}
+    datas = {case: sorted(values) for case, values in datas.items()}
+    return {p: (clocks[p.case].index(p.clock_slew), datas[p.case].index(p.data_slew)) for p in points}
+
+
+def predict_distance(position, distances):
+    """d(i, 0) + d(0, j) - d(0, 0) from the anchors' measured distances, keyed (i, j); None where one is
+    missing or the prediction is under LEAST_DISTANCE_PS."""
+    i, j = position
+    parts = [distances.get((i, 0)), distances.get((0, j)), distances.get((0, 0))]
+    if i == 0 or j == 0 or any(part is None for part in parts):
+        return None
+    predicted = parts[0] + parts[1] - parts[2]
+    return predicted if predicted >= LEAST_DISTANCE_PS else None
+
+
+def step(sweeper, searched, label="slope", samples=SAMPLES_PS, stencil_step=STEP_PS, predicted=None):
+    """The -1 point of every searched point, in rounds of runs that share decks.
+
+    The first point of each case starts with the full ladder, the other anchors from its distance, and
+    inner points wait for the anchors of their case. A predicted point samples at half, one and two
+    times its distance, and falls back to the full ladder when the -1 point is not between those
+    samples. Each estimate is then confirmed by +-1 ps stencils, for at most ROUNDS
+    rounds, until a stencil straddles -1 or the estimate moves by less than SETTLED_PS. A distance given in
+    predicted for a point replaces the anchors' prediction."""
+    positions = grid_positions(list(searched))
+    state = {}
+    for point, found in searched.items():
+        base = found["bound"].passing
+        given = (predicted or {}).get(point)
+        position = positions[point]
+        stage = ("predicted" if given is not None else "ladder" if position == (0, 0) else
+                 "origin" if 0 in position else "wait")
+        state[point] = {"base": base, "samples": dict(found["samples"]), "estimate": None, "rounds": 0,
+                        "error": None, "settled": False, "stage": stage, "predicted": given,
+                        "fell_back": False, "runs": 0}
+    number = 0
+    while True:
+        for point, entry in state.items():
+            if entry["stage"] == "origin":
+                _from_origin(point, entry, state, positions)
+        for point, entry in state.items():
+            if entry["stage"] == "wait":
+                _predict(point, entry, state, positions)
+        wanted = {}
+        for point, entry in state.items():
+            offsets = _wanted(entry, samples, stencil_step)
+            if offsets:
+                wanted[point] = offsets
+        if not wanted:
+            break
+        number += 1
+        runs = [type(p)(p.case, p.clock_slew, p.data_slew, x) for p, offsets in wanted.items() for x in offsets]
+        measured = sweeper.offsets(runs, f"{label}{number}_", kind="slope")
+        for point, offsets in wanted.items():
+            entry = state[point]
+            results = [measured[type(point)(point.case, point.clock_slew, point.data_slew, x)] for x in offsets]
+            entry["runs"] += len(results)
+            for x, values in zip(offsets, results):
+                if values.get("cap") == 1:
+                    entry["samples"][values["x"]] = values["tcq"]
+            _advance(point, entry, results, stencil_step)
+        _stop_failed_cases(state)
+    # an estimate still moving after the last round stands, and the unseen-offset check judges it
+    for point, entry in state.items():
+        if entry["error"] is None:
+            curve = fit(*zip(*thin(sorted(entry["samples"].items()))))
+            entry["tcq"] = float(curve(entry["estimate"]))
+    return state
+
+
+def _stop_failed_cases(state):
+    """A table with one point that has no value is left out whole, so the rest of its case is not run."""
+    for point, entry in state.items():
+        if entry["error"] is None or entry["stage"] != "done":
+            continue
+        for other, rest in state.items():
+            if other.case == point.case and rest["stage"] != "done":
+                rest["error"] = (f"{other.case} at clock {other.clock_slew:g} ns, data {other.data_slew:g} ns: "
+                                 f"not run, because the table already has no value at clock "
+                                 f"{point.clock_slew:g} ns, data {point.data_slew:g} ns")
+                rest["stage"] = "done"
+
+
+def _from_origin(point, entry, state, positions):
+    """Move an anchor on once the first point of its case has a first estimate or an error."""
+    origin = [e for p, e in state.items() if p.case == point.case and positions[p] == (0, 0)]
+    if origin and origin[0]["estimate"] is None and origin[0]["error"] is None:
+        return
+    distance = origin[0]["estimate"] - origin[0]["base"] if origin and origin[0]["error"] is None else None
+    entry["predicted"] = distance if distance is not None and distance >= LEAST_DISTANCE_PS else None
+    entry["stage"] = "ladder" if entry["predicted"] is None else "predicted"
+
+
+def _predict(point, entry, state, positions):
+    """Move a waiting inner point on once every anchor of its case has a first estimate or an error."""
+    anchors = {positions[p]: e for p, e in state.items() if p.case == point.case and 0 in positions[p]}
+    if any(e["estimate"] is None and e["error"] is None for e in anchors.values()):
+        return
+    distances = {pos: e["estimate"] - e["base"] for pos, e in anchors.items() if e["error"] is None}
+    predicted = predict_distance(positions[point], distances)
+    entry["predicted"] = predicted
+    entry["stage"] = "ladder" if predicted is None else "predicted"
+
+
+def _wanted(entry, samples, stencil_step):
+    base = entry["base"]
+    if entry["stage"] == "ladder":
+        steps = samples
+    elif entry["stage"] == "predicted":
+        steps = [entry["predicted"] * f for f in PREDICTED]
+    elif entry["stage"] == "refine":
+        return list(refine_offsets(entry["estimate"], stencil_step))
+    else:
+        return []
+    # a sample within the thinning spacing of an earlier passing run would be thinned out again
+    return [base + s for s in steps if not any(abs(x - base - s) < SPACING_PS for x in entry["samples"])]
+
+
+def _brackets(entry):
+    """The passing runs at the predicted offsets (or within the thinning spacing of them) hold the
+    criterion between their first and last slopes."""
+    runs = []
+    for offset in (entry["base"] + entry["predicted"] * f for f in PREDICTED):
+        near = [x for x in entry["samples"] if abs(x - offset) < SPACING_PS]
+        if not near:
+            return False
+        x = min(near, key=lambda x: abs(x - offset))
+        runs.append((x, entry["samples"][x]))
+    runs.sort()
+    if len({x for x, _ in runs}) != len(runs):
+        return False
+    slopes = [(t1 - t0) / (x1 - x0) for (x0, t0), (x1, t1) in zip(runs, runs[1:])]
+    return slopes[0] < CRITERION < slopes[-1]
+
+
+def _estimate(point, entry):
+    kept = thin((x, t) for x, t in entry["samples"].items() if x > entry["base"])
+    where = f"{point.case} at clock {point.clock_slew:g} ns, data {point.data_slew:g} ns"
+    try:
+        entry["estimate"], entry["tcq"] = estimate([x for x, _ in kept], [t for _, t in kept], where)
+        entry["error"] = None
+    except SlopeError as error:
+        entry["error"] = str(error)
+
+
+def _advance(point, entry, results, stencil_step):
+    stage = entry["stage"]
+    if stage == "predicted" and not _brackets(entry):
+        # the -1 point is not between the predicted samples: the full ladder, and no value is guessed
+        entry["fell_back"] = True
+        entry["stage"] = "ladder"
+        return
+    if stage in ("ladder", "predicted"):
+        _estimate(point, entry)
+        entry["stage"] = "refine" if entry["error"] is None else "done"
+        return
+    previous = entry["estimate"]
+    _estimate(point, entry)
+    entry["rounds"] += 1
+    if entry["error"] is not None:
+        entry["stage"] = "done"
+        return
+    if all(values.get("cap") == 1 for values in results):
+        delays = [values["tcq"] for values in results]
+        try:
+            entry["estimate"] = refine(previous, *delays, stencil_step, fallback=entry["estimate"])
+        except SlopeError as error:
+            entry["error"] = str(error)
+            entry["stage"] = "done"
+            return
+        if straddles(*delays, stencil_step) and abs(entry["estimate"] - previous) <= stencil_step:
+            entry["settled"] = True
+    if settled(previous, entry["estimate"]):
+        entry["settled"] = True
+    if entry["settled"] or entry["rounds"] >= ROUNDS:
+        entry["stage"] = "done"

@@ -2,12 +2,13 @@
 
 olflopwindow measures the setup and hold times of sky130_fd_sc_hd flip-flops in ngspice by more than one definition, and writes each definition's result as a Liberty library that OpenSTA and Yosys read. The question behind it is which definition the shipped tables assume, and how much margin each definition costs at a hot, low-supply corner. Every number in the libraries comes from our own ngspice runs on the kit's cells, by default on their layouts extracted with capacitance. The shipped Liberty is read only for its header, its cell groups and function strings, and as a reference.
 
-This release characterises sky130_fd_sc_hd__dfrtp_4 (D pin, RESET_B held at 1) at the use `cabin` (tt, 25 C, the nominal supply of the shipped typical library) by two methods:
+This release characterises sky130_fd_sc_hd__dfrtp_4 (D pin, RESET_B held at 1) at the use `cabin` (tt, 25 C, the nominal supply of the shipped typical library) by three methods:
 
 | method | setup (or hold) is the offset where |
 |---|---|
 | passfail | the cell last captures, found by bisection to under 0.1 ps, finished at a 1 ps time step |
 | slope | dt_CQ/dt_DC = -1, so D-to-Q delay is least |
+| pushout | t_CQ has grown to 1.10 times its value at the relaxed offset, bracketed to under 0.5 ps |
 
 Everything not built yet is listed in `signoff/pending`.
 
@@ -39,7 +40,7 @@ A library counts as signed off only when the last line of `signoff run signoff/o
 
 ## Set-up on a fresh machine
 
-Install and run the main job on its built-in defaults (dfrtp_4 at cabin, slope and passfail, then the checks and both libraries):
+Install and run the main job on its built-in defaults (dfrtp_4 at cabin by the three methods, then the checks and the libraries):
 
     python3 -m venv .venv && .venv/bin/pip install . && .venv/bin/olflopwindow sweep && .venv/bin/olflopwindow verify; .venv/bin/olflopwindow liberty
 
@@ -51,7 +52,7 @@ Install and pass the tests:
 
 | command | does |
 |---|---|
-| `olflopwindow sweep --cells CELLS --use USE --methods slope,passfail` | runs the simulations and stores results in `build/results/USE/NETLIST/` |
+| `olflopwindow sweep --cells CELLS --use USE --methods slope,pushout,passfail` | runs the simulations, stores results in `build/results/USE/NETLIST/` and prints the runs per transition and grid point of each method |
 | `olflopwindow liberty --use USE -o build/lib` | writes `olflopwindow_<method>_<use>.lib` for every swept method |
 | `olflopwindow verify --use USE` | writes the full tables to `build/verify/lib/` and runs the unseen-offset, unseen-slew and definition checks on them; exit 4 when tables missed |
 | `olflopwindow leftout --use USE` | fails unless every table that missed is gone from its library and listed in `signoff/pending` with its error |
@@ -66,4 +67,4 @@ Decks are rendered from the templates in `olflopwindow/decks/`, one model load p
 
 ## Tests and CI
 
-`bash .ci/run` installs the package into `.venv`, runs the tests beside a fresh characterisation of the sample on the extracted netlist, runs the checks, writes both libraries, confirms with `leftout` that every missed table is left out and listed, and runs one whole sign-off. It prints `signoff/pending` at the end.
+`bash .ci/run` installs the package into `.venv`, runs the tests beside a fresh characterisation of the sample on the extracted netlist, runs the checks, writes the three libraries, confirms with `leftout` that every missed table is left out and listed, and runs one whole sign-off. It prints `signoff/pending` at the end.
