@@ -251,3 +251,16 @@ def test_step_next_to_a_failed_capture_ends_on_the_within_end():
     assert beyond == (-20.0, INF)
     assert entry["value"] == within[0]
     assert entry["value"] - exact < RESOLUTION_PS
+
+
+# a first bracket just under and just over the resolution
+@pytest.mark.parametrize("width, runs", [(RESOLUTION_PS - 0.001, False), (RESOLUTION_PS + 0.001, True)])
+def test_bracket_at_the_resolution(width, runs):
+    curves = Curves({("DR-QR", 0.01, 0.01): (400.0, 12.0, 50.0)})
+    found, _slopes, exact = searched_for(curves, POINT, ())
+    around = {exact - width / 2: curves.tcq(POINT, exact - width / 2),
+              exact + width / 2: curves.tcq(POINT, exact + width / 2)}
+    entry = pushout.step(curves, {POINT: found}, {POINT: {"samples": around}})[POINT]
+    assert entry["error"] is None
+    assert bool(curves.calls) is runs
+    assert entry["value"] == pytest.approx(exact, abs=RESOLUTION_PS)
