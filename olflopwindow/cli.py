@@ -175,7 +175,7 @@ def parser():
     sweep.add_argument("--use", default="cabin")
     sweep.add_argument("--methods", default="slope,pushout,passfail")
     sweep.add_argument("--keep-going", action="store_true",
-                       help="exit 0 when slope points have no value; their tables are left out")
+                       help="exit 0 when slope or pushout points have no value; their tables are left out")
     netlist_option(sweep)
     sweep.set_defaults(run=cmd_sweep)
 

@@ -150,8 +150,9 @@ def write_use(kit, use, build, output, kind=netlists.DEFAULT, leave_out=True):
             model, missing = cell_model(data, cell, method, excluded)
             identity = data["netlist"]
             model.comments += [f"netlist {identity['kind']}, sha256 {identity['sha256'][:16]}",
-                               f"priming pulse and quiet time {data['priming']['width']:g} ps, three times the "
-                               f"relaxed t_CQ of {max(data['probe_tcq'].values()):.1f} ps"]
+                               f"priming pulse {data['priming']['width']:g} ps and quiet time "
+                               f"{data['priming']['quiet']:g} ps, sized from the relaxed t_CQ of "
+                               f"{max(data['probe_tcq'].values()):.1f} ps"]
             for (timing_type, table), reason in missing.items():
                 notes.append(f"{cell.short} {timing_type} {table} left out: {reason}")
             for key in excluded:
