@@ -108,7 +108,7 @@ The search starts at the relaxed offset, where D finishes its ramp 500 ps before
 
 Each case's grid points are searched in one deck, row by row, so most points have three neighbours searched before them. For a point at clock index i and data index j, the deck predicts its value as v(i-1, j) + v(i, j-1) - v(i-1, j-1) and runs the bracket 1.55 ps above and below the prediction at the 1 ps step. When the top captures and the bottom fails, five halvings at 1 ps take the 3.1 ps bracket under 0.1 ps, so such a search takes eight runs, the relaxed one included, and has no coarse bounds. When the top fails, coarse steps go up from it, and when the bottom captures, they go down from it, and the search goes on as an unpredicted one. The prediction only places the first two runs. The value still rests on a 1 ps capture and a 1 ps failure under 0.1 ps apart. On the extracted sample at commit b82b164, the prediction was within 1.5 ps of the value at 93% of the 160 inner points, and 4.2 ps away at worst. Points on the first clock or data slew of a case, and the searches of ``scan``, have no such neighbours and are searched as before.
 
-The boundary at a 5 ps step is not the one at 1 ps. On the extracted dfrtp_4 at cabin the two differed by 0.070 ps at the median and by up to 0.42 ps, either way, over the 216 searches of the sample, and DR-QF at 0.01/0.01 ns captures at -38.8021 ps with the 5 ps step but fails there with 1 ps. So the coarse bisection goes on to under 0.05 ps, and the search finishes at the 1 ps step. It runs 0.07 ps above the coarse bracket, stepping up with doubling steps until a run captures, and 0.07 ps below it, stepping down until one fails, then bisects at 1 ps to under 0.1 ps. When both first runs hold, that is three runs at 1 ps. Both reported bounds are therefore 1 ps runs, and the passing one is the table value, rounded up to 1 fs. It is never moved afterwards, because moving a finished value up until it captures would hide a bisection that returned its failing bound. The coarse bounds are stored beside the fine ones.
+The boundary at a 5 ps step is not the one at 1 ps. On the extracted dfrtp_4 at cabin the two differed by 0.070 ps at the median and by up to 0.42 ps, either way, over the 216 searches of the sample at commit cc94504, all of them unpredicted, and DR-QF at 0.01/0.01 ns captures at -38.8021 ps with the 5 ps step but fails there with 1 ps. So the coarse bisection goes on to under 0.05 ps, and the search finishes at the 1 ps step. It runs 0.07 ps above the coarse bracket, stepping up with doubling steps until a run captures, and 0.07 ps below it, stepping down until one fails, then bisects at 1 ps to under 0.1 ps. When both first runs hold, that is three runs at 1 ps. Both reported bounds are therefore 1 ps runs, and the passing one is the table value, rounded up to 1 fs. It is never moved afterwards, because moving a finished value up until it captures would hide a bisection that returned its failing bound. The coarse bounds are stored beside the fine ones, except for searches that started from a predicted bracket, which have none.
 
 Slope
 -----
