@@ -26,3 +26,14 @@ def flop(sweep_build):
             "extracted": netlists.prepare(kit, FLOP, sweep_build, "extracted"),
             "plain": netlists.prepare(kit, FLOP, sweep_build, "plain"),
             "cabin": get_use(kit, "cabin"), "underhood": get_use(kit, "underhood")}
+
+
+@pytest.fixture(scope="session")
+def probed(flop):
+    """A sweeper of the extracted dfrtp_4 at cabin, one worker, with its priming sized by the probe."""
+    from olflopwindow.spice import Runner
+    from olflopwindow.sweep import Sweeper
+    sweeper = Sweeper(flop["kit"], flop["cabin"], flop["cell"], flop["build"], Runner(flop["build"], workers=1),
+                      flop["extracted"])
+    sweeper.probe()
+    return sweeper

@@ -2,8 +2,6 @@ import pytest
 
 from olflopwindow.decks_build import Point
 from olflopwindow.methods import passfail, slope
-from olflopwindow.spice import Runner
-from olflopwindow.sweep import Sweeper
 
 SETUP = Point("DR-QR", 0.01, 0.01)
 HOLD = Point("DF-QR", 0.01, 0.01)
@@ -14,11 +12,9 @@ def at(point, offset):
 
 
 @pytest.fixture(scope="module")
-def figures(flop):
+def figures(probed):
     # test_search_deck.py searches the same deck, so the two files share one build folder and its cache
-    sweeper = Sweeper(flop["kit"], flop["cabin"], flop["cell"], flop["build"], Runner(flop["build"], workers=1),
-                      flop["extracted"])
-    sweeper.probe()
+    sweeper = probed
 
     searched = passfail.search(sweeper, [SETUP, HOLD])
     slopes = slope.step(sweeper, searched)

@@ -2,8 +2,6 @@ import pytest
 
 from olflopwindow.decks_build import COARSE_TSTEP_PS, FINE_TSTEP_PS, Point
 from olflopwindow.methods import passfail
-from olflopwindow.spice import Runner
-from olflopwindow.sweep import Sweeper
 from olflopwindow.verify import PASSFAIL_EARLY_PS
 
 # the review's case for the 1 ps finish: DR-QF at 0.01/0.01 ns, extracted dfrtp_4 at cabin
@@ -11,10 +9,8 @@ POINT = Point("DR-QF", 0.01, 0.01)
 
 
 @pytest.fixture(scope="module")
-def finished(flop):
-    sweeper = Sweeper(flop["kit"], flop["cabin"], flop["cell"], flop["build"], Runner(flop["build"], workers=1),
-                      flop["extracted"])
-    sweeper.probe()
+def finished(probed):
+    sweeper = probed
     bound = passfail.search(sweeper, [POINT], label="fine_step")[POINT]["bound"]
     value = passfail.value(bound)
     wanted = {"coarse_passing": (bound.coarse_passing, COARSE_TSTEP_PS),

@@ -2,18 +2,14 @@ import pytest
 
 from olflopwindow.decks_build import Point
 from olflopwindow.methods import passfail, pushout, slope
-from olflopwindow.spice import Runner
-from olflopwindow.sweep import Sweeper
 
 # one real grid point, extracted dfrtp_4 at cabin
 POINT = Point("DF-QF", 0.01, 0.01)
 
 
 @pytest.fixture(scope="module")
-def bench(flop):
-    sweeper = Sweeper(flop["kit"], flop["cabin"], flop["cell"], flop["build"], Runner(flop["build"], workers=1),
-                      flop["extracted"])
-    sweeper.probe()
+def bench(probed):
+    sweeper = probed
     plain = passfail.search(sweeper, [POINT], label="predict_plain")[POINT]
     return {"sweeper": sweeper, "plain": plain}
 
