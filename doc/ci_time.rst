@@ -28,6 +28,8 @@ CI time and sample figures
      - every check, four faults in 88 s
      - 1 min 39 s
 
+The same command on commit 3b561c4, whose package differs only in a library comment and a help text and whose tests add one case and share one fixture, gave the same runs, results and misses and took 53 min 58 s (install 1 min 21 s, sweep 30 min 56 s with the tests beside it in 17 min 10 s, verify 19 min 14 s, signoff 2 min 22 s with the faults in 124 s). Only a few short scripts ran beside it too. The two runs differ by eight and a half minutes on identical decks, so the margin to the 60-minute limit is small.
+
 The tests run beside the sweep because they keep one core busy at most. The run before the pushout method (commit cc94504, slope and passfail only, no predicted brackets) took 52 min 10 s, with a sweep of 7039 runs in 27 min 47 s and checks of 4144 runs in 19 min 14 s, while other simulations ran on the machine's other six cores.
 
 Runs per value
