@@ -31,6 +31,10 @@ Stimulus
 
 A fast clock edge (10 ps slew) at 100 ps first stores the level opposite to the one under test, so no internal node is set with ``.ic``. D then moves at the requested offset and the measured clock edge carries the grid's clock slew. Q drives 5 fF in every constraint run.
 
+The measured clock edge and the two D edges are PWL sources of their own, in series with the priming clock and the D level, and each run places them with ``alter`` on their ``td``, which keeps a time to double precision. ``alterparam`` needs a ``reset``, which parses the deck and its models again. That took 5.3 s of 26.2 s in a list deck of 36 runs of the extracted dfrtp_4 at cabin, and the same runs with ``alter`` gave the same offsets, captures and t_CQ to every printed digit (Q before the edge differed by under 1e-10 of the supply). Ramp lengths are rounded to six digits in ps, because ``alter`` passes a PWL list on with that many. With no reset the circuit's time stays at the end of the last run, and a ``stop when time`` given before the next ``tran`` then sets no breakpoint and ngspice warns, so each run first computes an operating point, which brings the time back to 0.
+
+Each deck includes the kit's combined device models for the use's process cut down to the subcircuits and model cards that the netlist's devices reach, written to ``build/models/``. Every parameter, option and other line of the process's section stays in its place. Loading the whole section took 8.3 s a deck and the cut-down file 0.3 s, and both give identical runs at cabin and underhood (``tests/test_models.py``).
+
 The priming has to suit the netlist. The extracted dfrtp_4 takes 390 ps from clock to Q at cabin and 655 ps at underhood, about 100 ps more than its schematic, so a fixed 300 ps priming pulse left Q still moving when the measured edge came. Each sweep therefore starts with a probe: two relaxed runs (DR-QR and DF-QF at 0.01 ns slews) with a 3 ns priming pulse and 3 ns of quiet time measure the netlist's relaxed t_CQ at the use. The priming pulse is then three times the larger of the two, rounded up to 10 ps, the quiet time between the pulse and the first moment D or the measured clock edge may move is twice the pulse, and Q gets twice the relaxed t_CQ (at least 1 ns) to settle after the measured edge.
 
 .. list-table::
@@ -106,9 +110,11 @@ Passfail
 
 The search starts at the relaxed offset, where D finishes its ramp 500 ps before the clock ramp begins, and must capture there. That run's t_CQ is also the pushout reference. Coarse steps then move inward (50 ps, doubling) until a run fails. A search that follows another of the same case in its deck starts 8 ps above the previous result instead, and steps outward from there, doubling, when that run fails. On the first data slew the seed is the result one clock slew lower rather than the end of the previous row, which lies hundreds of picoseconds away. Bisection at the 5 ps step then narrows the bracket.
 
-Each case's grid points are searched in one deck, row by row, so most points have three neighbours searched before them. For a point at clock index i and data index j, the deck predicts its value as v(i-1, j) + v(i, j-1) - v(i-1, j-1) and runs the bracket 1.55 ps above and below the prediction at the 1 ps step. When the top captures and the bottom fails, five halvings at 1 ps take the 3.1 ps bracket under 0.1 ps, so such a search takes eight runs, the relaxed one included, and has no coarse bounds. When the top fails, coarse steps go up from it, and when the bottom captures, they go down from it, and the search goes on as an unpredicted one. The prediction only places the first two runs. The value still rests on a 1 ps capture and a 1 ps failure under 0.1 ps apart. On the extracted sample at commit b82b164, the prediction was within 1.5 ps of the value at 93% of the 160 inner points, and 4.2 ps away at worst. Points on the first clock or data slew of a case, and the searches of ``scan``, have no such neighbours and are searched as before.
+Each case's grid points are searched in one deck, row by row, so most points have three neighbours searched before them. For a point at clock index i and data index j, the deck predicts its value as v(i-1, j) + v(i, j-1) - v(i-1, j-1) and runs the bracket 1.55 ps above and below the prediction at the 5 ps step. When the top captures and the bottom fails, six halvings at 5 ps take the 3.1 ps bracket under 0.05 ps, and the search finishes at 1 ps as an unpredicted one does. When the top fails, coarse steps go up from it, and when the bottom captures, they go down from it, and the search goes on as an unpredicted one. The prediction only places the first two runs. On the extracted sample at commit b82b164, the prediction was within 1.5 ps of the value at 93% of the 160 inner points, and 4.2 ps away at worst. Points on the first clock or data slew of a case, and the searches of ``scan``, have no such neighbours and are searched as before.
 
-The boundary at a 5 ps step is not the one at 1 ps. On the extracted dfrtp_4 at cabin the two differed by 0.070 ps at the median and by up to 0.42 ps, either way, over the 216 searches of the sample at commit cc94504, all of them unpredicted, and DR-QF at 0.01/0.01 ns captures at -38.8021 ps with the 5 ps step but fails there with 1 ps. So the coarse bisection goes on to under 0.05 ps, and the search finishes at the 1 ps step. It runs 0.07 ps above the coarse bracket, stepping up with doubling steps until a run captures, and 0.07 ps below it, stepping down until one fails, then bisects at 1 ps to under 0.1 ps. When both first runs hold, that is three runs at 1 ps. Both reported bounds are therefore 1 ps runs, and the passing one is the table value, rounded up to 1 fs. It is never moved afterwards, because moving a finished value up until it captures would hide a bisection that returned its failing bound. The coarse bounds are stored beside the fine ones, except for searches that started from a predicted bracket, which have none.
+The bracket was first confirmed and bisected at 1 ps, which took eight runs where the coarse confirmation takes about thirteen. A 1 ps run costs about five times a 5 ps one, though (2,130 to 3,540 time points against 580 to 640 in the four search decks of the cabin sample), so those eight runs took more time than a whole unpredicted search: 15,600 to 25,400 time points per search against 11,700 to 19,900.
+
+The boundary at a 5 ps step is not the one at 1 ps. On the extracted dfrtp_4 at cabin the two differed by 0.070 ps at the median and by up to 0.42 ps, either way, over the 216 searches of the sample at commit cc94504, all of them unpredicted, and DR-QF at 0.01/0.01 ns captures at -38.8021 ps with the 5 ps step but fails there with 1 ps. So the coarse bisection goes on to under 0.05 ps, and the search finishes at the 1 ps step. It runs 0.07 ps above the coarse bracket, stepping up with doubling steps until a run captures, and 0.07 ps below it, stepping down until one fails, then bisects at 1 ps to under 0.1 ps. When both first runs hold, that is three runs at 1 ps. Both reported bounds are therefore 1 ps runs, and the passing one is the table value, rounded up to 1 fs. It is never moved afterwards, because moving a finished value up until it captures would hide a bisection that returned its failing bound. The coarse bounds are stored beside the fine ones.
 
 Slope
 -----
@@ -144,7 +150,7 @@ Checks
      - none: the full tables of each method must include the four constraint tables, which a slope point without a value takes away, and the four clock-to-Q tables
      - all present
    * - unseen offsets, passfail
-     - a fresh bracket 0.4784 ps above and 0.4691 ps below the table value, or 1.9137 ps above and 1.8763 ps below where that one does not hold, confirmed at 5 ps and searched as in the sweep, finishing at 1 ps, at every grid point
+     - a fresh bracket 0.0478 ps above and 0.0469 ps below the table value, confirmed at 1 ps by a capture at its top and a failure at its bottom, at every grid point; where either end does not hold, the search steps outward from it at 1 ps, doubling from 0.14 ps, and bisects at 1 ps to under 0.1 ps
      - 2 ps
    * - unseen offsets, slope
      - three fresh runs 1.07 ps apart around the table value plus 0.137 ps give the -1 point from their parabola; where that lies more than 2 ps away, fresh slopes 2 ps either side must straddle -1

@@ -45,7 +45,7 @@ SEEDED_STEP_PS = 8.0
 PREDICT_MARGIN_PS = 1.55
 MAX_SEARCH_RUNS = 48
 
-PER_RUN = ("x ts cr dr d0 d1 d2 kind tc t1 t2 stop tci tcf t1i t1f t2i t2f stops tsteps tpause tw tq tend tcq xm qpre "
+PER_RUN = ("x ts cr dr d0 d1 d2 kind tc t1 t2 stop crs drs a0 a1 a2 tdc td1 td2 stops tsteps tpause tw tq tend tcq xm qpre "
            "qmove qend ncross exc cap valid x_w x_p vsettle").split()
 
 
@@ -81,8 +81,9 @@ PROBE = Priming(PROBE_PS, PROBE_PS, PROBE_PS)
 class Point:
     """One search or run: a transition case at a clock and data slew (ns), an offset and a time step (ps).
 
-    A search with a bracket (top, bottom) starts there instead of at the relaxed offset; one with a
-    predicted value confirms a bracket around it after the relaxed run, in place of its neighbours'.
+    A search with a bracket (top, bottom) starts there instead of at the relaxed offset, at the coarse
+    step, or at the fine step alone when its step is the fine one; one with a predicted value confirms
+    a bracket around it after the relaxed run, in place of its neighbours'.
     """
 
     case: str
@@ -94,9 +95,14 @@ class Point:
     predicted: float = None
 
 
+def ramp_ps(slew):
+    """The full ramp of a slew in ns, in ps to six digits, which alter passes on to a PWL source exactly."""
+    return float(f"{slew * 1000 * RAMP:.6g}")
+
+
 def relaxed_offset(point):
     """D finishes its ramp 500 ps before the clock ramp begins."""
-    return 500 + point.clock_slew * 1000 * RAMP / 2 + point.data_slew * 1000 * RAMP / 2
+    return 500 + ramp_ps(point.clock_slew) / 2 + ramp_ps(point.data_slew) / 2
 
 
 def ports(kit, cell):
@@ -115,8 +121,8 @@ def _setup(use, points, with_offsets, priming):
              f"let vdd = {use.vdd:.6g}", f"let vh = {use.vdd / 2:.6g}"]
     lines += [f"let {name} = 0" for name in PER_RUN + ["bracket"]]
     lines += [f"let {'nlist' if with_offsets else 'nsearch'} = {len(points)}"]
-    lines += _vector("s_cr", [p.clock_slew * 1000 * RAMP for p in points])
-    lines += _vector("s_dr", [p.data_slew * 1000 * RAMP for p in points])
+    lines += _vector("s_cr", [ramp_ps(p.clock_slew) for p in points])
+    lines += _vector("s_dr", [ramp_ps(p.data_slew) for p in points])
     lines += _vector("s_d0", [CASES[p.case]["d0"] for p in points])
     lines += _vector("s_kind", [CASES[p.case]["kind"] for p in points])
     lines += _vector("s_case", [CASE_ORDER.index(p.case) for p in points])
@@ -127,6 +133,7 @@ def _setup(use, points, with_offsets, priming):
         lines += _vector("prev", [-1e9] * len(CASES))
         lines += _vector("s_top", [p.bracket[0] if p.bracket else -1e9 for p in points])
         lines += _vector("s_bottom", [p.bracket[1] if p.bracket else -1e9 for p in points])
+        lines += _vector("s_bracket_fine", [1 if p.bracket and p.step == FINE_TSTEP_PS else 0 for p in points])
         lines += _vector("s_pred", [p.predicted if p.predicted is not None else -1e9 for p in points])
         found = neighbours(points)
         for k, name in enumerate(("s_n1", "s_n2", "s_n3")):
@@ -175,7 +182,7 @@ def neighbours(points):
     return found
 
 
-def constraint_deck(kit, use, cell, netlist, priming, points, search, title):
+def constraint_deck(kit, use, cell, netlist, models, priming, points, search, title):
     """A search deck (passfail bisection per point) or a list deck (one run per point)."""
     inst, sources = cellmod.instance(cell, ports(kit, cell))
     run = render("run.sp", {"quiet_window": f"{QUIET_WINDOW_PS:g}", "quiet_move": f"{QUIET_MOVE:g}",
@@ -190,11 +197,9 @@ def constraint_deck(kit, use, cell, netlist, priming, points, search, title):
     control = render("search.sp" if search else "list.sp", values)
     times = priming.times()
     clock = {name: f"{value:.9g}" for name, value in times.items() if name != "tp"}
-    # starting values that keep the time points increasing; every run sets its own
-    clock.update(tci=f"{times['tp'] + 2000:.9g}", t1i=f"{times['tp'] + 1000:.9g}",
-                 t2i=f"{times['tp'] + 9000:.9g}")
+    clock["tedge"] = f"{times['tp']:.9g}"
     return render("constraint.sp", {
-        "title": title, "models_lib": kit.models_lib, "process": use.process,
+        "title": title, "models": models.include,
         "netlist": netlist.include, "temperature": f"{use.temperature:g}",
         "vdd": f"{use.vdd:.6g}", **clock,
         "side_sources": sources, "instance": inst, "qload": f"{QLOAD_PF * 1e3:g}f",

@@ -9,7 +9,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from . import cells as cellmod
-from . import netlists
+from . import models, netlists
 from .decks_build import (CASE_ORDER, COARSE_TSTEP_PS, NUDGE_PS, PRIME_SLEW_PS, PROBE, QLOAD_PF,
                           QUIET_MOVE, QUIET_WINDOW_PS, RAMP, Point, Priming, constraint_deck, ports,
                           relaxed_offset)
@@ -76,18 +76,26 @@ class Sweeper:
         self.build = Path(build)
         self.runner = runner
         self.netlist = netlist
+        self._models = None
         self.priming = priming
         self.tag = f"{cell.short}_{use.name}{netlists.suffix(netlist.kind)}"
         # runs per step, counted from the decks' own run lines
         self.counts = {}
         self._lock = threading.Lock()
 
+    @property
+    def models(self):
+        """The kit's models cut down to this netlist's devices, written when the first deck needs them."""
+        if self._models is None:
+            self._models = models.prepare(self.kit, self.use.process, self.netlist, self.build)
+        return self._models
+
     def _decks(self, chunks, search, label, priming=None):
         priming = priming or self.priming
         if priming is None:
             raise SweepError("the priming is not sized yet; the probe step runs first")
         return [(f"{self.tag}_{label}{number}",
-                 constraint_deck(self.kit, self.use, self.cell, self.netlist, priming, chunk, search,
+                 constraint_deck(self.kit, self.use, self.cell, self.netlist, self.models, priming, chunk, search,
                                  f"{self.cell.name} {self.use.name} {self.netlist.kind} {label} {number}"))
                 for number, chunk in enumerate(chunks)]
 
@@ -171,7 +179,7 @@ class Sweeper:
                 setup += [f"let s_cr[{k}] = {s * 1000 * RAMP:.9g}", f"let s_cl[{k}] = {c * 1000:.9g}"]
             text = render("delay.sp", {
                 "title": f"{self.cell.name} {self.use.name} clock to Q {number}",
-                "models_lib": self.kit.models_lib, "process": self.use.process,
+                "models": self.models.include,
                 "netlist": self.netlist.include,
                 "temperature": f"{self.use.temperature:g}", "vdd": f"{self.use.vdd:.6g}",
                 "prime_ramp": f"{PRIME_SLEW_PS * RAMP:.6g}", "side_sources": sources, "instance": inst,
@@ -244,8 +252,8 @@ class Sweeper:
             measures.append(f"let c{k} = abs(q{k})/{self.use.vdd:.6g}*1e15")
             report.append(f"c{k}=$&c{k}")
         text = render("pins.sp", {
-            "title": f"{self.cell.name} {self.use.name} pin charge", "models_lib": self.kit.models_lib,
-            "process": self.use.process, "netlist": self.netlist.include,
+            "title": f"{self.cell.name} {self.use.name} pin charge", "models": self.models.include,
+            "netlist": self.netlist.include,
             "temperature": f"{self.use.temperature:g}", "vdd": f"{self.use.vdd:.6g}",
             "sources": "\n".join(sources), "instance": " ".join(inst_nodes + [self.cell.name]),
             "tstep": "5p", "stop": f"{stop:.6g}", "measures": "\n".join(measures), "report": " ".join(report)})

@@ -20,10 +20,9 @@ from .tables import interpolate, off_grid
 OFFSET_LIMIT_PS = 2.0
 SLEW_LIMIT_PCT = 5.0
 SLEW_LIMIT_PS = 2.0
-# fresh offsets sit off every step the sweep can take; the narrow bracket comes first, and the wide
-# one, which reaches nearly to the limit, only where the narrow one does not hold
-NARROW_BRACKET_PS = (0.4784, 0.4691)
-BRACKET_PS = (1.9137, 1.8763)
+# fresh offsets sit off every step the sweep can take: a bracket just under 0.1 ps wide around the
+# stored value, confirmed at the fine step, from which the search steps outward where it does not hold
+FRESH_BRACKET_PS = (0.0478, 0.0469)
 SHIFT_PS = 0.137
 SHIFTED_STEP_PS = 1.07
 PASSFAIL_EARLY_PS = 0.1
@@ -288,14 +287,14 @@ def unseen_passfail(sweeper, cell, results, libraries):
             for j, data in enumerate(table.index_2):
                 if (case, clock, data) in grid:
                     stored[Point(case, clock, data)] = table.values[i, j] * 1000
-    found = fresh_brackets(sweeper, stored, (NARROW_BRACKET_PS, BRACKET_PS))
+    found = fresh_brackets(sweeper, stored, FRESH_BRACKET_PS)
     for point, value in stored.items():
         entry = found[point]
         key = _table_key(point.case)
         item = f"{cell.short} {key[0]} {key[1]} at {point.clock_slew:g}/{point.data_slew:g} ns"
         if entry.get("why"):
-            findings.append(Finding("offsets", "passfail", cell.name, item, BRACKET_PS[1], OFFSET_LIMIT_PS, False,
-                                    key[1], key[0], f"fresh bracket was {entry['why']}, error over",
+            findings.append(Finding("offsets", "passfail", cell.name, item, float("inf"), OFFSET_LIMIT_PS, False,
+                                    key[1], key[0], f"the fresh search stopped ({entry['why']})",
                                     {"error": True}))
             continue
         error = abs(entry["bound"].passing - value)
@@ -304,20 +303,14 @@ def unseen_passfail(sweeper, cell, results, libraries):
     return findings
 
 
-def fresh_brackets(sweeper, stored, brackets):
-    """A passfail search around each stored value, from the first bracket that a capture and a failure
-    confirm; a point whose last bracket does not hold keeps the reason ('wide' or 'narrow')."""
-    found, left = {}, dict(stored)
-    for number, (above, below) in enumerate(brackets):
-        if not left:
-            break
-        searches = {Point(p.case, p.clock_slew, p.data_slew, bracket=(value + above, value - below)): p
-                    for p, value in left.items()}
-        result = passfail.search(sweeper, list(searches), label=f"unseen{number}_", tolerate=("wide", "narrow"))
-        for search, point in searches.items():
-            found[point] = result[search]
-        left = {p: left[p] for p in left if found[p].get("why")}
-    return found
+def fresh_brackets(sweeper, stored, bracket):
+    """A passfail search from a bracket around each stored value, confirmed and bisected at the fine step;
+    a search that ran out of runs keeps the reason."""
+    above, below = bracket
+    searches = {Point(p.case, p.clock_slew, p.data_slew, bracket=(value + above, value - below),
+                      step=FINE_TSTEP_PS): p for p, value in stored.items()}
+    result = passfail.search(sweeper, list(searches), label="unseen_passfail_", tolerate=("limit",))
+    return {point: result[search] for search, point in searches.items()}
 
 
 def unseen_slope(sweeper, cell, libraries):

@@ -7,6 +7,7 @@ import pytest
 
 from olflopwindow.kit import load_kit
 from olflopwindow.liberty import read_library
+from olflopwindow.models import prepare as prepare_models
 from olflopwindow.netlists import Netlist
 from olflopwindow.sweep import SweepError, load_results, results_path, sweeper_for
 from olflopwindow.uses import get_use
@@ -105,7 +106,9 @@ def test_deck_hash_follows_the_netlist(kit, tmp_path):
     priming = Priming(1460.0, 2920.0, 1460.0)
 
     def digest(netlist):
-        text = constraint_deck(kit, use, cell, netlist, priming, [Point("DR-QR", 0.01, 0.01)], True, "hash")
+        models = prepare_models(kit, use.process, netlist, tmp_path)
+        text = constraint_deck(kit, use, cell, netlist, models, priming, [Point("DR-QR", 0.01, 0.01)], True,
+                               "hash")
         return deck_hash(text, runs, "45")
 
     first = digest(extracted)

@@ -176,7 +176,7 @@ def test_boundary_without_a_bound_raises(missing, message):
         passfail.boundary(result)
 
 
-def test_predicted_boundary_has_no_coarse_bounds():
+def test_result_without_coarse_bounds_parses():
     bound = passfail.boundary({"lo": 12.34, "hi": 12.3, "nrun": 8, "predicted": 1, "fellback": 0})
     assert bound.coarse_passing is None and bound.coarse_failing is None
     assert bound.predicted and not bound.fell_back

@@ -33,8 +33,9 @@ def test_predictions_end_on_the_same_boundary(bench):
         fine = dict(found[point]["fine"])
         assert bound.passing in fine
     near = found[points["near"]]
-    assert near["bound"].coarse_passing is None
-    assert near["runs"] == 1 + 2 + 5
+    # confirmed and bisected at the coarse step first, then finished at 1 ps
+    assert near["bound"].coarse_failing < near["bound"].coarse_passing
+    assert len(near["fine"]) <= len(bench["plain"]["fine"]) + 2
     assert near["runs"] < bench["plain"]["runs"]
 
 

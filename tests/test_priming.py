@@ -4,6 +4,7 @@ import pytest
 
 from olflopwindow.decks_build import (PRIME_TCQ, QUIET_MOVE, QUIET_SPANS, SETTLE_TCQ, Point, Priming, constraint_deck,
                                       relaxed_offset)
+from olflopwindow.models import prepare as prepare_models
 from olflopwindow.spice import Runner
 from olflopwindow.sweep import Sweeper
 
@@ -56,7 +57,8 @@ def test_q_still_moving_before_the_edge_voids_the_run(flop):
     old = Priming(283.3333, 183.3333, 1000.0)
     assert old.times()["tp"] == 600.0
     point = Point("DR-QR", 0.01, 0.01, 46.5)
-    text = constraint_deck(flop["kit"], use, flop["cell"], flop["extracted"], old, [point], False,
+    models = prepare_models(flop["kit"], use.process, flop["extracted"], flop["build"])
+    text = constraint_deck(flop["kit"], use, flop["cell"], flop["extracted"], models, old, [point], False,
                            "old priming")
     result, _cached = runner.run("old_priming", text)
     run, = result.runs

@@ -22,7 +22,7 @@ def bench(flop):
 
 def search_text(bench, points, title):
     return constraint_deck(bench["kit"], bench["use"], bench["cell"], bench["extracted"],
-                           bench["sweeper"].priming, points, True, title)
+                           bench["sweeper"].models, bench["sweeper"].priming, points, True, title)
 
 
 def cut_short(text, run):
@@ -105,12 +105,13 @@ def test_aborted_run_is_retried_not_failed(bench, clean):
 
 # every run void
 def test_all_runs_void_stop_the_search(bench, monkeypatch):
-    # a misspelt data edge parameter shifts the measured offset, on the setup and the hold side
+    # a misspelt parameter leaves the edge that moves with the offset where it was: the clock edge on
+    # the setup side, the second D edge on the hold side
     def broken(*args, **kwargs):
         text = constraint_deck(*args, **kwargs)
-        for name in ("t1f", "t2f"):
-            assert f"alterparam {name} = $&{name}" in text
-            text = text.replace(f"alterparam {name} = $&{name}", f"alterparam {name}x = $&{name}")
+        for source, name in (("vedge", "tdc"), ("vd2", "td2")):
+            assert f"alter @{source}[td] = {name}" in text
+            text = text.replace(f"alter @{source}[td] = {name}", f"alter @{source}[tdx] = {name}")
         return text
 
     monkeypatch.setattr(sweepmod, "constraint_deck", broken)
@@ -125,7 +126,7 @@ def test_all_runs_void_stop_the_search(bench, monkeypatch):
     assert result.failures == {0: "void"}
     assert len(result.runs) == 2
     assert all(run.void and run.values["valid"] == 0 for run in result.runs)
-    assert all(any("skipped" in line for line in run.log) for run in result.runs)
+    assert all(any("no such parameter" in line for line in run.log) for run in result.runs)
 
 
 # searches from a bracket

@@ -178,7 +178,7 @@ def test_garbled_result_fails(line):
 # predicted brackets
 BOUNDARY = 46.403
 COARSE = 46.4518
-HALVINGS = 5
+COARSE_HALVINGS = 6
 
 
 def check_fine(result, item, fine):
@@ -198,26 +198,40 @@ def predicted_search(tmp_path, miss):
     return search(tmp_path, [(COARSE, BOUNDARY)], predicted={0: BOUNDARY + miss})
 
 
+def coarse_first(runs):
+    """Every coarse-step run comes before the first fine one."""
+    steps = [run.values["ts"] for run in runs]
+    first_fine = steps.index(FINE_TSTEP_PS)
+    return all(step == COARSE_TSTEP_PS for step in steps[:first_fine]) and \
+        all(step == FINE_TSTEP_PS for step in steps[first_fine:])
+
+
 @pytest.mark.parametrize("miss", [0.0, 0.4, -0.4, 1.5, -1.5])
 def test_prediction_within_the_margin(tmp_path, miss):
     result = predicted_search(tmp_path, miss)
     assert result.failures == {}
     bound = check_fine(result, 0, BOUNDARY)
     assert bound.predicted and not bound.fell_back
-    assert bound.coarse_passing is None and bound.coarse_failing is None
+    assert bound.coarse_failing < COARSE <= bound.coarse_passing
     runs = runs_of(result, 0)
-    assert runs[0].values["ts"] == COARSE_TSTEP_PS
-    assert all(run.values["ts"] == FINE_TSTEP_PS for run in runs[1:])
+    assert coarse_first(runs)
     top, bottom = runs[1].values, runs[2].values
-    assert (top["x"], top["cap"]) == (pytest.approx(BOUNDARY + miss + PREDICT_MARGIN_PS, abs=1e-6), 1)
-    assert (bottom["x"], bottom["cap"]) == (pytest.approx(BOUNDARY + miss - PREDICT_MARGIN_PS, abs=1e-6), 0)
-    assert len(runs) <= 1 + 2 + HALVINGS
+    assert (top["x"], top["cap"], top["ts"]) == (
+        pytest.approx(BOUNDARY + miss + PREDICT_MARGIN_PS, abs=1e-6), 1, COARSE_TSTEP_PS)
+    assert (bottom["x"], bottom["cap"], bottom["ts"]) == (
+        pytest.approx(BOUNDARY + miss - PREDICT_MARGIN_PS, abs=1e-6), 0, COARSE_TSTEP_PS)
+    # the coarse bisection starts from the confirmed bracket, not from steps
+    coarse = [run for run in runs if run.values["ts"] == COARSE_TSTEP_PS]
+    assert len(coarse) == 1 + 2 + COARSE_HALVINGS
 
 
 def test_predicted_search_costs_less_than_an_unpredicted_one(tmp_path):
     predicted = runs_of(predicted_search(tmp_path / "predicted", 0.4), 0)
     plain = runs_of(search(tmp_path / "plain", [(COARSE, BOUNDARY)]), 0)
     assert len(predicted) < len(plain)
+    # and it runs no more fine runs
+    assert sum(r.values["ts"] == FINE_TSTEP_PS for r in predicted) <= sum(
+        r.values["ts"] == FINE_TSTEP_PS for r in plain)
 
 
 # a prediction 10 ps off: the failed confirmation sends coarse steps outward from it
@@ -227,23 +241,20 @@ def test_prediction_off_falls_back(tmp_path, miss):
     assert result.failures == {}
     bound = check_fine(result, 0, BOUNDARY)
     assert bound.predicted and bound.fell_back
-    assert bound.coarse_passing is None
+    assert bound.coarse_failing < COARSE <= bound.coarse_passing
     runs = runs_of(result, 0)
+    assert coarse_first(runs)
     top = runs[1].values
     assert top["x"] == pytest.approx(BOUNDARY + miss + PREDICT_MARGIN_PS, abs=1e-6)
-    assert top["ts"] == FINE_TSTEP_PS
     if miss < 0:
         moved = runs[2].values
         assert top["cap"] == 0
-        assert moved["ts"] == COARSE_TSTEP_PS
         assert moved["x"] > top["x"]
     else:
         bottom = runs[2].values
         assert top["cap"] == 1
-        assert (bottom["x"], bottom["cap"], bottom["ts"]) == (
-            pytest.approx(BOUNDARY + miss - PREDICT_MARGIN_PS, abs=1e-6), 1, FINE_TSTEP_PS)
+        assert (bottom["x"], bottom["cap"]) == (pytest.approx(BOUNDARY + miss - PREDICT_MARGIN_PS, abs=1e-6), 1)
         moved = runs[3].values
-        assert moved["ts"] == COARSE_TSTEP_PS
         assert moved["x"] < bottom["x"]
 
 
@@ -256,17 +267,7 @@ def test_first_step_after_a_failed_confirmation_is_the_seeded_step(tmp_path, mis
     assert abs(moved.values["x"] - failed.values["x"]) == pytest.approx(SEEDED_STEP_PS, abs=1e-6)
 
 
-# the coarse bisection after a fall-back may start from a 1 ps run, so no coarse bounds are reported
-@pytest.mark.parametrize("miss, coarse", [(PREDICT_MARGIN_PS + 0.01, BOUNDARY + 0.0488),
-                                          (-(PREDICT_MARGIN_PS + 0.01), BOUNDARY - 0.0488)])
-def test_no_coarse_bounds_after_a_fall_back(tmp_path, miss, coarse):
-    result = search(tmp_path, [(coarse, BOUNDARY)], predicted={0: BOUNDARY + miss})
-    bound = check_fine(result, 0, BOUNDARY)
-    assert bound.fell_back
-    assert bound.coarse_passing is None and bound.coarse_failing is None
-
-
-# either side of the margin, on the top and on the bottom
+# either side of the margin around the coarse boundary, on the top and on the bottom
 @pytest.mark.parametrize("miss, falls_back", [
     (-(PREDICT_MARGIN_PS + 0.01), True),
     (-(PREDICT_MARGIN_PS - 0.01), False),
@@ -274,14 +275,15 @@ def test_no_coarse_bounds_after_a_fall_back(tmp_path, miss, coarse):
     (PREDICT_MARGIN_PS + 0.01, True),
 ])
 def test_prediction_at_the_edge_of_the_margin(tmp_path, miss, falls_back):
-    result = predicted_search(tmp_path, miss)
+    result = search(tmp_path, [(COARSE, BOUNDARY)], predicted={0: COARSE + miss})
     assert result.failures == {}
     bound = check_fine(result, 0, BOUNDARY)
     assert bound.predicted
     assert bound.fell_back is falls_back
+    assert bound.coarse_failing < COARSE <= bound.coarse_passing
     if not falls_back:
-        assert len(runs_of(result, 0)) <= 1 + 2 + HALVINGS
-        assert bound.coarse_passing is None
+        coarse = [run for run in runs_of(result, 0) if run.values["ts"] == COARSE_TSTEP_PS]
+        assert len(coarse) == 1 + 2 + COARSE_HALVINGS
 
 
 # a predicted top just under and just over the relaxed run
@@ -330,10 +332,12 @@ def test_neighbours_predict_the_inner_point(tmp_path):
         assert bound.predicted is (point == inner)
         assert not bound.fell_back
     bound = found[inner]["bound"]
-    assert bound.coarse_passing is None
-    assert bound.runs == found[inner]["runs"] <= 1 + 2 + HALVINGS
-    # the relaxed run is the only coarse-step sample
-    assert [x for x, _tcq in found[inner]["samples"]] == [pytest.approx(relaxed_offset(inner))]
+    assert bound.coarse_failing < fine[inner] + 0.0488 <= bound.coarse_passing
+    assert bound.runs == found[inner]["runs"]
+    # the relaxed run, then the confirmed top of the predicted bracket
+    samples = [x for x, _tcq in found[inner]["samples"]]
+    assert samples[:2] == [pytest.approx(relaxed_offset(inner)),
+                           pytest.approx(fine[inner] + PREDICT_MARGIN_PS, abs=2 * RESOLUTION_PS)]
 
     # the same search with no neighbours before it
     alone = search(tmp_path / "alone", [(fine[inner] + 0.0488, fine[inner])], points=[inner])
@@ -350,7 +354,7 @@ def test_deck_result_flags_the_predicted_search(tmp_path):
     passing = [passfail.boundary(result.results[k]).passing for k in range(3)]
     top = runs_of(result, 3)[1].values
     assert top["x"] == pytest.approx(passing[1] + passing[2] - passing[0] + PREDICT_MARGIN_PS, abs=1e-6)
-    assert top["ts"] == FINE_TSTEP_PS
+    assert top["ts"] == COARSE_TSTEP_PS
 
 
 # on the first data slew, the point one clock slew lower seeds the search, not the end of the row before
@@ -365,3 +369,35 @@ def test_first_data_slew_seeded_from_one_clock_slew_lower(tmp_path):
     assert seeded == pytest.approx(passfail.boundary(result.results[0]).passing + SEEDED_STEP_PS, abs=1e-6)
     far = runs_of(search(tmp_path / "far", boundaries[1:], points=points[1:]), 1)
     assert len(runs_of(result, 2)) < len(far)
+
+
+# a bracket given at the fine step, as the unseen-offset check gives it
+def fine_bracket(tmp_path, shift):
+    top, bottom = BOUNDARY + 0.0478, BOUNDARY - 0.0469
+    point = Point("DR-QR", 0.01, 0.01, bracket=(top, bottom), step=FINE_TSTEP_PS)
+    return search(tmp_path, [(COARSE + shift, BOUNDARY + shift)], points=[point]), top, bottom
+
+
+def test_fine_bracket_that_holds_takes_two_runs(tmp_path):
+    result, top, bottom = fine_bracket(tmp_path, 0.0)
+    assert result.failures == {}
+    bound = check_fine(result, 0, BOUNDARY)
+    assert (bound.passing, bound.failing) == (pytest.approx(top, abs=1e-6), pytest.approx(bottom, abs=1e-6))
+    assert bound.runs == 2
+    assert bound.coarse_passing is None and bound.coarse_failing is None
+
+
+@pytest.mark.parametrize("shift", [0.3, -0.3, 0.06, -0.06, 1.9, -1.9])
+def test_fine_bracket_steps_outward_where_it_does_not_hold(tmp_path, shift):
+    result, _top, _bottom = fine_bracket(tmp_path, shift)
+    assert result.failures == {}
+    check_fine(result, 0, BOUNDARY + shift)
+    runs = runs_of(result, 0)
+    assert all(run.values["ts"] == FINE_TSTEP_PS for run in runs)
+    assert len(runs) > 2
+
+
+def test_fine_bracket_far_off_runs_out(tmp_path):
+    result, _top, _bottom = fine_bracket(tmp_path, 1e9)
+    assert result.failures == {0: "limit"}
+    assert len(runs_of(result, 0)) == MAX_SEARCH_RUNS

@@ -1,5 +1,5 @@
 * olflopwindow {{title}}
-.lib "{{models_lib}}" {{process}}
+.include "{{models}}"
 .include "{{netlist}}"
 .temp {{temperature}}
 .option klu

@@ -24,12 +24,6 @@ else
     let stop = t2 + dr/2 + 200
   end
 end
-let tci = floor(tc)
-let tcf = tc - tci
-let t1i = floor(t1)
-let t1f = t1 - t1i
-let t2i = floor(t2)
-let t2f = t2 - t2i
 let stop = floor(stop) + 1
 let stops = stop*1e-12
 let tw = (tc - cr/2)*1e-12
@@ -50,23 +44,31 @@ let exc = -1
 let cap = 0
 let valid = 0
 echo "BEGIN $&runs"
-alterparam cr = $&cr
-alterparam dr = $&dr
-alterparam d0 = $&d0
-alterparam d1 = $&d1
-alterparam d2 = $&d2
-alterparam tci = $&tci
-alterparam tcf = $&tcf
-alterparam t1i = $&t1i
-alterparam t1f = $&t1f
-alterparam t2i = $&t2i
-alterparam t2f = $&t2f
-reset
+let crs = cr*1e-12
+let drs = dr*1e-12
+let a0 = d0*vdd
+let a1 = (d1 - d0)*vdd
+let a2 = (d2 - d1)*vdd
+let tdc = (tc - cr/2)*1e-12
+let td1 = (t1 - dr/2)*1e-12
+let td2 = (t2 - dr/2)*1e-12
+alter @vd0[dc] = a0
+alter @vedge[pwl] = [ 0 0 $&crs $&vdd ]
+alter @vedge[td] = tdc
+alter @vd1[pwl] = [ 0 0 $&drs $&a1 ]
+alter @vd1[td] = td1
+alter @vd2[pwl] = [ 0 0 $&drs $&a2 ]
+alter @vd2[td] = td2
 
 * The priming pulse and the quiet time run at the step that ngspice's error control picks, up to
 * a fiftieth of the run, and the maximum step holds from {{fine_from}} ps before tp until Q is within
 * 2% of the new rail, when only the settling is left. ngspice takes the step limit afresh each time a
-* paused transient resumes.
+* paused transient resumes. With no reset between runs the circuit's time is still that of the last
+* run, and a stop set in the past sets no breakpoint, so a 1 ps transient brings it back first. When the
+* last run's stop on Q was met at its very last point, ngspice keeps the pause pending and the next
+* transient stops at once; this short one takes that pause, and resume finishes it.
+tran 1p 1p
+resume
 set nostepsizelimit
 stop when time > $&tpause
 tran $&tsteps $&stops

@@ -2,8 +2,10 @@
 * bracket is confirmed again and bisected to under {{resolution}} ps at the fine time step.
 * Where the three neighbours (clock - 1, data - 1, both - 1) were searched earlier in this deck, their
 * values predict this one (a + b - c), and a bracket of +-{{predict_margin}} ps around the prediction,
-* confirmed at the fine time step by a capture at its top and a failure at its bottom, replaces the
-* coarse steps; when either confirmation fails, coarse steps go on outward from the run that failed it.
+* confirmed by a capture at its top and a failure at its bottom, replaces the coarse steps; when either
+* confirmation fails, coarse steps go on outward from the run that failed it. The confirmation runs at
+* the coarse step, because a fine run costs about five coarse ones and the coarse bisection narrows
+* the bracket for the fine finish.
 {{setup}}
 let j = 0
 let phase = 0
@@ -41,6 +43,17 @@ while j lt nsearch
   let xmin = -(500 + cr/2 + dr/2)
   let bracket = s_top[j] gt -1e8
   let ts = {{coarse_tstep}}
+  * a bracket given at the fine step is confirmed at its top and bottom there, stepping outward from
+  * either end that does not hold, with no relaxed run and no coarse runs
+  if phase eq 0 and bracket
+    if s_bracket_fine[j] gt 0
+      let phase = 3
+      let cur = s_top[j]
+      let hi = s_bottom[j] + {{fine_margin}}
+      let step = {{fine_margin}}
+      let havehi = 0
+    end
+  end
   if phase eq 0
     let x = relax
     if bracket
@@ -54,8 +67,10 @@ while j lt nsearch
     let x = (lo + hi)/2
   end
   if phase ge 3
-    let ts = {{fine_tstep}}
     let x = cur
+  end
+  if phase ge 3 and phase le 5
+    let ts = {{fine_tstep}}
   end
   if phase eq 5
     let x = (lofine + hifine)/2
@@ -96,6 +111,9 @@ while j lt nsearch
       else
         let hifine = x
         let phase = 5
+        if lofine - hifine lt {{resolution}}
+          let finished = 1
+        end
       end
     end
 
@@ -195,15 +213,15 @@ while j lt nsearch
         let cur = x - step
         let dir = -1
       else
-        let hifine = x
-        let phase = 5
+        let hi = x
+        let phase = 2
       end
     end
 
     * predicted bracket: its top must capture, or coarse steps go up from it towards the relaxed run
     if phase eq 6
       if cap eq 1
-        let lofine = x
+        let lo = x
         let cur = pred - {{predict_margin}}
         let phase = 7
       else
@@ -297,10 +315,6 @@ while j lt nsearch
     let hi_w = floor(hifine)
     let lo_p = lofine - lo_w
     let hi_p = hifine - hi_w
-    * a search that fell back may have bisected from a 1 ps run, so it reports no coarse bounds
-    if fellback eq 1
-      let coarse = 0
-    end
     if coarse eq 1
       let lo5_w = floor(lo)
       let hi5_w = floor(hi)

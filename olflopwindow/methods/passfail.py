@@ -15,8 +15,7 @@ class SearchError(Exception):
 class Boundary:
     """Both bounds of one search, in ps of offset (setup: t_DC, hold: -t_DC).
 
-    The coarse bounds are those of the 5 ps bisection; a search that started from a predicted bracket,
-    which is confirmed and bisected at the fine step from the start, has none."""
+    The coarse bounds are those of the 5 ps bisection, which every search deck reports."""
 
     passing: float
     failing: float
