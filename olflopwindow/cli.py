@@ -13,7 +13,7 @@ METHODS = ("slope", "pushout", "passfail")
 # verify ran every check it was asked for and some missed; the next liberty leaves those tables out
 MISSES_FOUND = 4
 BUILT_METHODS = ("slope", "pushout", "passfail")
-BUILT_USES = ("cabin",)
+BUILT_USES = ("cabin", "underhood")
 
 
 class NotBuilt(Exception):
@@ -235,8 +235,9 @@ def main(argv=None):
         from .methods.passfail import SearchError
         from .methods.pushout import PushoutError
         from .write import WriteError
+        from .models import ModelsError
         if isinstance(error, (SpiceError, SweepError, GridError, netlists.NetlistError, VerifyError,
-                              LeftOutError, SearchError, PushoutError, WriteError)):
+                              LeftOutError, SearchError, PushoutError, WriteError, ModelsError)):
             print(f"olflopwindow: {error}", file=sys.stderr)
             return 1
         raise

@@ -28,12 +28,22 @@ def flop(sweep_build):
             "cabin": get_use(kit, "cabin"), "underhood": get_use(kit, "underhood")}
 
 
-@pytest.fixture(scope="session")
-def probed(flop):
-    """A sweeper of the extracted dfrtp_4 at cabin, one worker, with its priming sized by the probe."""
+def _probed(flop, use):
     from olflopwindow.spice import Runner
     from olflopwindow.sweep import Sweeper
-    sweeper = Sweeper(flop["kit"], flop["cabin"], flop["cell"], flop["build"], Runner(flop["build"], workers=1),
+    sweeper = Sweeper(flop["kit"], flop[use], flop["cell"], flop["build"], Runner(flop["build"], workers=1),
                       flop["extracted"])
     sweeper.probe()
     return sweeper
+
+
+@pytest.fixture(scope="session")
+def probed(flop):
+    """A sweeper of the extracted dfrtp_4 at cabin, one worker, with its priming sized by the probe."""
+    return _probed(flop, "cabin")
+
+
+@pytest.fixture(scope="session")
+def probed_underhood(flop):
+    """The same at underhood."""
+    return _probed(flop, "underhood")

@@ -1,8 +1,12 @@
+from pathlib import Path
+
 import pytest
 
 from olflopwindow import cells as cellmod
 from olflopwindow import spice
 from olflopwindow.cli import main
+
+CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(autouse=True)
@@ -44,9 +48,9 @@ def assert_nothing_ran(simulator):
     ["paths", "--use", "cabin"],
     ["report", "--use", "cabin"],
     ["sweep", "--cells", "all"],
-    ["sweep", "--use", "underhood"],
+    ["--uses", str(CASES / "uses_good.toml"), "sweep", "--use", "desert"],
     ["sweep", "--cells", "sky130_fd_sc_hd__dfxtp_1"],
-    ["liberty", "--use", "underhood"],
+    ["--uses", str(CASES / "uses_good.toml"), "liberty", "--use", "arctic"],
 ])
 def test_not_built_yet(tmp_path, capsys, words, assert_nothing_ran):
     code, error, build = run(tmp_path, capsys, *words)

@@ -11,10 +11,15 @@ def at(point, offset):
     return Point(point.case, point.clock_slew, point.data_slew, offset)
 
 
-@pytest.fixture(scope="module")
-def figures(probed):
-    # test_search_deck.py searches the same deck, so the two files share one build folder and its cache
-    sweeper = probed
+# slope minus passfail, about one regeneration time constant: 27 to 43 ps at cabin and 55 to 75 ps at
+# underhood on the extracted netlist
+BEYOND_PS = {"cabin": (10.0, 60.0), "underhood": (20.0, 120.0)}
+
+
+@pytest.fixture(scope="module", params=["cabin", "underhood"])
+def figures(request):
+    # test_search_deck.py searches the same cabin deck, so the two files share one build folder and its cache
+    sweeper = request.getfixturevalue("probed" if request.param == "cabin" else "probed_underhood")
 
     searched = passfail.search(sweeper, [SETUP, HOLD])
     slopes = slope.step(sweeper, searched)
@@ -26,7 +31,7 @@ def figures(probed):
 
     # second runs at both offsets
     again = sweeper.offsets([at(SETUP, entry["estimate"]), at(SETUP, fastest)], "figures")
-    return {"searched": searched, "slopes": slopes, "fastest": fastest,
+    return {"use": request.param, "searched": searched, "slopes": slopes, "fastest": fastest,
             "at_estimate": again[at(SETUP, entry["estimate"])], "at_fastest": again[at(SETUP, fastest)]}
 
 
@@ -62,8 +67,8 @@ def test_tccq_repeats_at_its_offset(figures):
 def test_slope_setup_beyond_passfail(figures):
     bound = figures["searched"][SETUP]["bound"]
     estimate = figures["slopes"][SETUP]["estimate"]
-    # about one regeneration time constant, 27 to 43 ps on the extracted netlist
-    assert 10.0 <= estimate - bound.passing <= 60.0
+    low, high = BEYOND_PS[figures["use"]]
+    assert low <= estimate - bound.passing <= high
 
 
 def test_slope_hold_beyond_passfail(figures):
@@ -73,4 +78,5 @@ def test_slope_hold_beyond_passfail(figures):
 
     # hold offsets are negative, and the relaxed side is toward zero
     assert bound.passing < 0
-    assert 10.0 <= entry["estimate"] - bound.passing <= 60.0
+    low, high = BEYOND_PS[figures["use"]]
+    assert low <= entry["estimate"] - bound.passing <= high

@@ -6,7 +6,7 @@ import pytest
 from olflopwindow.kit import load_kit
 from olflopwindow.liberty import read_library, table_from_group, write_library
 from olflopwindow.model import CellModel, ConstraintArc, DelayArc, Table
-from olflopwindow.uses import get_use
+from olflopwindow.uses import Use, get_use
 
 FLOP = "sky130_fd_sc_hd__dfrtp_4"
 SLEWS = [0.01, 0.2, 1.2]
@@ -56,7 +56,24 @@ def test_header(written):
     assert library["nom_temperature"] == 125.0
     assert "underhood: ss, 125 C, 1.62 V" in library["comment"].value
     assert library.get_group("operating_conditions")["voltage"] == 1.62
+    assert library.get_group("operating_conditions")["temperature"] == 125.0
     assert len(library.get_groups("lu_table_template")) == 3
+    assert "extrapolated" not in library["comment"].value
+
+
+def test_voltage_map_holds_the_use_supply(written):
+    text = written.read_text()
+    for supply, voltage in (("VPWR", "1.62"), ("VPB", "1.62"), ("VGND", "0.0"), ("VNB", "0.0")):
+        assert f"voltage_map ({supply}, {voltage});" in text, supply
+
+
+# a use past 125 C is written, and its header says it is extrapolated
+def test_extrapolated_use_is_flagged(tmp_path, model):
+    kit = load_kit()
+    hotter = Use("hotter", "ss", 125.1, 1.62)
+    path = write_library(tmp_path / "hotter.lib", kit, hotter, "bisect", [model])
+    comment = read_library(path)["comment"].value
+    assert "hotter: ss, 125.1 C, 1.62 V, extrapolated: temperature outside -40 to 125 C" in comment
 
 
 def test_tables_read_back(written, model):

@@ -1,0 +1,249 @@
+* olflopwindow underhood_pending_pause
+.include "../../models/ss_b6d57cef.spice"
+.include "../../extracted/sky130_fd_sc_hd__dfrtp_4.spice"
+.temp 125
+.option klu
+
+.param vdd=1.62
+
+* The priming pulse stores d0; it and the quiet time after it scale with the netlist's relaxed t_CQ.
+* The measured clock edge and the two D edges are sources of their own in series, placed by their
+* td, which alter sets to double precision. alterparam needs a reset that re-reads the models, and
+* that cost a quarter of a second a run.
+vpwr vpwr 0 {vdd}
+vgnd vgnd 0 0
+vclk clkp 0 pwl(0 0 100p 0 116.666667p {vdd} 2496.66667p {vdd} 2513.33333p 0)
+vedge clk clkp pwl(0 0 16.6667p {vdd}) td=7274p
+vd0 dlow 0 0
+vd1 dmid dlow pwl(0 0 16.6667p {vdd}) td=7274p
+vd2 d dmid pwl(0 0 16.6667p 0) td=7274p
+vreset_b reset_b 0 {1*vdd}
+xdut clk d reset_b vgnd vgnd vpwr vpwr q sky130_fd_sc_hd__dfrtp_4
+cload q 0 5f
+
+.control
+set noaskquit
+* fixed offsets, one run each
+let runs = 0
+let tp = 7274
+let settle = 1590
+let vdd = 1.62
+let vh = 0.81
+let x = 0
+let ts = 0
+let cr = 0
+let dr = 0
+let d0 = 0
+let d1 = 0
+let d2 = 0
+let kind = 0
+let tc = 0
+let t1 = 0
+let t2 = 0
+let stop = 0
+let crs = 0
+let drs = 0
+let a0 = 0
+let a1 = 0
+let a2 = 0
+let tdc = 0
+let td1 = 0
+let td2 = 0
+let stops = 0
+let tsteps = 0
+let tpause = 0
+let tw = 0
+let tq = 0
+let tend = 0
+let tcq = 0
+let xm = 0
+let qpre = 0
+let qmove = 0
+let qend = 0
+let ncross = 0
+let exc = 0
+let cap = 0
+let valid = 0
+let x_w = 0
+let x_p = 0
+let vsettle = 0
+let bracket = 0
+let nlist = 2
+let s_cr = vector(2)
+let s_cr[0] = 300
+let s_cr[1] = 300
+let s_dr = vector(2)
+let s_dr[0] = 16.6667
+let s_dr[1] = 16.6667
+let s_d0 = vector(2)
+let s_d0[0] = 1
+let s_d0[1] = 1
+let s_kind = vector(2)
+let s_kind[0] = 0
+let s_kind[1] = 0
+let s_case = vector(2)
+let s_case[0] = 1
+let s_case[1] = 1
+let s_x = vector(2)
+let s_x[0] = 96.117911
+let s_x[1] = 96.147911
+let s_ts = vector(2)
+let s_ts[0] = 5
+let s_ts[1] = 5
+let j = 0
+while j lt nlist
+  let cr = s_cr[j]
+  let dr = s_dr[j]
+  let d0 = s_d0[j]
+  let d1 = 1 - d0
+  let kind = s_kind[j]
+  let x = s_x[j]
+  let ts = s_ts[j]
+  * stimulus for offset x
+  let d2 = d1
+  if kind eq 0
+    let tc = tp + x + dr/2
+    if tc lt tp + cr/2
+      let tc = tp + cr/2
+    end
+    let t1 = tc - x
+    let stop = tc + cr/2 + settle
+    if stop lt t1 + dr/2 + 200
+      let stop = t1 + dr/2 + 200
+    end
+    let t2 = stop + dr + 1000
+  else
+    let d2 = d0
+    let t1 = tp + dr/2
+    let tc = tp + dr + 500 + cr/2
+    if tc lt tp + 1.5*dr + 50 - x
+      let tc = tp + 1.5*dr + 50 - x
+    end
+    let t2 = tc + x
+    let stop = tc + cr/2 + settle
+    if stop lt t2 + dr/2 + 200
+      let stop = t2 + dr/2 + 200
+    end
+  end
+  let stop = floor(stop) + 1
+  let stops = stop*1e-12
+  let tw = (tc - cr/2)*1e-12
+  let tq = (tc - cr/2 - 100)*1e-12
+  let tsteps = ts*1e-12
+  let tpause = (tp - 150)*1e-12
+
+  * one transient
+  destroy all
+  let tend = -1
+  let tcq = 0
+  let xm = -1e9
+  let qpre = -1
+  let qend = -1
+  let ncross = -1
+  let qmove = -1
+  let exc = -1
+  let cap = 0
+  let valid = 0
+  echo "BEGIN $&runs"
+  let crs = cr*1e-12
+  let drs = dr*1e-12
+  let a0 = d0*vdd
+  let a1 = (d1 - d0)*vdd
+  let a2 = (d2 - d1)*vdd
+  let tdc = (tc - cr/2)*1e-12
+  let td1 = (t1 - dr/2)*1e-12
+  let td2 = (t2 - dr/2)*1e-12
+  alter @vd0[dc] = a0
+  alter @vedge[pwl] = [ 0 0 $&crs $&vdd ]
+  alter @vedge[td] = tdc
+  alter @vd1[pwl] = [ 0 0 $&drs $&a1 ]
+  alter @vd1[td] = td1
+  alter @vd2[pwl] = [ 0 0 $&drs $&a2 ]
+  alter @vd2[td] = td2
+
+  * The priming pulse and the quiet time run at the step that ngspice's error control picks, up to
+  * a fiftieth of the run, and the maximum step holds from 150 ps before tp until Q is within
+  * 2% of the new rail, when only the settling is left. ngspice takes the step limit afresh each time a
+  * paused transient resumes. With no reset between runs the circuit's time is still that of the last
+  * run, so an operating point brings it back to 0; a stop set in the past sets no breakpoint.
+  op
+  set nostepsizelimit
+  stop when time > $&tpause
+  tran $&tsteps $&stops
+  delete all
+  unset nostepsizelimit
+  let vsettle = vdd*(0.02 + 0.96*d1)
+  if d1 eq 1
+    stop when v(q) > $&vsettle
+  else
+    stop when v(q) < $&vsettle
+  end
+  resume
+  delete all
+  if time[length(time)-1] lt stops - 1e-15
+    set nostepsizelimit
+    resume
+    unset nostepsizelimit
+  end
+  let tend = time[length(time)-1]*1e12
+
+  * capture and measures
+  if tend ge stop - 0.01
+    let nq = length(time)
+    let nm1 = nq - 1
+    let nm2 = nq - 2
+    let qv = v(q)/vdd
+    let qend = qv[nm1]
+    meas tran qat find v(q) at=$&tw
+    let qpre = qat/vdd
+    meas tran qlow min v(q) from=$&tq to=$&tw
+    meas tran qhigh max v(q) from=$&tq to=$&tw
+    let qmove = (qhigh - qlow)/vdd
+    let above = v(q) gt vdd/2
+    let late = time gt tw
+    let a1 = above[1,$&nm1]
+    let a0 = above[0,$&nm2]
+    let w1 = late[1,$&nm1]
+    let ncross = floor(mean(abs(a1 - a0)*w1)*nm1 + 0.5)
+    * differences straight from meas, which keeps about seven digits of an absolute time
+    if kind eq 0
+      meas tran xmeas trig v(d) val=$&vh cross=1 targ v(clk) val=$&vh rise=2
+    else
+      meas tran xmeas trig v(clk) val=$&vh rise=2 targ v(d) val=$&vh cross=2
+    end
+    let xm = xmeas*1e12
+    if ncross ge 1
+      meas tran tcqm trig v(clk) val=$&vh rise=2 targ v(q) val=$&vh td=$&tw cross=1
+      let tcq = tcqm*1e12
+      * excursion back toward the old rail, once Q came within 2% of the new one
+      if abs(qend - d1) lt 0.02
+        let vnear = vdd*(0.02 + 0.96*d1)
+        meas tran tnear when v(q)=$&vnear cross=1 td=$&tw
+        let tail = time ge tnear
+        if d1 eq 1
+          let exc = 0.98 - vecmin(qv + 2*(1 - tail))
+        else
+          let exc = vecmax(qv - 2*(1 - tail)) - 0.02
+        end
+        if exc lt 0
+          let exc = 0
+        end
+      end
+    end
+    if abs(xm - x) lt 0.005 and abs(qpre - d0) lt 0.1 and qmove lt 0.01
+      let valid = 1
+    end
+    if valid eq 1 and ncross eq 1 and abs(qend - d1) lt 0.1
+      let cap = 1
+    end
+  end
+  let x_w = floor(x)
+  let x_p = x - x_w
+  echo "RUN $&runs $&j x_w=$&x_w x_p=$&x_p ts=$&ts xm=$&xm stop=$&stop tend=$&tend qpre=$&qpre qmove=$&qmove qend=$&qend ncross=$&ncross tcq=$&tcq exc=$&exc valid=$&valid cap=$&cap"
+  let runs = runs + 1
+  let j = j + 1
+end
+echo "DECK done runs=$&runs"
+
+.endc
+.end

@@ -2,7 +2,16 @@
 
 olflopwindow measures the setup and hold times of sky130_fd_sc_hd flip-flops in ngspice by more than one definition, and writes each definition's result as a Liberty library that OpenSTA and Yosys read. The question behind it is which definition the shipped tables assume, and how much margin each definition costs at a hot, low-supply corner. Every number in the libraries comes from our own ngspice runs on the kit's cells, by default on their layouts extracted with capacitance. The shipped Liberty is read only for its header, its cell groups and function strings, and as a reference.
 
-This release characterises sky130_fd_sc_hd__dfrtp_4 (D pin, RESET_B held at 1) at the use `cabin` (tt, 25 C, the nominal supply of the shipped typical library) by three methods:
+This release characterises sky130_fd_sc_hd__dfrtp_4 (D pin, RESET_B held at 1) by three methods at two uses:
+
+| use | models | temperature | supply |
+|---|---|---|---|
+| `cabin` | tt | 25 C | `nom_voltage` of the shipped typical library (1.80 V) |
+| `underhood` | ss | 125 C | that `nom_voltage` lowered by 10% (1.62 V) |
+
+The kit ships no tables at 125 C and 1.62 V, so at underhood nothing compares our tables with the kit's, and signoff's reference check has nothing to judge there. A use from `--uses FILE` whose temperature lies outside -40 to 125 C is marked extrapolated in every library comment.
+
+The methods are:
 
 | method | setup (or hold) is the offset where |
 |---|---|
@@ -63,8 +72,8 @@ Install and pass the tests:
 
 `liberty` only reads stored results and stops with a message naming the `sweep` to run when they are missing. `verify` writes every table of the stored results through the same Liberty writer into `build/verify/lib/`, reads them back and runs fresh simulations at offsets and slews that the sweep never used; its summary names the results it judged, and `liberty` stops when the stored results have changed since. When a table misses an accuracy check, `liberty` leaves it out of the library and names it, with its measured error, in the library's comment, and the table stands in `signoff/pending` under `leftout:CELL:METHOD_USE:TIMING_TYPE/TABLE` with the missed points and errors until it passes.
 
-Decks are rendered from the templates in `olflopwindow/decks/`, one model load per deck, and cached by hash in `build/cache/`. Each worker runs one single-threaded ngspice process in its own folder under `build/runs/`. The sweep first measures the netlist's relaxed clock-to-Q delay at the use, and sizes the priming pulse and the quiet time before the measured clock edge from it.
+Decks are rendered from the templates in `olflopwindow/decks/`, one model load per deck, and cached by hash in `build/cache/`. Each deck includes the kit's device models for the use's process cut down to the devices that the cell's netlist uses (`build/models/`), which load in a fraction of a second where the whole library takes about 8 s. Each worker runs one single-threaded ngspice process in its own folder under `build/runs/`. The sweep first measures the netlist's relaxed clock-to-Q delay at the use, and sizes the priming pulse and the quiet time before the measured clock edge from it.
 
 ## Tests and CI
 
-`bash .ci/run` installs the package into `.venv`, runs the tests beside a fresh characterisation of the sample on the extracted netlist, runs the checks, writes the three libraries, confirms with `leftout` that every missed table is left out and listed, and runs one whole sign-off. It prints `signoff/pending` at the end.
+`bash .ci/run` installs the package into `.venv` and runs the tests beside a fresh characterisation of the sample on the extracted netlist at both uses, which run side by side, each followed by its checks. It then writes the six libraries, confirms with `leftout` that every missed table is left out and listed, and runs one whole sign-off with six corners. It prints `signoff/pending` at the end, and the time of each step as it goes.
