@@ -103,7 +103,7 @@ A run captures when it reached its stop time, Q started at the primed level, cro
 Void runs
 ---------
 
-A run is void when it stopped short of its stop time, when its measured offset differs from the requested one by 5 fs or more, when Q moved in the last 100 ps before the measured edge, or when ngspice logged an error, warning or abort inside that run's part of the log. The search loop inside the deck checks the first three before it branches, repeats a void run 0.03 ps away, and ends the search on a second void. Python splits the log by run and applies the third. A void run is never read as a failed capture, and a deck with a void run is not cached.
+A run is void when it stopped short of its stop time, when its measured offset differs from the requested one by 5 fs or more, when Q moved in the last 100 ps before the measured edge, or when ngspice logged an error, warning or abort inside that run's part of the log. The search loop inside the deck checks the first three before it branches, repeats a void run 0.03 ps away, and ends the search on a second void. Python splits the log by run and applies the last. A run that only its part of the log voids has already steered the deck's bisection, so that point's whole search runs once more in a deck of its own, its relaxed run, bracket and prediction moved by 0.03 ps, and a void run there stops the step. At underhood this happened once in the unseen-slew check of the first run with the current decks: DF-QR at 0.024/0.173 ns and -166.299 ps, where Q was still on its way at the end of the settling window (t_CQ 1574.5 ps), logged "Timestep too small" at the run's very last point. The same run alone, and after the four runs before it, finished cleanly, so the abort depends on the deck's history. A void run is never read as a failed capture, and a deck with a void run is not cached.
 
 Passfail
 --------

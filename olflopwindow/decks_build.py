@@ -116,8 +116,9 @@ def _vector(name, values):
     return lines
 
 
-def _setup(use, points, with_offsets, priming):
+def _setup(use, points, with_offsets, priming, shift=0.0):
     lines = ["let runs = 0", f"let tp = {priming.times()['tp']:.9g}", f"let settle = {priming.settle:g}",
+             f"let shift = {shift:.9g}",
              f"let vdd = {use.vdd:.6g}", f"let vh = {use.vdd / 2:.6g}"]
     lines += [f"let {name} = 0" for name in PER_RUN + ["bracket"]]
     lines += [f"let {'nlist' if with_offsets else 'nsearch'} = {len(points)}"]
@@ -182,13 +183,14 @@ def neighbours(points):
     return found
 
 
-def constraint_deck(kit, use, cell, netlist, models, priming, points, search, title):
-    """A search deck (passfail bisection per point) or a list deck (one run per point)."""
+def constraint_deck(kit, use, cell, netlist, models, priming, points, search, title, shift=0.0):
+    """A search deck (passfail bisection per point) or a list deck (one run per point); a search deck moves
+    its starting offsets by shift, which repeats a search nudged."""
     inst, sources = cellmod.instance(cell, ports(kit, cell))
     run = render("run.sp", {"quiet_window": f"{QUIET_WINDOW_PS:g}", "quiet_move": f"{QUIET_MOVE:g}",
                             "fine_from": f"{FINE_FROM_PS:g}"})
     run = "\n".join("  " + line if line.strip() else line for line in run.splitlines())
-    values = {"setup": _setup(use, points, not search, priming), "run": run}
+    values = {"setup": _setup(use, points, not search, priming, shift), "run": run}
     if search:
         values.update(resolution=RESOLUTION_PS, coarse_resolution=COARSE_RESOLUTION_PS,
                       fine_margin=FINE_MARGIN_PS, coarse_tstep=f"{COARSE_TSTEP_PS:g}",

@@ -90,13 +90,13 @@ class Sweeper:
             self._models = models.prepare(self.kit, self.use.process, self.netlist, self.build)
         return self._models
 
-    def _decks(self, chunks, search, label, priming=None):
+    def _decks(self, chunks, search, label, priming=None, shift=0.0):
         priming = priming or self.priming
         if priming is None:
             raise SweepError("the priming is not sized yet; the probe step runs first")
         return [(f"{self.tag}_{label}{number}",
                  constraint_deck(self.kit, self.use, self.cell, self.netlist, self.models, priming, chunk, search,
-                                 f"{self.cell.name} {self.use.name} {self.netlist.kind} {label} {number}"))
+                                 f"{self.cell.name} {self.use.name} {self.netlist.kind} {label} {number}", shift))
                 for number, chunk in enumerate(chunks)]
 
     # relaxed t_CQ, which sizes the priming pulse and the quiet time
@@ -115,11 +115,11 @@ class Sweeper:
         return delays
 
     # search decks: one case each, so that a point's neighbours are searched earlier in its deck
-    def run_searches(self, order, label):
+    def run_searches(self, order, label, shift=0.0):
         chunks = []
         for case in CASE_ORDER:
             chunks += _chunks([p for p in order if p.case == case], SEARCHES_PER_DECK)
-        decks = self._decks(chunks, True, label)
+        decks = self._decks(chunks, True, label, shift=shift)
         weights = [sum(map(_weight, chunk)) for chunk in chunks]
         ran = []
         for (name, _text), chunk, (result, _cached) in zip(decks, chunks, self.runner.run_many(decks, weights)):

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import pytest
 
 from olflopwindow.decks_build import (COARSE_RESOLUTION_PS, COARSE_TSTEP_PS, FINE_MARGIN_PS, FINE_TSTEP_PS,
-                                      MAX_SEARCH_RUNS, PREDICT_MARGIN_PS, RESOLUTION_PS, SEEDED_STEP_PS, Point,
+                                      MAX_SEARCH_RUNS, NUDGE_PS, PREDICT_MARGIN_PS, RESOLUTION_PS, SEEDED_STEP_PS, Point,
                                       Priming, _setup, _vector, relaxed_offset)
 from olflopwindow.methods import passfail
 from olflopwindow.spice import parse_log, render
@@ -13,6 +13,11 @@ from olflopwindow.spice import parse_log, render
 # search deck's own loop is tested against boundaries we choose.
 FAKE_RUN = """\
   echo "BEGIN $&runs"
+  if noisy eq 1
+    if runs eq 0
+      echo "Error: injected, as ngspice logs an abort at a run's very last point"
+    end
+  end
   let edge = s_coarse[j]
   if ts lt {coarse}
     let edge = s_fine[j]
@@ -33,14 +38,14 @@ USE = SimpleNamespace(vdd=1.8)
 PRIMING = Priming(1460.0, 2920.0, 1460.0)
 
 
-def search(tmp_path, boundaries, brackets=None, predicted=None, points=None):
+def search(tmp_path, boundaries, brackets=None, predicted=None, points=None, shift=0.0, noisy=False):
     """Run the search deck over (coarse, fine) boundaries, one search each; returns the parsed log."""
     tmp_path.mkdir(parents=True, exist_ok=True)
     if points is None:
         points = [Point("DR-QR", 0.01, 0.01 + 0.01 * k, bracket=(brackets or {}).get(k),
                         predicted=(predicted or {}).get(k))
                   for k in range(len(boundaries))]
-    setup = _setup(USE, points, False, PRIMING).split("\n")
+    setup = _setup(USE, points, False, PRIMING, shift).split("\n") + [f"let noisy = {int(noisy)}"]
     setup += _vector("s_coarse", [coarse for coarse, _fine in boundaries])
     setup += _vector("s_fine", [fine for _coarse, fine in boundaries])
     control = render("search.sp", {
@@ -401,3 +406,36 @@ def test_fine_bracket_far_off_runs_out(tmp_path):
     result, _top, _bottom = fine_bracket(tmp_path, 1e9)
     assert result.failures == {0: "limit"}
     assert len(runs_of(result, 0)) == MAX_SEARCH_RUNS
+
+
+# a run the deck took as valid but whose log voids it: the point's search runs again, nudged
+class NoisyDecks:
+    def __init__(self, tmp_path, noisy):
+        self.tmp_path, self.noisy = tmp_path, list(noisy)
+        self.calls = []
+
+    def run_searches(self, order, label, shift=0.0):
+        self.calls.append((label, list(order), shift))
+        result = search(self.tmp_path / label, [(COARSE, BOUNDARY)] * len(order), points=order, shift=shift,
+                        noisy=self.noisy.pop(0))
+        return [(label, order, result)]
+
+
+def test_search_with_a_noisy_run_runs_again_nudged(tmp_path):
+    decks = NoisyDecks(tmp_path, [True, False])
+    found = passfail.search(decks, [SETUP_POINT], label="noisy")
+    assert [(label, shift) for label, _order, shift in decks.calls] == [("noisy", 0.0),
+                                                                        ("noisy_retry", NUDGE_PS)]
+    bound = found[SETUP_POINT]["bound"]
+    assert bound.failing < BOUNDARY <= bound.passing
+    # the repeat's relaxed run sits NUDGE_PS from the relaxed offset
+    assert found[SETUP_POINT]["samples"][0][0] == pytest.approx(relaxed_offset(SETUP_POINT) + NUDGE_PS)
+
+
+def test_noisy_run_in_the_repeat_too_stops(tmp_path):
+    decks = NoisyDecks(tmp_path, [True, True])
+    with pytest.raises(passfail.SearchError, match="nudged repeat"):
+        passfail.search(decks, [SETUP_POINT], label="noisy")
+
+
+SETUP_POINT = Point("DR-QR", 0.01, 0.01)

@@ -5,7 +5,8 @@
 * confirmed by a capture at its top and a failure at its bottom, replaces the coarse steps; when either
 * confirmation fails, coarse steps go on outward from the run that failed it. The confirmation runs at
 * the coarse step, because a fine run costs about five coarse ones and the coarse bisection narrows
-* the bracket for the fine finish.
+* the bracket for the fine finish. A repeated search moves its given starting offsets (relaxed run,
+* bracket, prediction) by shift, and every later offset follows from the runs.
 {{setup}}
 let j = 0
 let phase = 0
@@ -48,16 +49,16 @@ while j lt nsearch
   if phase eq 0 and bracket
     if s_bracket_fine[j] gt 0
       let phase = 3
-      let cur = s_top[j]
-      let hi = s_bottom[j] + {{fine_margin}}
+      let cur = s_top[j] + shift
+      let hi = s_bottom[j] + shift + {{fine_margin}}
       let step = {{fine_margin}}
       let havehi = 0
     end
   end
   if phase eq 0
-    let x = relax
+    let x = relax + shift
     if bracket
-      let x = s_top[j]
+      let x = s_top[j] + shift
     end
   end
   if phase eq 1
@@ -253,7 +254,7 @@ while j lt nsearch
           end
         end
         if bracket
-          let cur = s_bottom[j]
+          let cur = s_bottom[j] + shift
         end
         let dir = -1
         if seed gt xmin and bracket eq 0
@@ -275,7 +276,7 @@ while j lt nsearch
         if bracket eq 0 and s_pred[j] gt -1e8
           let given = 1
           let known = 1
-          let pred = s_pred[j]
+          let pred = s_pred[j] + shift
         end
         if bracket eq 0 and given eq 0 and n1 ge 0 and n2 ge 0 and n3 ge 0
           let known = 1
