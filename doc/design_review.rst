@@ -80,7 +80,7 @@ Design review findings
    * - C3
      - Repeating every method at every grid point doubles the sweep and breaks the 60-minute limit.
      - serious
-     - The unseen-offset check starts from the stored value. For passfail, a fresh bracket 0.0478 ps above and 0.0469 ps below is confirmed at 1 ps by a capture and a failure, and where either end does not hold the search steps outward at 1 ps and bisects again to under 0.1 ps. For slope, three fresh runs 1.07 ps apart around the stored value give the slope and curvature, and so the -1 point.
+     - The unseen-offset check starts from the stored value. For passfail, a fresh bracket 0.0123 ps above and 0.0861 ps below is confirmed at 1 ps by a capture and a failure, and where either end does not hold the search steps outward at 1 ps and bisects again to under 0.1 ps. For slope, three fresh runs 1.07 ps apart around the stored value give the slope and curvature, and so the -1 point.
      - The timed ``.ci/run`` in "CI time and sample figures".
    * - C4
      - Plain netlists may sit 25% from the shipped tables, more than the gap between methods, so placing a shipped setup on our t_CQ curve cannot name its definition.

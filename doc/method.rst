@@ -150,7 +150,7 @@ Checks
      - none: the full tables of each method must include the four constraint tables, which a slope point without a value takes away, and the four clock-to-Q tables
      - all present
    * - unseen offsets, passfail
-     - a fresh bracket 0.0478 ps above and 0.0469 ps below the table value, confirmed at 1 ps by a capture at its top and a failure at its bottom, at every grid point; where either end does not hold, the search steps outward from it at 1 ps, doubling from 0.14 ps, and bisects at 1 ps to under 0.1 ps
+     - a fresh bracket 0.0123 ps above and 0.0861 ps below the table value, confirmed at 1 ps by a capture at its top and a failure at its bottom, at every grid point; where either end does not hold, the search steps outward from it at 1 ps, doubling from 0.14 ps, and bisects at 1 ps to under 0.1 ps
      - 2 ps
    * - unseen offsets, slope
      - three fresh runs 1.07 ps apart around the table value plus 0.137 ps give the -1 point from their parabola; where that lies more than 2 ps away, fresh slopes 2 ps either side must straddle -1

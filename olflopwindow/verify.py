@@ -20,9 +20,10 @@ from .tables import interpolate, off_grid
 OFFSET_LIMIT_PS = 2.0
 SLEW_LIMIT_PCT = 5.0
 SLEW_LIMIT_PS = 2.0
-# fresh offsets sit off every step the sweep can take: a bracket just under 0.1 ps wide around the
-# stored value, confirmed at the fine step, from which the search steps outward where it does not hold
-FRESH_BRACKET_PS = (0.0478, 0.0469)
+# fresh offsets sit off every step the sweep can take: a bracket just under 0.1 ps wide, confirmed at the
+# fine step, from which the search steps outward where it does not hold. The stored value is a passing
+# bound with the boundary under 0.1 ps below it, so the bracket sits mostly below the value.
+FRESH_BRACKET_PS = (0.0123, 0.0861)
 SHIFT_PS = 0.137
 SHIFTED_STEP_PS = 1.07
 PASSFAIL_EARLY_PS = 0.1

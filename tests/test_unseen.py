@@ -52,7 +52,7 @@ def test_one_fine_bracket_around_each_stored_value():
     for point in points:
         value = stored[Point(point.case, point.clock_slew, point.data_slew)]
         assert point.step == FINE_TSTEP_PS
-        assert point.bracket == (pytest.approx(value + 0.0478), pytest.approx(value - 0.0469))
+        assert point.bracket == (pytest.approx(value + 0.0123), pytest.approx(value - 0.0861))
     for shift, point in zip([0.0, 0.3, -0.3], POINTS):
         assert found[point]["bound"].passing == pytest.approx(stored[point] + shift + 0.04)
 
