@@ -53,7 +53,8 @@ def _netlist(kit, cell, args):
 def _runner(args):
     from .spice import Runner
     from .sweep import progress_line
-    return Runner(args.build, workers=args.workers, progress=progress_line(args.command))
+    return Runner(args.build, workers=args.workers, progress=progress_line(args.command),
+                  tag=f"{args.command}-{getattr(args, 'use', None) or 'all'}")
 
 
 def cmd_sweep(args):

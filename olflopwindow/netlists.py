@@ -1,5 +1,6 @@
 """The transistor netlist a cell is simulated on: the extracted layout or the kit's schematic."""
 
+import fcntl
 import hashlib
 import shutil
 import subprocess
@@ -129,8 +130,14 @@ def extract(cell, build, config=SIGNOFF_CONFIG):
 
 
 def extracted(kit, cell, build, config=SIGNOFF_CONFIG):
-    path = extract(cell, build, config)
-    text = path.read_text()
+    # commands that run side by side on one build take turns, because signoff extract refuses a work
+    # folder in use and each extraction deletes the file first
+    lock = Path(build) / "extract.lock"
+    lock.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock, "w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        path = extract(cell, build, config)
+        text = path.read_text()
     check_ports(text, kit.subckt(cell), cell, path)
     return Netlist("extracted", cell, path, _digest(text))
 

@@ -181,8 +181,10 @@ def parse_log(text, name="deck"):
 class Runner:
     """One ngspice process a worker, each with one thread and its own run folder."""
 
-    def __init__(self, build, workers=None, progress=None):
+    def __init__(self, build, workers=None, progress=None, tag=None):
         self.build = Path(build)
+        # commands that run side by side on one build keep to run folders of their own
+        self.prefix = f"{tag}-" if tag else ""
         self.cache = self.build / "cache"
         self.cache.mkdir(parents=True, exist_ok=True)
         (self.build / "runs" / "worker0").mkdir(parents=True, exist_ok=True)
@@ -202,7 +204,7 @@ class Runner:
         self.void = 0
 
     def _folder(self):
-        folder = self.build / "runs" / f"worker{self._local.slot}"
+        folder = self.build / "runs" / f"{self.prefix}worker{self._local.slot}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
         return folder

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from olflopwindow import netlists
+from olflopwindow.kit import load_kit
 from olflopwindow.netlists import NetlistError
 
 CASES = Path(__file__).parent / "cases"
@@ -130,3 +131,14 @@ def test_the_two_netlists_differ_in_name_path_and_digest(flop):
     assert extracted.include != plain.include
     assert extracted.digest != plain.digest
     assert extracted.identity() != plain.identity()
+
+
+# two commands on one build extract the same cell at once, as CI's two uses do
+def test_side_by_side_extractions_take_turns(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    kit = load_kit()
+    build = tmp_path / "build"
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = list(pool.map(lambda _k: netlists.extracted(kit, FLOP, build), range(2)))
+    assert found[0].digest == found[1].digest
+    assert found[0].path.is_file()

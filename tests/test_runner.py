@@ -61,3 +61,17 @@ def test_a_failing_step_fails_the_whole(runner):
     runner, _state = runner
     with pytest.raises(RuntimeError, match="bad"):
         together(lambda: runner.run_many(decks("ok", 2)), lambda: runner.run_many([("bad", "fail")]))
+
+
+# commands side by side on one build keep to their own run folders
+def test_tagged_runner_has_folders_of_its_own(tmp_path, monkeypatch):
+    folders = []
+
+    def simulate(self, name, text):
+        folders.append(self._folder().name)
+        return LOG.format(value=1)
+
+    monkeypatch.setattr(Runner, "_simulate", simulate)
+    Runner(tmp_path / "build", workers=1, tag="sweep-underhood").run("one", "* one")
+    Runner(tmp_path / "build", workers=1).run("two", "* two")
+    assert folders == ["sweep-underhood-worker0", "worker0"]
