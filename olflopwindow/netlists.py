@@ -2,6 +2,7 @@
 
 import fcntl
 import hashlib
+import os
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -111,21 +112,33 @@ def extract(cell, build, config=SIGNOFF_CONFIG):
                            f"extract {cell}")
     folder = Path(build) / "extracted"
     path = folder / f"{cell}.spice"
-    if path.exists():
-        path.unlink()
-    # a work folder of this build's own, so two builds can extract the same cell at once
-    command = ["signoff", "extract", str(config), cell, "--to", str(folder),
+    # signoff writes into a folder of its own, and the file the decks include is replaced in one step,
+    # so a command running beside this one never finds it missing or half written
+    fresh = Path(build) / "extracted.new"
+    shutil.rmtree(fresh, ignore_errors=True)
+    command = ["signoff", "extract", str(config), cell, "--to", str(fresh),
                "--out", str(Path(build) / "extract")]
     try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=EXTRACT_LIMIT_S)
-    except subprocess.TimeoutExpired as error:
-        raise NetlistError(f"{' '.join(command)} did not finish in {EXTRACT_LIMIT_S} s") from error
-    said = (done.stdout + done.stderr).strip().splitlines()
-    if done.returncode != 0:
-        raise NetlistError(f"{' '.join(command)} failed (exit {done.returncode}): "
-                           f"{' / '.join(said[-3:]) or 'no message'}")
-    if not path.is_file():
-        raise NetlistError(f"{' '.join(command)} wrote no {path}")
+        try:
+            done = subprocess.run(command, capture_output=True, text=True, timeout=EXTRACT_LIMIT_S)
+        except subprocess.TimeoutExpired as error:
+            raise NetlistError(f"{' '.join(command)} did not finish in {EXTRACT_LIMIT_S} s") from error
+        said = (done.stdout + done.stderr).strip().splitlines()
+        if done.returncode != 0:
+            raise NetlistError(f"{' '.join(command)} failed (exit {done.returncode}): "
+                               f"{' / '.join(said[-3:]) or 'no message'}")
+        written = fresh / f"{cell}.spice"
+        if not written.is_file():
+            raise NetlistError(f"{' '.join(command)} wrote no {written}")
+    except NetlistError:
+        # a file left by an earlier extraction is never read in place of a failed one
+        if path.exists():
+            path.unlink()
+        raise
+    text = written.read_text()
+    if not path.is_file() or path.read_text() != text:
+        folder.mkdir(parents=True, exist_ok=True)
+        os.replace(written, path)
     return path
 
 

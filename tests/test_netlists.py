@@ -108,7 +108,8 @@ def test_prepare_never_falls_back(tmp_path, monkeypatch):
 
 def test_renamed_port_in_an_extraction_stops(tmp_path, monkeypatch):
     build = tmp_path / "build"
-    body = f'mkdir -p "{build}/extracted" && cp "{CASES / "ports_renamed.spice"}" "{build}/extracted/{FLOP}.spice"'
+    # signoff extract CONFIG CELL --to FOLDER --out WORK
+    body = f'mkdir -p "$5" && cp "{CASES / "ports_renamed.spice"}" "$5/{FLOP}.spice"'
     folder = fake_signoff(tmp_path / "bin", body)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
     from olflopwindow.kit import load_kit
