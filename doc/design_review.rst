@@ -100,8 +100,8 @@ Design review findings
    * - R14
      - A log fit to the bisection's passing runs put the -1 point 2 to 3.7 times too far from t_0 (DF-QF at 0.01/0.01 ns, extracted).
      - serious
-     - The slope step never fits the bisection's runs. The first point of each case takes the full ladder, the other points on its first clock and data slew take its distance, and an inner point takes the distance d(i, 0) + d(0, j) - d(0, 0) that those anchors predict. A predicted point samples at half, one and two times its distance and falls back to the ladder when the -1 point is not between those samples. Every value still ends on ±1 ps stencils. Passfail searches of inner points start from the bracket that their three neighbours predict, confirmed at 1 ps.
-     - ``tests/test_slope_predict.py`` (a prediction 10 ps off and samples all past -1 on a synthetic curve), ``tests/test_search_logic.py`` (predicted brackets on both sides), ``tests/test_predict_real.py`` (the same on DF-QF at 0.01/0.01 ns, extracted, at cabin), the run counts and the unseen-offset check of the counted CI run in "CI time and sample figures". The underhood half waits in ``planned:use:underhood``.
+     - The slope step never fits the bisection's runs. The first point of each case takes the full ladder, the other points on its first clock and data slew take its distance, and an inner point takes the distance d(i, 0) + d(0, j) - d(0, 0) that those anchors predict. A predicted point samples at half, one and two times its distance and falls back to the ladder when the -1 point is not between those samples. Every value still ends on ±1 ps stencils. Passfail searches of inner points start from the bracket that their three neighbours predict, confirmed and bisected at 5 ps before the 1 ps finish.
+     - ``tests/test_slope_predict.py`` (a prediction 10 ps off and samples all past -1 on a synthetic curve), ``tests/test_search_logic.py`` (predicted brackets on both sides), ``tests/test_predict_real.py`` (the same on DF-QF at 0.01/0.01 ns, extracted, at cabin), the run counts and the unseen-offset checks at both uses of the CI run in "CI time and sample figures".
    * - R15
      - DR-QF at 0.01/0.01 ns: confirming S at 1 ps after a 5 ps bisection stepped the planted failing bound up to within 0.0023 ps of the right value, so the definition check passed. The 5 ps and 1 ps boundaries also differ by up to 0.2 ps either way.
      - serious

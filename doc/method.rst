@@ -3,6 +3,34 @@ Method notes
 
 We characterise each flip-flop with one transient per offset. The offset is measured between the 50% points of the D edge and the active clock edge, so a setup offset is t_DC and a hold offset is -t_DC. Every ramp is a straight line over slew / 0.6, which is the shipped driver waveform for 20 to 80% slews.
 
+Uses
+----
+
+A use is an operating corner. Two are built in:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Use
+     - Models
+     - Temperature
+     - Supply
+     - Grid
+   * - cabin
+     - tt
+     - 25 C
+     - ``nom_voltage`` of the shipped typical library, 1.80 V
+     - 9 clock by 6 data slews
+   * - underhood
+     - ss
+     - 125 C
+     - 90% of that ``nom_voltage``, 1.62 V
+     - 8 clock by 5 data slews
+
+Each use's grid was chosen from its own scans (see ``olflopwindow/grids.toml``). The libraries carry the use's voltage and temperature in ``nom_voltage``, ``nom_temperature``, the operating conditions and ``voltage_map``. A use from ``--uses FILE`` whose temperature lies outside -40 to 125 C is marked extrapolated in every library comment.
+
+The kit ships tables at 25 C and 1.80 V but none at 125 C and 1.62 V. At cabin signoff's reference check compares our delays and slews with the kit's, and at underhood it has no kit table to compare with, so nothing judges our underhood tables against the kit. They are judged only against our own fresh simulations (the checks below) and signoff's re-simulation of delays and slews.
+
 Netlists
 --------
 
