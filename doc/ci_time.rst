@@ -1,119 +1,157 @@
 CI time and sample figures
 ==========================
 
-``bash .ci/run`` took 45 min 28 s on two cores for commit df56da3, started as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with the design documents copied beside the clone, on the 8-core development machine. Only a few short scripts ran beside it. The limit is 60 minutes, and the aim for this sample was 25 minutes, so that underhood fits beside it. That aim is not met.
+``bash .ci/run`` took 57 min 20 s (3440 s) on two cores for commit 2e4e7f0, started as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with the design documents copied beside the clone, on the 8-core development machine, with only a few short scripts beside it. It characterises dfrtp_4 at cabin and at underhood by the three methods, checks both uses and signs off the six libraries. The limit is 60 minutes, the budget 55 minutes and the aim 45. That misses the budget by 2 min 20 s and the aim by 12 min 20 s, so the budget stands in ``signoff/pending``. The sign-off ended SIGNOFF PASS, with the lock compared and all four faults caught.
+
+The two uses run side by side, each as its sweep followed by its checks, and the tests run beside them, so the steps of the middle part overlap. The times below are the script's own stamps, in minutes and seconds from its start.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Work
-     - Time
+     - From
+     - To
    * - install
      - venv and the package
-     - 1 min 5 s
-   * - tests, beside the sweep
-     - 479 tests
-     - 14 min 24 s
-   * - sweep
-     - 5030 runs, three methods
-     - 26 min 23 s
-   * - verify
-     - 4616 runs, 876 items
-     - 16 min 15 s
+     - 0:00
+     - 0:57
+   * - tests, beside the sample
+     - 513 tests; the end is the start plus pytest's own count of 8 min 15 s
+     - 0:57
+     - 9:12
+   * - sweep cabin
+     - 5,523 runs, three methods
+     - 0:57
+     - 34:04
+   * - verify cabin
+     - 2,854 runs, 876 items, 3 misses
+     - 34:04
+     - 53:33
+   * - sweep underhood
+     - 4,622 runs, three methods
+     - 0:57
+     - 35:01
+   * - verify underhood
+     - 2,470 runs, 708 items, 5 misses
+     - 35:01
+     - 55:20
    * - liberty and leftout
-     - three libraries, 3 tables left out
-     - 4 s
+     - six libraries, 7 tables left out
+     - 55:20
+     - 55:30
    * - signoff run
-     - every check, four faults in 88 s
-     - 1 min 39 s
+     - six corners, every check, four faults in 84 s
+     - 55:30
+     - 57:20
 
-The same command on commit 3b561c4, whose package differs only in a library comment and a help text and whose tests add one case and share one fixture, gave the same runs, results and misses and took 53 min 58 s (install 1 min 21 s, sweep 30 min 56 s with the tests beside it in 17 min 10 s, verify 19 min 14 s, signoff 2 min 22 s with the faults in 124 s). Only a few short scripts ran beside it too. The two runs differ by eight and a half minutes on identical decks, so the margin to the 60-minute limit is small.
+Cost
+----
 
-The tests run beside the sweep because they keep one core busy at most. The run before the pushout method (commit cc94504, slope and passfail only, no predicted brackets) took 52 min 10 s, with a sweep of 7039 runs in 27 min 47 s and checks of 4144 runs in 19 min 14 s, while other simulations ran on the machine's other six cores.
-
-Runs per value
---------------
-
-``sweep`` counts the runs of each step from the decks' own run lines and prints them per transition and grid point. The counts below are those of the extracted sample at cabin, 216 grid points of four cases, the same in that CI run and in the run that wrote the committed libraries. The relaxed run, which gives the pushout reference, is counted under passfail.
+The run before these changes characterised cabin alone and took 53 min 58 s at commit 3b561c4 (45 min 28 s at df56da3). Underhood has 160 values per method where cabin has 216, but each of its runs is longer, because its relaxed t_CQ is 791 ps against 485 ps and the priming, quiet time and settling window scale with it. Four changes brought the cost of both uses together under that of cabin alone before. Each figure below was measured on the extracted dfrtp_4.
 
 .. list-table::
    :header-rows: 1
 
-   * - Points
+   * - Change
+     - Measured
+   * - decks include the kit's models cut down to the cell's devices
+     - a deck loads in 0.3 s instead of 8.3 s, about 60 decks per use
+   * - runs move their edges with ``alter`` instead of ``alterparam`` and ``reset``
+     - a list deck of 36 runs at cabin took 20.9 s instead of 26.2 s, with the same captures and t_CQ
+   * - predicted passfail brackets are confirmed and bisected at 5 ps before the 1 ps finish
+     - 11,200 to 17,500 time points per predicted search at cabin instead of 15,600 to 25,400
+   * - the passfail unseen-offset check confirms a bracket under 0.1 ps wide at 1 ps
+     - 2.1 runs per table value at cabin instead of 10.3, and 1.23 million time points instead of 2.83 million
+
+A time point costs about 0.4 ms of one core on this cell, two thirds of it in the device models, whatever the step. A 1 ps run of a passfail search has four to five times the points of a 5 ps run, so the passfail searches of the sweep and of the unseen-offset check take about 60% of the time points (59% at cabin and 58% at underhood in the run at e4d9f5d).
+
+Runs per value
+--------------
+
+``sweep`` counts the runs of each step from the decks' own run lines and prints them per transition and grid point. The relaxed run, which gives the pushout reference, is counted under passfail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Use
+     - Values per method
      - Passfail
      - Slope
      - Pushout
-   * - first point of each case (4)
-     - 21.3
-     - 14.0
-     - 2.0
-   * - other points on the first clock or data slew (52)
-     - 17.9
-     - 8.5
-     - 2.9
-   * - inner points (160)
-     - 8.4
-     - 8.8
-     - 3.4
-   * - all (216)
-     - 10.9
-     - 8.8
+     - Total
+   * - cabin
+     - 216
+     - 13.7
+     - 8.3
      - 3.3
+     - 25.3
+   * - underhood
+     - 160
+     - 15.2
+     - 9.8
+     - 3.6
+     - 28.6
 
-That is 23.0 runs per value for the three methods together, against an aim of 18. The first slice took 19.0 for passfail alone and about 13 for slope. Of the 160 inner passfail searches, 150 ended on their predicted bracket (eight runs each, the relaxed one included) and 10 fell back to coarse steps. Of the 212 slope points with a predicted distance, 4 fell back to the full ladder. Most slope points take two rounds of ±1 ps stencils (56 took one, 130 two and 30 three), because the first estimate from three predicted samples often lies more than 1 ps from the final value, so the first stencil does not straddle -1. Pushout closed its bracket in one round at 81 points, two at 126 and three at 8.
+The aim of 18 runs per value is not met. The count rose from 23.0 at cabin, because a predicted search now confirms and bisects its bracket at 5 ps (about thirteen runs) where it ran eight runs at 1 ps, and the coarse runs cost a fifth as much.
 
 Sample figures
 --------------
 
-The extracted figures below come from the checks of that CI run, the plain ones from one run of ``sweep``, ``liberty``, ``verify``, ``liberty`` and ``signoff run signoff/olflopwindow_plain.toml --only reference,arcs`` with ``--netlist plain`` at commit 2e60262, before the pushout method and the predicted brackets. Both used the committed 9 by 6 grid.
+The figures below come from the checks and the sign-off of that CI run. The run of both uses at commit e4d9f5d, which wrote the committed libraries, gave the same runs, values, checks and misses.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Extracted (default)
-     - Plain
-   * - relaxed t_CQ, priming pulse, quiet time
-     - 484.6 ps, 1460 ps, 2920 ps
-     - 307.8 ps, 930 ps, 1860 ps
-   * - kit median of delays and slews (signoff's reference check)
-     - 3.16% (limit 10%)
-     - 22.39% (limit 25%)
-   * - constraints from the kit's at the median, not judged (slope, pushout, passfail)
-     - 25.0%, 15.6%, 22.1%
-     - 31.5% and 41.0% (slope, passfail)
-   * - runs in the sweep and in the checks, and void runs
-     - 5030 and 4616, none void
-     - 6816 and 4112, none void
+     - cabin
+     - underhood
+   * - relaxed t_CQ, priming pulse, quiet time, settling window
+     - 484.6 ps, 1460 ps, 2920 ps, 1000 ps
+     - 791.1 ps, 2380 ps, 4760 ps, 1590 ps
+   * - grid, clock by data slews
+     - 9 by 6
+     - 8 by 5
+   * - kit median of delays and slews (signoff's reference check, limit 10%)
+     - 3.16% for all three methods
+     - not compared, because the kit ships no tables at ss, 125 C and 1.62 V
+   * - runs in the sweep and in the checks, void runs
+     - 5,523 and 2,854, none void
+     - 4,622 and 2,470, none void
    * - check items and misses
-     - 876 items, 3 misses (two slope, one pushout)
-     - 584 items, no miss
+     - 876 items, 3 misses
+     - 708 items, 5 misses in 4 tables
    * - worst unseen-offset error, passfail (limit 2 ps)
-     - 0.075 ps (hold fall at 0.18/0.3 ns)
-     - 0.079 ps (setup rise at 0.1/0.18 ns)
+     - 0.086 ps (setup rise at 0.03/0.18 ns)
+     - 0.086 ps (setup rise at 1/0.75 ns)
    * - worst unseen-offset error, slope (limit 2 ps)
-     - under 2 ps at four points on the first data slew (setup rise at 0.3 and 1.5 ns, hold fall at 0.01 and 0.1 ns), where the parabola of three fresh runs lies further off but fresh slopes 2 ps either side straddle -1; 0.971 ps elsewhere at most
-     - 0.315 ps (hold fall at 1.5/0.75 ns)
+     - 0.932 ps (hold fall at 0.01/0.3 ns); under 2 ps at four more points only because fresh slopes 2 ps either side straddle -1
+     - 1.468 ps (hold fall at 0.06/1.5 ns); under 2 ps at two more points by the straddle; missed by 5.213 ps at hold fall 1.5/0.1 ns
    * - worst unseen-offset error, pushout (limit 2 ps)
      - 0.355 ps (hold rise at 0.01/0.01 ns)
-     - not run
-   * - worst unseen-slew error, passfail constraints
-     - 2.30 of 2.63 ps (setup fall at 1.22/0.024 ns)
-     - 1.66 of 2 ps (hold fall at 1.22/0.024 ns)
+     - 0.156 ps (hold rise at 0.01/0.1 ns)
+   * - worst unseen-slew error, passfail constraints (limit 5% or 2 ps)
+     - 2.312 of 2.628 ps (setup fall at 1.22/0.024 ns)
+     - 2.291 of 3.133 ps (hold rise at 0.387/0.173 ns); missed by 2.323 and 2.284 ps at setup fall and hold fall at 0.387/0.032 ns
    * - worst unseen-slew error, slope constraints
-     - missed by 2.175 of 2 ps (setup fall at 1.22/0.024 ns) and 3.168 of 2 ps (hold fall at 0.017/0.024 ns)
-     - 2.93 of 3.4 ps (hold rise at 0.23/1.06 ns)
+     - 3.142 of 4.348 ps (hold rise at 1.22/1.06 ns); missed by 2.183 and 3.159 ps
+     - 1.845 of 2 ps (setup fall at 1.22/0.173 ns); missed by 2.370 and 2.479 ps
    * - worst unseen-slew error, pushout constraints
-     - missed by 2.200 of 2.157 ps (setup fall at 1.22/0.024 ns); 3.21 of 5.06 ps elsewhere at most
-     - not run
+     - 3.206 of 5.057 ps (hold rise at 1.22/1.06 ns); missed by 2.200 ps
+     - 1.921 of 2 ps (setup fall at 1.22/0.173 ns)
    * - worst unseen-slew error, clock to Q
-     - 8.80 of 29.6 ps (cell_rise at 0.988 ns, 9.26 fF)
-     - 6.88 of 18.4 ps (cell_rise at 0.988 ns, 9.26 fF)
+     - 8.796 of 29.573 ps (cell_rise at 0.988 ns, 9.26 fF)
+     - 12.108 of 49.325 ps (cell_rise at 0.988 ns, 9.26 fF)
    * - definition checks, worst
-     - slope 0.026 ps, pushout 0.012 ps from their points, passfail captures at S and fails 0.1 ps earlier at every table
-     - as extracted, slope and passfail only
+     - slope 0.026 ps, pushout 0.007 ps from their points; passfail captures at S and fails 0.1 ps earlier in every table
+     - slope 0.100 ps, pushout 0.006 ps; passfail as at cabin
+   * - margin against passfail over the grid, median and worst (slope)
+     - 31.46 ps, 60.32 ps (hold fall at 1.5/1.5 ns)
+     - 54.46 ps, 91.37 ps (hold fall at 0.5/1.5 ns)
+   * - margin against passfail over the grid, median and worst (pushout)
+     - 14.83 ps, 90.73 ps (hold fall at 0.01/1.5 ns)
+     - 25.92 ps, 106.67 ps (hold fall at 0.01/1.5 ns)
 
-The three tables that missed are left out of their libraries and stand in ``signoff/pending`` with their errors. All three miss at an off-grid data slew of 0.024 ns, in the first data interval. The slope misses at unseen offsets of the run before (setup rise at 1.5/0.01 ns) and of run s7 (hold fall at 0.75/0.01 ns) lie where t_CQ runs near slope -1 for several picoseconds, and the slope value there moves by more than 2 ps between states of the decks that change no capture. They show how loosely the method places its value there.
+The margin is each method's table value less the passfail value at the same grid point and table, over all four setup and hold tables, so a positive margin is setup or hold that the method asks for beyond the last capture. A passfail unseen-offset error of 0.012 ps means that the fresh bracket held at once: it captured 0.0123 ps above the table value and failed 0.0861 ps below it.
 
-Of the 56 passfail searches that ran the coarse bisection to the end, the boundary at the 5 ps step differed from the 1 ps one by 0.21 ps at the median and 0.35 ps at most. Over the 216 searches of the run before, which all did, it was 0.070 ps at the median and 0.42 ps at most.
+The tables that missed are left out of their libraries and stand in ``signoff/pending`` with their errors. At underhood the two passfail misses lie at a data slew of 0.032 ns in the first data interval, 0.01 to 0.1 ns, which the scans at a 0.01 ns clock slew left that wide. At 0.387 ns clock slew the passfail value bends more there than along the scanned axis.

@@ -16,7 +16,7 @@ Design review findings
      - dfxtp_1 DR-QR at ss, 125 C, 1.62 V, 0.01 ns slews: dense points placed from a coarse 20 ps step put the -1 point 2.9 ps late, and at 1.5 ns slews the samples ended at a slope of -0.91 with no crossing.
      - serious
      - The boundary t_0 is bisected first, the slope step samples at t_0 + 0.5 to 64 ps, refines by 1 ps around the estimate for up to three rounds, and stops with an error naming the table and point when the samples do not bracket -1, judged on the slopes between samples.
-     - ``tests/test_methods.py`` on the analytic curve a - τ ln(t_DC - t_0), and the unseen-offset check of ``olflopwindow verify`` in CI at cabin. The underhood half waits in ``planned:use:underhood``.
+     - ``tests/test_methods.py`` on the analytic curve a - τ ln(t_DC - t_0), and the unseen-offset check of ``olflopwindow verify`` in CI at both uses. At underhood, in the run of both uses at commit e4d9f5d that wrote the committed libraries, every one of the 160 slope points (40 per case) bracketed -1, including those at 1.5 ns slews. The unseen-offset check passed 159 of 160 slope points, two of them only because fresh slopes 2 ps either side straddle -1, and missed DF-QR at 1.5/0.1 ns by 5.2 ps, where both fresh slopes were shallower than -1 (-0.95 and -0.86). That table is left out and listed in ``signoff/pending``.
    * - R2
      - dlxtp_1: t_CQ falls one for one with earlier data while t_DQ stays at 246 ps, so the pushout reference never exists.
      - serious
@@ -31,7 +31,7 @@ Design review findings
      - dfxtp_1 at underhood, 1.5 ns slews: "Timestep too small" at 199.5 ps was read as a failed capture and moved the bracket 16 ps. A malformed ``alterparam`` reused the old offset.
      - serious
      - Each run echoes the offset it measured on the D and CLK waveforms and the time it reached. The deck's own loop treats a run that stopped short or whose echo differs as void before it branches, repeats it 0.03 ps away, and ends that search on a second void. The log is split per run, and any logged error, warning or abort voids that run. Void runs are never cached.
-     - ``tests/test_spice.py`` on logs recorded from ngspice with "Timestep too small" and with a skipped ``alterparam``, and ``tests/test_search_deck.py``.
+     - ``tests/test_spice.py`` on logs recorded from ngspice with "Timestep too small" and with a skipped ``alterparam``, and ``tests/test_search_deck.py``. The first runs at underhood met two void cases, both fixed at their cause and both recorded from the product's own decks in ``tests/test_void_underhood.py``. A stop on Q met at a run's very last point left a pause pending, and the next run's transient stopped at its first point (three of four search decks of the first underhood sweep); every run now starts with a 1 ps transient that takes such a pause. A run that ended on a whole picosecond while Q was still switching logged "Timestep too small" at its last point after the deck had branched on it, in the unseen-slew check and again in its nudged repeat; runs now end off the whole picosecond, and a search whose run only the log voids is repeated once in a deck of its own. The run at commit e4d9f5d that wrote the committed libraries had no void run at either use (5,523 and 4,622 sweep runs, 2,854 and 2,470 check runs).
    * - R5
      - The planted failing-bound bisection moved setup by 0.05 ps and passed a check at 0.5 ps either side.
      - serious
@@ -50,7 +50,7 @@ Design review findings
    * - R8
      - The shipped 0.01, 0.5, 1.5 ns index read dfxtp_1 setup 16.1 ps low at 0.255 ns data slew.
      - serious
-     - Each axis was chosen from a scan of ten slews along it for the extracted dfrtp_4 at cabin and is committed in ``olflopwindow/grids.toml`` with the scan. On the extracted netlist the grid is 9 clock slews by 6 data slews.
+     - Each axis was chosen from a scan of ten slews along it for the extracted dfrtp_4 at each use and is committed in ``olflopwindow/grids.toml`` with the scan. On the extracted netlist the grid is 9 clock slews by 6 data slews at cabin and 8 by 5 at underhood.
      - The unseen-slew check of ``olflopwindow verify``, at points in the first, a middle and the last interval of both axes.
    * - R9
      - Yosys and ``write_path_spice`` stopped on the two-cell library and the kit netlist.
@@ -110,5 +110,5 @@ Design review findings
    * - R16
      - The CI budget was set for a grid half the committed size.
      - serious
-     - Not met yet for both uses. The time of dfrtp_4 at cabin by three methods, with predicted brackets, is recorded in "CI time and sample figures".
-     - ``planned:budget:ci_both_uses``
+     - Each deck loads the kit's models cut down to the cell's devices (0.3 s instead of 8.3 s), each run places its edges with ``alter`` instead of a ``reset`` (0.15 s a run), predicted passfail brackets are confirmed at 5 ps before the 1 ps finish, the passfail unseen-offset check confirms a bracket under 0.1 ps wide at 1 ps, and the two uses run side by side. No check was thinned and no grid point dropped. The underhood grid, 8 by 5 slews, comes from its own scans by the rule that chose the cabin grid. Not met yet: ``.ci/run`` with both uses took 57 min 20 s at commit 2e4e7f0, 2 min 20 s over the budget. The passfail searches at the 1 ps step take about 60% of the time points.
+     - The timed ``.ci/run`` in "CI time and sample figures", and ``planned:budget:ci_both_uses`` until the budget is met.

@@ -95,6 +95,8 @@ The priming pulse and the quiet time run at the step that ngspice's error contro
 
 Against runs with the maximum step throughout, the error-controlled priming moved the capture boundary by nothing at 1 ps (DR-QF at cabin and DF-QR at underhood, to 0.02 ps) and by 0.02 to 0.04 ps at 5 ps, and moved t_CQ away from the boundary by up to 0.13 ps at 5 ps and 0.02 ps at 1 ps. A 1 ps run of DR-QF at cabin took 1.3 s against 2.5 s. The second pause waits on Q alone. In a trial, a pause that waited on the time as well moved t_CQ by up to 0.2 ps, while the pause on Q left every capture and every t_CQ of 35 runs (four cases, setup and hold, 0.01 to 1.5 ns slews, at both steps) exactly as they were, and saved 11% of the time at 5 ps and 19% at 1 ps.
 
+A run stops 1.37 ps past a whole picosecond rather than on one. The pause before the measured edge falls on a whole picosecond and the steps after it keep to whole picoseconds, so a stop on one left a last step of about 1e-24 s. With Q still switching there, ngspice gave up with "Timestep too small" at that last point (DF-QR at 0.024/0.173 ns at underhood, at its passfail boundary, in a search deck and again in its nudged repeat). The same deck with the stop moved off the whole picosecond ran cleanly and gave the same bounds.
+
 ``meas ... when`` keeps about seven digits of an absolute time, which is 10 fs once a run is 10 ns long, so offsets and delays are measured as differences with ``trig`` and ``targ``.
 
 .. list-table::
@@ -140,7 +142,7 @@ The search starts at the relaxed offset, where D finishes its ramp 500 ps before
 
 Each case's grid points are searched in one deck, row by row, so most points have three neighbours searched before them. For a point at clock index i and data index j, the deck predicts its value as v(i-1, j) + v(i, j-1) - v(i-1, j-1) and runs the bracket 1.55 ps above and below the prediction at the 5 ps step. When the top captures and the bottom fails, six halvings at 5 ps take the 3.1 ps bracket under 0.05 ps, and the search finishes at 1 ps as an unpredicted one does. When the top fails, coarse steps go up from it, and when the bottom captures, they go down from it, and the search goes on as an unpredicted one. The prediction only places the first two runs. On the extracted sample at commit b82b164, the prediction was within 1.5 ps of the value at 93% of the 160 inner points, and 4.2 ps away at worst. Points on the first clock or data slew of a case, and the searches of ``scan``, have no such neighbours and are searched as before.
 
-The bracket was first confirmed and bisected at 1 ps, which took eight runs where the coarse confirmation takes about thirteen. A 1 ps run costs about five times a 5 ps one, though (2,130 to 3,540 time points against 580 to 640 in the four search decks of the cabin sample), so those eight runs took more time than a whole unpredicted search: 15,600 to 25,400 time points per search against 11,700 to 19,900.
+The bracket was first confirmed and bisected at 1 ps, which took eight runs where the coarse confirmation takes about thirteen. A 1 ps run costs about five times a 5 ps one, though, so those eight runs took more time than a whole unpredicted search. We counted the time points in two sweeps of the cabin sample on the same stimulus decks, one with each confirmation: a 1 ps run of a predicted search took 2,130 to 3,540 points and a 5 ps one 580 to 640, depending on the case. A predicted search took 15,600 to 25,400 points with the 1 ps confirmation and 11,200 to 17,500 with the coarse one, and an unpredicted search 11,700 to 19,900.
 
 The boundary at a 5 ps step is not the one at 1 ps. On the extracted dfrtp_4 at cabin the two differed by 0.070 ps at the median and by up to 0.42 ps, either way, over the 216 searches of the sample at commit cc94504, all of them unpredicted, and DR-QF at 0.01/0.01 ns captures at -38.8021 ps with the 5 ps step but fails there with 1 ps. So the coarse bisection goes on to under 0.05 ps, and the search finishes at the 1 ps step. It runs 0.07 ps above the coarse bracket, stepping up with doubling steps until a run captures, and 0.07 ps below it, stepping down until one fails, then bisects at 1 ps to under 0.1 ps. When both first runs hold, that is three runs at 1 ps. Both reported bounds are therefore 1 ps runs, and the passing one is the table value, rounded up to 1 fs. It is never moved afterwards, because moving a finished value up until it captures would hide a bisection that returned its failing bound. The coarse bounds are stored beside the fine ones.
 

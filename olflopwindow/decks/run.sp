@@ -26,7 +26,7 @@ else
 end
 * The run ends off the whole picosecond. Steps from the pause at a whole picosecond keep to whole
 * picoseconds, and a last step of a few 1e-24 s while Q was still switching stopped ngspice with
-* "Timestep too small" (DF-QR at 0.024/0.173 ns at underhood, 0.3 ps from its passfail value).
+* "Timestep too small" (DF-QR at 0.024/0.173 ns at underhood, at its passfail boundary).
 let stop = floor(stop) + 1.37
 let stops = stop*1e-12
 let tw = (tc - cr/2)*1e-12
