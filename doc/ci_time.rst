@@ -1,7 +1,9 @@
 CI time and sample figures
 ==========================
 
-``bash .ci/run`` took 57 min 20 s (3440 s) on two cores for commit 2e4e7f0, started as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with the design documents copied beside the clone, on the 8-core development machine, with only a few short scripts beside it. It characterises dfrtp_4 at cabin and at underhood by the three methods, checks both uses and signs off the six libraries. The limit is 60 minutes, the budget 55 minutes and the aim 45. That misses the budget by 2 min 20 s and the aim by 12 min 20 s, so the budget stands in ``signoff/pending``. The sign-off ended SIGNOFF PASS, with the lock compared and all four faults caught.
+``bash .ci/run`` took 57 min 20 s (3440 s) on two cores for commit 2e4e7f0, started as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with the design documents copied beside the clone, on the 8-core development machine, with only a few short scripts beside it. It characterises dfrtp_4 at cabin and at underhood by the three methods, checks both uses and signs off the six libraries. The limit is 60 minutes, the budget 55 minutes and the aim 45. That misses the budget by 2 min 20 s and the aim by 12 min 20 s. The sign-off ended SIGNOFF PASS, with the lock compared and all four faults caught.
+
+The same command on commit 88ff011, whose decks differ only in a comment and whose other changes are to the documents and the pending list, gave the same runs, results and misses and took 50 min 58 s (3058 s): install 1:01, tests beside the sample in pytest's 5 min 45 s, sweep cabin to 34:28 and its checks to 49:00, sweep underhood to 33:10 and its checks to 48:45, liberty and leftout to 49:09, and signoff to 50:58 with the faults in 87 s. Only a few short scripts ran beside it too. The two runs differ by 6 min 22 s on identical decks, so one met the budget and one did not, and the budget stays in ``signoff/pending`` until the margin is there.
 
 The two uses run side by side, each as its sweep followed by its checks, and the tests run beside them, so the steps of the middle part overlap. The times below are the script's own stamps, in minutes and seconds from its start.
 

@@ -110,5 +110,5 @@ Design review findings
    * - R16
      - The CI budget was set for a grid half the committed size.
      - serious
-     - Each deck loads the kit's models cut down to the cell's devices (0.3 s instead of 8.3 s), each run places its edges with ``alter`` instead of a ``reset`` (0.15 s a run), predicted passfail brackets are confirmed at 5 ps before the 1 ps finish, the passfail unseen-offset check confirms a bracket under 0.1 ps wide at 1 ps, and the two uses run side by side. No check was thinned and no grid point dropped. The underhood grid, 8 by 5 slews, comes from its own scans by the rule that chose the cabin grid. Not met yet: ``.ci/run`` with both uses took 57 min 20 s at commit 2e4e7f0, 2 min 20 s over the budget. The passfail searches at the 1 ps step take about 60% of the time points.
+     - Each deck loads the kit's models cut down to the cell's devices (0.3 s instead of 8.3 s), each run places its edges with ``alter`` instead of a ``reset`` (0.15 s a run), predicted passfail brackets are confirmed at 5 ps before the 1 ps finish, the passfail unseen-offset check confirms a bracket under 0.1 ps wide at 1 ps, and the two uses run side by side. No check was thinned and no grid point dropped. The underhood grid, 8 by 5 slews, comes from its own scans by the rule that chose the cabin grid. Not met yet with a margin: ``.ci/run`` with both uses took 57 min 20 s at commit 2e4e7f0 and 50 min 58 s at 88ff011 on the same decks. The passfail searches at the 1 ps step take about 60% of the time points.
      - The timed ``.ci/run`` in "CI time and sample figures", and ``planned:budget:ci_both_uses`` until the budget is met.

@@ -59,8 +59,8 @@ def search(sweeper, points, label="search", tolerate=()):
     neighbours; returns point -> the bound, the relaxed run's t_CQ and the passing runs.
 
     A run that the deck took as valid but whose part of the log voids it (an abort at its very last
-    point, for one) was branched on, so that point's whole search runs once more in a deck of its own
-    with every offset nudged by NUDGE_PS; a void run there stops the search."""
+    point, for one) was branched on, so that point's whole search runs once more in a deck of its own,
+    its starting offsets nudged by NUDGE_PS; a void run there stops the search."""
     order = sorted(points, key=lambda p: (CASE_ORDER.index(p.case), p.clock_slew, p.data_slew))
     found, again = {}, []
     for name, chunk, result in sweeper.run_searches(order, label):
