@@ -144,7 +144,7 @@ def extract(cell, build, config=SIGNOFF_CONFIG):
 
 def extracted(kit, cell, build, config=SIGNOFF_CONFIG):
     # commands that run side by side on one build take turns, because signoff extract refuses a work
-    # folder in use and each extraction deletes the file first
+    # folder that another run is using
     lock = Path(build) / "extract.lock"
     lock.parent.mkdir(parents=True, exist_ok=True)
     with open(lock, "w") as held:

@@ -11,8 +11,8 @@ def at(point, offset):
     return Point(point.case, point.clock_slew, point.data_slew, offset)
 
 
-# slope minus passfail, about one regeneration time constant: 27 to 43 ps at cabin and 55 to 75 ps at
-# underhood on the extracted netlist
+# slope minus passfail, about one regeneration time constant: for DR-QR and DF-QR at 0.01/0.01 ns on the
+# extracted netlist, 34.5 and 40.4 ps at cabin and 58.7 and 75.1 ps at underhood in the grid scans
 BEYOND_PS = {"cabin": (10.0, 60.0), "underhood": (20.0, 120.0)}
 
 
