@@ -9,7 +9,7 @@
 * The priming pulse stores d0; it and the quiet time after it scale with the netlist's relaxed t_CQ.
 * The measured clock edge and the two D edges are sources of their own in series, placed by their
 * td, which alter sets to double precision. alterparam needs a reset that re-reads the models, and
-* that cost a quarter of a second a run.
+* that cost about 0.15 s of a run.
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
 vclk clkp 0 pwl(0 0 {{prime_rise}}p 0 {{prime_high}}p {vdd} {{prime_fall}}p {vdd} {{prime_low}}p 0)
