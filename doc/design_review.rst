@@ -90,8 +90,8 @@ Design review findings
    * - R12
      - Extracted dfrtp_4 takes 390 ps from clock to Q at cabin and 654 ps at underhood, but the priming pulse ended at 400 ps and the measured edge could come at 600 ps. DR-QR at 0.01/0.01 ns was void with Q half-way at the edge, and valid runs read t_CQ 15 to 48 ps low.
      - serious
-     - A probe of two relaxed runs measures the netlist's own t_CQ at the use. The priming pulse is three times it, the quiet time before the measured edge six times (three times left a priming 2 ns earlier moving t_CQ by 0.10 ps at cabin and 0.14 ps at underhood), and a run is void when Q moves by more than 1% of the supply in the last 100 ps before the measured clock ramp.
-     - ``tests/test_priming.py``: a priming 2 ns earlier moves t_CQ by at most 0.055 ps at cabin and 0.068 ps at underhood's models, supply and temperature on the extracted dfrtp_4, and the first slice's 300 ps pulse voids DR-QR at 46.5 ps by the quiet window alone.
+     - A probe of two relaxed runs measures the netlist's own t_CQ at the use. The priming pulse is three times it, the quiet time before the measured edge nine times (three times left a priming 2 ns earlier moving t_CQ by 0.10 ps at cabin and 0.14 ps at underhood), and a run is void when Q moves by more than 1% of the supply in the last 100 ps before the measured clock ramp. The same fault stood in the hold runs and the clock-to-Q runs, where D's last move came a fixed 500 ps before the measured clock ramp: DR-QF at 0.01/0.01 ns at underhood read -60.75 ps against -87.17 ps with D settled. D's early edge in a hold run is now a fast one three relaxed t_CQ before the measured edges, with the run's own step around it, and in a clock-to-Q run D moves three relaxed t_CQ before the measured edge.
+     - ``tests/test_priming.py``: a priming 2 ns earlier moves t_CQ by at most 0.041 ps at cabin and 0.043 ps at underhood's models, supply and temperature on the extracted dfrtp_4, and the first slice's 300 ps pulse voids DR-QR at 46.5 ps by the quiet window alone. ``tests/test_stimulus.py``: where the deck puts the early edge and the fine stretches of a hold run.
    * - R13
      - dfrtp_4 clock-to-Q fall at 0.12 ns and 5 fF is 524 ps extracted and 342 ps plain, so replaying the plain netlist against an extracted library would miss the 10% path bound by far.
      - serious

@@ -63,7 +63,7 @@ The measured clock edge and the two D edges are PWL sources of their own, in ser
 
 Each deck includes the kit's combined device models for the use's process cut down to the subcircuits and model cards that the netlist's devices reach, written to ``build/models/``. Every parameter, option and other line of the process's section stays in its place. Loading the whole section took 8.3 s a deck and the cut-down file 0.3 s, and both give identical runs at cabin and underhood (``tests/test_models.py``).
 
-The priming has to suit the netlist. The extracted dfrtp_4 takes 390 ps from clock to Q at cabin and 655 ps at underhood, about 100 ps more than its schematic, so a fixed 300 ps priming pulse left Q still moving when the measured edge came. Each sweep therefore starts with a probe: two relaxed runs (DR-QR and DF-QF at 0.01 ns slews) with a 3 ns priming pulse and 3 ns of quiet time measure the netlist's relaxed t_CQ at the use. The priming pulse is then three times the larger of the two, rounded up to 10 ps, the quiet time between the pulse and the first moment D or the measured clock edge may move is twice the pulse, and Q gets twice the relaxed t_CQ (at least 1 ns) to settle after the measured edge.
+The priming has to suit the netlist. The extracted dfrtp_4 takes 390 ps from clock to Q at cabin and 655 ps at underhood, about 100 ps more than its schematic, so a fixed 300 ps priming pulse left Q still moving when the measured edge came. Each sweep therefore starts with a probe: two relaxed runs (DR-QR and DF-QF at 0.01 ns slews) with a 3 ns priming pulse and 3 ns of quiet time measure the netlist's relaxed t_CQ at the use. The priming pulse is then three times the larger of the two, rounded up to 10 ps, the quiet time between the pulse and the first moment the measured D edge or the measured clock edge may move is three times the pulse, and Q gets twice the relaxed t_CQ (at least 1 ns) to settle after the measured edge.
 
 .. list-table::
    :header-rows: 1
@@ -76,22 +76,26 @@ The priming has to suit the netlist. The extracted dfrtp_4 takes 390 ps from clo
    * - cabin
      - 390.0 / 484.6 ps
      - 1460 ps
-     - 2920 ps
+     - 4380 ps
      - 1000 ps
    * - underhood
      - 654.7 / 791.1 ps
      - 2380 ps
-     - 4760 ps
+     - 7140 ps
      - 1590 ps
 
-The quiet time is twice the architecture's three t_CQ because t_CQ keeps creeping after the priming pulse's falling edge. The clock's low time sets how far a slow internal node has settled, and the relaxed t_CQ of the Q-rising cases still grows by about 0.03 ps for each doubling of the quiet time at 40 ns. With three t_CQ of quiet time, a priming 2 ns earlier moved the relaxed t_CQ by 0.10 ps at cabin and 0.14 ps at underhood. With six it moves it by 0.055 ps at cabin and 0.068 ps at underhood, against a limit of 0.1 ps (``tests/test_priming.py``). The length of the pulse itself changed nothing beyond three t_CQ.
+The quiet time is three times the architecture's three t_CQ because t_CQ keeps creeping after the priming pulse's falling edge. The clock's low time sets how far a slow internal node has settled, and the relaxed t_CQ of the Q-rising cases still grows by about 0.03 ps for each doubling of the quiet time at 40 ns. With three t_CQ of quiet time, a priming 2 ns earlier moved the relaxed t_CQ by 0.10 ps at cabin and 0.14 ps at underhood. With six it moved it by 0.055 ps at cabin and 0.068 ps at underhood, until the hold runs' early D edge moved into the quiet time, a pulse before the measured window (below). Then it moved DR-QF's relaxed t_CQ by 0.105 ps at cabin and DF-QR's by 0.112 ps at underhood, over the limit of 0.1 ps (``tests/test_priming.py``), because the early edge came only three t_CQ after the pulse. With nine t_CQ of quiet time the same test moves no relaxed or half-relaxed t_CQ by more than 0.041 ps at cabin and 0.043 ps at underhood. The length of the pulse itself changed nothing beyond three t_CQ. The quiet time runs at the error-controlled step, so the longer one costs a few dozen time points a run.
+
+In a hold run D first moves away from the primed level and then back at the measured offset. The first move is a fast edge (10 ps slew) that starts one pulse width, three relaxed t_CQ, before the measured edges may move, so six relaxed t_CQ pass after the priming pulse before it. Only the measured D edge carries the grid's data slew. The decks up to commit b2fb4ed moved D away with the data slew and let it arrive 500 ps before the clock ramp began, and the cell had not settled by then. On the extracted dfrtp_4 at underhood, DR-QF at 0.01/0.01 ns gave a passfail hold of -60.75 ps with 500 ps there, and -87.12 and -87.17 ps with 1.5 and 2.5 ns in a trial; DF-QR at the same point gave -96.98, -97.66 and -97.81 ps. The current stimulus gives -87.17 and -97.81 ps there. Against the old decks, the hold boundaries at DR-QF and DF-QR and 0.01/0.01, 0.1/0.18 and 1.5/1.5 ns moved by up to 3.07 ps at cabin and 26.41 ps at underhood. Moving the early edge 1.18 ns earlier moved those boundaries by at most 0.031 ps at cabin and 0.240 ps at underhood, and 0.73 ns later at cabin and 1.18 ns later at underhood by at most 0.098 and 0.240 ps (DF-QR at 1.5/1.5 ns at underhood both times). Clock-to-Q runs had the same 500 ps between D's last move and the measured edge, which moved cell_fall at underhood (0.01 ns, 0.5 fF) by 1.3 ps against 1.5 ns; D now moves a pulse width before that edge.
 
 A run is void when Q moves by more than 1% of the supply in the last 100 ps before the measured clock ramp begins. With the first slice's 300 ps pulse, DR-QR at 46.5 ps on the extracted netlist was back at the primed rail when the edge came, but had moved by 64% of the supply in those 100 ps. Runs with the sized priming move Q by under 0.06%.
 
 Time step
 ---------
 
-The priming pulse and the quiet time run at the step that ngspice's error control picks, up to a fiftieth of the run. From 150 ps before the first moment D or the measured clock may move, the maximum step is 5 ps, or 1 ps in the runs that finish a passfail search, until Q has come within 2% of the new rail. The rest of the window only shows that Q stays there, and runs at the error-controlled step again. ngspice reads the step limit afresh when a paused transient resumes, so each run pauses at those two moments, changes the ``nostepsizelimit`` setting and resumes.
+The priming pulse and the quiet time run at the step that ngspice's error control picks, up to a fiftieth of the run. From 150 ps before the first moment the measured D edge or the measured clock may move, the maximum step is 5 ps, or 1 ps in the runs that finish a passfail search, until Q has come within 2% of the new rail. The rest of the window only shows that Q stays there, and runs at the error-controlled step again. In a hold run the maximum step also holds from 150 ps before the early D edge to a third of the relaxed t_CQ after its end. ngspice reads the step limit afresh when a paused transient resumes, so each run pauses at those moments, changes the ``nostepsizelimit`` setting and resumes.
+
+The early edge needs the run's own step. In a trial with a quiet time of two pulses and the edge in its middle, taking the edge at the error-controlled step moved DF-QR at underhood and 0.01/0.01 ns from -97.81 to -101.03 ps. With the current stimulus, ending that fine stretch a third of the relaxed t_CQ after the edge moved no hold boundary of the six points above by more than 0.049 ps at cabin and 0.031 ps at underhood against keeping the step until the measured edges.
 
 Against runs with the maximum step throughout, the error-controlled priming moved the capture boundary by nothing at 1 ps (DR-QF at cabin and DF-QR at underhood, to 0.02 ps) and by 0.02 to 0.04 ps at 5 ps, and moved t_CQ away from the boundary by up to 0.13 ps at 5 ps and 0.02 ps at 1 ps. A 1 ps run of DR-QF at cabin took 1.3 s against 2.5 s. The second pause waits on Q alone. In a trial, a pause that waited on the time as well moved t_CQ by up to 0.2 ps, while the pause on Q left every capture and every t_CQ of 35 runs (four cases, setup and hold, 0.01 to 1.5 ns slews, at both steps) exactly as they were, and saved 11% of the time at 5 ps and 19% at 1 ps.
 
@@ -144,7 +148,7 @@ Each case's grid points are searched in one deck, row by row, so most points hav
 
 The bracket was first confirmed and bisected at 1 ps, which took eight runs where the coarse confirmation takes about thirteen. A 1 ps run costs about five times a 5 ps one, though, so those eight runs took more time than a whole unpredicted search. We counted the time points in two sweeps of the cabin sample on the same stimulus decks, one with each confirmation: a 1 ps run of a predicted search took 2,130 to 3,540 points and a 5 ps one 580 to 640, depending on the case. A predicted search took 15,600 to 25,400 points with the 1 ps confirmation and 11,200 to 17,500 with the coarse one, and an unpredicted search 11,700 to 19,900.
 
-The boundary at a 5 ps step is not the one at 1 ps. On the extracted dfrtp_4 at cabin the two differed by 0.070 ps at the median and by up to 0.42 ps, either way, over the 216 searches of the sample at commit cc94504, all of them unpredicted, and DR-QF at 0.01/0.01 ns captures at -38.8021 ps with the 5 ps step but fails there with 1 ps. So the coarse bisection goes on to under 0.05 ps, and the search finishes at the 1 ps step. It runs 0.07 ps above the coarse bracket, stepping up with doubling steps until a run captures, and 0.07 ps below it, stepping down until one fails, then bisects at 1 ps to under 0.1 ps. When both first runs hold, that is three runs at 1 ps. Both reported bounds are therefore 1 ps runs, and the passing one is the table value, rounded up to 1 fs. It is never moved afterwards, because moving a finished value up until it captures would hide a bisection that returned its failing bound. The coarse bounds are stored beside the fine ones.
+The boundary at a 5 ps step is not the one at 1 ps. On the extracted dfrtp_4 at cabin the two differed by 0.070 ps at the median and by up to 0.42 ps, either way, over the 216 searches of the sample at commit cc94504, all of them unpredicted, and DR-QF at 0.01/0.01 ns captures at -38.8021 ps with the 5 ps step but fails there with 1 ps. So the coarse bisection goes on to under 0.05 ps, and the search finishes at the 1 ps step. Its first fine run is the middle of the coarse bracket. When that run captures, the next one is 0.099 ps below it, and when it fails, 0.099 ps above it, and so on until the result turns, by two steps of 0.099 ps and then doubling ones; a bisection at 1 ps then takes the bracket under 0.1 ps. A fine boundary within 0.099 ps of the middle takes two runs at 1 ps, and one within 0.198 ps three. Until commit b2fb4ed the search ran 0.07 ps above the coarse bracket and 0.07 ps below it before bisecting, three runs at 1 ps at least and 3.3 on average in the CI run at 2e4e7f0. Both reported bounds are therefore 1 ps runs, and the passing one is the table value, rounded up to 1 fs. It is never moved afterwards, because moving a finished value up until it captures would hide a bisection that returned its failing bound. The coarse bounds are stored beside the fine ones.
 
 Slope
 -----
@@ -180,7 +184,7 @@ Checks
      - none: the full tables of each method must include the four constraint tables, which a slope point without a value takes away, and the four clock-to-Q tables
      - all present
    * - unseen offsets, passfail
-     - a fresh bracket 0.0123 ps above and 0.0861 ps below the table value, confirmed at 1 ps by a capture at its top and a failure at its bottom, at every grid point; where either end does not hold, the search steps outward from it at 1 ps, doubling from 0.14 ps, and bisects at 1 ps to under 0.1 ps
+     - a fresh bracket 0.0123 ps above and 0.0861 ps below the table value, confirmed at 1 ps by a capture at its top and a failure at its bottom, at every grid point; where either end does not hold, the search steps outward from it at 1 ps, twice by 0.07 ps and then doubling, and bisects at 1 ps to under 0.1 ps
      - 2 ps
    * - unseen offsets, slope
      - three fresh runs 1.07 ps apart around the table value plus 0.137 ps give the -1 point from their parabola; where that lies more than 2 ps away, fresh slopes 2 ps either side must straddle -1
@@ -189,7 +193,7 @@ Checks
      - a fresh reference at the relaxed offset and runs 1.07 ps either side of the table value plus 0.137 ps, whose crossing of 1.10 times the reference is linear between them; where they do not straddle it, two runs 1.954 ps either side of the table value must
      - 2 ps
    * - unseen slews
-     - the three methods and the clock-to-Q tables at the geometric mean of the first, a middle and the last interval of each axis
+     - the three methods and the clock-to-Q tables at the geometric mean of the first, a middle and the last interval of each axis. Each passfail search there starts from the passfail table read at that point, confirmed by a capture 1.55 ps above it and a failure 1.55 ps below it at 5 ps, or steps on from the end that did not hold, as a predicted grid point does
      - 5% or 2 ps, whichever is larger
    * - definition, passfail
      - one grid point per table, at the 1 ps step: capture at S and a failure 0.1 ps earlier

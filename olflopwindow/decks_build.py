@@ -21,10 +21,19 @@ PRIME_SLEW_PS = 10.0
 PRIME_AT_PS = 100.0
 PRIME_TCQ = 3.0         # priming pulse, in relaxed t_CQ
 SETTLE_TCQ = 2.0        # time Q is given after the measured clock edge, in relaxed t_CQ, at least SETTLE_PS
-# The quiet time is twice the pulse. t_CQ creeps up for tens of ns after the pulse's falling edge, and
-# with a quiet time of 3 t_CQ a priming 2 ns earlier moved the relaxed t_CQ of extracted dfrtp_4 by
-# 0.10 ps at cabin and 0.14 ps at underhood.
-QUIET_SPANS = 2
+# The quiet time is three times the pulse. t_CQ creeps up for tens of ns after the pulse's falling
+# edge, and with a quiet time of 3 t_CQ a priming 2 ns earlier moved the relaxed t_CQ of extracted
+# dfrtp_4 by 0.10 ps at cabin and 0.14 ps at underhood. With twice the pulse and the hold runs' early
+# D edge a pulse before tp, it moved DR-QF's by 0.105 ps at cabin and DF-QR's by 0.112 ps at underhood.
+QUIET_SPANS = 3
+# A hold run's early D edge is a fast one that starts a pulse width (3 relaxed t_CQ) before tp, so that
+# 6 relaxed t_CQ pass after the priming pulse before it and 3 after it before the measured window. With
+# D moving 500 ps before the clock ramp, as the decks up to commit b2fb4ed had it, the DR-QF boundary of
+# extracted dfrtp_4 at underhood and 0.01/0.01 ns lay 26 ps away from the one with 1.5 ns there.
+EARLY_SLEW_PS = PRIME_SLEW_PS
+# The run's maximum step holds from FINE_FROM_PS before the early edge to this share of the relaxed
+# t_CQ after it, and the error-controlled step takes over until FINE_FROM_PS before tp.
+EARLY_FINE_TCQ = 1 / 3
 PROBE_PS = 3000.0       # priming pulse and quiet time of the probe that measures the relaxed t_CQ
 QUIET_WINDOW_PS = 100.0
 FINE_FROM_PS = 150.0    # the maximum step holds from this long before tp
@@ -36,6 +45,8 @@ QLOAD_PF = 0.005
 RESOLUTION_PS = 0.1
 COARSE_RESOLUTION_PS = 0.05
 FINE_MARGIN_PS = 0.07
+FINE_PROBE_PS = 0.099   # first step of the fine runs away from the middle of the coarse bracket
+FINE_EVEN_STEPS = 2      # fine steps that keep their size before the step doubles
 NUDGE_PS = 0.03
 COARSE_STEP_PS = 50.0
 SEEDED_STEP_PS = 8.0
@@ -45,8 +56,8 @@ SEEDED_STEP_PS = 8.0
 PREDICT_MARGIN_PS = 1.55
 MAX_SEARCH_RUNS = 48
 
-PER_RUN = ("x ts cr dr d0 d1 d2 kind tc t1 t2 stop crs drs a0 a1 a2 tdc td1 td2 stops tsteps tpause tw tq tend tcq xm qpre "
-           "qmove qend ncross exc cap valid x_w x_p vsettle").split()
+PER_RUN = ("x ts cr dr er d0 d1 d2 kind tc t1 t2 stop crs drs ers a0 a1 a2 tdc td1 td2 stops tsteps te0 te1 "
+           "tpause tw tq tend tcq xm qpre qmove qend ncross exc cap valid x_w x_p vsettle").split()
 
 
 @dataclass(frozen=True)
@@ -66,12 +77,19 @@ class Priming:
         return cls(span, QUIET_SPANS * span, max(settle, SETTLE_PS))
 
     def times(self):
-        """Clock corners of the pulse, and tp, the first moment the measured edge or D may move."""
+        """Clock corners of the pulse, the start of a hold run's early D edge, and tp, the first moment the
+        measured edge or the measured D edge may move."""
         ramp = PRIME_SLEW_PS * RAMP
         rise = PRIME_AT_PS
         fall = rise + ramp + self.width
+        tp = float(math.ceil(fall + ramp + self.quiet))
         return {"prime_rise": rise, "prime_high": rise + ramp, "prime_fall": fall, "prime_low": fall + ramp,
-                "tp": float(math.ceil(fall + ramp + self.quiet))}
+                "early": tp - self.width, "tp": tp}
+
+    @property
+    def early_window(self):
+        """How long the run's maximum step holds after a hold run's early D edge, in ps."""
+        return float(math.ceil(EARLY_FINE_TCQ * self.width / PRIME_TCQ))
 
 
 PROBE = Priming(PROBE_PS, PROBE_PS, PROBE_PS)
@@ -117,7 +135,9 @@ def _vector(name, values):
 
 
 def _setup(use, points, with_offsets, priming, shift=0.0):
-    lines = ["let runs = 0", f"let tp = {priming.times()['tp']:.9g}", f"let settle = {priming.settle:g}",
+    times = priming.times()
+    lines = ["let runs = 0", f"let tp = {times['tp']:.9g}", f"let settle = {priming.settle:g}",
+             f"let tearly = {times['early']:.9g}", f"let early_window = {priming.early_window:.9g}",
              f"let shift = {shift:.9g}",
              f"let vdd = {use.vdd:.6g}", f"let vh = {use.vdd / 2:.6g}"]
     lines += [f"let {name} = 0" for name in PER_RUN + ["bracket"]]
@@ -188,13 +208,14 @@ def constraint_deck(kit, use, cell, netlist, models, priming, points, search, ti
     its starting offsets by shift, which repeats a search nudged."""
     inst, sources = cellmod.instance(cell, ports(kit, cell))
     run = render("run.sp", {"quiet_window": f"{QUIET_WINDOW_PS:g}", "quiet_move": f"{QUIET_MOVE:g}",
-                            "fine_from": f"{FINE_FROM_PS:g}"})
+                            "fine_from": f"{FINE_FROM_PS:g}", "early_ramp": f"{ramp_ps(EARLY_SLEW_PS / 1000):.9g}"})
     run = "\n".join("  " + line if line.strip() else line for line in run.splitlines())
     values = {"setup": _setup(use, points, not search, priming, shift), "run": run}
     if search:
         values.update(resolution=RESOLUTION_PS, coarse_resolution=COARSE_RESOLUTION_PS,
-                      fine_margin=FINE_MARGIN_PS, coarse_tstep=f"{COARSE_TSTEP_PS:g}",
-                      fine_tstep=f"{FINE_TSTEP_PS:g}", nudge=NUDGE_PS, coarse_step=COARSE_STEP_PS,
+                      fine_margin=FINE_MARGIN_PS, fine_probe=FINE_PROBE_PS, fine_even_steps=FINE_EVEN_STEPS,
+                      coarse_tstep=f"{COARSE_TSTEP_PS:g}", fine_tstep=f"{FINE_TSTEP_PS:g}", nudge=NUDGE_PS,
+                      coarse_step=COARSE_STEP_PS,
                       seeded_step=SEEDED_STEP_PS, max_runs=MAX_SEARCH_RUNS, predict_margin=PREDICT_MARGIN_PS)
     control = render("search.sp" if search else "list.sp", values)
     times = priming.times()

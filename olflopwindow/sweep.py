@@ -189,7 +189,8 @@ class Sweeper:
                 "ta": f"{math.floor(start) + 1000}", "tf": f"{math.floor(start) + 6000}",
                 "tb": f"{math.floor(start) + 11000}",
                 "tp": f"{start:.6g}", "quiet_window": f"{QUIET_WINDOW_PS:g}", "quiet_move": f"{QUIET_MOVE:g}",
-                "window": f"{DELAY_WINDOW_PS:g}", "setup": "\n".join(setup), "tstep": DELAY_TSTEP})
+                "window": f"{DELAY_WINDOW_PS:g}", "setup": "\n".join(setup), "tstep": DELAY_TSTEP,
+                "d_quiet": f"{self.priming.width:g}"})
             decks.append((f"{self.tag}_{label}{number}", text))
         tables = {name: {} for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
         for (name, _), chunk, (result, _cached) in zip(decks, chunks, self.runner.run_many(decks, weights)):

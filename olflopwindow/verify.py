@@ -378,7 +378,8 @@ def unseen_slews(sweeper, cell, results, libraries):
     findings = []
     grid = results["grid"]
     clocks, datas = off_grid(grid["clock_slew"]), off_grid(grid["data_slew"])
-    points = [Point(case, c, d) for case in CASE_ORDER for c in clocks for d in datas]
+    points = [Point(case, c, d, predicted=_passfail_guess(libraries, case, c, d))
+              for case in CASE_ORDER for c in clocks for d in datas]
     slews, loads = off_grid(grid["slew"]), off_grid(grid["load"])
 
     (found, state, pushed), fresh = together(lambda: constraint_steps(sweeper, points, list(libraries), "offgrid_"),
@@ -419,6 +420,17 @@ def unseen_slews(sweeper, cell, results, libraries):
                                             f"table {predicted:.2f} ps, ngspice {measured:.2f} ps, error ps",
                                             {"error": True}))
     return findings
+
+
+def _passfail_guess(libraries, case, clock, data):
+    """The passfail table read between its points, where one is written, as the starting point of a fresh
+    search there. The search confirms a bracket around it by a capture and a failure, or steps on from it
+    as an unpredicted one does, so the guess sets only the number of runs."""
+    tables = libraries.get("passfail", ({}, {}))[0]
+    table = tables.get(_table_key(case))
+    if table is None:
+        return None
+    return float(interpolate(table.index_1, table.index_2, table.values * 1000, clock, data))
 
 
 def _item(cell, key, point):

@@ -3,9 +3,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from olflopwindow.decks_build import (COARSE_RESOLUTION_PS, COARSE_TSTEP_PS, FINE_MARGIN_PS, FINE_TSTEP_PS,
-                                      MAX_SEARCH_RUNS, NUDGE_PS, PREDICT_MARGIN_PS, RESOLUTION_PS, SEEDED_STEP_PS, Point,
-                                      Priming, _setup, _vector, relaxed_offset)
+from olflopwindow.decks_build import (COARSE_RESOLUTION_PS, COARSE_TSTEP_PS, FINE_EVEN_STEPS, FINE_MARGIN_PS,
+                                      FINE_PROBE_PS, FINE_TSTEP_PS, MAX_SEARCH_RUNS, NUDGE_PS, PREDICT_MARGIN_PS,
+                                      RESOLUTION_PS, SEEDED_STEP_PS, Point, Priming, _setup, _vector, relaxed_offset)
 from olflopwindow.methods import passfail
 from olflopwindow.spice import parse_log, render
 
@@ -50,7 +50,8 @@ def search(tmp_path, boundaries, brackets=None, predicted=None, points=None, shi
     setup += _vector("s_fine", [fine for _coarse, fine in boundaries])
     control = render("search.sp", {
         "setup": "\n".join(setup), "run": FAKE_RUN, "resolution": RESOLUTION_PS,
-        "coarse_resolution": COARSE_RESOLUTION_PS, "fine_margin": FINE_MARGIN_PS,
+        "coarse_resolution": COARSE_RESOLUTION_PS, "fine_margin": FINE_MARGIN_PS, "fine_probe": FINE_PROBE_PS,
+        "fine_even_steps": FINE_EVEN_STEPS,
         "coarse_tstep": f"{COARSE_TSTEP_PS:g}", "fine_tstep": f"{FINE_TSTEP_PS:g}",
         "nudge": 0.03, "coarse_step": 50.0, "seeded_step": SEEDED_STEP_PS, "max_runs": MAX_SEARCH_RUNS,
         "predict_margin": PREDICT_MARGIN_PS})
@@ -79,17 +80,26 @@ def check_bound(result, item, coarse, fine):
 
 
 # the fine boundary on either side of the coarse one, near and far
-@pytest.mark.parametrize("shift", [0.0, 0.01, -0.01, 0.05, -0.05, 0.069, 0.071, -0.069, -0.071, 0.3, -0.3, 2.0,
-                                   -2.0, 9.0])
+@pytest.mark.parametrize("shift", [0.0, 0.01, -0.01, 0.05, -0.05, 0.069, 0.071, -0.069, -0.071, 0.098, 0.13,
+                                   -0.098, -0.13, 0.22, -0.22, 0.3, -0.3, 2.0, -2.0, 9.0])
 def test_fine_bounds_straddle_the_fine_boundary(tmp_path, shift):
     coarse = 46.4518
-    result = search(tmp_path, [(coarse, coarse + shift)])
+    fine = coarse + shift
+    result = search(tmp_path, [(coarse, fine)])
     assert result.failures == {}
-    _bound, runs = check_bound(result, 0, coarse, coarse + shift)
+    bound, runs = check_bound(result, 0, coarse, fine)
     fine_runs = [run for run in runs if run.values["ts"] == FINE_TSTEP_PS]
-    if -(FINE_MARGIN_PS - COARSE_RESOLUTION_PS) < shift <= FINE_MARGIN_PS:
-        # both confirmations hold and one halving finishes the bracket
-        assert len(fine_runs) == 3
+    middle = (bound.coarse_passing + bound.coarse_failing) / 2
+    # the first fine run is the middle of the coarse bracket, a point no coarse run had
+    assert fine_runs[0].values["x"] == pytest.approx(middle, abs=1e-6)
+    if middle - FINE_PROBE_PS < fine <= middle + FINE_PROBE_PS:
+        # one step from the middle towards the boundary turns the result
+        assert len(fine_runs) == 2
+    elif middle - 2 * FINE_PROBE_PS < fine <= middle + 2 * FINE_PROBE_PS:
+        # the second step keeps the size of the first, so the bracket needs no halving
+        assert FINE_EVEN_STEPS >= 2 and len(fine_runs) == 3
+    else:
+        assert len(fine_runs) >= 4
 
 
 def test_every_point_of_a_deck_finishes(tmp_path):
@@ -394,12 +404,14 @@ def test_fine_bracket_that_holds_takes_two_runs(tmp_path):
 
 @pytest.mark.parametrize("shift", [0.3, -0.3, 0.06, -0.06, 1.9, -1.9])
 def test_fine_bracket_steps_outward_where_it_does_not_hold(tmp_path, shift):
-    result, _top, _bottom = fine_bracket(tmp_path, shift)
+    result, top, bottom = fine_bracket(tmp_path, shift)
     assert result.failures == {}
     check_fine(result, 0, BOUNDARY + shift)
     runs = runs_of(result, 0)
     assert all(run.values["ts"] == FINE_TSTEP_PS for run in runs)
-    assert len(runs) > 2
+    # the end that did not hold was passed by a step outward
+    offsets = [run.values["x"] for run in runs]
+    assert max(offsets) > top + 1e-6 if shift > 0 else min(offsets) < bottom - 1e-6
 
 
 def test_fine_bracket_far_off_runs_out(tmp_path):

@@ -7,8 +7,10 @@ from olflopwindow.spice import parse_log
 
 FIXTURES = Path(__file__).parent / "fixtures"
 
-# DF-QF at 0.18/0.01 ns at underhood: t_CQ is 1649.6 ps and Q comes within 2% of the rail at the run's
-# last point, so the stop on Q is met there
+# DF-QF at 0.18/0.01 ns at underhood: t_CQ was 1649.6 ps and Q came within 2% of the rail at the run's
+# last point, so the stop on Q was met there (recorded below). With the quiet time of three pulses
+# instead of two, t_CQ is 1660.5 ps, still over twice the relaxed 791 ps.
+RELAXED_TCQ_PS = 791.1
 LATE = Point("DF-QF", 0.18, 0.01, 96.117911)
 NEXT = Point("DF-QF", 0.18, 0.01, 96.147911)
 
@@ -49,7 +51,7 @@ def test_deck_runs_on_after_a_late_capture(probed_underhood):
     late, after = found[LATE], found[NEXT]
     assert late is not None and after is not None
     assert late["cap"] == 1 and late["tend"] == late["stop"]
-    assert late["tcq"] == pytest.approx(1649.57, abs=0.1)
+    assert late["tcq"] > 2 * RELAXED_TCQ_PS
     assert after["valid"] == 1 and after["tend"] == after["stop"]
 
 

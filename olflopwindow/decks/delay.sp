@@ -4,7 +4,8 @@
 .temp {{temperature}}
 .option klu
 
-* clock ramp cr in ps, Q load cl in fF; edge A stores 1 and edge B stores 0
+* clock ramp cr in ps, Q load cl in fF; edge A stores 1 and edge B stores 0. D falls {{d_quiet}} ps
+* (3 relaxed t_CQ) before edge B's ramp; 500 ps there moved cell_fall at underhood by 1.3 ps.
 .param vdd={{vdd}} cr=16.6667 cl=1 ta={{ta}} tb={{tb}} tf={{tf}}
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
@@ -28,7 +29,7 @@ while j lt nlist
   let cl = s_cl[j]
   let ta = {{tp}} + cr/2
   let tf = ta + cr/2 + window
-  let tb = tf + 200 + {{prime_ramp}} + 500 + cr/2
+  let tb = tf + 200 + {{prime_ramp}} + {{d_quiet}} + cr/2
   let stop = tb + cr/2 + window
   let stop = floor(stop) + 1
   let stops = stop*1e-12

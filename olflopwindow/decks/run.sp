@@ -1,5 +1,8 @@
-* stimulus for offset x
+* stimulus for offset x: in a setup run D moves once, at t1 with the data slew; in a hold run it moves
+* away from the primed level at t1, fast and in the middle of the quiet time, and back at t2, the measured
+* edge with the data slew
 let d2 = d1
+let er = dr
 if kind eq 0
   let tc = tp + x + dr/2
   if tc lt tp + cr/2
@@ -13,10 +16,11 @@ if kind eq 0
   let t2 = stop + dr + 1000
 else
   let d2 = d0
-  let t1 = tp + dr/2
-  let tc = tp + dr + 500 + cr/2
-  if tc lt tp + 1.5*dr + 50 - x
-    let tc = tp + 1.5*dr + 50 - x
+  let er = {{early_ramp}}
+  let t1 = tearly + er/2
+  let tc = tp + cr/2
+  if tc lt tp + dr/2 - x
+    let tc = tp + dr/2 - x
   end
   let t2 = tc + x
   let stop = tc + cr/2 + settle
@@ -33,6 +37,8 @@ let tw = (tc - cr/2)*1e-12
 let tq = (tc - cr/2 - {{quiet_window}})*1e-12
 let tsteps = ts*1e-12
 let tpause = (tp - {{fine_from}})*1e-12
+let te0 = (tearly - {{fine_from}})*1e-12
+let te1 = (tearly + er + early_window)*1e-12
 
 * one transient
 destroy all
@@ -49,32 +55,49 @@ let valid = 0
 echo "BEGIN $&runs"
 let crs = cr*1e-12
 let drs = dr*1e-12
+let ers = er*1e-12
 let a0 = d0*vdd
 let a1 = (d1 - d0)*vdd
 let a2 = (d2 - d1)*vdd
 let tdc = (tc - cr/2)*1e-12
-let td1 = (t1 - dr/2)*1e-12
+let td1 = (t1 - er/2)*1e-12
 let td2 = (t2 - dr/2)*1e-12
 alter @vd0[dc] = a0
 alter @vedge[pwl] = [ 0 0 $&crs $&vdd ]
 alter @vedge[td] = tdc
-alter @vd1[pwl] = [ 0 0 $&drs $&a1 ]
+alter @vd1[pwl] = [ 0 0 $&ers $&a1 ]
 alter @vd1[td] = td1
 alter @vd2[pwl] = [ 0 0 $&drs $&a2 ]
 alter @vd2[td] = td2
 
 * The priming pulse and the quiet time run at the step that ngspice's error control picks, up to
 * a fiftieth of the run, and the maximum step holds from {{fine_from}} ps before tp until Q is within
-* 2% of the new rail, when only the settling is left. ngspice takes the step limit afresh each time a
-* paused transient resumes. With no reset between runs the circuit's time is still that of the last
-* run, and a stop set in the past sets no breakpoint, so a 1 ps transient brings it back first. When the
-* last run's stop on Q was met at its very last point, ngspice keeps the pause pending and the next
-* transient stops at once; this short one takes that pause, and resume finishes it.
+* 2% of the new rail, when only the settling is left. In a hold run it holds around the early D edge
+* too, from {{fine_from}} ps before it to a third of the relaxed t_CQ after it: taken at the
+* error-controlled step, that edge moved the DF-QR boundary at underhood by 3.2 ps. ngspice takes the
+* step limit afresh each time a paused transient resumes. With no reset between runs the circuit's
+* time is still that of the last run, and a stop set in the past sets no breakpoint, so a 1 ps
+* transient brings it back first. When the last run's stop on Q was met at its very last point, ngspice
+* keeps the pause pending and the next transient stops at once; this short one takes that pause, and
+* resume finishes it.
 tran 1p 1p
 resume
 set nostepsizelimit
-stop when time > $&tpause
-tran $&tsteps $&stops
+if kind eq 1
+  stop when time > $&te0
+  tran $&tsteps $&stops
+  delete all
+  unset nostepsizelimit
+  stop when time > $&te1
+  resume
+  delete all
+  set nostepsizelimit
+  stop when time > $&tpause
+  resume
+else
+  stop when time > $&tpause
+  tran $&tsteps $&stops
+end
 delete all
 unset nostepsizelimit
 let vsettle = vdd*(0.02 + 0.96*d1)

@@ -1,5 +1,8 @@
 * passfail search: relaxed run, coarse steps inward and bisection at the coarse time step, then the
-* bracket is confirmed again and bisected to under {{resolution}} ps at the fine time step.
+* bracket is found again and bisected to under {{resolution}} ps at the fine time step. The fine runs
+* start in the middle of the coarse bracket and step {{fine_probe}} ps away from it towards the boundary
+* until the result turns, with {{fine_even_steps}} steps of that size and doubling steps after them; a
+* boundary within {{fine_probe}} ps of the middle takes two fine runs.
 * Where the three neighbours (clock - 1, data - 1, both - 1) were searched earlier in this deck, their
 * values predict this one (a + b - c), and a bracket of +-{{predict_margin}} ps around the prediction,
 * confirmed by a capture at its top and a failure at its bottom, replaces the coarse steps; when either
@@ -22,6 +25,7 @@ let finished = 0
 let dir = -1
 let cur = 0
 let step = 0
+let nout = 0
 let nrun = 0
 let seed = 0
 let relax = 0
@@ -52,6 +56,7 @@ while j lt nsearch
       let cur = s_top[j] + shift
       let hi = s_bottom[j] + shift + {{fine_margin}}
       let step = {{fine_margin}}
+      let nout = 0
       let havehi = 0
     end
   end
@@ -71,6 +76,9 @@ while j lt nsearch
     let x = cur
   end
   if phase ge 3 and phase le 5
+    let ts = {{fine_tstep}}
+  end
+  if phase eq 8
     let ts = {{fine_tstep}}
   end
   if phase eq 5
@@ -103,11 +111,14 @@ while j lt nsearch
       end
     end
 
-    * fine confirmation below the coarse bracket: step down until a run fails
+    * fine steps down until a run fails
     if phase eq 4
       if cap eq 1
         let lofine = x
-        let step = 2*step
+        let nout = nout + 1
+        if nout ge {{fine_even_steps}}
+          let step = 2*step
+        end
         let cur = x - step
       else
         let hifine = x
@@ -118,12 +129,13 @@ while j lt nsearch
       end
     end
 
-    * fine confirmation above the coarse bracket: step up until a run captures
+    * fine steps up until a run captures
     if phase eq 3
       if cap eq 1
         let lofine = x
         let cur = hi - {{fine_margin}}
         let step = {{fine_margin}}
+        let nout = 0
         let phase = 4
         if havehi
           let phase = 5
@@ -131,13 +143,32 @@ while j lt nsearch
       else
         let hifine = x
         let havehi = 1
-        let step = 2*step
+        let nout = nout + 1
+        if nout ge {{fine_even_steps}}
+          let step = 2*step
+        end
         let cur = x + step
       end
       if phase eq 5
         if lofine - hifine lt {{resolution}}
           let finished = 1
         end
+      end
+    end
+
+    * first fine run, in the middle of the coarse bracket: step down from it if it captures, else up
+    if phase eq 8
+      let step = {{fine_probe}}
+      let nout = 0
+      if cap eq 1
+        let lofine = x
+        let cur = x - step
+        let phase = 4
+      else
+        let hifine = x
+        let havehi = 1
+        let cur = x + step
+        let phase = 3
       end
     end
 
@@ -150,10 +181,9 @@ while j lt nsearch
       end
       if lo - hi lt {{coarse_resolution}}
         let coarse = 1
-        let phase = 3
+        let phase = 8
         let havehi = 0
-        let step = {{fine_margin}}
-        let cur = lo + step
+        let cur = (lo + hi)/2
       end
     end
 
