@@ -31,7 +31,7 @@ Design review findings
      - dfxtp_1 at underhood, 1.5 ns slews: "Timestep too small" at 199.5 ps was read as a failed capture and moved the bracket 16 ps. A malformed ``alterparam`` reused the old offset.
      - serious
      - Each run echoes the offset it measured on the D and CLK waveforms and the time it reached. The deck's own loop treats a run that stopped short or whose echo differs as void before it branches, repeats it 0.03 ps away, and ends that search on a second void. The log is split per run, and any logged error, warning or abort voids that run. Void runs are never cached.
-     - ``tests/test_spice.py`` on logs recorded from ngspice with "Timestep too small" and with a skipped ``alterparam``, and ``tests/test_search_deck.py``. The first runs at underhood met two void cases, both fixed at their cause and both recorded from the product's own decks in ``tests/test_void_underhood.py``. A stop on Q met at a run's very last point left a pause pending, and the next run's transient stopped at its first point (three of four search decks of the first underhood sweep); every run now starts with a 1 ps transient that takes such a pause. A run that ended on a whole picosecond while Q was still switching logged "Timestep too small" at its last point after the deck had branched on it, in the unseen-slew check and again in its nudged repeat; runs now end off the whole picosecond, and a search whose run only the log voids is repeated once in a deck of its own. The run at commit e4d9f5d that wrote the committed libraries had no void run at either use (5,523 and 4,622 sweep runs, 2,854 and 2,470 check runs).
+     - ``tests/test_spice.py`` on logs recorded from ngspice with "Timestep too small" and with a skipped ``alterparam``, and ``tests/test_search_deck.py``. The first runs at underhood met two void cases, both fixed at their cause and both recorded from the product's own decks in ``tests/test_void_underhood.py``. A stop on Q met at a run's very last point left a pause pending, and the next run's transient stopped at its first point (three of four search decks of the first underhood sweep); every run now starts with a 1 ps transient that takes such a pause. A run that ended on a whole picosecond while Q was still switching logged "Timestep too small" at its last point after the deck had branched on it, in the unseen-slew check and again in its nudged repeat; runs now end off the whole picosecond, and a search whose run only the log voids is repeated once in a deck of its own. The run at commit 291c871 that wrote the committed libraries, and the CI run at 4988d03, had no void run at either use (5,418 and 4,481 sweep runs, 2,717 and 2,292 check runs).
    * - R5
      - The planted failing-bound bisection moved setup by 0.05 ps and passed a check at 0.5 ps either side.
      - serious
@@ -110,5 +110,5 @@ Design review findings
    * - R16
      - The CI budget was set for a grid half the committed size.
      - serious
-     - Each deck loads the kit's models cut down to the cell's devices (0.3 s instead of 8.3 s), each run places its edges with ``alter`` instead of a ``reset`` (0.15 s a run), predicted passfail brackets are confirmed at 5 ps before the 1 ps finish, the passfail unseen-offset check confirms a bracket under 0.1 ps wide at 1 ps, and the two uses run side by side. No check was thinned and no grid point dropped. The underhood grid, 8 by 5 slews, comes from its own scans by the rule that chose the cabin grid. Not met yet with a margin: ``.ci/run`` with both uses took 57 min 20 s at commit 2e4e7f0 and 50 min 58 s at 88ff011 on the same decks. The passfail searches at the 1 ps step take about 60% of the time points.
-     - The timed ``.ci/run`` in "CI time and sample figures", and ``planned:budget:ci_both_uses`` until the budget is met.
+     - Each deck loads the kit's models cut down to the cell's devices (0.3 s instead of 8.3 s), each run places its edges with ``alter`` instead of a ``reset`` (0.15 s a run), predicted passfail brackets are confirmed at 5 ps before the 1 ps finish, the passfail unseen-offset check confirms a bracket under 0.1 ps wide at 1 ps, and the two uses run side by side. No check was thinned and no grid point dropped. The underhood grid, 8 by 5 slews, comes from its own scans by the rule that chose the cabin grid. ``.ci/run`` with both uses took 57 min 20 s at commit 2e4e7f0 and 50 min 58 s at 88ff011 on the same decks. Then the hold runs' early D edge moved, fast, to three relaxed t_CQ before the measured edges with the run's own step only around it (which corrected their values too, R12), the fine finish of a passfail search began in the middle of the coarse bracket, and the unseen-slew check's searches began from the table; the time points fell from 14.80 to 12.10 million, and ``.ci/run`` took 41 min 37 s at 4988d03.
+     - The timed ``.ci/run`` in "CI time and sample figures".

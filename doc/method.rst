@@ -86,7 +86,7 @@ The priming has to suit the netlist. The extracted dfrtp_4 takes 390 ps from clo
 
 The quiet time is three times the architecture's three t_CQ because t_CQ keeps creeping after the priming pulse's falling edge. The clock's low time sets how far a slow internal node has settled, and the relaxed t_CQ of the Q-rising cases still grows by about 0.03 ps for each doubling of the quiet time at 40 ns. With three t_CQ of quiet time, a priming 2 ns earlier moved the relaxed t_CQ by 0.10 ps at cabin and 0.14 ps at underhood. With six it moved it by 0.055 ps at cabin and 0.068 ps at underhood, until the hold runs' early D edge moved into the quiet time, a pulse before the measured window (below). Then it moved DR-QF's relaxed t_CQ by 0.105 ps at cabin and DF-QR's by 0.112 ps at underhood, over the limit of 0.1 ps (``tests/test_priming.py``), because the early edge came only three t_CQ after the pulse. With nine t_CQ of quiet time the same test moves no relaxed or half-relaxed t_CQ by more than 0.041 ps at cabin and 0.043 ps at underhood. The length of the pulse itself changed nothing beyond three t_CQ. The quiet time runs at the error-controlled step, so the longer one costs a few dozen time points a run.
 
-In a hold run D first moves away from the primed level and then back at the measured offset. The first move is a fast edge (10 ps slew) that starts one pulse width, three relaxed t_CQ, before the measured edges may move, so six relaxed t_CQ pass after the priming pulse before it. Only the measured D edge carries the grid's data slew. The decks up to commit b2fb4ed moved D away with the data slew and let it arrive 500 ps before the clock ramp began, and the cell had not settled by then. On the extracted dfrtp_4 at underhood, DR-QF at 0.01/0.01 ns gave a passfail hold of -60.75 ps with 500 ps there, and -87.12 and -87.17 ps with 1.5 and 2.5 ns in a trial; DF-QR at the same point gave -96.98, -97.66 and -97.81 ps. The current stimulus gives -87.17 and -97.81 ps there. Against the old decks, the hold boundaries at DR-QF and DF-QR and 0.01/0.01, 0.1/0.18 and 1.5/1.5 ns moved by up to 3.07 ps at cabin and 26.41 ps at underhood. Moving the early edge 1.18 ns earlier moved those boundaries by at most 0.031 ps at cabin and 0.240 ps at underhood, and 0.73 ns later at cabin and 1.18 ns later at underhood by at most 0.098 and 0.240 ps (DF-QR at 1.5/1.5 ns at underhood both times). Clock-to-Q runs had the same 500 ps between D's last move and the measured edge, which moved cell_fall at underhood (0.01 ns, 0.5 fF) by 1.3 ps against 1.5 ns; D now moves a pulse width before that edge.
+In a hold run D first moves away from the primed level and then back at the measured offset. The first move is a fast edge (10 ps slew) that starts one pulse width, three relaxed t_CQ, before the measured edges may move, so six relaxed t_CQ pass after the priming pulse before it. Only the measured D edge carries the grid's data slew. The decks up to commit b2fb4ed moved D away with the data slew and let it arrive 500 ps before the clock ramp began, and the cell had not settled by then. On the extracted dfrtp_4 at underhood, DR-QF at 0.01/0.01 ns gave a passfail hold of -60.75 ps with 500 ps there, and -87.12 and -87.17 ps with 1.5 and 2.5 ns in a trial; DF-QR at the same point gave -96.98, -97.66 and -97.81 ps. The current stimulus gives -87.17 and -97.81 ps there. Over the whole grid, against the CI run at 2e4e7f0, the passfail hold values of the run at 291c871 moved by up to 4.98 ps at cabin and 50.30 ps at underhood (both DR-QF at 0.01/0.3 ns, lower now), most at small clock slews, and the setup values by at most 0.09 and 0.18 ps. Moving the early edge 1.18 ns earlier moved those boundaries by at most 0.031 ps at cabin and 0.240 ps at underhood, and 0.73 ns later at cabin and 1.18 ns later at underhood by at most 0.098 and 0.240 ps (DF-QR at 1.5/1.5 ns at underhood both times). Clock-to-Q runs had the same 500 ps between D's last move and the measured edge, which moved cell_fall at underhood (0.01 ns, 0.5 fF) by 1.3 ps against 1.5 ns; D now moves a pulse width before that edge.
 
 A run is void when Q moves by more than 1% of the supply in the last 100 ps before the measured clock ramp begins. With the first slice's 300 ps pulse, DR-QR at 46.5 ps on the extracted netlist was back at the primed rail when the edge came, but had moved by 64% of the supply in those 100 ps. Runs with the sized priming move Q by under 0.06%.
 
