@@ -1,6 +1,6 @@
 * stimulus for offset x: in a setup run D moves once, at t1 with the data slew; in a hold run it moves
-* away from the primed level at t1, fast and in the middle of the quiet time, and back at t2, the measured
-* edge with the data slew
+* away from the primed level at t1, fast and a pulse width before tp, and back at t2, the measured edge
+* with the data slew
 let d2 = d1
 let er = dr
 if kind eq 0
