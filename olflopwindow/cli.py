@@ -39,6 +39,15 @@ def _use(kit, name, uses_file):
     return use
 
 
+def _cells(args):
+    cells, unbuilt = cellmod.chosen(args.cells)
+    if unbuilt:
+        print(f"olflopwindow: not built yet, so not run: {', '.join(unbuilt)}", file=sys.stderr)
+    if not cells:
+        raise NotBuilt(f"no cell of '{args.cells}' is built yet, so nothing was run")
+    return cells
+
+
 def _netlist_kind(args):
     try:
         return netlists.check_kind(args.netlist)
@@ -65,7 +74,7 @@ def cmd_sweep(args):
     use = _use(kit, args.use, args.uses)
     methods = _methods(args.methods)
     kind = _netlist_kind(args)
-    cells = cellmod.select([c.strip() for c in args.cells.split(",")] if args.cells != "all" else "all")
+    cells = _cells(args)
     grids = {cell.name: load_grid(cell.name, use.name) for cell in cells}
     chosen = {cell.name: _netlist(kit, cell, args) for cell in cells}
     runner = _runner(args)
@@ -112,8 +121,9 @@ def cmd_verify(args):
         if check not in ("offsets", "slews", "definition"):
             raise UseError(f"unknown check {check}; the checks are offsets, slews and definition")
     kind = _netlist_kind(args)
+    cells = _cells(args)
     runner = _runner(args)
-    misses = verify_use(kit, use, args.build, runner, args.report, checks, kind, args.signoff_config)
+    misses = verify_use(kit, use, args.build, runner, args.report, checks, kind, args.signoff_config, cells)
     print(f"verify: {runner.runs} runs, {runner.void} void", file=sys.stderr)
     return MISSES_FOUND if misses else 0
 
@@ -136,7 +146,7 @@ def cmd_liberty(args):
     from .write import write_use
     kit = load_kit(args.kit)
     use = _use(kit, args.use, args.uses)
-    for path in write_use(kit, use, args.build, Path(args.output), _netlist_kind(args)):
+    for path in write_use(kit, use, args.build, Path(args.output), _netlist_kind(args), cells=_cells(args)):
         print(f"wrote {path}")
     return 0
 
@@ -172,7 +182,7 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True)
 
     sweep = commands.add_parser("sweep", help="run the simulations of cells at a use")
-    sweep.add_argument("--cells", default="sky130_fd_sc_hd__dfrtp_4")
+    sweep.add_argument("--cells", default=cellmod.SAMPLE, help="cells separated by commas, or all built ones")
     sweep.add_argument("--use", default="cabin")
     sweep.add_argument("--methods", default="slope,pushout,passfail")
     sweep.add_argument("--keep-going", action="store_true",
@@ -182,6 +192,7 @@ def parser():
 
     verify = commands.add_parser("verify", help="accuracy and definition checks on the swept results")
     verify.add_argument("--use", default="cabin")
+    verify.add_argument("--cells", default=cellmod.SAMPLE, help="cells separated by commas, or all built ones")
     verify.add_argument("--report", default=None, help="also write the findings to this file")
     verify.add_argument("--checks", default="offsets,slews,definition")
     netlist_option(verify)
@@ -189,6 +200,7 @@ def parser():
 
     liberty = commands.add_parser("liberty", help="write one library per method")
     liberty.add_argument("--use", default="cabin")
+    liberty.add_argument("--cells", default=cellmod.SAMPLE, help="cells separated by commas, or all built ones")
     liberty.add_argument("-o", "--output", default="build/lib")
     netlist_option(liberty)
     liberty.set_defaults(run=cmd_liberty)

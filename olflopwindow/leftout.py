@@ -83,9 +83,9 @@ def judge(build, use, kind, pending_path, library_dir):
                                                  m["table"]) == key)
         method, cell = miss["method"], cellmod.get_cell(miss["cell"])
         path = Path(library_dir) / f"olflopwindow_{method}_{use}{netlists.suffix(kind)}.lib"
-        if path not in libraries:
-            libraries[path] = library_tables(path, cell)[0]
-        if (timing_type, table) in libraries[path]:
+        if (path, cell.name) not in libraries:
+            libraries[(path, cell.name)] = library_tables(path, cell)[0]
+        if (timing_type, table) in libraries[(path, cell.name)]:
             problems.append(f"{key}: {path.name} still holds the table")
         if key not in rows:
             problems.append(f"{key}: not in the pending list ({'; '.join(f'{i} {m:.3f}' for i, m in items)})")

@@ -160,8 +160,13 @@ class Sweeper:
                 measured[point] = None if run is None or run.void else run.values
         return measured
 
-    # clock to Q
-    def delays(self, slews, loads, label="delay"):
+    # clock to Q, on one output with the load on it and the others unloaded
+    def delays(self, slews, loads, label="delay", output=None):
+        output = output or self.cell.outputs[0]
+        out = cellmod.node(self.cell, output)
+        inverted = output in self.cell.inverted
+        if output != self.cell.outputs[0]:
+            label = f"{label}_{out}"
         pairs = [(s, c) for s in slews for c in loads]
         chunks = _chunks(pairs, DELAYS_PER_DECK)
         weights = [sum(1.0 + s for s, _c in chunk) for chunk in chunks]
@@ -178,7 +183,7 @@ class Sweeper:
             for k, (s, c) in enumerate(chunk):
                 setup += [f"let s_cr[{k}] = {s * 1000 * RAMP:.9g}", f"let s_cl[{k}] = {c * 1000:.9g}"]
             text = render("delay.sp", {
-                "title": f"{self.cell.name} {self.use.name} clock to Q {number}",
+                "title": f"{self.cell.name} {self.use.name} clock to {output} {number}",
                 "models": self.models.include,
                 "netlist": self.netlist.include,
                 "temperature": f"{self.use.temperature:g}", "vdd": f"{self.use.vdd:.6g}",
@@ -190,7 +195,10 @@ class Sweeper:
                 "tb": f"{math.floor(start) + 11000}",
                 "tp": f"{start:.6g}", "quiet_window": f"{QUIET_WINDOW_PS:g}", "quiet_move": f"{QUIET_MOVE:g}",
                 "window": f"{DELAY_WINDOW_PS:g}", "setup": "\n".join(setup), "tstep": DELAY_TSTEP,
-                "d_quiet": f"{self.priming.width:g}"})
+                "d_quiet": f"{self.priming.width:g}", "out": out,
+                "a_dir": "fall" if inverted else "rise", "b_dir": "rise" if inverted else "fall",
+                "rise_edge": 3 if inverted else 2, "rise_from": "tbs" if inverted else "tas",
+                "fall_edge": 2 if inverted else 3, "fall_from": "tas" if inverted else "tbs"})
             decks.append((f"{self.tag}_{label}{number}", text))
         tables = {name: {} for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
         for (name, _), chunk, (result, _cached) in zip(decks, chunks, self.runner.run_many(decks, weights)):
@@ -337,10 +345,11 @@ def characterise(kit, use, cell, grid, methods, build, runner, netlist):
     points = [Point(case, cs, ds) for case in CASE_ORDER for cs in grid.clock for ds in grid.data]
 
     def clock_to_q():
-        return sweeper.delays(grid.slew, grid.load), sweeper.capacitance()
+        more = {output: sweeper.delays(grid.slew, grid.load, output=output) for output in cell.outputs[1:]}
+        return sweeper.delays(grid.slew, grid.load), more, sweeper.capacitance()
 
-    (searched, slopes, pushed), (delay, caps) = together(lambda: constraint_steps(sweeper, points, methods),
-                                                         clock_to_q)
+    (searched, slopes, pushed), (delay, more, caps) = together(lambda: constraint_steps(sweeper, points, methods),
+                                                               clock_to_q)
     records = [point_record(point, searched[point], slopes, pushed, methods) for point in points]
     stored = {"cell": cell.name, "use": asdict(use) | {"extrapolated": use.extrapolated},
               "netlist": netlist.identity(), "priming": asdict(sweeper.priming), "probe_tcq": probe,
@@ -348,7 +357,7 @@ def characterise(kit, use, cell, grid, methods, build, runner, netlist):
               "grid": {"clock_slew": list(grid.clock), "data_slew": list(grid.data),
                        "slew": list(grid.slew), "load": list(grid.load)},
               "runs_per_point": run_counts(sweeper, points),
-              "points": records, "delay": delay, "capacitance": caps}
+              "points": records, "delay": delay, "output_delays": more, "capacitance": caps}
     path = results_path(build, use.name, cell.name, netlist.kind)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(stored, indent=1))

@@ -92,7 +92,8 @@ def straddles(early, late, criterion=-1.0):
 
 
 def library_tables(path, cell):
-    """(timing_type, table) -> model.Table for the constrained pin of one cell."""
+    """(timing_type, table) -> model.Table for the constrained pin of one cell, and (output pin, table) ->
+    model.Table for its clock-to-output tables."""
     if not Path(path).is_file():
         raise VerifyError(f"library {path} is missing")
     try:
@@ -113,8 +114,10 @@ def library_tables(path, cell):
             for table in ("rise_constraint", "fall_constraint", "cell_rise", "cell_fall", "rise_transition",
                           "fall_transition"):
                 if timing.get_groups(table):
-                    target = delays if table.startswith(("cell", "rise_t", "fall_t")) else tables
-                    target[(timing_type, table) if target is tables else table] = table_from_group(timing, table)
+                    if table.startswith(("cell", "rise_t", "fall_t")):
+                        delays[(name, table)] = table_from_group(timing, table)
+                    else:
+                        tables[(timing_type, table)] = table_from_group(timing, table)
     return tables, delays
 
 
@@ -132,15 +135,16 @@ def full_library_dir(build):
 
 
 def verify_use(kit, use, build, runner, report_path=None, checks=("offsets", "slews", "definition"),
-               kind=netlists.DEFAULT, config=netlists.SIGNOFF_CONFIG):
+               kind=netlists.DEFAULT, config=netlists.SIGNOFF_CONFIG, cells=None):
     from .write import results_digest, write_use
     findings = []
     # the full tables as swept, written through the same Liberty writer; the library that liberty
     # writes afterwards leaves out those that miss here
     output = full_library_dir(build)
-    write_use(kit, use, build, output, kind, leave_out=False)
+    cells = cells or [cellmod.get_cell(cellmod.SAMPLE)]
+    write_use(kit, use, build, output, kind, leave_out=False, cells=cells)
     judged = {}
-    for cell in [c for c in cellmod.CELLS.values() if c.built]:
+    for cell in cells:
         judged[cell.name] = results_digest(build, use.name, cell.name, kind)
         results = load_results(build, use.name, cell.name, kind)
         netlist = netlists.prepare(kit, cell.name, build, kind, config)
@@ -187,9 +191,14 @@ def presence(cell, libraries):
             if key not in tables:
                 findings.append(Finding("present", method, cell.name, f"{cell.short} {key[0]} {key[1]}", 0, 1,
                                         False, key[1], key[0], "the library has no such table, tables"))
-        if len(delays) != 4:
-            findings.append(Finding("present", method, cell.name, f"{cell.short} clock to Q", len(delays), 4,
-                                    False, "", "", "delay and slew tables present"))
+        for output in cell.outputs:
+            found = sum(1 for pin, _name in delays if pin == output)
+            if found != 4:
+                findings.append(Finding("present", method, cell.name, f"{cell.short} clock to {output}", found, 4,
+                                        False, "", "", "delay and slew tables present"))
+        for pin in sorted({pin for pin, _name in delays} - set(cell.outputs)):
+            findings.append(Finding("present", method, cell.name, f"{cell.short} clock to {pin}", 0, 0, False, "", "",
+                                    "tables of a pin that is no output of the cell, tables"))
     return findings
 
 
@@ -382,8 +391,12 @@ def unseen_slews(sweeper, cell, results, libraries):
               for case in CASE_ORDER for c in clocks for d in datas]
     slews, loads = off_grid(grid["slew"]), off_grid(grid["load"])
 
+    def fresh_delays():
+        return {output: sweeper.delays(slews, loads, label="offgrid_delay", output=output)
+                for output in cell.outputs}
+
     (found, state, pushed), fresh = together(lambda: constraint_steps(sweeper, points, list(libraries), "offgrid_"),
-                                             lambda: sweeper.delays(slews, loads, label="offgrid_delay"))
+                                             fresh_delays)
     for method, (tables, _delays) in libraries.items():
         for point in points:
             key = _table_key(point.case)
@@ -407,14 +420,16 @@ def unseen_slews(sweeper, cell, results, libraries):
                                     f"table {predicted:.2f} ps, ngspice {measured:.2f} ps, error ps",
                                     {"error": True}))
     for method, (_tables, delays) in libraries.items():
-        for name, table in delays.items():
+        for (pin, name), table in delays.items():
+            # the first output keeps the items' old names
+            label = name if pin == cell.outputs[0] else f"{pin} {name}"
             for a, slew in enumerate(slews):
                 for b, load in enumerate(loads):
-                    measured = fresh[name][a][b] * 1000
+                    measured = fresh[pin][name][a][b] * 1000
                     predicted = interpolate(table.index_1, table.index_2, table.values * 1000, slew, load)
                     ok, error = within_slew_limit(measured, predicted)
                     findings.append(Finding("slews", method, cell.name,
-                                            f"{cell.short} {name} at {slew:g} ns, {load:g} pF", error,
+                                            f"{cell.short} {label} at {slew:g} ns, {load:g} pF", error,
                                             slew_limit(measured), ok,
                                             name, "rising_edge",
                                             f"table {predicted:.2f} ps, ngspice {measured:.2f} ps, error ps",

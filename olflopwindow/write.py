@@ -68,11 +68,17 @@ def constraint_tables(results, method):
     return tables, missing
 
 
-def delay_tables(results):
+def delay_tables(results, output=None):
+    """The clock-to-output tables of the first output, or of another one that the results hold."""
     slews = results["grid"]["slew"]
     loads = results["grid"]["load"]
-    return {name: Table(list(slews), list(loads), np.array(results["delay"][name]))
-            for name in DELAY_TABLES}
+    if output is None:
+        measured = results["delay"]
+    else:
+        measured = (results.get("output_delays") or {}).get(output)
+        if measured is None:
+            raise WriteError(f"the results of {results['cell']} hold no clock-to-{output} tables; run the sweep again")
+    return {name: Table(list(slews), list(loads), np.array(measured[name])) for name in DELAY_TABLES}
 
 
 def cell_model(results, cell, method, excluded=()):
@@ -88,6 +94,8 @@ def cell_model(results, cell, method, excluded=()):
             continue
         arcs.append(ConstraintArc(cell.constrained[0], cell.clock, timing_type, rise, fall))
     delays = [DelayArc(cell.outputs[0], cell.clock, "rising_edge", "non_unate", delay_tables(results))]
+    delays += [DelayArc(output, cell.clock, "rising_edge", "non_unate", delay_tables(results, output))
+               for output in cell.outputs[1:]]
     model = CellModel(cell.name, arcs, delays, results["capacitance"])
     return model, missing
 
@@ -112,14 +120,14 @@ def results_digest(build, use, cell, kind):
     return hashlib.sha256(results_path(build, use, cell, kind).read_bytes()).hexdigest()
 
 
-def write_use(kit, use, build, output, kind=netlists.DEFAULT, leave_out=True):
+def write_use(kit, use, build, output, kind=netlists.DEFAULT, leave_out=True, cells=None):
     """Every method swept at this use on one netlist, one library each; returns the written paths.
 
     With leave_out, tables that missed in the verify summary are left out and named in the comment; verify
     itself writes the full tables (leave_out False) and judges those."""
     report = verify_report(build, use.name, kind) if leave_out else None
     written = []
-    cells = [c for c in cellmod.CELLS.values() if c.built]
+    cells = cells or [cellmod.get_cell(cellmod.SAMPLE)]
     results = {c.name: load_results(build, use.name, c.name, kind) for c in cells}
     if report is not None:
         judged = report.get("results")

@@ -47,9 +47,11 @@ def assert_nothing_ran(simulator):
 @pytest.mark.parametrize("words", [
     ["paths", "--use", "cabin"],
     ["report", "--use", "cabin"],
-    ["sweep", "--cells", "all"],
     ["--uses", str(CASES / "uses_good.toml"), "sweep", "--use", "desert"],
-    ["sweep", "--cells", "sky130_fd_sc_hd__dfxtp_1"],
+    ["sweep", "--cells", "sky130_fd_sc_hd__sdfxtp_2"],
+    ["sweep", "--cells", "sky130_fd_sc_hd__dfrtp_4,sky130_fd_sc_hd__dlxtp_1"],
+    ["verify", "--cells", "sky130_fd_sc_hd__edfxtp_1"],
+    ["liberty", "--cells", "sky130_fd_sc_hd__dlxtp_1"],
     ["--uses", str(CASES / "uses_good.toml"), "liberty", "--use", "arctic"],
 ])
 def test_not_built_yet(tmp_path, capsys, words, assert_nothing_ran):
@@ -103,3 +105,49 @@ def test_sweep_without_signoff_stops(tmp_path, capsys, monkeypatch, assert_nothi
     assert "signoff is not on PATH" in error
     assert not (build / "netlists").exists()
     assert_nothing_ran(build)
+
+
+# --cells all runs the built cells, names the others, and fails only when it ran nothing
+def _only(monkeypatch, built):
+    from dataclasses import replace
+    cells = {name: replace(cell, built=name in built) for name, cell in cellmod.CELLS.items()}
+    monkeypatch.setattr(cellmod, "CELLS", cells)
+
+
+def test_cells_all_runs_the_built_ones_and_names_the_rest(tmp_path, capsys, monkeypatch):
+    from olflopwindow import cli, sweep, tables
+    _only(monkeypatch, {cellmod.SAMPLE, "sky130_fd_sc_hd__dfxtp_1"})
+    ran = []
+    monkeypatch.setattr(tables, "load_grid", lambda cell, use: object())
+    monkeypatch.setattr(cli, "_netlist", lambda kit, cell, args: type("N", (), {"describe": lambda self: "n"})())
+
+    def characterise(kit, use, cell, grid, methods, build, runner, netlist):
+        ran.append(cell.name)
+        raise sweep.SweepError(f"stopped after {cell.name} was reached")
+
+    monkeypatch.setattr(sweep, "characterise", characterise)
+    code, error, _build = run(tmp_path, capsys, "sweep", "--cells", "all")
+    # the first built cell in the order of CELLS is reached, and its stop is the command's error
+    assert ran == ["sky130_fd_sc_hd__dfxtp_1"]
+    assert code == 1 and "stopped after" in error
+    line = next(line for line in error.splitlines() if "not built yet" in line)
+    for name, cell in cellmod.CELLS.items():
+        assert (name in line) != cell.built
+
+
+def test_cells_all_with_nothing_built_fails(tmp_path, capsys, monkeypatch, assert_nothing_ran):
+    _only(monkeypatch, set())
+    code, error, build = run(tmp_path, capsys, "sweep", "--cells", "all")
+    assert code != 0
+    assert "nothing was run" in error
+    assert_nothing_ran(build)
+
+
+def test_chosen_cells():
+    cells, unbuilt = cellmod.chosen("all")
+    assert [c.name for c in cells] == [c.name for c in cellmod.CELLS.values() if c.built]
+    assert set(unbuilt) == {c.name for c in cellmod.CELLS.values() if not c.built}
+    cells, unbuilt = cellmod.chosen(f" {cellmod.SAMPLE} , ")
+    assert [c.name for c in cells] == [cellmod.SAMPLE] and unbuilt == []
+    with pytest.raises(cellmod.CellError, match="sky130_fd_sc_hd__nocell_1"):
+        cellmod.chosen("sky130_fd_sc_hd__nocell_1")

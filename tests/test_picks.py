@@ -68,13 +68,14 @@ def test_worst_of_an_absent_check_is_none():
 
 
 # tables a library must hold
-def _tables(drop=None):
+def _tables(drop=None, outputs=("Q",)):
     from olflopwindow.model import Table
     table = Table([0.01, 0.1], [0.01, 0.1], [[1.0, 2.0], [3.0, 4.0]])
     keys = [("setup_rising", "rise_constraint"), ("setup_rising", "fall_constraint"),
             ("hold_rising", "rise_constraint"), ("hold_rising", "fall_constraint")]
     constraints = {key: table for key in keys if key != drop}
-    delays = {name: table for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    delays = {(pin, name): table for pin in outputs
+              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition") if (pin, name) != drop}
     return constraints, delays
 
 
@@ -93,6 +94,26 @@ def test_presence_misses_a_dropped_table():
     assert len(found) == 1
     assert not found[0].passed
     assert found[0].method == "slope" and found[0].timing_type == "hold_rising"
+
+
+def test_presence_wants_the_tables_of_every_output():
+    from olflopwindow.cells import get_cell
+    from olflopwindow.verify import presence
+    cell = get_cell("sky130_fd_sc_hd__dfsbp_2")
+    assert presence(cell, {"passfail": _tables(outputs=("Q", "Q_N"))}) == []
+    # Q's tables alone, as a library written for a one-output cell would hold them
+    found = presence(cell, {"passfail": _tables()})
+    assert [f.item for f in found] == ["dfsbp_2 clock to Q_N"] and found[0].measured == 0
+    found = presence(cell, {"passfail": _tables(("Q_N", "cell_rise"), outputs=("Q", "Q_N"))})
+    assert [f.item for f in found] == ["dfsbp_2 clock to Q_N"] and found[0].measured == 3
+
+
+def test_presence_misses_tables_on_a_pin_that_is_no_output():
+    from olflopwindow.cells import get_cell
+    from olflopwindow.verify import presence
+    cell = get_cell("sky130_fd_sc_hd__dfrtp_4")
+    found = presence(cell, {"passfail": _tables(outputs=("Q", "Q_N"))})
+    assert [f.item for f in found] == ["dfrtp_4 clock to Q_N"] and not found[0].passed
 
 
 # unreadable inputs of the checks

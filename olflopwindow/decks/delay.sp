@@ -4,8 +4,9 @@
 .temp {{temperature}}
 .option klu
 
-* clock ramp cr in ps, Q load cl in fF; edge A stores 1 and edge B stores 0. D falls {{d_quiet}} ps
-* (3 relaxed t_CQ) before edge B's ramp; 500 ps there moved cell_fall at underhood by 1.3 ps.
+* clock ramp cr in ps, load cl in fF on the measured output {{out}}, the others unloaded; edge A stores 1
+* and edge B stores 0, so {{out}} {{a_dir}}s at A and {{b_dir}}s at B. D falls {{d_quiet}} ps (3 relaxed t_CQ)
+* before edge B's ramp; 500 ps there moved cell_fall at underhood by 1.3 ps.
 .param vdd={{vdd}} cr=16.6667 cl=1 ta={{ta}} tb={{tb}} tf={{tf}}
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
@@ -15,7 +16,7 @@ vclk clk 0 pwl(0 0 {{prime_rise}}p 0 {{prime_high}}p {vdd} {{prime_fall}}p {vdd}
 vd d 0 pwl(0 0 {{d_rise}}p 0 {{d_high}}p {vdd} {tf*1p+200p} {vdd} {tf*1p+200p+{{prime_ramp}}p} 0)
 {{side_sources}}
 xdut {{instance}}
-cload q 0 {cl*1f}
+cload {{out}} 0 {cl*1f}
 
 .control
 set noaskquit
@@ -53,23 +54,23 @@ while j lt nlist
     let tbs = (tb - cr/2)*1e-12
     let taq = tas - {{quiet_window}}*1e-12
     let tbq = tbs - {{quiet_window}}*1e-12
-    meas tran qalow min v(q) from=$&taq to=$&tas
-    meas tran qahigh max v(q) from=$&taq to=$&tas
-    meas tran qblow min v(q) from=$&tbq to=$&tbs
-    meas tran qbhigh max v(q) from=$&tbq to=$&tbs
+    meas tran qalow min v({{out}}) from=$&taq to=$&tas
+    meas tran qahigh max v({{out}}) from=$&taq to=$&tas
+    meas tran qblow min v({{out}}) from=$&tbq to=$&tbs
+    meas tran qbhigh max v({{out}}) from=$&tbq to=$&tbs
     let qmove = (qahigh - qalow)/vdd
     if (qbhigh - qblow)/vdd gt qmove
       let qmove = (qbhigh - qblow)/vdd
     end
     * differences straight from meas, which keeps about seven digits of an absolute time
-    meas tran dra trig v(clk) val=$&v50 rise=2 targ v(q) val=$&v50 td=$&tas rise=1
-    meas tran sra trig v(q) val=$&v20 td=$&tas rise=1 targ v(q) val=$&v80 td=$&tas rise=1
-    meas tran dfb trig v(clk) val=$&v50 rise=3 targ v(q) val=$&v50 td=$&tbs fall=1
-    meas tran sfb trig v(q) val=$&v80 td=$&tbs fall=1 targ v(q) val=$&v20 td=$&tbs fall=1
-    let cell_rise = dra*1e12
-    let rise_transition = sra*1e12
-    let cell_fall = dfb*1e12
-    let fall_transition = sfb*1e12
+    meas tran dqr trig v(clk) val=$&v50 rise={{rise_edge}} targ v({{out}}) val=$&v50 td=$&{{rise_from}} rise=1
+    meas tran sqr trig v({{out}}) val=$&v20 td=$&{{rise_from}} rise=1 targ v({{out}}) val=$&v80 td=$&{{rise_from}} rise=1
+    meas tran dqf trig v(clk) val=$&v50 rise={{fall_edge}} targ v({{out}}) val=$&v50 td=$&{{fall_from}} fall=1
+    meas tran sqf trig v({{out}}) val=$&v80 td=$&{{fall_from}} fall=1 targ v({{out}}) val=$&v20 td=$&{{fall_from}} fall=1
+    let cell_rise = dqr*1e12
+    let rise_transition = sqr*1e12
+    let cell_fall = dqf*1e12
+    let fall_transition = sqf*1e12
     if qmove lt {{quiet_move}}
       let valid = 1
     end

@@ -180,12 +180,20 @@ def step(sweeper, searched, label="slope", samples=SAMPLES_PS, stencil_step=STEP
         for point, entry in state.items():
             if entry["stage"] == "wait":
                 _predict(point, entry, state, positions)
-        wanted = {}
+        wanted, moved = {}, False
         for point, entry in state.items():
             offsets = _wanted(entry, samples, stencil_step)
             if offsets:
                 wanted[point] = offsets
+            elif entry["stage"] in ("ladder", "predicted"):
+                # every sample it asks for lies within the thinning spacing of a run it already has
+                before = entry["stage"]
+                _advance(point, entry, [], stencil_step)
+                moved = moved or entry["stage"] != before
         if not wanted:
+            if moved:
+                _stop_failed_cases(state)
+                continue
             break
         number += 1
         runs = [type(p)(p.case, p.clock_slew, p.data_slew, x) for p, offsets in wanted.items() for x in offsets]
@@ -199,8 +207,13 @@ def step(sweeper, searched, label="slope", samples=SAMPLES_PS, stencil_step=STEP
                     entry["samples"][values["x"]] = values["tcq"]
             _advance(point, entry, results, stencil_step)
         _stop_failed_cases(state)
-    # an estimate still moving after the last round stands, and the unseen-offset check judges it
+    # an estimate still moving after the last round stands, and the unseen-offset check judges it; a
+    # point that never reached an estimate gets an error, never a value
     for point, entry in state.items():
+        if entry["error"] is None and entry["estimate"] is None:
+            entry["error"] = (f"{point.case} at clock {point.clock_slew:g} ns, data {point.data_slew:g} ns: the "
+                              f"slope step ended in its {entry['stage']} stage with no estimate")
+            entry["stage"] = "done"
         if entry["error"] is None:
             curve = fit(*zip(*thin(sorted(entry["samples"].items()))))
             entry["tcq"] = float(curve(entry["estimate"]))

@@ -61,9 +61,9 @@ Install and pass the tests:
 
 | command | does |
 |---|---|
-| `olflopwindow sweep --cells CELLS --use USE --methods slope,pushout,passfail` | runs the simulations, stores results in `build/results/USE/NETLIST/` and prints the runs per transition and grid point of each method |
-| `olflopwindow liberty --use USE -o build/lib` | writes `olflopwindow_<method>_<use>.lib` for every swept method |
-| `olflopwindow verify --use USE` | writes the full tables to `build/verify/lib/` and runs the unseen-offset, unseen-slew and definition checks on them; exit 4 when tables missed |
+| `olflopwindow sweep --cells CELLS --use USE --methods slope,pushout,passfail` | runs the simulations, stores results in `build/results/USE/NETLIST/` and prints the runs per transition and grid point of each method; CELLS is a list separated by commas, or `all` for every built cell (dfxtp_1, dfrtp_4 and dfsbp_2), which names the cells not built yet and fails only when it runs none; the default is the sample, dfrtp_4 |
+| `olflopwindow liberty --use USE --cells CELLS -o build/lib` | writes `olflopwindow_<method>_<use>.lib` for every swept method, with the cells given (default dfrtp_4) |
+| `olflopwindow verify --use USE --cells CELLS` | writes the full tables of the cells given (default dfrtp_4) to `build/verify/lib/` and runs the unseen-offset, unseen-slew and definition checks on them; exit 4 when tables missed |
 | `olflopwindow leftout --use USE` | fails unless every table that missed is gone from its library and listed in `signoff/pending` with its error |
 | `olflopwindow scan --axis clock_slew --values ...` | passfail and slope along one slew axis, which is how the grids were chosen |
 | `olflopwindow paths`, `olflopwindow report` | not built yet, exit with a message |
