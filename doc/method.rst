@@ -54,6 +54,39 @@ By default we simulate the kit's layout of each cell, extracted with capacitance
 
 The extraction stops the command with a message when ``signoff`` is not on PATH, when it exits with an error or writes no file, and when the extracted subcircuit's ports differ from the schematic's in name or order. A file left by an earlier extraction is deleted first, so it is never read in place of a failed one, and nothing falls back to the plain netlist. The netlist file is included by every deck, so its contents go into every deck hash. Results are stored under ``build/results/USE/NETLIST/`` with the netlist's name and SHA-256, ``liberty`` and ``verify`` refuse results whose stored netlist is not the one asked for, and ``verify`` also refuses them when the extraction it runs gives another file. Each library names its netlist in its comment, and each cell names the file's SHA-256.
 
+Cells
+-----
+
+Three cells are built. Each one's pins other than CLK and D are held at the level given below, and the setup and hold tables are measured on Q.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Held
+     - Outputs
+     - Grid at cabin, clock by data slews
+     - Grid at underhood
+   * - dfxtp_1
+     - nothing
+     - Q
+     - 9 by 6, dfrtp_4's
+     - 8 by 5, dfrtp_4's
+   * - dfrtp_4
+     - RESET_B at 1
+     - Q
+     - 9 by 6, from its own scans
+     - 8 by 5, from its own scans
+   * - dfsbp_2
+     - SET_B at 1
+     - Q and Q_N
+     - 9 by 8: dfrtp_4's clock axis and a data axis of its own
+     - 9 by 6, both axes its own
+
+A cell keeps dfrtp_4's axis only where scans of the cell itself show that the axis holds the bound between its points; ``olflopwindow/grids.toml`` gives the rule and the worst points, ``reports/scans/`` holds the scans, and ``tests/test_gridrule.py`` checks the committed axes against them. The clock-to-Q axes are the kit's index points for each cell.
+
+dfsbp_2's Q_N gets clock-to-Q_N tables of its own, from decks that load Q_N and leave Q unloaded; Q's tables load Q and leave Q_N unloaded. Q_N rises at the edge that stores 0, where Q falls, and falls at the edge that stores 1. It is driven from the slave latch's own node, so it switches before Q: at cabin, with a 0.1 ns clock slew and 5 fF on Q_N, Q_N rose 395.9 ps after the clock edge and Q fell 446.5 ps after it, in the second simulation of ``tests/test_qn.py``, whose Q_N delay lies within 0.06 ps of the delay deck's at that point. Both outputs use the load axis of the kit's Q_N tables, which reaches 0.3195 pF where its Q tables reach 0.3113 pF.
+
 Stimulus
 --------
 

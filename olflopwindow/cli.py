@@ -128,6 +128,32 @@ def cmd_verify(args):
     return MISSES_FOUND if misses else 0
 
 
+def cmd_verify_summary(args):
+    from .sweep import load_results
+    from .verify_summary import SummaryError, write
+    from .write import _commit
+    kit = load_kit(args.kit)
+    use = _use(kit, args.use, args.uses)
+    kind = _netlist_kind(args)
+    versions = {load_results(args.build, use.name, cell.name, kind)["ngspice"] for cell in _cells(args)}
+    if len(versions) != 1:
+        raise SummaryError(f"the results were made by ngspice versions {', '.join(sorted(versions))}")
+    path = write(args.build, use.name, kind, args.output, args.ran, _commit(), versions.pop())
+    print(f"wrote {path}")
+    return 0
+
+
+def cmd_release_inputs(args):
+    from .release import check_inputs
+    problems = check_inputs(args.config)
+    for problem in problems:
+        print(f"release-inputs: {problem}", file=sys.stderr)
+    if problems:
+        return 1
+    print(f"release-inputs: every library of {args.config} is there and holds its cells")
+    return 0
+
+
 def cmd_leftout(args):
     from .leftout import judge
     kit = load_kit(args.kit)
@@ -205,6 +231,18 @@ def parser():
     netlist_option(liberty)
     liberty.set_defaults(run=cmd_liberty)
 
+    summary = commands.add_parser("verify-summary", help="the short summary of the last verify run at a use")
+    summary.add_argument("--use", default="cabin")
+    summary.add_argument("--cells", default=cellmod.SAMPLE, help="the cells that verify judged")
+    summary.add_argument("--ran", required=True, help="the verify command that ran, as the summary names it")
+    summary.add_argument("-o", "--output", required=True)
+    netlist_option(summary)
+    summary.set_defaults(run=cmd_verify_summary)
+
+    release = commands.add_parser("release-inputs", help="the libraries that a release configuration names")
+    release.add_argument("config")
+    release.set_defaults(run=cmd_release_inputs)
+
     leftout = commands.add_parser("leftout", help="tables that missed are left out of the library and listed")
     leftout.add_argument("--use", default="cabin")
     leftout.add_argument("--pending", default="signoff/pending")
@@ -249,8 +287,11 @@ def main(argv=None):
         from .methods.pushout import PushoutError
         from .write import WriteError
         from .models import ModelsError
+        from .verify_summary import SummaryError
+        from .release import ReleaseError
         if isinstance(error, (SpiceError, SweepError, GridError, netlists.NetlistError, VerifyError,
-                              LeftOutError, SearchError, PushoutError, WriteError, ModelsError)):
+                              LeftOutError, SearchError, PushoutError, WriteError, ModelsError, SummaryError,
+                              ReleaseError)):
             print(f"olflopwindow: {error}", file=sys.stderr)
             return 1
         raise

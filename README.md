@@ -2,7 +2,7 @@
 
 olflopwindow measures the setup and hold times of sky130_fd_sc_hd flip-flops in ngspice by more than one definition, and writes each definition's result as a Liberty library that OpenSTA and Yosys read. The question behind it is which definition the shipped tables assume, and how much margin each definition costs at a hot, low-supply corner. Every number in the libraries comes from our own ngspice runs on the kit's cells, by default on their layouts extracted with capacitance. The shipped Liberty is read only for its header, its cell groups and function strings, and as a reference.
 
-This release characterises sky130_fd_sc_hd__dfrtp_4 (D pin, RESET_B held at 1) by three methods at two uses:
+This release characterises three cells on their D pin by three methods at two uses: sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4 (RESET_B held at 1) and sky130_fd_sc_hd__dfsbp_2 (SET_B held at 1, with clock-to-Q and clock-to-Q_N tables). CI rebuilds the sample, dfrtp_4, from scratch and compares it with the committed `lib/`; the main job characterises every built cell into `lib/full/`, and CI signs those libraries off as they are committed. The uses are:
 
 | use | models | temperature | supply |
 |---|---|---|---|
@@ -45,13 +45,21 @@ The extracted netlists are the default because only they come close enough to th
 The kit is found through `$PDK_ROOT` (sky130A with sky130_fd_sc_hd and the combined device models).
 The specification names spicelib, liberty-parser, numpy, scipy, pandas, matplotlib and pytest, and all of them are used as named.
 
-A library counts as signed off only when the last line of `signoff run signoff/olflopwindow.toml` reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+A library counts as signed off only when the last line of `signoff run signoff/olflopwindow.toml` (the sample) or `signoff run signoff/release.toml` (the libraries under `lib/full`) reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 ## Set-up on a fresh machine
 
-Install and run the main job on its built-in defaults (dfrtp_4 at cabin by the three methods, then the checks and the libraries):
+Install and run the sample on the built-in defaults (dfrtp_4 at cabin by the three methods, then the checks and the libraries):
 
     python3 -m venv .venv && .venv/bin/pip install . && .venv/bin/olflopwindow sweep && .venv/bin/olflopwindow verify; .venv/bin/olflopwindow liberty
+
+The main job runs every built cell at a use, then the checks, the libraries under `lib/full`, the list of left-out tables and the checks' short summary (repeat with `--use underhood`):
+
+    olflopwindow sweep --cells all --use cabin
+    olflopwindow verify --cells all --use cabin --report build/verify/cabin.txt
+    olflopwindow liberty --cells all --use cabin -o lib/full
+    olflopwindow leftout --use cabin --lib lib/full
+    olflopwindow verify-summary --cells all --use cabin --ran "olflopwindow verify --cells all --use cabin" -o reports/verify_cabin.txt
 
 Install and pass the tests:
 
@@ -65,6 +73,8 @@ Install and pass the tests:
 | `olflopwindow liberty --use USE --cells CELLS -o build/lib` | writes `olflopwindow_<method>_<use>.lib` for every swept method, with the cells given (default dfrtp_4) |
 | `olflopwindow verify --use USE --cells CELLS` | writes the full tables of the cells given (default dfrtp_4) to `build/verify/lib/` and runs the unseen-offset, unseen-slew and definition checks on them; exit 4 when tables missed |
 | `olflopwindow leftout --use USE` | fails unless every table that missed is gone from its library and listed in `signoff/pending` with its error |
+| `olflopwindow verify-summary --use USE --cells CELLS --ran COMMAND -o FILE` | writes the short summary of the last `verify` at the use: the command, commit, ngspice version and date, and the worst unseen-offset and unseen-slew error per cell, method and table |
+| `olflopwindow release-inputs signoff/release.toml` | fails unless each corner's library is there, is ours for that corner, and holds exactly the cells that the configuration names |
 | `olflopwindow scan --axis clock_slew --values ...` | passfail and slope along one slew axis, which is how the grids were chosen |
 | `olflopwindow paths`, `olflopwindow report` | not built yet, exit with a message |
 
