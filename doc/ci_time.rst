@@ -47,6 +47,32 @@ The two uses run side by side, each as its sweep followed by its checks, and the
      - 40:05
      - 41:37
 
+Main job
+--------
+
+The main job characterises every built cell, dfxtp_1, dfrtp_4 and dfsbp_2, at both uses and checks them (``olflopwindow --workers 3 sweep --cells all --use USE``, then ``olflopwindow --workers 3 verify --cells all --use USE``, the two uses side by side). It ran at commit c94f8c9 on six of the eight cores of the development machine (``taskset -c 2-7``), while a CI run used the other two, so it is not a measurement on eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Use
+     - Sweep
+     - Checks
+     - Runs in the sweep, void
+     - Runs in the checks, void
+   * - cabin
+     - 42 min 3 s (2523 s)
+     - 23 min 37 s (1417 s)
+     - 18,695, none
+     - 8,814, none
+   * - underhood
+     - 46 min 41 s (2801 s)
+     - 25 min 11 s (1511 s)
+     - 15,373, none
+     - 7,582, none
+
+The two uses together took 71 min 57 s from start to end. Runs per value, from the decks' run lines: dfxtp_1 25.2 at cabin and 28.4 at underhood, dfrtp_4 24.8 and 27.7, dfsbp_2 26.7 and 28.7. The libraries it wrote are committed under ``lib/full/``, its checks' short summaries under ``reports/``, and ``signoff run signoff/release.toml`` on them ended SIGNOFF PASS, with a kit median of delays and slews at cabin of 4.21% for each method.
+
 Cost
 ----
 

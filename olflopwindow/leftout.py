@@ -28,12 +28,15 @@ def read_summary(build, use, kind):
         summary = json.loads(path.read_text())
         misses = summary["misses"]
         checks = summary["checks"]
+        judged = sorted(summary["results"])
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise LeftOutError(f"{path} is not a verify summary: {error}") from error
     if summary.get("use") != use or summary.get("netlist") != kind:
         raise LeftOutError(f"{path} holds the checks of {summary.get('use')} on {summary.get('netlist')}, "
                            f"not {use} on {kind}")
-    return checks, misses
+    if not judged:
+        raise LeftOutError(f"{path} names no cell that it judged")
+    return checks, misses, judged
 
 
 def read_pending(path):
@@ -69,7 +72,10 @@ def expected(misses, use, kind):
 
 def judge(build, use, kind, pending_path, library_dir):
     """Problems found, one line each; an empty list means every miss is left out and listed."""
-    checks, misses = read_summary(build, use, kind)
+    checks, misses, judged = read_summary(build, use, kind)
+    # a row of a cell that this verify run did not judge belongs to another run (the sample judges
+    # dfrtp_4 alone, the main job every built cell), and that run's leftout judges it
+    shorts = {cellmod.get_cell(cell).short for cell in judged}
     if set(checks) != {"offsets", "slews", "definition"}:
         raise LeftOutError(f"the verify summary ran {', '.join(checks)}, not every check")
     wanted = expected(misses, use, kind)
@@ -103,7 +109,8 @@ def judge(build, use, kind, pending_path, library_dir):
             problems.append(f"{key}: not a {PREFIX}:CELL:METHOD_USE:TIMING_TYPE/TABLE key")
             continue
         corner = parts[2]
-        mine = any(corner == f"{method}_{use}{suffix}" for method in ("slope", "pushout", "passfail"))
+        mine = parts[1] in shorts and any(corner == f"{method}_{use}{suffix}"
+                                          for method in ("slope", "pushout", "passfail"))
         if mine and key not in wanted:
             problems.append(f"{key}: nothing missed under this row in this run")
     return problems

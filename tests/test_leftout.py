@@ -127,9 +127,30 @@ def test_summary_of_some_checks_only_fails(build, tmp_path):
 def test_summary_of_the_other_netlist_fails(build, tmp_path):
     path = summary_path(build, "cabin", "extracted")
     path.parent.mkdir(parents=True)
-    path.write_text(json.dumps({"use": "cabin", "netlist": "plain", "checks": [], "misses": []}))
+    path.write_text(json.dumps({"use": "cabin", "netlist": "plain", "checks": [], "misses": [],
+                                "results": {FLOP: "x"}}))
     with pytest.raises(LeftOutError, match="plain"):
         judge(build, "cabin", "extracted", pending(tmp_path), build / "lib")
+
+
+def test_summary_that_judged_no_cell_fails(build, tmp_path):
+    path = summary_path(build, "cabin", "extracted")
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"use": "cabin", "netlist": "extracted", "checks": [], "misses": [], "results": {}}))
+    with pytest.raises(LeftOutError, match="names no cell"):
+        judge(build, "cabin", "extracted", pending(tmp_path), build / "lib")
+
+
+# the sample's run judges dfrtp_4 alone; a row of another cell is the main job's, and a stale row of a
+# judged cell still fails
+def test_row_of_a_cell_this_run_did_not_judge_is_left_to_its_own_run(build, tmp_path):
+    written(build, [OFFSET_MISS, SLEW_MISS])
+    other = "leftout:dfxtp_1:slope_cabin:hold_rising/fall_constraint  unseen-offset error 2.584 ps at 0.03/0.75 ns"
+    stale = "leftout:dfrtp_4:passfail_cabin:hold_rising/fall_constraint  unseen-slew error 2.1 ps at 0.1/0.1 ns"
+    assert judge(build, "cabin", "extracted", pending(tmp_path, ROW, other), build / "lib") == []
+    problems = judge(build, "cabin", "extracted", pending(tmp_path, ROW, other, stale), build / "lib")
+    assert problems == ["leftout:dfrtp_4:passfail_cabin:hold_rising/fall_constraint: nothing missed under this row "
+                        "in this run"]
 
 
 def test_miss_without_a_table_fails(build, tmp_path):
