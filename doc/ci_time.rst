@@ -73,6 +73,8 @@ The main job characterises every built cell, dfxtp_1, dfrtp_4 and dfsbp_2, at bo
 
 The two uses together took 71 min 57 s from start to end. Runs per value, from the decks' run lines: dfxtp_1 25.2 at cabin and 28.4 at underhood, dfrtp_4 24.8 and 27.7, dfsbp_2 26.7 and 28.7. The libraries it wrote are committed under ``lib/full/``, its checks' short summaries under ``reports/``, and ``signoff run signoff/release.toml`` on them ended SIGNOFF PASS, with a kit median of delays and slews at cabin of 4.21% for each method.
 
+With the release sign-off added, ``.ci/run`` at commit f1e2354 took 56 min 35 s (3395 s), run the same way with only short commands beside it: install 1:09, 573 tests beside the sample in pytest's 11 min, sweep cabin to 36:05 and its checks to 53:19, sweep underhood to 33:30 and its checks to 52:24, the sample's sign-off from 53:29 to 55:24, and the release sign-off from 55:25 to 56:35. Both sign-offs ended SIGNOFF PASS. That is over the 55-minute budget by 1 min 35 s. The sample's sweeps ran the same simulations as at 4988d03 but ended 11 min 32 s (cabin) and 5 min 52 s (underhood) later, and the tests took 4 minutes longer with the new simulating tests, so the budget for both runs stands in ``signoff/pending`` until a run meets it with a margin.
+
 Cost
 ----
 
