@@ -145,12 +145,17 @@ def cmd_verify_summary(args):
 
 def cmd_release_inputs(args):
     from .release import check_inputs
-    problems = check_inputs(args.config)
+    return _report("release-inputs", check_inputs(args.config),
+                   f"every library of {args.config} is there and holds its cells")
+
+
+def _report(command, problems, good):
+    """One line per problem and exit 1, or the good line and exit 0."""
     for problem in problems:
-        print(f"release-inputs: {problem}", file=sys.stderr)
+        print(f"{command}: {problem}", file=sys.stderr)
     if problems:
         return 1
-    print(f"release-inputs: every library of {args.config} is there and holds its cells")
+    print(f"{command}: {good}")
     return 0
 
 
@@ -159,13 +164,8 @@ def cmd_leftout(args):
     kit = load_kit(args.kit)
     use = _use(kit, args.use, args.uses)
     kind = _netlist_kind(args)
-    problems = judge(args.build, use.name, kind, args.pending, args.lib)
-    for problem in problems:
-        print(f"leftout: {problem}", file=sys.stderr)
-    if problems:
-        return 1
-    print(f"leftout: every table that missed a check at {use.name} on the {kind} netlist is left out and listed")
-    return 0
+    return _report("leftout", judge(args.build, use.name, kind, args.pending, args.lib),
+                   f"every table that missed a check at {use.name} on the {kind} netlist is left out and listed")
 
 
 def cmd_liberty(args):

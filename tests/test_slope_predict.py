@@ -233,15 +233,21 @@ def test_prediction_short_of_the_minus_one_point_falls_back_to_the_ladder():
     assert entry["estimate"] == pytest.approx(exact[point], abs=RESOLUTION_PS)
 
 
-# A point whose ladder offsets all lie within the thinning spacing of runs it already has asks for no run;
-# it is estimated from those runs. Before, it stayed in its ladder stage and ended with neither a value
-# nor an error (DR-QF of dfxtp_1 at 0.06/0.01 ns at cabin, in a clock-slew scan).
-def test_point_with_every_ladder_sample_already_run_is_estimated():
+def grid_with_the_ladder_run():
+    """The grid, with the first point's search already holding a run at every ladder offset."""
     curves, searched, exact = grid()
     point = Point("DR-QR", CLOCKS[0], DATAS[0])
     a, tau, t0 = curves.curves["DR-QR", CLOCKS[0], DATAS[0]]
     base = searched[point]["bound"].passing
     searched[point]["samples"] += [(base + s, a - tau * math.log(base + s - t0)) for s in SAMPLES_PS]
+    return curves, searched, exact, point
+
+
+# A point whose ladder offsets all lie within the thinning spacing of runs it already has asks for no run;
+# it is estimated from those runs. Before, it stayed in its ladder stage and ended with neither a value
+# nor an error (DR-QF of dfxtp_1 at 0.06/0.01 ns at cabin, in a clock-slew scan).
+def test_point_with_every_ladder_sample_already_run_is_estimated():
+    curves, searched, exact, point = grid_with_the_ladder_run()
     state = slope.step(curves, searched)
     assert state[point]["error"] is None
     assert state[point]["estimate"] == pytest.approx(exact[point], abs=RESOLUTION_PS)
@@ -252,11 +258,7 @@ def test_point_with_every_ladder_sample_already_run_is_estimated():
 def test_no_point_ends_without_a_value_or_an_error(monkeypatch):
     # a stage that wants nothing and never moves on: the step names it instead of leaving a blank
     monkeypatch.setattr(slope, "_advance", lambda point, entry, results, step: None)
-    curves, searched, _exact = grid()
-    point = Point("DR-QR", CLOCKS[0], DATAS[0])
-    a, tau, t0 = curves.curves["DR-QR", CLOCKS[0], DATAS[0]]
-    base = searched[point]["bound"].passing
-    searched[point]["samples"] += [(base + s, a - tau * math.log(base + s - t0)) for s in SAMPLES_PS]
+    curves, searched, _exact, point = grid_with_the_ladder_run()
     state = slope.step(curves, searched)
     assert "no estimate" in state[point]["error"]
     assert all(entry["error"] for entry in state.values() if entry["estimate"] is None)
