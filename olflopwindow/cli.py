@@ -129,24 +129,44 @@ def cmd_verify(args):
 
 
 def cmd_verify_summary(args):
-    from .sweep import load_results
+    from .store import commit, load_results
     from .verify_summary import SummaryError, write
-    from .write import _commit
     kit = load_kit(args.kit)
     use = _use(kit, args.use, args.uses)
     kind = _netlist_kind(args)
     versions = {load_results(args.build, use.name, cell.name, kind)["ngspice"] for cell in _cells(args)}
     if len(versions) != 1:
         raise SummaryError(f"the results were made by ngspice versions {', '.join(sorted(versions))}")
-    path = write(args.build, use.name, kind, args.output, args.ran, _commit(), versions.pop())
+    path = write(args.build, use.name, kind, args.output, args.ran, commit(), versions.pop())
     print(f"wrote {path}")
     return 0
 
 
 def cmd_release_inputs(args):
-    from .release import check_inputs
-    return _report("release-inputs", check_inputs(args.config),
-                   f"every library of {args.config} is there and holds its cells")
+    from .digest import DigestError
+    from .parts import PartError
+    from .leftout import LeftOutError
+    from .release import ReleaseError, check_inputs, check_parts, release_rows
+    kit = load_kit(args.kit)
+    problems = check_inputs(args.config)
+    try:
+        problems += check_parts(args.config, kit, args.build, BUILT_USES, args.pending)
+    except (netlists.NetlistError, PartError, ReleaseError, DigestError, LeftOutError) as error:
+        problems.append(f"the parts could not be judged: {error}")
+    if args.release:
+        problems += release_rows(args.pending)
+    return _report("release-inputs", problems,
+                   f"every library of {args.config} is there and holds its cells, and every part behind it is "
+                   "current or listed as stale" + (", and nothing is pending" if args.release else ""))
+
+
+def cmd_assemble(args):
+    from .assemble import assemble
+    kit = load_kit(args.kit)
+    use = _use(kit, args.use, args.uses)
+    for path in assemble(kit, use, args.parts, args.output, _cells(args), _netlist_kind(args)):
+        print(f"wrote {path}")
+    return 0
 
 
 def _report(command, problems, good):
@@ -172,7 +192,8 @@ def cmd_liberty(args):
     from .write import write_use
     kit = load_kit(args.kit)
     use = _use(kit, args.use, args.uses)
-    for path in write_use(kit, use, args.build, Path(args.output), _netlist_kind(args), cells=_cells(args)):
+    for path in write_use(kit, use, args.build, Path(args.output), _netlist_kind(args), cells=_cells(args),
+                          parts=args.parts):
         print(f"wrote {path}")
     return 0
 
@@ -228,6 +249,8 @@ def parser():
     liberty.add_argument("--use", default="cabin")
     liberty.add_argument("--cells", default=cellmod.SAMPLE, help="cells separated by commas, or all built ones")
     liberty.add_argument("-o", "--output", default="build/lib")
+    liberty.add_argument("--parts", default=None,
+                         help="also write each cell's parts under this folder (lib/cells for the main job)")
     netlist_option(liberty)
     liberty.set_defaults(run=cmd_liberty)
 
@@ -239,9 +262,21 @@ def parser():
     netlist_option(summary)
     summary.set_defaults(run=cmd_verify_summary)
 
-    release = commands.add_parser("release-inputs", help="the libraries that a release configuration names")
+    release = commands.add_parser("release-inputs",
+                                  help="the libraries that a release configuration names, and their parts")
     release.add_argument("config")
+    release.add_argument("--pending", default="signoff/pending")
+    release.add_argument("--release", action="store_true", help="also fail on any row of the pending list")
     release.set_defaults(run=cmd_release_inputs)
+
+    merge = commands.add_parser("assemble", help="merge the committed parts into lib/full and the sample's "
+                                "libraries of the uses that CI does not rebuild")
+    merge.add_argument("--use", default="cabin")
+    merge.add_argument("--cells", default="all", help="cells separated by commas, or all built ones")
+    merge.add_argument("--parts", default="lib/cells")
+    merge.add_argument("-o", "--output", default="lib", help="folder of the sample's libraries; full/ below it")
+    netlist_option(merge)
+    merge.set_defaults(run=cmd_assemble)
 
     leftout = commands.add_parser("leftout", help="tables that missed are left out of the library and listed")
     leftout.add_argument("--use", default="cabin")
@@ -289,9 +324,11 @@ def main(argv=None):
         from .models import ModelsError
         from .verify_summary import SummaryError
         from .release import ReleaseError
+        from .parts import PartError
+        from .digest import DigestError
         if isinstance(error, (SpiceError, SweepError, GridError, netlists.NetlistError, VerifyError,
                               LeftOutError, SearchError, PushoutError, WriteError, ModelsError, SummaryError,
-                              ReleaseError)):
+                              ReleaseError, PartError, DigestError)):
             print(f"olflopwindow: {error}", file=sys.stderr)
             return 1
         raise

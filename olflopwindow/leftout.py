@@ -5,7 +5,8 @@ from pathlib import Path
 
 from . import cells as cellmod
 from . import netlists
-from .verify import library_tables, summary_path
+from .store import summary_path
+from .verify import library_tables
 
 PREFIX = "leftout"
 

@@ -8,7 +8,7 @@ from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
 from .kit import plain
-from .model import Table
+from .model import CellModel, ConstraintArc, DelayArc, Table
 
 GENERATOR = "olflopwindow"
 
@@ -222,3 +222,63 @@ def table_from_group(timing_group, name) -> Table:
                  index_2=list(table.get_array("index_2")[0]),
                  values=table.get_array("values"),
                  note="" if note is None else str(plain(note)))
+
+
+def part_cell_group(model, templates):
+    """A cell's measured groups alone: pins with their capacitance and timing, and no kit facts."""
+    timings = {}
+    for arc in model.constraints:
+        timings.setdefault(arc.pin, []).append(constraint_group(arc, templates))
+    for arc in model.delays:
+        timings.setdefault(arc.pin, []).append(delay_group(arc, templates))
+    pins = []
+    for name in sorted(set(timings) | set(model.capacitance)):
+        attributes = []
+        if name in model.capacitance:
+            attributes = [Attribute(key, number(model.capacitance[name][key]))
+                          for key in ("rise_capacitance", "fall_capacitance")]
+        pins.append(Group("pin", [quoted(name)], attributes=attributes, groups=timings.get(name, [])))
+    attributes = [Attribute("comment", quoted("; ".join(model.comments)))] if model.comments else []
+    return Group("cell", [quoted(model.name)], attributes=attributes, groups=pins)
+
+
+def write_part(path, name, model, comments=()):
+    templates = Templates()
+    cell = part_cell_group(model, templates)
+    attributes = [Attribute("comment", quoted("; ".join(comments)))] if comments else []
+    library = Group("library", [name], attributes=attributes, groups=[*templates.groups, cell])
+    Path(path).write_text(str(library) + "\n")
+    return Path(path)
+
+
+def read_part(path):
+    """The one cell of a part's Liberty file as a CellModel, its arcs in file order."""
+    library = read_library(path)
+    cells = library.get_groups("cell")
+    if len(cells) != 1:
+        raise ValueError(f"{path} holds {len(cells)} cells, not one")
+    return model_from_cell(cells[0])
+
+
+def model_from_cell(cell):
+    """A cell group's measured tables and capacitances as a CellModel, its arcs in file order."""
+    note = cell.get("comment")
+    model = CellModel(str(plain(cell.args[0])), comments=[] if note is None else str(plain(note)).split("; "))
+    for pin in cell.get_groups("pin"):
+        name = str(plain(pin.args[0]))
+        if "rise_capacitance" in pin or "fall_capacitance" in pin:
+            model.capacitance[name] = {key: float(pin[key]) for key in ("rise_capacitance", "fall_capacitance")}
+        for timing in pin.get_groups("timing"):
+            timing_type = str(plain(timing["timing_type"]))
+            related = str(plain(timing["related_pin"]))
+            if timing_type in CONSTRAINT_TYPES:
+                tables = {table: table_from_group(timing, table) if timing.get_groups(table) else None
+                          for table in CONSTRAINT_TABLES}
+                model.constraints.append(ConstraintArc(name, related, timing_type, tables["rise_constraint"],
+                                                       tables["fall_constraint"]))
+            else:
+                tables = {table: table_from_group(timing, table) for table in DELAY_TABLES
+                          if timing.get_groups(table)}
+                model.delays.append(DelayArc(name, related, timing_type, str(plain(timing["timing_sense"])),
+                                             tables))
+    return model

@@ -5,7 +5,16 @@ given the right ones."""
 import tomllib
 from pathlib import Path
 
+from . import digest, netlists
+from .cells import get_cell
+from .leftout import PREFIX, read_pending
 from .liberty import GENERATOR, read_library
+from .parts import DELAY, FOLDER, METHODS, PartError, axes_of, kinds, read_record, record_path
+from .spice import ngspice_version
+from .tables import GRIDS, GridError, load_grid
+
+STALE = "stale"
+NO_SUMMARY = "planned:summary"
 
 
 class ReleaseError(Exception):
@@ -47,3 +56,111 @@ def check_inputs(config, root="."):
             if cell not in cells:
                 problems.append(f"corner {name}: {libs[0]} holds {cell}, which the configuration does not name")
     return problems
+
+
+def _config_cells(config):
+    try:
+        data = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReleaseError(f"{config}: {error}") from error
+    cells = (data.get("library") or {}).get("cells")
+    if not cells:
+        raise ReleaseError(f"{config}: no [library] cells")
+    return cells
+
+
+def current_inputs(part, kit, netlist_sha256, ngspice, grids=GRIDS):
+    """The inputs of a part as the checkout and the machine give them now."""
+    modules = [name for name in part.inputs if name.endswith(".py")]
+    try:
+        grid = load_grid(part.cell, part.use, grids)
+        axes = axes_of(part.kind, {"clock_slew": grid.clock, "data_slew": grid.data, "slew": grid.slew,
+                                   "load": grid.load})
+    except GridError:
+        axes = None
+    inputs = digest.part_inputs(digest.code_inputs(modules), axes or {}, netlist_sha256, kit, part.process, ngspice)
+    if axes is None:
+        inputs["grid"] = "missing"
+    return inputs
+
+
+def stale_key(part):
+    return f"{STALE}:{part.name}"
+
+
+def judge_part(part, current, rows):
+    """Problems of one part against the pending list: a changed part must stand as stale with every changed
+    input named, and a current one must not."""
+    changed = digest.changed(part.inputs, current)
+    key = stale_key(part)
+    if not changed:
+        return [f"{key}: the part is current, so the row must go"] if key in rows else []
+    if key not in rows:
+        return [f"{key}: the part's digest changed ({', '.join(changed)}), and signoff/pending does not list it"]
+    return [f"{key}: the row does not name the changed {name}" for name in changed if name not in rows[key]]
+
+
+def summary_key(part):
+    return f"{NO_SUMMARY}:{part.name}"
+
+
+def judge_summary(part, rows):
+    """A constrained pin's part without its study summary must be listed, and one with it must not."""
+    key = summary_key(part)
+    if part.kind == DELAY:
+        return [f"{key}: a clock-to-output part has no study summary to wait for"] if key in rows else []
+    if not part.summary:
+        return [] if key in rows else [f"{key}: the part has no study summary, and signoff/pending does not list it"]
+    problems = [f"{key}: the part has its study summary, so the row must go"] if key in rows else []
+    if not (part.path.parent / part.summary).is_file():
+        problems.append(f"{part.path}: its summary {part.summary} is missing")
+    return problems
+
+
+def leftout_keys(part):
+    return {f"{PREFIX}:{part.cell.split('__', 1)[-1]}:{method}_{part.use}{netlists.suffix(part.netlist)}:"
+            f"{group}/{table}" for method, group, table in part.leftout}
+
+
+def check_parts(config, kit, build, uses, pending_path="signoff/pending", root="."):
+    """Problems of the parts behind a release configuration's cells, one line each. The cells are extracted
+    first, because a fresh clone has no build folder, and every digest is computed anew."""
+    cells = [get_cell(name) for name in _config_cells(config)]
+    rows = read_pending(pending_path)
+    version = ngspice_version()
+    problems, named, listed = [], set(), set()
+    for cell in cells:
+        netlist = netlists.extracted(kit, cell.name, build, config)
+        for use in uses:
+            for kind in kinds(cell):
+                path = record_path(Path(root) / FOLDER, cell.name, use, netlists.DEFAULT, kind)
+                if not path.is_file():
+                    problems.append(f"part {cell.short}:{use}:{kind} is missing ({path})")
+                    continue
+                try:
+                    part = read_record(path)
+                except PartError as error:
+                    problems.append(str(error))
+                    continue
+                current = current_inputs(part, kit, netlist.digest, version)
+                problems += judge_part(part, current, rows) + judge_summary(part, rows)
+                named.add(stale_key(part))
+                named.add(summary_key(part))
+                listed |= leftout_keys(part)
+                problems += [f"{key}: {path.name} leaves the table out, and signoff/pending does not list it"
+                             for key in sorted(leftout_keys(part)) if key not in rows]
+    shorts = {cell.short for cell in cells}
+    for key in rows:
+        words = key.split(":")
+        if key.startswith((f"{STALE}:", f"{NO_SUMMARY}:")) and key not in named:
+            problems.append(f"{key}: no part of the release has this name")
+        mine = len(words) == 4 and words[1] in shorts and any(words[2] == f"{method}_{use}"
+                                                               for method in METHODS for use in uses)
+        if key.startswith(f"{PREFIX}:") and mine and key not in listed:
+            problems.append(f"{key}: no part of the release leaves this table out")
+    return problems
+
+
+def release_rows(pending_path="signoff/pending"):
+    """A release needs an empty pending list: one problem per row."""
+    return [f"{key}: still pending ({reason})" for key, reason in read_pending(pending_path).items()]

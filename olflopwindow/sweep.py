@@ -9,20 +9,17 @@ from dataclasses import asdict
 from pathlib import Path
 
 from . import cells as cellmod
-from . import models, netlists
+from . import digest, models, netlists
 from .decks_build import (CASE_ORDER, COARSE_TSTEP_PS, NUDGE_PS, PRIME_SLEW_PS, PROBE, QLOAD_PF,
                           QUIET_MOVE, QUIET_WINDOW_PS, RAMP, Point, Priming, constraint_deck, ports,
                           relaxed_offset)
 from .methods import passfail, pushout, slope
 from .spice import render, together
+from .store import SweepError, load_results, results_path  # noqa: F401  (read here by the commands and tests)
 
 DELAY_WINDOW_PS = 4000.0
 DELAY_TSTEP = "5p"
 PIN_SLEW_NS = 0.1
-
-
-class SweepError(Exception):
-    pass
 
 
 def progress_line(label):
@@ -47,25 +44,6 @@ def _chunks(items, size):
 def _weight(point):
     """A rough cost of a run, so that the costliest decks start first."""
     return (1.0 + point.clock_slew + point.data_slew) * (3.0 if point.step != COARSE_TSTEP_PS else 1.0)
-
-
-def results_path(build, use, cell, netlist=netlists.DEFAULT):
-    return Path(build) / "results" / use / netlist / f"{cell}.json"
-
-
-def load_results(build, use, cell, netlist=netlists.DEFAULT):
-    path = results_path(build, use, cell, netlist)
-    if not path.is_file():
-        raise SweepError(f"no results for {cell} at {use} on the {netlist} netlist in {path.parent}; run "
-                         f"'olflopwindow sweep --cells {cell} --use {use} --netlist {netlist}' first")
-    try:
-        stored = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise SweepError(f"{path}: {error}") from error
-    kind = (stored.get("netlist") or {}).get("kind")
-    if kind != netlist:
-        raise SweepError(f"{path} holds results of the {kind} netlist, not the {netlist} one")
-    return stored
 
 
 class Sweeper:
@@ -357,7 +335,8 @@ def characterise(kit, use, cell, grid, methods, build, runner, netlist):
               "grid": {"clock_slew": list(grid.clock), "data_slew": list(grid.data),
                        "slew": list(grid.slew), "load": list(grid.load)},
               "runs_per_point": run_counts(sweeper, points),
-              "points": records, "delay": delay, "output_delays": more, "capacitance": caps}
+              "points": records, "delay": delay, "output_delays": more, "capacitance": caps,
+              "code": digest.code_inputs()}
     path = results_path(build, use.name, cell.name, netlist.kind)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(stored, indent=1))

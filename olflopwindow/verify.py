@@ -9,13 +9,15 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cellmod
-from . import netlists
+from . import digest, netlists
 from .decks_build import CASES, CASE_ORDER, FINE_TSTEP_PS, Point, relaxed_offset
 from .liberty import read_library, table_from_group
 from .spice import together
 from .methods import passfail
-from .sweep import constraint_steps, load_results, sweeper_for
+from .store import full_library_dir, load_results, results_digest, summary_path
+from .sweep import constraint_steps, sweeper_for
 from .tables import interpolate, off_grid
+from .write import write_use
 
 OFFSET_LIMIT_PS = 2.0
 SLEW_LIMIT_PCT = 5.0
@@ -126,17 +128,8 @@ def _table_key(case):
     return f"{facts['timing_type']}_rising", facts["table"]
 
 
-def summary_path(build, use, kind):
-    return Path(build) / "verify" / f"{use}{netlists.suffix(kind)}.json"
-
-
-def full_library_dir(build):
-    return Path(build) / "verify" / "lib"
-
-
 def verify_use(kit, use, build, runner, report_path=None, checks=("offsets", "slews", "definition"),
                kind=netlists.DEFAULT, config=netlists.SIGNOFF_CONFIG, cells=None):
-    from .write import results_digest, write_use
     findings = []
     # the full tables as swept, written through the same Liberty writer; the library that liberty
     # writes afterwards leaves out those that miss here
@@ -168,7 +161,8 @@ def verify_use(kit, use, build, runner, report_path=None, checks=("offsets", "sl
         finding.measured = float(finding.measured)
         finding.limit = float(finding.limit)
     summary = {"use": use.name, "netlist": kind, "checks": list(checks), "results": judged,
-               "findings": [f.__dict__ for f in findings], "misses": [f.__dict__ for f in misses]}
+               "findings": [f.__dict__ for f in findings], "misses": [f.__dict__ for f in misses],
+               "code": digest.code_inputs()}
     for check in checks:
         found = worst(findings, check)
         summary[f"worst_{check}"] = None if found is None else {

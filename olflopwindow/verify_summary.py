@@ -5,6 +5,7 @@ from datetime import date
 from pathlib import Path
 
 from . import cells as cellmod
+from .store import summary_path
 
 
 class SummaryError(Exception):
@@ -70,7 +71,6 @@ def short_summary(summary, command, commit, ngspice, written=None):
 
 
 def write(build, use, kind, path, command, commit, ngspice):
-    from .verify import summary_path
     source = summary_path(build, use, kind)
     try:
         summary = json.loads(Path(source).read_text())

@@ -1,21 +1,19 @@
 """Tables from the swept results, and one library per method."""
 
-import hashlib
 import json
 import math
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from . import cells as cellmod
-from . import netlists
+from . import digest, netlists
 from .decks_build import CASES
 from .liberty import write_library
 from .methods import passfail
 from .model import CellModel, ConstraintArc, DelayArc, Table
-from .sweep import load_results, results_path
-from .verify import summary_path
+from .parts import write_cell_parts
+from .store import commit, load_results, results_digest, summary_path
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -107,24 +105,17 @@ def verify_report(build, use, kind):
     return json.loads(path.read_text())
 
 
-def _commit():
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                              check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
+def leftout_note(names):
+    """The library comment's short list of left-out tables; their errors stand in signoff/pending."""
+    return f"left out, each listed with its errors in signoff/pending: {', '.join(names)}" if names else ""
 
 
-def results_digest(build, use, cell, kind):
-    """sha256 of one stored results file, so that a verify summary names the results it judged."""
-    return hashlib.sha256(results_path(build, use, cell, kind).read_bytes()).hexdigest()
-
-
-def write_use(kit, use, build, output, kind=netlists.DEFAULT, leave_out=True, cells=None):
+def write_use(kit, use, build, output, kind=netlists.DEFAULT, leave_out=True, cells=None, parts=None):
     """Every method swept at this use on one netlist, one library each; returns the written paths.
 
     With leave_out, tables that missed in the verify summary are left out and named in the comment; verify
-    itself writes the full tables (leave_out False) and judges those."""
+    itself writes the full tables (leave_out False) and judges those. With parts, each cell's parts are
+    written under that folder too."""
     report = verify_report(build, use.name, kind) if leave_out else None
     written = []
     cells = cells or [cellmod.get_cell(cellmod.SAMPLE)]
@@ -139,9 +130,12 @@ def write_use(kit, use, build, output, kind=netlists.DEFAULT, leave_out=True, ce
                 raise WriteError(f"{summary_path(build, use.name, kind)} judged other results of {cell.name} "
                                  f"than the stored ones; run olflopwindow verify --use {use.name} "
                                  f"--netlist {kind} again")
+    if parts is not None:
+        code = _checked_for_parts(report, results, use, kind)
     methods = sorted({m for r in results.values() for m in r["methods"]})
+    kept = {cell.name: ({}, {}) for cell in cells}
     for method in methods:
-        models, notes = [], []
+        models, names = [], []
         for cell in cells:
             data = results[cell.name]
             if method not in data["methods"]:
@@ -161,24 +155,52 @@ def write_use(kit, use, build, output, kind=netlists.DEFAULT, leave_out=True, ce
                                f"priming pulse {data['priming']['width']:g} ps and quiet time "
                                f"{data['priming']['quiet']:g} ps, sized from the relaxed t_CQ of "
                                f"{max(data['probe_tcq'].values()):.1f} ps"]
-            for (timing_type, table), reason in missing.items():
-                notes.append(f"{cell.short} {timing_type} {table} left out: {reason}")
-            for key in excluded:
-                notes.append(f"{cell.short} {key[0]} {key[1]} left out: {'; '.join(why[key])}")
+            for key, reason in missing.items():
+                why.setdefault(key, []).append(reason)
+            gone = sorted(set(missing) | set(excluded))
+            names += [f"{cell.short} {timing_type} {table}" for timing_type, table in gone]
+            for key in gone:
+                print(f"olflopwindow_{method}_{use.name}: {cell.short} {key[0]} {key[1]} left out: "
+                      f"{'; '.join(why[key])}")
             models.append(model)
+            kept[cell.name][0][method] = model
+            kept[cell.name][1][method] = gone
             ngspice = data["ngspice"]
-        comments = [f"written by the liberty command from ngspice-{ngspice} runs at commit {_commit()}",
+        comments = [f"written by the liberty command from ngspice-{ngspice} runs at commit {commit()}",
                     f"netlist {kind}: {netlists.DESCRIPTION[kind]}",
                     f"constraint runs load Q with {data['qload_pf'] * 1000:g} fF",
                     "accuracy checks: " + ("full tables, written for verify to judge" if not leave_out else
                                            "none run" if report is None else
                                            f"{', '.join(report.get('checks', []))}: {len(report['misses'])} "
-                                           f"misses")] + notes
+                                           f"misses")]
+        comments += [note for note in (leftout_note(names),) if note]
         name = f"olflopwindow_{method}_{use.name}{netlists.suffix(kind)}"
         path = Path(output) / f"{name}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
         write_library(path, kit, use, method, models, comments, name)
-        for note in notes:
-            print(f"{path.name}: {note}")
         written.append(path)
+    if parts is not None:
+        for cell in cells:
+            models, gone = kept[cell.name]
+            written += write_cell_parts(parts, cell, use, results[cell.name], models, gone, commit(code_only=True),
+                                        code, kit, "part of the main job, written by olflopwindow liberty")
     return written
+
+
+def _checked_for_parts(report, results, use, kind):
+    """Parts are written only from fully checked results of all three methods; returns the code inputs of
+    the sweep, verify and this run together."""
+    again = f"run olflopwindow verify --use {use.name} --netlist {kind} and then liberty"
+    if report is None:
+        raise WriteError(f"no verify summary at {use.name}, so no part can be written; {again}")
+    if set(report.get("checks", [])) != {"offsets", "slews", "definition"}:
+        raise WriteError(f"the verify summary at {use.name} ran {', '.join(report.get('checks', []))}, not every "
+                         f"check, so no part can be written; {again}")
+    records = [report.get("code")] + [data.get("code") for data in results.values()]
+    if any(not isinstance(record, dict) for record in records):
+        raise WriteError(f"the results or the verify summary at {use.name} do not record the code that made them; "
+                         f"run the sweep again")
+    try:
+        return digest.merge_code(*records, digest.code_inputs())
+    except digest.DigestError as error:
+        raise WriteError(str(error)) from error

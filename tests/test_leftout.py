@@ -7,8 +7,9 @@ from olflopwindow.kit import load_kit
 from olflopwindow.leftout import LeftOutError, judge, row_key
 from olflopwindow.uses import get_use
 from olflopwindow.cells import get_cell
-from olflopwindow.verify import library_tables, summary_path
-from olflopwindow.write import WriteError, results_digest, write_use
+from olflopwindow.store import results_digest, summary_path
+from olflopwindow.verify import library_tables
+from olflopwindow.write import WriteError, write_use
 
 FLOP = made_up.FLOP
 KEY = "leftout:dfrtp_4:slope_cabin:hold_rising/fall_constraint"

@@ -1,0 +1,59 @@
+"""Where the commands keep and find what they hand on: results, check summaries and the commit."""
+
+import hashlib
+import json
+import subprocess
+from pathlib import Path
+
+from . import netlists
+
+
+class SweepError(Exception):
+    pass
+
+
+def results_path(build, use, cell, netlist=netlists.DEFAULT):
+    return Path(build) / "results" / use / netlist / f"{cell}.json"
+
+
+def load_results(build, use, cell, netlist=netlists.DEFAULT):
+    path = results_path(build, use, cell, netlist)
+    if not path.is_file():
+        raise SweepError(f"no results for {cell} at {use} on the {netlist} netlist in {path.parent}; run "
+                         f"'olflopwindow sweep --cells {cell} --use {use} --netlist {netlist}' first")
+    try:
+        stored = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SweepError(f"{path}: {error}") from error
+    kind = (stored.get("netlist") or {}).get("kind")
+    if kind != netlist:
+        raise SweepError(f"{path} holds results of the {kind} netlist, not the {netlist} one")
+    return stored
+
+
+def results_digest(build, use, cell, kind):
+    """sha256 of one stored results file, so that a verify summary names the results it judged."""
+    return hashlib.sha256(results_path(build, use, cell, kind).read_bytes()).hexdigest()
+
+
+def summary_path(build, use, kind):
+    return Path(build) / "verify" / f"{use}{netlists.suffix(kind)}.json"
+
+
+def full_library_dir(build):
+    return Path(build) / "verify" / "lib"
+
+
+def commit(code_only=False):
+    """The checkout's short commit; with code_only, marked -dirty when the package differs from it."""
+    package = Path(__file__).resolve().parent
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                              check=True).stdout.strip()
+        if not code_only:
+            return head
+        changes = subprocess.run(["git", "-C", str(package.parent), "status", "--porcelain", "--", package.name],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return f"{head}-dirty" if changes else head

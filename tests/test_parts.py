@@ -1,0 +1,311 @@
+import json
+import shutil
+from pathlib import Path
+
+import made_up
+import numpy as np
+import pytest
+
+from olflopwindow import digest
+from olflopwindow.assemble import assemble, find_parts
+from olflopwindow.cells import get_cell
+from olflopwindow.kit import load_kit, plain
+from olflopwindow.liberty import model_from_cell, read_library
+from olflopwindow.parts import PartError, read_groups, read_record, record_text, study_summary
+from olflopwindow.store import results_digest, summary_path
+from olflopwindow.uses import get_use
+from olflopwindow.write import write_use
+
+ROOT = Path(__file__).parent.parent
+FLOP = "sky130_fd_sc_hd__dfrtp_4"
+MODULES = ["olflopwindow/methods/slope.py", "olflopwindow/decks_build.py", "olflopwindow/sweep.py"]
+
+
+# digest
+
+@pytest.fixture
+def package(tmp_path):
+    copy = tmp_path / "olflopwindow"
+    shutil.copytree(ROOT / "olflopwindow", copy, ignore=shutil.ignore_patterns("__pycache__"))
+    return copy
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+
+
+def code_digest(package):
+    return digest.digest(digest.code_inputs(MODULES, package))
+
+
+def test_comment_and_docstring_edits_keep_the_digest(package):
+    before = code_digest(package)
+    edit(package / "decks" / "search.sp", "* passfail search: relaxed run,", "* passfail search: the relaxed run,")
+    edit(package / "methods" / "slope.py", '"""PCHIP through (offset, t_CQ) of passing runs',
+         '"""A PCHIP fit through (offset, t_CQ) of the passing runs')
+    edit(package / "methods" / "slope.py", "CRITERION = -1.0\n", "CRITERION = -1.0  # the slope that defines S\n")
+    assert code_digest(package) == before
+
+
+@pytest.mark.parametrize("file, old, new", [
+    ("decks/run.sp", "let d2 = d1\n", "let d2 = d1 + 0\n"),
+    ("methods/slope.py", "CRITERION = -1.0\n", "CRITERION = -0.9\n"),
+    ("decks_build.py", "QLOAD_PF = 0.005\n", "QLOAD_PF = 0.010\n"),
+])
+def test_value_edits_change_the_digest_and_are_named(package, file, old, new):
+    before = digest.code_inputs(MODULES, package)
+    edit(package / file, old, new)
+    after = digest.code_inputs(MODULES, package)
+    assert digest.digest(after) != digest.digest(before)
+    assert digest.changed(before, after) == [f"olflopwindow/{file}"]
+
+
+def test_missing_or_garbled_module_and_missing_templates(package):
+    before = digest.code_inputs(MODULES, package)
+    (package / "sweep.py").unlink()
+    after = digest.code_inputs(MODULES, package)
+    assert after["olflopwindow/sweep.py"] == "missing"
+    assert digest.changed(before, after) == digest.changed(after, before) == ["olflopwindow/sweep.py"]
+    (package / "sweep.py").write_text("def broken(:\n")
+    with pytest.raises(digest.DigestError, match="sweep.py"):
+        digest.code_inputs(MODULES, package)
+    shutil.rmtree(package / "decks")
+    with pytest.raises(digest.DigestError, match="no deck template"):
+        digest.code_inputs(["olflopwindow/cells.py"], package)
+
+
+def test_runs_on_different_code_do_not_merge():
+    assert digest.merge_code({"a.py": "1"}, {"a.py": "1", "b.py": "2"}) == {"a.py": "1", "b.py": "2"}
+    for first, second in (({"a.py": "1"}, {"a.py": "2"}), ({"a.py": "2"}, {"a.py": "1"})):
+        with pytest.raises(digest.DigestError, match="a.py changed between"):
+            digest.merge_code(first, second)
+
+
+def test_imported_modules_are_the_package_alone():
+    import olflopwindow.methods.slope  # noqa: F401
+    found = digest.imported_modules()
+    assert {"olflopwindow/digest.py", "olflopwindow/methods/slope.py"} <= set(found)
+    assert all(name.startswith("olflopwindow/") and name.endswith(".py") for name in found)
+
+
+# parts and assemble, on a copy of the committed parts
+
+@pytest.fixture
+def parts(tmp_path):
+    folder = tmp_path / "cells"
+    shutil.copytree(ROOT / "lib" / "cells" / FLOP, folder / FLOP)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit()
+
+
+def tables_of(model):
+    found = {}
+    for arc in model.constraints:
+        for name in ("rise_constraint", "fall_constraint"):
+            if getattr(arc, name) is not None:
+                found[(arc.pin, arc.timing_type, name)] = getattr(arc, name)
+    for arc in model.delays:
+        for name, table in arc.tables.items():
+            found[(arc.pin, arc.related_pin, name)] = table
+    return found
+
+
+def same(first, second):
+    return list(first.index_1) == list(second.index_1) and list(first.index_2) == list(second.index_2) and \
+        np.array_equal(first.values, second.values)
+
+
+@pytest.mark.parametrize("use_name", ["cabin", "underhood"])
+def test_every_assembled_table_is_its_parts(parts, tmp_path, kit, use_name):
+    use = get_use(kit, use_name)
+    written = assemble(kit, use, parts, tmp_path / "out", [get_cell(FLOP)])
+    assert len(written) == (6 if use_name == "underhood" else 3)
+    found = find_parts(parts)
+    for method in ("slope", "pushout", "passfail"):
+        library = read_library(tmp_path / "out" / "full" / f"olflopwindow_{method}_{use_name}.lib")
+        cell = model_from_cell(library.get_groups("cell")[0])
+        merged = tables_of(cell)
+        wanted, capacitance = {}, {}
+        for kind in ("delay", "pin_D"):
+            model = read_groups(found[(FLOP, use_name, "extracted", kind)], method)
+            wanted.update(tables_of(model))
+            capacitance.update(model.capacitance)
+        assert set(merged) == set(wanted) and len(wanted) >= 6
+        assert all(same(merged[key], wanted[key]) for key in wanted)
+        assert cell.capacitance == capacitance
+        comment = str(plain(library["comment"]))
+        leftout = [f"dfrtp_4 {group} {table}" for who, group, table in
+                   found[(FLOP, use_name, "extracted", "pin_D")].leftout if who == method]
+        for name in leftout:
+            assert name in comment
+        assert "signoff/pending" in comment or not leftout
+
+
+def test_committed_libraries_are_what_assemble_writes(tmp_path, kit):
+    for use_name in ("cabin", "underhood"):
+        cells = [get_cell(name) for name in ("sky130_fd_sc_hd__dfxtp_1", FLOP, "sky130_fd_sc_hd__dfsbp_2")]
+        assemble(kit, get_use(kit, use_name), ROOT / "lib" / "cells", tmp_path, cells)
+    for path in sorted((tmp_path / "full").glob("*.lib")) + sorted(tmp_path.glob("*.lib")):
+        committed = ROOT / "lib" / path.relative_to(tmp_path)
+        assert committed.read_text() == path.read_text(), committed
+
+
+def test_missing_part_fails(parts, tmp_path, kit):
+    (parts / FLOP / "cabin.delay.toml").unlink()
+    with pytest.raises(PartError, match="no part dfrtp_4:cabin:delay"):
+        assemble(kit, get_use(kit, "cabin"), parts, tmp_path / "out", [get_cell(FLOP)])
+
+
+def test_missing_groups_fail(parts, tmp_path, kit):
+    (parts / FLOP / "cabin.pin_D.pushout.lib").unlink()
+    with pytest.raises(PartError, match="cabin.pin_D.pushout.lib is missing"):
+        assemble(kit, get_use(kit, "cabin"), parts, tmp_path / "out", [get_cell(FLOP)])
+
+
+def test_part_of_the_other_use_fails(parts, tmp_path, kit):
+    folder = parts / FLOP
+    underhood = (folder / "underhood.pin_D.toml").read_text()
+    # the underhood record under the cabin name, as it is
+    shutil.copy(folder / "underhood.pin_D.toml", folder / "cabin.pin_D.toml")
+    with pytest.raises(PartError, match="dfrtp_4:underhood:pin_D is given twice"):
+        assemble(kit, get_use(kit, "cabin"), parts, tmp_path / "out", [get_cell(FLOP)])
+    (folder / "underhood.pin_D.toml").unlink()
+    with pytest.raises(PartError, match="belongs in"):
+        assemble(kit, get_use(kit, "cabin"), parts, tmp_path / "out", [get_cell(FLOP)])
+    # and renamed throughout, so that only its process tells
+    text = underhood.replace('use = "underhood"', 'use = "cabin"')
+    (folder / "cabin.pin_D.toml").write_text(text.replace('"underhood.pin_D.', '"cabin.pin_D.'))
+    for method in ("slope", "pushout", "passfail"):
+        shutil.copy(folder / f"underhood.pin_D.{method}.lib", folder / f"cabin.pin_D.{method}.lib")
+    with pytest.raises(PartError, match="process ss, but cabin is tt"):
+        assemble(kit, get_use(kit, "cabin"), parts, tmp_path / "out", [get_cell(FLOP)])
+
+
+def test_same_part_twice_fails(parts, tmp_path, kit):
+    shutil.copy(parts / FLOP / "cabin.pin_D.toml", parts / FLOP / "cabin.pin_D.again.toml")
+    with pytest.raises(PartError, match="given twice"):
+        assemble(kit, get_use(kit, "cabin"), parts, tmp_path / "out", [get_cell(FLOP)])
+
+
+def test_tables_of_another_kind_fail(parts, tmp_path, kit):
+    folder = parts / FLOP
+    shutil.copy(folder / "cabin.pin_D.slope.lib", folder / "cabin.delay.lib")
+    with pytest.raises(PartError, match="clock-to-output part holds constraint tables"):
+        assemble(kit, get_use(kit, "cabin"), parts, tmp_path / "out", [get_cell(FLOP)])
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('kind = "pin_D"', 'kind = "pin_D', "cabin.pin_D.toml"),
+    ('"ngspice" = "45"', '"ngspice" = "44"', "digest does not match"),
+    ('slope = "cabin.pin_D.slope.lib"', 'slope = "cabin.pin_D.passfail.lib"', "not the part's own files"),
+    ('commit = "c94f8c9"\n', "", "no commit"),
+])
+def test_garbled_or_edited_record_fails(parts, old, new, says):
+    path = parts / FLOP / "cabin.pin_D.toml"
+    assert read_record(path).commit == "c94f8c9"
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(PartError, match=says):
+        read_record(path)
+
+
+def test_record_reads_back_as_written(parts):
+    part = read_record(parts / FLOP / "underhood.pin_D.toml")
+    again = part.path.with_name("copy.toml")
+    again.write_text(record_text(part, "a copy"))
+    assert record_text(part, "a copy") == again.read_text()
+    assert part.leftout and all(len(entry) == 3 for entry in part.leftout)
+
+
+# parts written by liberty from stored results, through assemble back to the library liberty wrote
+
+def full_results():
+    results = made_up.results("extracted")
+    for record in results["points"]:
+        record["pushout"] = {"value": record["passfail"]["passing"] + 12.5, "tcq": 550.0, "error": None,
+                             "rounds": 2}
+    results["methods"] = ["passfail", "pushout", "slope"]
+    results["output_delays"] = {}
+    results["use"] = {"name": "cabin", "process": "tt"}
+    results["code"] = digest.code_inputs()
+    return results
+
+
+@pytest.fixture
+def swept(tmp_path):
+    build = tmp_path / "build"
+    path = made_up.store(build, "extracted")
+    path.write_text(json.dumps(full_results()))
+    report = summary_path(build, "cabin", "extracted")
+    report.parent.mkdir(parents=True, exist_ok=True)
+    miss = {"check": "offsets", "method": "slope", "cell": FLOP, "passed": False, "limit": 2.0, "measured": 5.2,
+            "item": "dfrtp_4 hold_rising fall_constraint at 0.01/0.02 ns", "table": "fall_constraint",
+            "timing_type": "hold_rising", "detail": "error ps", "extra": {}}
+    report.write_text(json.dumps({"use": "cabin", "netlist": "extracted", "checks": ["offsets", "slews", "definition"],
+                                  "results": {FLOP: results_digest(build, "cabin", FLOP, "extracted")},
+                                  "findings": [miss], "misses": [miss], "code": digest.code_inputs()}))
+    return build
+
+
+def test_liberty_parts_assemble_into_the_libraries_liberty_wrote(swept, tmp_path, kit):
+    use = get_use(kit, "cabin")
+    write_use(kit, use, swept, tmp_path / "lib", "extracted", cells=[get_cell(FLOP)], parts=tmp_path / "cells")
+    part = read_record(tmp_path / "cells" / FLOP / "cabin.pin_D.toml")
+    assert part.leftout == [("slope", "hold_rising", "fall_constraint")]
+    assert part.summary == "cabin.pin_D.summary.json"
+    assemble(kit, use, tmp_path / "cells", tmp_path / "out", [get_cell(FLOP)])
+    for method in ("slope", "pushout", "passfail"):
+        name = f"olflopwindow_{method}_cabin.lib"
+        direct = model_from_cell(read_library(tmp_path / "lib" / name).get_groups("cell")[0])
+        merged = model_from_cell(read_library(tmp_path / "out" / "full" / name).get_groups("cell")[0])
+        first, second = tables_of(direct), tables_of(merged)
+        assert set(first) == set(second) and all(same(first[k], second[k]) for k in first)
+        assert direct.capacitance == merged.capacitance and direct.comments == merged.comments
+
+
+def test_parts_need_checked_results_of_every_method(swept, tmp_path, kit):
+    from olflopwindow.write import WriteError
+    use = get_use(kit, "cabin")
+    report = summary_path(swept, "cabin", "extracted")
+    data = json.loads(report.read_text())
+    report.write_text(json.dumps(dict(data, checks=["offsets"])))
+    with pytest.raises(WriteError, match="not every check"):
+        write_use(kit, use, swept, tmp_path / "lib", "extracted", parts=tmp_path / "cells")
+    report.write_text(json.dumps(dict(data, code={"olflopwindow/sweep.py": "0" * 64})))
+    with pytest.raises(WriteError, match="sweep.py changed between"):
+        write_use(kit, use, swept, tmp_path / "lib", "extracted", parts=tmp_path / "cells")
+    report.unlink()
+    with pytest.raises(WriteError, match="no verify summary"):
+        write_use(kit, use, swept, tmp_path / "lib", "extracted", parts=tmp_path / "cells")
+
+
+def test_study_summary_at_one_point_against_a_hand_calculation():
+    results = full_results()
+    summary = study_summary(results, "D")
+    record = next(r for r in results["points"] if (r["case"], r["clock_slew"], r["data_slew"]) == ("DF-QF", 0.1, 0.2))
+    passing = record["passfail"]["passing"]
+    case = summary["cases"]["DF-QF"]
+    # made-up slope value is 30 ps past the passing bound with t_CQ 500 ps, so t_DQ is their sum
+    assert case["methods"]["slope"]["value_ps"][1][1] == round(passing + 30.0, 3)
+    assert summary["inputs"]["0"]["tdq_ps"]["slope"][1][1] == round(passing + 30.0 + 500.0, 3)
+    assert case["methods"]["passfail"]["tcq_ps"][1][1] == 700.0
+    assert case["tccq_ps"][1][1] == 480.0 and case["group"] == "setup_rising" and case["input"] == 0
+    assert summary["inputs"]["0"]["setup"] == "DF-QF" and summary["inputs"]["1"]["hold"] == "DF-QR"
+
+
+def test_study_summary_keeps_a_point_with_no_value():
+    results = full_results()
+    record = results["points"][0]
+    record["slope"] = {"value": None, "tcq": None, "error": "no crossing is bracketed", "rounds": 1}
+    summary = study_summary(results, "D")
+    case = summary["cases"][record["case"]]
+    assert case["methods"]["slope"]["value_ps"][0][0] is None
+    assert any("no crossing is bracketed" in line for line in case["no_value"])
+    del results["points"][1]
+    with pytest.raises(PartError, match="no result"):
+        study_summary(results, "D")
