@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-"Design review of the architecture" found R1 to R11, each shown with ngspice 45, Yosys 0.69 and OpenSTA 3.1.0 runs. A second review of the plan, done by reading the plan and the specification, added four cases (C1 to C4). Its section "Review of the netlist and search-cost change" added R12 to R16, worked on the netlists that ``signoff extract`` writes. This table keeps each finding with its failing case, what we did about it and what covers it now. Where a part is not built yet, its row in ``signoff/pending`` stands in until it is.
+"Design review of the architecture" found R1 to R11, each shown with ngspice 45, Yosys 0.69 and OpenSTA 3.1.0 runs. A second review of the plan, done by reading the plan and the specification, added four cases (C1 to C4). Its section "Review of the netlist and search-cost change" added R12 to R16, worked on the netlists that ``signoff extract`` writes, and "Review of the slope-step, CI-sample and main-job change" added R17 to R21, worked from the plan's figures, the recorded CI times and the code. R20 and R21 get their rows with the slope repair and the scan cell. This table keeps each finding with its failing case, what we did about it and what covers it now. Where a part is not built yet, its row in ``signoff/pending`` stands in until it is.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,19 @@ Design review findings
      - serious
      - Each deck loads the kit's models cut down to the cell's devices (0.3 s instead of 8.3 s), each run places its edges with ``alter`` instead of a ``reset`` (0.15 s a run), predicted passfail brackets are confirmed at 5 ps before the 1 ps finish, the passfail unseen-offset check confirms a bracket under 0.1 ps wide at 1 ps, and the two uses run side by side. No check was thinned and no grid point dropped. The underhood grid, 8 by 5 slews, comes from its own scans by the rule that chose the cabin grid. ``.ci/run`` with both uses took 57 min 20 s at commit 2e4e7f0 and 50 min 58 s at 88ff011 on the same decks. Then the hold runs' early D edge moved, fast, to three relaxed t_CQ before the measured edges with the run's own step only around it (which corrected their values too, R12), the fine finish of a passfail search began in the middle of the coarse bracket, and the unseen-slew check's searches began from the table; the time points fell from 14.80 to 12.10 million, and ``.ci/run`` took 41 min 37 s at 4988d03.
      - The timed ``.ci/run`` in "CI time and sample figures".
+   * - R17
+     - A commit that doubles the constraint runs' Q load in deck building, or tightens a check in ``verify.py``, would leave a digest of templates, methods, sweep, grid and netlist unchanged, so old parts would be merged and signed off. A docstring edit in ``methods/slope.py`` would mark every part stale. signoff takes ``stale:`` rows as the project's own, so ``signoff run --release`` would not see them.
+     - serious
+     - A part's record lists what set its values, each with its sha256: every package module that ``sweep``, ``verify`` and ``liberty`` had imported when they ended, hashed as its syntax tree without docstrings, every deck template without its comment lines, the grid axes of its tables, the extracted netlist, the process's device models as the decks reach them, the kit's cell netlists and typical Liberty, and the ngspice version. The digest is taken over that list. ``release-inputs`` computes each input again and fails on a changed part without a ``stale:`` row naming every changed input, and on such a row for a current part. ``release-inputs --release`` fails on any row of ``signoff/pending``.
+     - ``tests/test_parts.py`` (a comment edit of ``decks/search.sp`` and a docstring edit of ``methods/slope.py`` keep the digest; value edits in ``decks/run.sp``, ``methods/slope.py`` and ``QLOAD_PF`` in ``decks_build.py`` change it and are named), ``tests/test_release_parts.py`` (a stale part listed, unlisted and named in part, a ``stale:`` row for a current part, ``--release`` with one pending row).
+   * - R18
+     - ``.ci/run`` empties ``build/`` and sweeps dfrtp_4 alone, so the other cells' extracted netlists were missing when the digests were taken.
+     - serious
+     - ``release-inputs`` runs ``signoff extract`` for every cell of the release configuration before it takes the digests, and the kit's inputs are hashed from the kit's own files, not from the cut-down models under ``build/``.
+     - ``.ci/run`` on a fresh clone (the runs in "CI time and sample figures"), and ``tests/test_release_parts.py``, which extracts dfrtp_4 into an empty build folder.
+   * - R19
+     - A fresh clone that adds one cell and runs ``report`` finds no stored results for the other cells, and the Liberty parts carry no t_pcq, t_ccq, t_DQ or values of left-out tables.
+     - serious
+     - ``liberty --parts lib/cells`` writes a study summary beside each constrained pin's groups: every method's value and t_CQ there at every grid point of every case, left-out tables included, t_ccq, the relaxed t_CQ and t_DQ per input. The parts split from the main job's run at commit c94f8c9 have none, because that run's results are gone, and each stands as ``planned:summary:CELL:USE:pin_D``. ``report`` and ``paths`` are not built yet.
+     - ``tests/test_parts.py`` (the summary at one point against the stored values and t_DQ as their sum, and a point with no value), ``planned:command:report`` and ``planned:command:paths``.
+

@@ -2,7 +2,7 @@
 
 olflopwindow measures the setup and hold times of sky130_fd_sc_hd flip-flops in ngspice by more than one definition, and writes each definition's result as a Liberty library that OpenSTA and Yosys read. The question behind it is which definition the shipped tables assume, and how much margin each definition costs at a hot, low-supply corner. Every number in the libraries comes from our own ngspice runs on the kit's cells, by default on their layouts extracted with capacitance. The shipped Liberty is read only for its header, its cell groups and function strings, and as a reference.
 
-This release characterises three cells on their D pin by three methods at two uses: sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4 (RESET_B held at 1) and sky130_fd_sc_hd__dfsbp_2 (SET_B held at 1, with clock-to-Q and clock-to-Q_N tables). CI rebuilds the sample, dfrtp_4, from scratch and compares it with the committed `lib/`; the main job characterises every built cell into `lib/full/`, and CI signs those libraries off as they are committed. The uses are:
+This release characterises three cells on their D pin by three methods at two uses: sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4 (RESET_B held at 1) and sky130_fd_sc_hd__dfsbp_2 (SET_B held at 1, with clock-to-Q and clock-to-Q_N tables). CI rebuilds the sample, dfrtp_4, from scratch at cabin and compares it with the committed `lib/`. The main job characterises every built cell in parts, one cell's data of one kind at one use, which are committed under `lib/cells/` and merged by `assemble` into `lib/full/` and into the sample's underhood libraries in `lib/`. CI merges the parts again, checks that each is current or listed as stale, and signs off both sets of libraries. The uses are:
 
 | use | models | temperature | supply |
 |---|---|---|---|
@@ -53,13 +53,16 @@ Install and run the sample on the built-in defaults (dfrtp_4 at cabin by the thr
 
     python3 -m venv .venv && .venv/bin/pip install . && .venv/bin/olflopwindow sweep && .venv/bin/olflopwindow verify; .venv/bin/olflopwindow liberty
 
-The main job runs every built cell at a use, then the checks, the libraries under `lib/full`, the list of left-out tables and the checks' short summary (repeat with `--use underhood`):
+The main job runs a cell at a use, then its checks, its libraries with its parts under `lib/cells`, the list of left-out tables and the checks' short summary, and merges the parts into `lib/full` (repeat for each cell and with `--use underhood`):
 
-    olflopwindow sweep --cells all --use cabin
-    olflopwindow verify --cells all --use cabin --report build/verify/cabin.txt
-    olflopwindow liberty --cells all --use cabin -o lib/full
-    olflopwindow leftout --use cabin --lib lib/full
+    olflopwindow sweep --cells sky130_fd_sc_hd__dfxtp_1 --use cabin
+    olflopwindow verify --cells sky130_fd_sc_hd__dfxtp_1 --use cabin --report build/verify/cabin.txt
+    olflopwindow liberty --cells sky130_fd_sc_hd__dfxtp_1 --use cabin --parts lib/cells
+    olflopwindow leftout --use cabin
+    olflopwindow assemble --use cabin
     olflopwindow verify-summary --cells all --use cabin --ran "olflopwindow verify --cells all --use cabin" -o reports/verify_cabin.txt
+
+A part is one cell at one use and one kind of data: `delay` (the clock-to-output and pin-capacitance tables) or `pin_D` (the constrained pin's tables by all three methods). Its record, `lib/cells/CELL/USE.KIND.toml`, names the commit of the run that wrote it and lists, each with its sha256, everything that set its values: the package modules that `sweep`, `verify` and `liberty` imported (as syntax trees, so comments and docstrings do not count), the deck templates without their comment lines, the grid axes, the extracted netlist, the kit's device models for the process, its cell netlists and typical Liberty, and the ngspice version. Its digest is taken over that list. Beside the record lie its Liberty groups (`USE.KIND.lib`, or one file per method for a pin) and, for a pin, a study summary (`USE.KIND.summary.json`) with every method's value and t_CQ there at every grid point of every case, left-out tables included, t_ccq and t_DQ per input. A part whose digest no longer matches stands in `signoff/pending` as `stale:CELL:USE:KIND` with the changed inputs until it runs again.
 
 Install and pass the tests:
 
@@ -70,20 +73,21 @@ Install and pass the tests:
 | command | does |
 |---|---|
 | `olflopwindow sweep --cells CELLS --use USE --methods slope,pushout,passfail` | runs the simulations, stores results in `build/results/USE/NETLIST/` and prints the runs per transition and grid point of each method; CELLS is a list separated by commas, or `all` for every built cell (dfxtp_1, dfrtp_4 and dfsbp_2), which names the cells not built yet and fails only when it runs none; the default is the sample, dfrtp_4 |
-| `olflopwindow liberty --use USE --cells CELLS -o build/lib` | writes `olflopwindow_<method>_<use>.lib` for every swept method, with the cells given (default dfrtp_4) |
+| `olflopwindow liberty --use USE --cells CELLS -o build/lib` | writes `olflopwindow_<method>_<use>.lib` for every swept method, with the cells given (default dfrtp_4); with `--parts lib/cells` it writes each cell's parts too, which needs a verify run of every check on results of all three methods |
+| `olflopwindow assemble --use USE` | merges the parts under `lib/cells` (`--parts`) into `lib/full/olflopwindow_<method>_<use>.lib` with every built cell, and at underhood into the sample's `lib/olflopwindow_<method>_underhood.lib`; `-o DIR` writes below another folder. A missing part, a part of another use and a part given twice stop it |
 | `olflopwindow verify --use USE --cells CELLS` | writes the full tables of the cells given (default dfrtp_4) to `build/verify/lib/` and runs the unseen-offset, unseen-slew and definition checks on them; exit 4 when tables missed |
 | `olflopwindow leftout --use USE` | fails unless every table that missed is gone from its library and listed in `signoff/pending` with its error |
 | `olflopwindow verify-summary --use USE --cells CELLS --ran COMMAND -o FILE` | writes the short summary of the last `verify` at the use: the command, commit, ngspice version and date, and the worst unseen-offset and unseen-slew error per cell, method and table |
-| `olflopwindow release-inputs signoff/release.toml` | fails unless each corner's library is there, is ours for that corner, and holds exactly the cells that the configuration names |
+| `olflopwindow release-inputs signoff/release.toml` | fails unless each corner's library is there, is ours for that corner, and holds exactly the cells that the configuration names, and unless every part of those cells is there and either current or listed as `stale:` with its changed inputs, with its left-out tables listed; it extracts the cells first. With `--release` it fails on any row of `signoff/pending` too, so the release starts with it |
 | `olflopwindow scan --axis clock_slew --values ...` | passfail and slope along one slew axis, which is how the grids were chosen |
 | `olflopwindow paths`, `olflopwindow report` | not built yet, exit with a message |
 
-`sweep`, `liberty`, `verify`, `leftout` and `scan` take `--netlist extracted` (the default) or `--netlist plain`.
+`sweep`, `liberty`, `verify`, `leftout`, `assemble` and `scan` take `--netlist extracted` (the default) or `--netlist plain`.
 
-`liberty` only reads stored results and stops with a message naming the `sweep` to run when they are missing. `verify` writes every table of the stored results through the same Liberty writer into `build/verify/lib/`, reads them back and runs fresh simulations at offsets and slews that the sweep never used; its summary names the results it judged, and `liberty` stops when the stored results have changed since. When a table misses an accuracy check, `liberty` leaves it out of the library and names it, with its measured error, in the library's comment, and the table stands in `signoff/pending` under `leftout:CELL:METHOD_USE:TIMING_TYPE/TABLE` with the missed points and errors until it passes.
+`liberty` only reads stored results and stops with a message naming the `sweep` to run when they are missing. `verify` writes every table of the stored results through the same Liberty writer into `build/verify/lib/`, reads them back and runs fresh simulations at offsets and slews that the sweep never used; its summary names the results it judged, and `liberty` stops when the stored results have changed since. When a table misses an accuracy check, `liberty` leaves it out of the library and names it in the library's comment, and the table stands in `signoff/pending` under `leftout:CELL:METHOD_USE:TIMING_TYPE/TABLE` with the missed points and errors until it passes.
 
 Decks are rendered from the templates in `olflopwindow/decks/`, one model load per deck, and cached by hash in `build/cache/`. Each deck includes the kit's device models for the use's process cut down to the devices that the cell's netlist uses (`build/models/`), which load in a fraction of a second where the whole library takes about 8 s. Each worker runs one single-threaded ngspice process in its own folder under `build/runs/`. The sweep first measures the netlist's relaxed clock-to-Q delay at the use, and sizes the priming pulse and the quiet time before the measured clock edge from it.
 
 ## Tests and CI
 
-`bash .ci/run` installs the package into `.venv` and runs the tests beside a fresh characterisation of the sample on the extracted netlist at both uses, which run side by side, each followed by its checks. It then writes the six libraries, confirms with `leftout` that every missed table is left out and listed, and runs one whole sign-off with six corners. It prints `signoff/pending` at the end, and the time of each step as it goes.
+`bash .ci/run` installs the package into `.venv` and runs the tests beside a fresh characterisation of the sample at cabin on the extracted netlist, followed by its checks. It then writes the three cabin libraries, confirms with `leftout` that every missed table is left out and listed, and runs one whole sign-off of `signoff/olflopwindow.toml` with six corners, whose underhood corners read the committed sample libraries. Last it merges the committed parts into `build/assembled`, runs `release-inputs` on `signoff/release.toml` and signs off the six-cell libraries, with signoff's rebuilt check comparing the committed `lib/full` and underhood sample libraries with the ones just merged. It prints `signoff/pending` at the end, and the time of each step as it goes.
