@@ -24,8 +24,8 @@ def find_parts(folder):
         key = stated_identity(path)
         if key in stated:
             cell, use, netlist, kind = key
-            raise PartError(f"part {cell.split('__', 1)[-1]}:{use}{'' if netlist == netlists.DEFAULT else '_' + netlist}"
-                            f":{kind} is given twice: {stated[key]} and {path}")
+            raise PartError(f"part {cell.split('__', 1)[-1]}:{use}{netlists.suffix(netlist)}:{kind} is given "
+                            f"twice: {stated[key]} and {path}")
         stated[key] = path
     found = {}
     for path in records:

@@ -252,19 +252,20 @@ def write_parts(folder, cell, use, netlist, models, leftout, commit, ngspice, ql
     written = []
     for kind in kinds(cell):
         name = stem(use.name, netlist, kind)
+        library = f"olflopwindow_{name.replace('.', '_')}"
         part = Part(cell.name, use.name, use.process, netlist, kind, commit, str(ngspice), inputs[kind],
                     group_names(use.name, netlist, kind), list(first.comments),
                     path=record_path(folder, cell.name, use.name, netlist, kind))
         if kind == DELAY:
             model = CellModel(cell.name, [], first.delays, first.capacitance, first.comments)
-            written.append(write_part(base / part.groups[ALL_METHODS], f"olflopwindow_{name.replace('.', '_')}", model))
+            written.append(write_part(base / part.groups[ALL_METHODS], library, model))
         else:
             pin = kind.split("_", 1)[1]
             part.qload_pf = qload_pf
             for method in METHODS:
                 arcs = [arc for arc in models[method].constraints if arc.pin == pin]
                 model = CellModel(cell.name, arcs, [], {}, first.comments)
-                written.append(write_part(base / part.groups[method], f"olflopwindow_{name.replace('.', '_')}_{method}", model))
+                written.append(write_part(base / part.groups[method], f"{library}_{method}", model))
                 part.leftout += [(method, group, table) for group, table in sorted(leftout.get(method, ()))]
             if (summaries or {}).get(pin) is not None:
                 part.summary = f"{name}.summary.json"

@@ -1,6 +1,6 @@
 """The inputs of signoff/release.toml: each corner's library is there, is ours, and holds every cell that
-the configuration names and no other. signoff judges the libraries; this only makes sure that it is
-given the right ones."""
+the configuration names and no other, and each part behind those cells is current or listed as stale.
+signoff judges the libraries; this only makes sure that it is given the right ones."""
 
 import tomllib
 from pathlib import Path

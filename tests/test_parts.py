@@ -309,3 +309,13 @@ def test_study_summary_keeps_a_point_with_no_value():
     del results["points"][1]
     with pytest.raises(PartError, match="no result"):
         study_summary(results, "D")
+
+
+def test_assemble_command(parts, tmp_path, capsys):
+    from olflopwindow.cli import main
+    command = ["assemble", "--use", "underhood", "--cells", FLOP, "--parts", str(parts), "-o", str(tmp_path / "out")]
+    assert main(command) == 0
+    assert (tmp_path / "out" / "olflopwindow_slope_underhood.lib").is_file()
+    (parts / FLOP / "underhood.delay.lib").unlink()
+    assert main(command) == 1
+    assert "underhood.delay.lib is missing" in capsys.readouterr().err
