@@ -1,51 +1,47 @@
 CI time and sample figures
 ==========================
 
-``bash .ci/run`` took 41 min 37 s (2497 s) on two cores for commit 4988d03, started as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with the design documents copied beside the clone, on the 8-core development machine, with only a few short scripts beside it. It characterises dfrtp_4 at cabin and at underhood by the three methods, checks both uses and signs off the six libraries. The limit is 60 minutes, the budget 55 minutes and the aim 45, so it meets the budget by 13 min 23 s and the aim by 3 min 23 s. The sign-off ended SIGNOFF PASS, with the lock compared and all four faults caught.
+``bash .ci/run`` characterises the sample, dfrtp_4, afresh at cabin by the three methods, checks it, signs off the six sample libraries (whose underhood corners read the committed ``lib/olflopwindow_<method>_underhood.lib``), merges the committed parts into ``build/assembled``, runs ``release-inputs`` and signs off the six-cell libraries. It ran twice at commit 3a4f2a7, each time as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with the design documents copied beside the clone, one after the other on the otherwise idle 8-core development machine. The first took 23 min 20 s (1400 s) and the second 24 min 8 s (1448 s), with the same runs, checks, misses and libraries. The limit is 60 minutes and the budget for this sample 42 minutes, which leaves room for the slope repair, paths, energy and three more cells. Both sign-offs ended SIGNOFF PASS in both runs, with the lock compared, all four faults caught and the rebuilt check passing 3 of 3 items in the sample's run and 9 of 9 in the release run.
 
-The decks before that commit took 57 min 20 s at commit 2e4e7f0 and 50 min 58 s at 88ff011, on identical decks, with only a few short scripts beside them; the two differ by 6 min 22 s, which is how far one such run can stray from another on this machine. Commit 291c871 changed the hold runs' stimulus and the passfail searches' fine finish (below), and the time points of both uses fell from 14.80 million to 12.10 million.
-
-The two uses run side by side, each as its sweep followed by its checks, and the tests run beside them, so the steps of the middle part overlap. The times below are the script's own stamps, in minutes and seconds from its start.
+The tests run beside the sample, so their end overlaps the sweep. The times below are the script's own stamps, in minutes and seconds from its start.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Work
-     - From
-     - To
+     - First run
+     - Second run
    * - install
      - venv and the package
-     - 0:00
-     - 1:04
+     - 0:00 to 0:41
+     - 0:00 to 0:51
    * - tests, beside the sample
-     - 527 tests; the end is the start plus pytest's own count of 6 min 39 s
-     - 1:04
-     - 7:43
+     - 608 tests, by pytest's own count
+     - 7 min 12 s
+     - 6 min 57 s
    * - sweep cabin
-     - 5,418 runs, three methods
-     - 1:04
-     - 24:33
+     - 5,418 runs, none void, three methods
+     - 0:41 to 14:46
+     - 0:51 to 15:00
    * - verify cabin
-     - 2,717 runs, 876 items, 3 misses
-     - 24:33
-     - 38:30
-   * - sweep underhood
-     - 4,481 runs, three methods
-     - 1:04
-     - 27:38
-   * - verify underhood
-     - 2,292 runs, 708 items, 4 misses
-     - 27:38
-     - 39:57
-   * - liberty and leftout
-     - six libraries, 7 tables left out
-     - 39:57
-     - 40:05
-   * - signoff run
-     - six corners, every check, four faults in 66 s
-     - 40:05
-     - 41:37
+     - 2,717 runs, none void, 876 items, 3 misses
+     - 14:46 to 21:17
+     - 15:00 to 21:50
+   * - liberty, leftout and the sample's sign-off
+     - three cabin libraries, three tables left out; six corners, every check and the four faults
+     - 21:17 to 22:24, faults in 51 s
+     - 21:50 to 23:06, faults in 56 s
+   * - assemble and release-inputs
+     - six libraries of three cells and three of the sample merged from 12 parts, three cells extracted and 12 digests computed anew
+     - 22:24 to 22:36
+     - 23:06 to 23:17
+   * - release sign-off
+     - six corners, three cells, rebuilt check of the nine merged libraries
+     - 22:36 to 23:20
+     - 23:17 to 24:08
+
+Before the sample was cut to cabin, CI characterised it at both uses side by side. That took 41 min 37 s at commit 4988d03, 56 min 35 s at f1e2354 once the release sign-off was added, and 61.6 min on a fresh clone of c0ba657, over the 60-minute limit. The committed underhood sample libraries are now merged from the parts of the main job's run at c94f8c9. They hold the same values, line for line, as the underhood libraries that the run of both uses at 291c871 wrote and that they replace.
 
 Main job
 --------
@@ -73,7 +69,9 @@ The main job characterises every built cell, dfxtp_1, dfrtp_4 and dfsbp_2, at bo
 
 The two uses together took 71 min 57 s from start to end. Runs per value, from the decks' run lines: dfxtp_1 25.2 at cabin and 28.4 at underhood, dfrtp_4 24.8 and 27.7, dfsbp_2 26.7 and 28.7. The libraries it wrote are committed under ``lib/full/``, its checks' short summaries under ``reports/``, and ``signoff run signoff/release.toml`` on them ended SIGNOFF PASS, with a kit median of delays and slews at cabin of 4.21% for each method.
 
-With the release sign-off added, ``.ci/run`` at commit f1e2354 took 56 min 35 s (3395 s), run the same way with only short commands beside it: install 1:09, 573 tests beside the sample in pytest's 11 min, sweep cabin to 36:05 and its checks to 53:19, sweep underhood to 33:30 and its checks to 52:24, the sample's sign-off from 53:29 to 55:24, and the release sign-off from 55:25 to 56:35. Both sign-offs ended SIGNOFF PASS. That is over the 55-minute budget by 1 min 35 s. The sample's sweeps ran the same simulations as at 4988d03 but ended 11 min 32 s (cabin) and 5 min 52 s (underhood) later, and the tests took 4 minutes longer with the new simulating tests, so the budget for both runs stands in ``signoff/pending`` until a run meets it with a margin.
+That run's libraries are now kept as parts under ``lib/cells``, two for each cell and use (``delay`` and ``pin_D``), split from its ``lib/full`` by ``tools/split_parts.py`` at commit fd99e64. Each part names commit c94f8c9 and the digest of the modules and deck templates of that commit, the grid of that commit, the extracted netlist (checked against the SHA-256 that the library names), the kit's files and ngspice-45. Since then ``cli.py``, ``liberty.py``, ``sweep.py``, ``verify.py`` and ``write.py`` have changed, so all 12 parts stand as stale in ``signoff/pending``. The run's results are gone, so no part has its study summary yet. The time of each part on its own was not measured, because the run went per use, not per part. A fresh run of dfrtp_4 at cabin at commit ae65c74 (``--workers 6`` on six cores, 5,418 sweep runs and 2,717 check runs, none void) gave every table of that cell's two cabin parts to the last digit, and the same three misses.
+
+With the release sign-off added, ``.ci/run`` at commit f1e2354 took 56 min 35 s (3395 s), run the same way with only short commands beside it: install 1:09, 573 tests beside the sample in pytest's 11 min, sweep cabin to 36:05 and its checks to 53:19, sweep underhood to 33:30 and its checks to 52:24, the sample's sign-off from 53:29 to 55:24, and the release sign-off from 55:25 to 56:35. Both sign-offs ended SIGNOFF PASS. That is over the 55-minute budget by 1 min 35 s. The sample's sweeps ran the same simulations as at 4988d03 but ended 11 min 32 s (cabin) and 5 min 52 s (underhood) later, and the tests took 4 minutes longer with the new simulating tests, so that budget stood in ``signoff/pending`` until CI's fresh sample was cut to cabin alone (above).
 
 Cost
 ----
