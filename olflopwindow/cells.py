@@ -66,7 +66,10 @@ def chosen(text):
     (cells, names of the cells that are not built yet and were left out by 'all')."""
     if text.strip() == "all":
         return select_all()
-    return select([name.strip() for name in text.split(",") if name.strip()]), []
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    if not names:
+        raise CellError(f"--cells '{text}' names no cell; give cell names separated by commas, or all")
+    return select(names), []
 
 
 def select_all():

@@ -1,19 +1,20 @@
 """The olflopwindow commands."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
 from . import cells as cellmod
 from . import netlists
 from .kit import KitError, load_kit
-from .uses import UseError, get_use
+from .uses import BUILT, UseError, get_use, grid_of
 
 METHODS = ("slope", "pushout", "passfail")
 # verify ran every check it was asked for and some missed; the next liberty leaves those tables out
 MISSES_FOUND = 4
 BUILT_METHODS = ("slope", "pushout", "passfail")
-BUILT_USES = ("cabin", "underhood")
+BUILT_USES = tuple(BUILT)
 
 
 class NotBuilt(Exception):
@@ -33,10 +34,7 @@ def _methods(text):
 
 
 def _use(kit, name, uses_file):
-    use = get_use(kit, name, uses_file)
-    if use.name not in BUILT_USES:
-        raise NotBuilt(f"use {use.name} is not built yet; built: {', '.join(BUILT_USES)}")
-    return use
+    return get_use(kit, name, uses_file)
 
 
 def _cells(args):
@@ -75,7 +73,10 @@ def cmd_sweep(args):
     methods = _methods(args.methods)
     kind = _netlist_kind(args)
     cells = _cells(args)
-    grids = {cell.name: load_grid(cell.name, use.name) for cell in cells}
+    grid_use = grid_of(use, args.uses)
+    if grid_use != use.name:
+        print(f"{use.describe()}; on the grids of {grid_use}")
+    grids = {cell.name: load_grid(cell.name, grid_use) for cell in cells}
     chosen = {cell.name: _netlist(kit, cell, args) for cell in cells}
     runner = _runner(args)
     failed = 0
@@ -305,7 +306,16 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
+        if args.workers is not None and args.workers < 1:
+            raise UseError(f"--workers {args.workers}: at least one worker is needed")
         return args.run(args)
+    except KeyboardInterrupt:
+        from .spice import stop_simulations
+        stop_simulations()
+        print("olflopwindow: interrupted; every deck that finished is in the cache, so the same command goes on "
+              "from there", file=sys.stderr, flush=True)
+        # the worker threads may still wait on simulations that were just stopped
+        os._exit(130)
     except NotBuilt as error:
         print(f"olflopwindow: {error}", file=sys.stderr)
         return 3

@@ -6,11 +6,15 @@ import os
 import queue
 import re
 import shutil
+import signal
 import subprocess
+import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from .store import write_atomic
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -178,6 +182,37 @@ def parse_log(text, name="deck"):
     return DeckResult(runs, results, failures, total)
 
 
+def seal(name, log):
+    """The digest a cache entry carries of its own contents."""
+    return hashlib.sha256(f"{name}\n{log}".encode()).hexdigest()
+
+
+def read_entry(path, name):
+    """(DeckResult, None) from a cache entry, or (None, why it cannot be used)."""
+    try:
+        stored = json.loads(Path(path).read_text())
+        log, sealed = stored["log"], stored["sha256"]
+    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError) as error:
+        return None, f"cannot be read ({type(error).__name__}: {error})"
+    if not isinstance(log, str) or sealed != seal(stored.get("name"), log):
+        return None, "does not match its own digest"
+    try:
+        return parse_log(log, name), None
+    except SpiceError as error:
+        return None, f"holds a log that cannot be used ({error})"
+
+
+def set_aside(path, name, problem):
+    """Move an unusable cache entry out of the way with one line, so its deck runs again."""
+    aside = Path(path).with_suffix(".unusable")
+    try:
+        os.replace(path, aside)
+    except FileNotFoundError:
+        pass    # a command beside this one set it aside first
+    print(f"olflopwindow: cache entry {path} of deck {name} {problem}; set aside as {aside.name}, and the deck "
+          "runs again", file=sys.stderr, flush=True)
+
+
 class Runner:
     """One ngspice process a worker, each with one thread and its own run folder."""
 
@@ -233,11 +268,12 @@ class Runner:
         key = deck_hash(text, self.build / "runs" / "worker0", self.version)
         path = self.cache / f"{key}.json"
         if path.is_file():
-            stored = json.loads(path.read_text())
-            result = parse_log(stored["log"], name)
-            with self._lock:
-                self.cached += 1
-            return result, True
+            result, problem = read_entry(path, name)
+            if problem is None:
+                with self._lock:
+                    self.cached += 1
+                return result, True
+            set_aside(path, name, problem)
         slot = self._slots.get()
         self._local.slot = slot
         try:
@@ -246,7 +282,7 @@ class Runner:
             self._slots.put(slot)
         result = parse_log(log, name)
         if not any(run.void for run in result.runs) and not result.failures:
-            path.write_text(json.dumps({"name": name, "log": log}))
+            write_atomic(path, json.dumps({"name": name, "log": log, "sha256": seal(name, log)}))
         with self._lock:
             self.ran += 1
             self.runs += len(result.runs)
@@ -269,9 +305,9 @@ class Runner:
             return result
 
         order = range(len(decks)) if weights is None else sorted(range(len(decks)), key=lambda k: -weights[k])
-        with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            futures = {k: pool.submit(one, decks[k]) for k in order}
-            return [futures[k].result() for k in range(len(decks))]
+        pool = ThreadPoolExecutor(max_workers=self.workers)
+        futures = {k: pool.submit(one, decks[k]) for k in order}
+        return _gather(pool, [futures[k] for k in range(len(decks))])
 
 
 def together(*steps):
@@ -280,6 +316,41 @@ def together(*steps):
     Each step waits for the runner's slots, so the workers stay busy while one step has its last deck
     running.
     """
-    with ThreadPoolExecutor(max_workers=len(steps)) as pool:
-        futures = [pool.submit(step) for step in steps]
-        return [future.result() for future in futures]
+    pool = ThreadPoolExecutor(max_workers=len(steps))
+    return _gather(pool, [pool.submit(step) for step in steps])
+
+
+def _gather(pool, futures):
+    """The futures' results in order. On a failure or an interrupt the decks not started yet are dropped
+    at once, so that Ctrl-C does not wait for them."""
+    try:
+        results = [future.result() for future in futures]
+    except BaseException:
+        pool.shutdown(wait=False, cancel_futures=True)
+        raise
+    pool.shutdown()
+    return results
+
+
+def _children(pid):
+    found = []
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            parent = int(stat.read_text().rsplit(")", 1)[1].split()[1])
+        except (OSError, IndexError, ValueError):
+            continue
+        if parent == pid:
+            found.append(int(stat.parent.name))
+    return found
+
+
+def stop_simulations():
+    """Stop every process this one started, ngspice among them, and theirs."""
+    pending = _children(os.getpid())
+    while pending:
+        pid = pending.pop()
+        pending += _children(pid)
+        try:
+            os.kill(pid, signal.SIGTERM)
+        except OSError:
+            pass

@@ -2,7 +2,9 @@
 
 import hashlib
 import json
+import os
 import subprocess
+import tempfile
 from pathlib import Path
 
 from . import netlists
@@ -10,6 +12,24 @@ from . import netlists
 
 class SweepError(Exception):
     pass
+
+
+def write_atomic(path, text):
+    """Write through a temporary file in the same folder and rename it into place, so that a kill leaves
+    either the old file or the new one."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".part")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+            stream.flush()
+            os.fsync(stream.fileno())
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+    return path
 
 
 def results_path(build, use, cell, netlist=netlists.DEFAULT):
@@ -23,8 +43,11 @@ def load_results(build, use, cell, netlist=netlists.DEFAULT):
                          f"'olflopwindow sweep --cells {cell} --use {use} --netlist {netlist}' first")
     try:
         stored = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise SweepError(f"{path}: {error}") from error
+        if not isinstance(stored, dict):
+            raise ValueError("it holds no results")
+    except (UnicodeDecodeError, ValueError) as error:
+        raise SweepError(f"{path} is empty or garbled ({error}); 'olflopwindow sweep --cells {cell} --use {use} "
+                         f"--netlist {netlist}' makes it again") from error
     kind = (stored.get("netlist") or {}).get("kind")
     if kind != netlist:
         raise SweepError(f"{path} holds results of the {kind} netlist, not the {netlist} one")

@@ -15,7 +15,8 @@ from .decks_build import (CASE_ORDER, COARSE_TSTEP_PS, NUDGE_PS, PRIME_SLEW_PS, 
                           relaxed_offset)
 from .methods import passfail, pushout, slope
 from .spice import render, together
-from .store import SweepError, load_results, results_path  # noqa: F401  (read here by the commands and tests)
+# load_results and SweepError are read from here by the commands and tests too
+from .store import SweepError, load_results, results_path, write_atomic  # noqa: F401
 
 DELAY_WINDOW_PS = 4000.0
 DELAY_TSTEP = "5p"
@@ -337,9 +338,7 @@ def characterise(kit, use, cell, grid, methods, build, runner, netlist):
               "runs_per_point": run_counts(sweeper, points),
               "points": records, "delay": delay, "output_delays": more, "capacitance": caps,
               "code": digest.code_inputs()}
-    path = results_path(build, use.name, cell.name, netlist.kind)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(stored, indent=1))
+    write_atomic(results_path(build, use.name, cell.name, netlist.kind), json.dumps(stored, indent=1))
     return stored
 
 
@@ -368,10 +367,9 @@ def scan_axis(kit, use, cell, axis, values, fixed, build, runner, netlist):
                      "passfail": searched[point]["bound"].passing, "slope": entry["estimate"],
                      "slope_error": entry["error"]})
     path = Path(build) / "scan" / use.name / netlist.kind / f"{cell.name}.{axis}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"axis": axis, "fixed": fixed, "ngspice": runner.version,
-                                "netlist": netlist.identity(), "priming": asdict(sweeper.priming),
-                                "rows": rows}, indent=1))
+    write_atomic(path, json.dumps({"axis": axis, "fixed": fixed, "ngspice": runner.version,
+                                   "netlist": netlist.identity(), "priming": asdict(sweeper.priming),
+                                   "rows": rows}, indent=1))
     for row in rows:
         print(f"{row['case']} clock {row['clock_slew']:g} data {row['data_slew']:g}: passfail "
               f"{row['passfail']:.3f} ps, slope {row['slope'] if row['slope'] is None else round(row['slope'], 3)}"

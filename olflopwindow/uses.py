@@ -20,6 +20,7 @@ class Use:
     process: str
     temperature: float
     vdd: float
+    grid: str = None        # the built use whose grid a user use is characterised on
     extrapolated: bool = field(init=False)
 
     def __post_init__(self):
@@ -32,6 +33,10 @@ class Use:
             low, high = TEMPERATURE_RANGE
             text += f", extrapolated: temperature outside {low:g} to {high:g} C"
         return text
+
+
+# the built uses and their processes; each has its own grids in grids.toml
+BUILT = {"cabin": "tt", "underhood": "ss"}
 
 
 def builtin_uses(kit):
@@ -73,7 +78,7 @@ def read_uses(path):
         missing = keys - set(entry)
         if missing:
             raise UseError(f"{where} lacks {', '.join(sorted(missing))}")
-        extra = set(entry) - keys
+        extra = set(entry) - keys - {"grid"}
         if extra:
             raise UseError(f"{where} holds unknown keys {', '.join(sorted(extra))}")
         name = entry["name"]
@@ -84,7 +89,10 @@ def read_uses(path):
         vdd = number(entry, "vdd", where)
         if not vdd > 0:
             raise UseError(f"{where}: vdd {vdd} must be positive")
-        uses.append(Use(name, entry["process"], number(entry, "temperature", where), vdd))
+        grid = entry.get("grid")
+        if grid is not None and grid not in BUILT:
+            raise UseError(f"{where}: grid {grid!r} must name a built use: {', '.join(BUILT)}")
+        uses.append(Use(name, entry["process"], number(entry, "temperature", where), vdd, grid))
     return uses
 
 
@@ -104,3 +112,17 @@ def get_use(kit, name, path=None) -> Use:
     if name not in uses:
         raise UseError(f"unknown use '{name}', known uses: {', '.join(uses)}")
     return uses[name]
+
+
+def grid_of(use, path=None):
+    """The built use whose grid this use is characterised on: its own for a built use, else the one its
+    grid key names, else the built use of the same process."""
+    if use.name in BUILT:
+        return use.name
+    if use.grid is not None:
+        return use.grid
+    same = [name for name, process in BUILT.items() if process == use.process]
+    if not same:
+        raise UseError(f"use {use.name} has process {use.process}, which no built use has, so it needs the key "
+                       f"grid = \"cabin\" or \"underhood\" in {path or 'its uses file'}")
+    return same[0]

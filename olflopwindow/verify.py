@@ -14,7 +14,7 @@ from .decks_build import CASES, CASE_ORDER, FINE_TSTEP_PS, Point, relaxed_offset
 from .liberty import read_library, table_from_group
 from .spice import together
 from .methods import passfail
-from .store import full_library_dir, load_results, results_digest, summary_path
+from .store import full_library_dir, load_results, results_digest, summary_path, write_atomic
 from .sweep import constraint_steps, sweeper_for
 from .tables import interpolate, off_grid
 from .write import write_use
@@ -167,9 +167,7 @@ def verify_use(kit, use, build, runner, report_path=None, checks=("offsets", "sl
         found = worst(findings, check)
         summary[f"worst_{check}"] = None if found is None else {
             "item": found.item, "method": found.method, "error": found.measured, "limit": found.limit}
-    path = summary_path(build, use.name, kind)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(summary, indent=1))
+    write_atomic(summary_path(build, use.name, kind), json.dumps(summary, indent=1))
     if report_path:
         Path(report_path).write_text("\n".join(f.line() for f in findings) + "\n")
     print(f"{len(findings)} items, {len(misses)} misses", file=sys.stderr)

@@ -47,12 +47,10 @@ def assert_nothing_ran(simulator):
 @pytest.mark.parametrize("words", [
     ["paths", "--use", "cabin"],
     ["report", "--use", "cabin"],
-    ["--uses", str(CASES / "uses_good.toml"), "sweep", "--use", "desert"],
     ["sweep", "--cells", "sky130_fd_sc_hd__sdfxtp_2"],
     ["sweep", "--cells", "sky130_fd_sc_hd__dfrtp_4,sky130_fd_sc_hd__dlxtp_1"],
     ["verify", "--cells", "sky130_fd_sc_hd__edfxtp_1"],
     ["liberty", "--cells", "sky130_fd_sc_hd__dlxtp_1"],
-    ["--uses", str(CASES / "uses_good.toml"), "liberty", "--use", "arctic"],
 ])
 def test_not_built_yet(tmp_path, capsys, words, assert_nothing_ran):
     code, error, build = run(tmp_path, capsys, *words)
@@ -151,3 +149,30 @@ def test_chosen_cells():
     assert [c.name for c in cells] == [cellmod.SAMPLE] and unbuilt == []
     with pytest.raises(cellmod.CellError, match="sky130_fd_sc_hd__nocell_1"):
         cellmod.chosen("sky130_fd_sc_hd__nocell_1")
+
+
+# user uses and plain mistakes on the command line
+def test_user_use_runs_on_the_grid_of_its_process(tmp_path, capsys):
+    with pytest.raises(AssertionError, match="was sent to ngspice"):
+        main(["--build", str(tmp_path / "build"), "--uses", str(CASES / "uses_good.toml"), "sweep", "--use", "desert"])
+    assert "desert: ss, 125.1 C, 1.7 V, extrapolated" in capsys.readouterr().out
+
+
+def test_user_use_with_no_grid_names_the_key(tmp_path, capsys, assert_nothing_ran):
+    code, error, build = run(tmp_path, capsys, "--uses", str(CASES / "uses_good.toml"), "sweep", "--use", "arctic")
+    assert code == 2
+    assert error.count("\n") == 1 and 'grid = "cabin" or "underhood"' in error and "arctic" in error
+    assert_nothing_ran(build)
+
+
+@pytest.mark.parametrize("words, says", [
+    (["--workers", "0", "sweep"], "--workers 0: at least one worker is needed"),
+    (["--workers", "-1", "verify"], "--workers -1: at least one worker is needed"),
+    (["sweep", "--cells", ""], "--cells '' names no cell"),
+    (["liberty", "--cells", " , "], "names no cell"),
+])
+def test_plain_mistakes_stop_with_one_line(tmp_path, capsys, words, says, assert_nothing_ran):
+    code, error, build = run(tmp_path, capsys, *words)
+    assert code == 2
+    assert error.count("\n") == 1 and says in error
+    assert_nothing_ran(build)

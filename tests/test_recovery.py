@@ -1,0 +1,236 @@
+import json
+import os
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import made_up
+import pytest
+
+from olflopwindow import store
+from olflopwindow.cells import get_cell
+from olflopwindow.kit import load_kit, plain
+from olflopwindow.liberty import read_library
+from olflopwindow.spice import Runner, SpiceError, seal
+from olflopwindow.store import SweepError, load_results, results_path, write_atomic
+from olflopwindow.uses import UseError, get_use, grid_of
+from olflopwindow.write import write_use
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+LOG = "BEGIN 0\nRUN 0 0 valid=1 cell_rise=370.458\nDECK done runs=1\n"
+
+
+# the cache
+
+@pytest.fixture
+def runner(tmp_path, monkeypatch):
+    """A runner whose simulation is a stand-in that counts its calls and returns a fixed log."""
+    calls = []
+
+    def simulate(self, name, text):
+        calls.append(name)
+        return text if text.startswith("BEGIN") else LOG
+
+    monkeypatch.setattr(Runner, "_simulate", simulate)
+    return Runner(tmp_path / "build", workers=1), calls
+
+
+def entry(runner):
+    found = sorted(runner.cache.glob("*.json"))
+    assert len(found) == 1
+    return found[0]
+
+
+def test_entry_carries_its_digest_and_is_read_back(runner):
+    runner, calls = runner
+    first, cached = runner.run("deck", "* deck")
+    assert not cached and calls == ["deck"]
+    stored = json.loads(entry(runner).read_text())
+    assert stored["sha256"] == seal("deck", LOG)
+    again, cached = runner.run("deck", "* deck")
+    assert cached and calls == ["deck"] and again.runs[0].values == first.runs[0].values
+
+
+def _empty(text):
+    return ""
+
+
+def _truncated(text):
+    return text[: len(text) // 2]
+
+
+def _number_changed(text):
+    assert text.count("370.458") == 1
+    return text.replace("370.458", "170.458")
+
+
+def _log_cut_and_sealed(text):
+    stored = json.loads(text)
+    stored["log"] = stored["log"].replace("DECK done runs=1\n", "")
+    stored["sha256"] = seal(stored["name"], stored["log"])
+    return json.dumps(stored)
+
+
+def _no_digest(text):
+    stored = json.loads(text)
+    del stored["sha256"]
+    return json.dumps(stored)
+
+
+def _not_an_entry(text):
+    return "[1, 2]"
+
+
+@pytest.mark.parametrize("spoil, says", [
+    (_empty, "cannot be read"),
+    (_truncated, "cannot be read"),
+    (_number_changed, "does not match its own digest"),
+    (_log_cut_and_sealed, "does not end with the deck's closing line"),
+    (_no_digest, "cannot be read"),
+    (_not_an_entry, "cannot be read"),
+])
+def test_unusable_entry_is_set_aside_and_the_deck_runs_again(runner, capsys, spoil, says):
+    runner, calls = runner
+    runner.run("deck", "* deck")
+    path = entry(runner)
+    path.write_text(spoil(path.read_text()))
+    result, cached = runner.run("deck", "* deck")
+    assert not cached and calls == ["deck", "deck"]
+    assert result.runs[0].values["cell_rise"] == 370.458
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and str(path) in lines[0] and says in lines[0] and "runs again" in lines[0]
+    assert path.with_suffix(".unusable").is_file()
+    assert runner.run("deck", "* deck")[1] and calls == ["deck", "deck"]
+
+
+def test_a_log_cut_short_runs_once_and_then_stops(runner):
+    runner, calls = runner
+    cut = "BEGIN 0\nRUN 0 0 valid=1 cell_rise=370.458\n"
+    with pytest.raises(SpiceError, match="does not end with the deck's closing line"):
+        runner.run("deck", cut)
+    assert calls == ["deck"] and not list(runner.cache.glob("*.json"))
+
+
+def test_a_temporary_file_left_by_a_kill_is_never_read(runner):
+    runner, calls = runner
+    runner.run("deck", "* deck")
+    path = entry(runner)
+    leftover = path.parent / f".{path.name}.x1y2.part"
+    leftover.write_text("{")
+    path.unlink()
+    assert not runner.run("deck", "* deck")[1] and calls == ["deck", "deck"]
+
+
+def test_atomic_write_keeps_the_old_file_when_the_rename_fails(tmp_path, monkeypatch):
+    path = tmp_path / "results.json"
+    write_atomic(path, "old")
+
+    def fail(source, target):
+        raise OSError("no space left")
+
+    monkeypatch.setattr(os, "replace", fail)
+    with pytest.raises(OSError, match="no space"):
+        write_atomic(path, "new")
+    assert path.read_text() == "old"
+    assert [p.name for p in tmp_path.iterdir()] == ["results.json"]
+
+
+# stored results
+
+@pytest.mark.parametrize("text", ["", '{"cell": "sky130_fd_sc_hd__dfrtp_4", "poin', "[1, 2]", "\udcff"])
+def test_empty_or_garbled_results_name_the_sweep(tmp_path, text):
+    path = results_path(tmp_path, "cabin", made_up.FLOP, "extracted")
+    path.parent.mkdir(parents=True)
+    path.write_bytes(text.encode(errors="surrogateescape"))
+    with pytest.raises(SweepError, match=f"empty or garbled .*'olflopwindow sweep --cells {made_up.FLOP} --use "
+                                         "cabin --netlist extracted' makes it again"):
+        load_results(tmp_path, "cabin", made_up.FLOP, "extracted")
+
+
+# user uses
+
+@pytest.mark.parametrize("name, extrapolated, grid", [
+    ("hot150", True, "underhood"),
+    ("cold41", True, "cabin"),
+    ("edge125", False, "underhood"),
+    ("edge40", False, "cabin"),
+])
+def test_user_use_flag_and_grid_in_the_library(tmp_path, name, extrapolated, grid):
+    kit = load_kit()
+    use = get_use(kit, name, CASES / "uses_limits.toml")
+    assert use.extrapolated == extrapolated and grid_of(use) == grid
+    results = made_up.results("extracted")
+    results["use"] = {"name": name}
+    store.write_atomic(results_path(tmp_path, name, made_up.FLOP, "extracted"), json.dumps(results))
+    [path, *_] = write_use(kit, use, tmp_path, tmp_path / "lib", "extracted", cells=[get_cell(made_up.FLOP)])
+    comment = str(plain(read_library(path)["comment"]))
+    assert f"{use.describe()}" in comment
+    assert ("extrapolated: temperature outside -40 to 125 C" in comment) == extrapolated
+    assert f"olflopwindow_{'passfail'}_{name}" in path.name
+
+
+def test_user_use_grid_key(tmp_path):
+    kit = load_kit()
+    path = tmp_path / "uses.toml"
+    path.write_text('[[use]]\nname = "fast"\nprocess = "ff"\ntemperature = 0\nvdd = 1.95\n')
+    with pytest.raises(UseError, match='needs the key grid = "cabin" or "underhood" in .*uses.toml'):
+        grid_of(get_use(kit, "fast", path), path)
+    path.write_text(path.read_text() + 'grid = "cabin"\n')
+    assert grid_of(get_use(kit, "fast", path)) == "cabin"
+    path.write_text(path.read_text().replace('grid = "cabin"', 'grid = "fast"'))
+    with pytest.raises(UseError, match="grid 'fast' must name a built use: cabin, underhood"):
+        get_use(kit, "fast", path)
+
+
+def test_kit_corner_example_is_a_shipped_corner():
+    kit = load_kit()
+    use = get_use(kit, "kitslow", ROOT / "tests" / "cases" / "uses_kitslow.toml")
+    assert (use.process, use.temperature, use.vdd) == ("ss", 100.0, 1.6) and not use.extrapolated
+    assert kit.lib_for(use.process, use.temperature, use.vdd) is not None
+    assert grid_of(use) == "underhood"
+
+
+# Ctrl-C
+
+def _ngspice_children(pid):
+    found = []
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            text = stat.read_text()
+        except OSError:
+            continue
+        if int(text.rsplit(")", 1)[1].split()[1]) == pid and "(ngspice)" in text:
+            found.append(int(stat.parent.name))
+    return found
+
+
+def test_ctrl_c_ends_with_one_line_and_exit_130(tmp_path):
+    command = [sys.executable, "-m", "olflopwindow.cli", "--build", str(tmp_path / "build"), "--workers", "1",
+               "sweep", "--methods", "passfail"]
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    running = []
+    for _attempt in range(600):
+        running = _ngspice_children(process.pid)
+        if running or process.poll() is not None:
+            break
+        time.sleep(0.1)
+    assert running, "no ngspice run started"
+    process.send_signal(signal.SIGINT)
+    _out, error = process.communicate(timeout=60)
+    assert process.returncode == 130
+    assert "Traceback" not in error
+    assert error.splitlines()[-1].startswith("olflopwindow: interrupted")
+    assert sum(line.startswith("olflopwindow:") for line in error.splitlines()) == 1
+    assert not any(_running(pid) for pid in running)
+
+
+def _running(pid):
+    """A process that still runs; one that has ended but is not reaped yet (state Z) does not count."""
+    try:
+        text = Path(f"/proc/{pid}/stat").read_text()
+    except OSError:
+        return False
+    return "(ngspice)" in text and text.rsplit(")", 1)[1].split()[0] not in ("Z", "X")
