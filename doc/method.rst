@@ -174,6 +174,33 @@ Void runs
 
 A run is void when it stopped short of its stop time, when its measured offset differs from the requested one by 5 fs or more, when Q moved in the last 100 ps before the measured edge, or when ngspice logged an error, warning or abort inside that run's part of the log. The search loop inside the deck checks the first three before it branches, repeats a void run 0.03 ps away, and ends the search on a second void. Python splits the log by run and applies the last. A run that only its part of the log voids has already steered the deck's bisection, so that point's whole search runs once more in a deck of its own, its relaxed run, bracket and prediction moved by 0.03 ps, and a void run there stops the step. At underhood this happened once in the unseen-slew check of the first run with the current decks: DF-QR at 0.024/0.173 ns and -166.299 ps, where Q was still on its way at the end of the settling window (t_CQ 1574.5 ps), logged "Timestep too small" at the run's very last point. The same run alone, and after the four runs before it, finished cleanly, so the abort depends on the deck's history. A void run is never read as a failed capture, and a deck with a void run is not cached.
 
+Cache and recovery
+------------------
+
+Every run lands in the cache as part of its deck's entry, and a command that stops for any reason goes on from the decks that finished when it is started again. The cases below were seen when the tool was run as a user would run it, and each is now covered by the test named beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What happens now
+     - Covered by
+   * - a kill while a cache entry or a results file is written left it empty or cut short, and every later ``sweep`` stopped with a bare ``JSONDecodeError``
+     - both are written to a temporary file in the same folder and renamed into place; an entry that cannot be read is set aside as ``.unusable`` with one line naming it, and its deck runs again
+     - ``tests/test_recovery.py``: an empty and a truncated entry, a temporary file left behind, a rename that fails
+   * - a number changed inside a cache entry went into the results and the library
+     - each entry carries the SHA-256 of its deck name and log, checked on every read, and an entry that does not match is set aside
+     - ``tests/test_recovery.py``: ``cell_rise=370.458`` made ``170.458``
+   * - an entry whose log was cut short was named but never run again
+     - it is set aside and its deck runs once more; a fresh log that is cut short too stops the command
+     - ``tests/test_recovery.py``: a cut log sealed as valid, and a deck whose every log is cut
+   * - a use from ``--uses FILE`` could not be run
+     - it runs on the grid of the built use of its process, or of the one its ``grid`` key names; without either the command stops naming the key. Outside -40 to 125 C it is marked extrapolated in every library comment
+     - ``tests/test_recovery.py`` (150 C and -41 C flagged, 125 C and -40 C not, each in a written library) and ``tests/test_cli.py``
+   * - Ctrl-C ended in a traceback, ``--workers 0`` and an empty ``--cells`` gave no clear message, and an empty results file named no command
+     - Ctrl-C stops the running simulations, drops the decks not started and ends with one line and exit 130; the others stop with one line each, and a garbled results file names the ``sweep`` that makes it again
+     - ``tests/test_recovery.py`` (a real ``sweep`` interrupted at its first ngspice run) and ``tests/test_cli.py``
+
 Passfail
 --------
 

@@ -234,3 +234,9 @@ def _running(pid):
     except OSError:
         return False
     return "(ngspice)" in text and text.rsplit(")", 1)[1].split()[0] not in ("Z", "X")
+
+
+def test_atomic_write_keeps_the_mode_of_a_plain_write(tmp_path):
+    plain_file = tmp_path / "plain.json"
+    plain_file.write_text("x")
+    assert (write_atomic(tmp_path / "atomic.json", "x").stat().st_mode & 0o777) == (plain_file.stat().st_mode & 0o777)

@@ -68,6 +68,18 @@ Install and pass the tests:
 
     python3 -m venv .venv && .venv/bin/pip install ".[test]" && .venv/bin/python -m pytest -q
 
+## Uses of your own
+
+A TOML file given with `--uses FILE` adds uses. Each `[[use]]` names a process (tt, ss, ff, sf or fs), a temperature in C and a supply in V. A use is characterised on the grid of the built use with the same process (cabin for tt, underhood for ss) unless it names one with `grid = "cabin"` or `grid = "underhood"`; a use of another process without that key stops with a message naming it. A use whose temperature lies outside -40 to 125 C runs and is marked extrapolated in every library comment.
+
+Where the kit ships tables at the use's corner, signoff's reference check compares our delays and slews with them as it does at cabin. `tests/cases/uses_kitslow.toml` holds such a use, ss at 100 C and 1.60 V (`sky130_fd_sc_hd__ss_100C_1v60.lib`), and `tests/cases/signoff_kitslow.toml` a configuration that signs off its passfail library:
+
+    olflopwindow --uses tests/cases/uses_kitslow.toml sweep --use kitslow
+    olflopwindow --uses tests/cases/uses_kitslow.toml verify --use kitslow
+    olflopwindow --uses tests/cases/uses_kitslow.toml liberty --use kitslow -o build/lib
+    olflopwindow --uses tests/cases/uses_kitslow.toml leftout --use kitslow
+    signoff run tests/cases/signoff_kitslow.toml
+
 ## Commands
 
 | command | does |
@@ -86,7 +98,7 @@ Install and pass the tests:
 
 `liberty` only reads stored results and stops with a message naming the `sweep` to run when they are missing. `verify` writes every table of the stored results through the same Liberty writer into `build/verify/lib/`, reads them back and runs fresh simulations at offsets and slews that the sweep never used; its summary names the results it judged, and `liberty` stops when the stored results have changed since. When a table misses an accuracy check, `liberty` leaves it out of the library and names it in the library's comment, and the table stands in `signoff/pending` under `leftout:CELL:METHOD_USE:TIMING_TYPE/TABLE` with the missed points and errors until it passes.
 
-Decks are rendered from the templates in `olflopwindow/decks/`, one model load per deck, and cached by hash in `build/cache/`. Each deck includes the kit's device models for the use's process cut down to the devices that the cell's netlist uses (`build/models/`), which load in a fraction of a second where the whole library takes about 8 s. Each worker runs one single-threaded ngspice process in its own folder under `build/runs/`. The sweep first measures the netlist's relaxed clock-to-Q delay at the use, and sizes the priming pulse and the quiet time before the measured clock edge from it.
+Decks are rendered from the templates in `olflopwindow/decks/`, one model load per deck, and cached by hash in `build/cache/`. A cache entry and a results file are written to a temporary file and renamed into place, so a killed command leaves the old file or the new one, and the same command goes on from the finished decks. Each entry carries a digest of its own contents, and an entry that cannot be read, does not match its digest or holds a log without the deck's closing line is set aside as `.unusable` with one line naming it, and its deck runs again. Ctrl-C stops the running simulations and ends with one line and exit 130. Each deck includes the kit's device models for the use's process cut down to the devices that the cell's netlist uses (`build/models/`), which load in a fraction of a second where the whole library takes about 8 s. Each worker runs one single-threaded ngspice process in its own folder under `build/runs/`. The sweep first measures the netlist's relaxed clock-to-Q delay at the use, and sizes the priming pulse and the quiet time before the measured clock edge from it.
 
 ## Tests and CI
 
