@@ -77,8 +77,9 @@ Where the kit ships tables at the use's corner, signoff's reference check compar
     olflopwindow --uses tests/cases/uses_kitslow.toml sweep --use kitslow
     olflopwindow --uses tests/cases/uses_kitslow.toml verify --use kitslow
     olflopwindow --uses tests/cases/uses_kitslow.toml liberty --use kitslow -o build/lib
-    olflopwindow --uses tests/cases/uses_kitslow.toml leftout --use kitslow
     signoff run tests/cases/signoff_kitslow.toml
+
+These steps ran on dfrtp_4 at commit d7a6998 (4,511 sweep runs and 2,277 check runs, none void; 708 check items, one miss, passfail hold fall at 0.387/0.032 ns by 2.290 ps against 2 ps). The reference check compared 196 table entries and failed: the median error was 12.5% against the 10% bound for extracted netlists, so that library is not signed off. The architecture's section Uses notes that the combined ss device models and the shipped ss library already disagree by about that much at this corner, so kitslow stands in `signoff/pending` as a use not built yet. `leftout --use kitslow` fails until each table that missed is listed there too.
 
 ## Commands
 
