@@ -210,7 +210,10 @@ def _ngspice_children(pid):
 def test_ctrl_c_ends_with_one_line_and_exit_130(tmp_path):
     command = [sys.executable, "-m", "olflopwindow.cli", "--build", str(tmp_path / "build"), "--workers", "1",
                "sweep", "--methods", "passfail"]
-    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    # a job that a script starts with & ignores SIGINT, as .ci/run starts the tests, and Python then keeps
+    # it ignored, so the command is started with the default action as a terminal would give it
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     running = []
     for _attempt in range(600):
         running = _ngspice_children(process.pid)
@@ -219,7 +222,15 @@ def test_ctrl_c_ends_with_one_line_and_exit_130(tmp_path):
         time.sleep(0.1)
     assert running, "no ngspice run started"
     process.send_signal(signal.SIGINT)
-    _out, error = process.communicate(timeout=60)
+    try:
+        _out, error = process.communicate(timeout=60)
+    finally:
+        # a command that did not stop must not go on sweeping beside the other tests
+        if process.poll() is None:
+            for pid in _ngspice_children(process.pid):
+                os.kill(pid, signal.SIGKILL)
+            process.kill()
+            process.communicate()
     assert process.returncode == 130
     assert "Traceback" not in error
     assert error.splitlines()[-1].startswith("olflopwindow: interrupted")
