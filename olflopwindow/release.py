@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import digest, netlists
 from .cells import get_cell
-from .leftout import PREFIX, read_pending
+from .leftout import PREFIX, read_pending, row_key
 from .liberty import GENERATOR, read_library
 from .parts import DELAY, FOLDER, METHODS, PartError, axes_of, kinds, read_record, record_path
 from .spice import ngspice_version
@@ -21,8 +21,8 @@ class ReleaseError(Exception):
     pass
 
 
-def check_inputs(config, root="."):
-    """Problems found, one line each; an empty list means every input is in place."""
+def _config(config):
+    """The release configuration's cells and corners."""
     try:
         data = tomllib.loads(Path(config).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -31,6 +31,12 @@ def check_inputs(config, root="."):
     corners = data.get("corner")
     if not cells or not corners:
         raise ReleaseError(f"{config}: no [library] cells or no [[corner]]")
+    return cells, corners
+
+
+def check_inputs(config, root="."):
+    """Problems found, one line each; an empty list means every input is in place."""
+    cells, corners = _config(config)
     problems = []
     for corner in corners:
         name, libs = corner.get("name"), corner.get("lib") or []
@@ -56,17 +62,6 @@ def check_inputs(config, root="."):
             if cell not in cells:
                 problems.append(f"corner {name}: {libs[0]} holds {cell}, which the configuration does not name")
     return problems
-
-
-def _config_cells(config):
-    try:
-        data = tomllib.loads(Path(config).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ReleaseError(f"{config}: {error}") from error
-    cells = (data.get("library") or {}).get("cells")
-    if not cells:
-        raise ReleaseError(f"{config}: no [library] cells")
-    return cells
 
 
 def current_inputs(part, kit, netlist_sha256, ngspice, grids=GRIDS):
@@ -118,14 +113,13 @@ def judge_summary(part, rows):
 
 
 def leftout_keys(part):
-    return {f"{PREFIX}:{part.cell.split('__', 1)[-1]}:{method}_{part.use}{netlists.suffix(part.netlist)}:"
-            f"{group}/{table}" for method, group, table in part.leftout}
+    return {row_key(part.cell, method, part.use, part.netlist, group, table) for method, group, table in part.leftout}
 
 
 def check_parts(config, kit, build, uses, pending_path="signoff/pending", root="."):
     """Problems of the parts behind a release configuration's cells, one line each. The cells are extracted
     first, because a fresh clone has no build folder, and every digest is computed anew."""
-    cells = [get_cell(name) for name in _config_cells(config)]
+    cells = [get_cell(name) for name in _config(config)[0]]
     rows = read_pending(pending_path)
     version = ngspice_version()
     problems, named, listed = [], set(), set()

@@ -11,7 +11,7 @@ from olflopwindow.assemble import assemble, find_parts
 from olflopwindow.cells import get_cell
 from olflopwindow.kit import load_kit, plain
 from olflopwindow.liberty import model_from_cell, read_library
-from olflopwindow.parts import PartError, read_groups, read_record, record_text, study_summary
+from olflopwindow.parts import PartError, read_groups, read_record, record_text, study_summary, write_record
 from olflopwindow.store import results_digest, summary_path
 from olflopwindow.uses import get_use
 from olflopwindow.write import write_use
@@ -197,6 +197,30 @@ def test_tables_of_another_kind_fail(parts, tmp_path, kit):
     folder = parts / FLOP
     shutil.copy(folder / "cabin.pin_D.slope.lib", folder / "cabin.delay.lib")
     with pytest.raises(PartError, match="clock-to-output part holds constraint tables"):
+        assemble(kit, get_use(kit, "cabin"), parts, tmp_path / "out", [get_cell(FLOP)])
+
+
+def _rewrite(path, change):
+    part = read_record(path)
+    change(part)
+    write_record(part, "changed for a test")
+
+
+@pytest.mark.parametrize("load, says", [(0.010, "load Q with 0.005, 0.01 pF"), (None, "not with one load")])
+def test_parts_of_one_library_with_another_q_load_fail(tmp_path, kit, load, says):
+    folder = tmp_path / "cells"
+    for cell in (FLOP, "sky130_fd_sc_hd__dfxtp_1"):
+        shutil.copytree(ROOT / "lib" / "cells" / cell, folder / cell)
+    _rewrite(folder / "sky130_fd_sc_hd__dfxtp_1" / "cabin.pin_D.toml", lambda part: setattr(part, "qload_pf", load))
+    cells = [get_cell(FLOP), get_cell("sky130_fd_sc_hd__dfxtp_1")]
+    with pytest.raises(PartError, match=says):
+        assemble(kit, get_use(kit, "cabin"), folder, tmp_path / "out", cells)
+
+
+def test_parts_of_one_cell_on_another_netlist_fail(parts, tmp_path, kit):
+    _rewrite(parts / FLOP / "cabin.pin_D.toml",
+             lambda part: part.comments.__setitem__(0, "netlist extracted, sha256 0000000000000000"))
+    with pytest.raises(PartError, match="netlist and priming differ"):
         assemble(kit, get_use(kit, "cabin"), parts, tmp_path / "out", [get_cell(FLOP)])
 
 
