@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-"Design review of the architecture" found R1 to R11, each shown with ngspice 45, Yosys 0.69 and OpenSTA 3.1.0 runs. A second review of the plan, done by reading the plan and the specification, added four cases (C1 to C4). Its section "Review of the netlist and search-cost change" added R12 to R16, worked on the netlists that ``signoff extract`` writes, and "Review of the slope-step, CI-sample and main-job change" added R17 to R21, worked from the plan's figures, the recorded CI times and the code. R20 and R21 get their rows with the slope repair and the scan cell. This table keeps each finding with its failing case, what we did about it and what covers it now. Where a part is not built yet, its row in ``signoff/pending`` stands in until it is.
+"Design review of the architecture" found R1 to R11, each shown with ngspice 45, Yosys 0.69 and OpenSTA 3.1.0 runs. A second review of the plan, done by reading the plan and the specification, added four cases (C1 to C4). Its section "Review of the netlist and search-cost change" added R12 to R16, worked on the netlists that ``signoff extract`` writes, and "Review of the slope-step, CI-sample and main-job change" added R17 to R21, worked from the plan's figures, the recorded CI times and the code. R21 gets its row with the scan cell. This table keeps each finding with its failing case, what we did about it and what covers it now. Where a part is not built yet, its row in ``signoff/pending`` stands in until it is.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ Design review findings
    * - R1
      - dfxtp_1 DR-QR at ss, 125 C, 1.62 V, 0.01 ns slews: dense points placed from a coarse 20 ps step put the -1 point 2.9 ps late, and at 1.5 ns slews the samples ended at a slope of -0.91 with no crossing.
      - serious
-     - The boundary t_0 is bisected first, the slope step samples at t_0 + 0.5 to 64 ps, refines by 1 ps around the estimate for up to three rounds, and stops with an error naming the table and point when the samples do not bracket -1, judged on the slopes between samples.
+     - The boundary t_0 is bisected first, the slope step samples at t_0 + 0.5 to 128 ps, places the value with stencils of three runs 2 ps apart at the 1 ps step for up to three rounds (R20), and stops with an error naming the table and point when the samples do not bracket -1 or no stencil places the point.
      - ``tests/test_methods.py`` on the analytic curve a - τ ln(t_DC - t_0), and the unseen-offset check of ``olflopwindow verify`` in CI at both uses. At underhood, in the run of both uses at commit e4d9f5d that wrote the committed libraries, every one of the 160 slope points (40 per case) bracketed -1, including those at 1.5 ns slews. The unseen-offset check passed 159 of 160 slope points, two of them only because fresh slopes 2 ps either side straddle -1, and missed DF-QR at 1.5/0.1 ns by 5.2 ps, where both fresh slopes were shallower than -1 (-0.95 and -0.86). That table is left out and listed in ``signoff/pending``.
    * - R2
      - dlxtp_1: t_CQ falls one for one with earlier data while t_DQ stays at 246 ps, so the pushout reference never exists.
@@ -100,7 +100,7 @@ Design review findings
    * - R14
      - A log fit to the bisection's passing runs put the -1 point 2 to 3.7 times too far from t_0 (DF-QF at 0.01/0.01 ns, extracted).
      - serious
-     - The slope step never fits the bisection's runs. The first point of each case takes the full ladder, the other points on its first clock and data slew take its distance, and an inner point takes the distance d(i, 0) + d(0, j) - d(0, 0) that those anchors predict. A predicted point samples at half, one and two times its distance and falls back to the ladder when the -1 point is not between those samples. Every value still ends on ±1 ps stencils. Passfail searches of inner points start from the bracket that their three neighbours predict, confirmed and bisected at 5 ps before the 1 ps finish.
+     - The slope step never fits the bisection's runs. The first point of each case takes the full ladder, the other points on its first clock and data slew take its distance, and an inner point takes the distance d(i, 0) + d(0, j) - d(0, 0) that those anchors predict. A predicted point samples at half, one and two times its distance and falls back to the ladder when the -1 point is not between those samples. Every value still ends on a stencil that places it (R20). Passfail searches of inner points start from the bracket that their three neighbours predict, confirmed and bisected at 5 ps before the 1 ps finish.
      - ``tests/test_slope_predict.py`` (a prediction 10 ps off and samples all past -1 on a synthetic curve), ``tests/test_search_logic.py`` (predicted brackets on both sides), ``tests/test_predict_real.py`` (the same on DF-QF at 0.01/0.01 ns, extracted, at cabin), the run counts and the unseen-offset checks at both uses of the CI run in "CI time and sample figures".
    * - R15
      - DR-QF at 0.01/0.01 ns: confirming S at 1 ps after a 5 ps bisection stepped the planted failing bound up to within 0.0023 ps of the right value, so the definition check passed. The 5 ps and 1 ps boundaries also differ by up to 0.2 ps either way.
@@ -127,4 +127,8 @@ Design review findings
      - serious
      - ``liberty --parts lib/cells`` writes a study summary beside each constrained pin's groups: every method's value and t_CQ there at every grid point of every case, left-out tables included, t_ccq, the relaxed t_CQ and t_DQ per input. The parts split from the main job's run at commit c94f8c9 have none, because that run's results are gone, and each stands as ``planned:summary:CELL:USE:pin_D``. ``report`` and ``paths`` are not built yet.
      - ``tests/test_parts.py`` (the summary at one point against the stored values and t_DQ as their sum, and a point with no value), ``planned:command:report`` and ``planned:command:paths``.
-
+   * - R20
+     - The slope step's stencils at the 1 ps step with a stopping rule of "moves by less than 0.2 ps" would need 6 to 9 runs at 1 ps per value and put ``.ci/run`` at 42 to 50 minutes on 2 cores.
+     - serious
+     - The step stops at the first stencil whose own parabola puts the -1 point between its outer runs, and a point that three stencils do not place has no value. The ladder stays at the 5 ps step. The hold runs' early D edge and its settling run at the run's own step as well, which costs more time points than the stencils do. In the CI sample the slope step took 6.77 runs per value, 3.18 of them ladder runs at 5 ps and 3.60 stencil runs at 1 ps, and 174 of 216 values were placed by the first stencil.
+     - The two timed ``.ci/run`` in "CI time and sample figures", and ``tests/test_slope_step.py``.

@@ -128,7 +128,7 @@ A run is void when Q moves by more than 1% of the supply in the last 100 ps befo
 Time step
 ---------
 
-The priming pulse and the quiet time run at the step that ngspice's error control picks, up to a fiftieth of the run. From 150 ps before the first moment the measured D edge or the measured clock may move, the maximum step is 5 ps, or 1 ps in the runs that finish a passfail search, until Q has come within 2% of the new rail. The rest of the window only shows that Q stays there, and runs at the error-controlled step again. In a hold run the maximum step also holds from 150 ps before the early D edge to a third of the relaxed t_CQ after its end. ngspice reads the step limit afresh when a paused transient resumes, so each run pauses at those moments, changes the ``nostepsizelimit`` setting and resumes.
+The priming pulse and the quiet time run at the step that ngspice's error control picks, up to a fiftieth of the run. From 150 ps before the first moment the measured D edge or the measured clock may move, the maximum step is 5 ps, or 1 ps in the runs that finish a passfail search, until Q has come within 2% of the new rail. The rest of the window only shows that Q stays there, and runs at the error-controlled step again. In a hold run the maximum step holds from 150 ps before the early D edge on, through that edge's whole settling and the measured edges, until Q has come within 2% of the new rail. ngspice reads the step limit afresh when a paused transient resumes, so each run pauses at those moments, changes the ``nostepsizelimit`` setting and resumes. A transient has one step limit besides the error-controlled one, so a coarse hold run takes its early edge at 5 ps and a fine one at 1 ps. Each hold run reports the largest step it took from one run step before the early edge to 150 ps before tp, and a run whose largest step there exceeds its own maximum step is void. The first step after the pause still has the error-controlled size (15 ps at cabin), which is why the count starts one run step before the edge.
 
 The early edge needs the run's own step. In a trial with a quiet time of two pulses and the edge in its middle, taking the edge at the error-controlled step moved DF-QR at underhood and 0.01/0.01 ns from -97.81 to -101.03 ps. With the current stimulus, ending that fine stretch a third of the relaxed t_CQ after the edge moved no hold boundary of the six points above by more than 0.049 ps at cabin and 0.031 ps at underhood against keeping the step until the measured edges.
 
@@ -215,9 +215,13 @@ The boundary at a 5 ps step is not the one at 1 ps. On the extracted dfrtp_4 at 
 Slope
 -----
 
-The slope method samples t_CQ at t_0 + 0.5, 1, 2, 4, 8, 16, 32 and 64 ps beyond the passing bound, adds every passing run of the search at the 5 ps step, drops samples closer than 0.25 ps to the previous one (a sample that would land that close to a search run is not run at all), and takes the first offset where the PCHIP fit's slope rises through -1. The samples must bracket -1 on the slopes between them, or the point has no value and its table is left out. Up to three rounds of runs at S - 1, S and S + 1 ps then refine the estimate. Inside the stencil the local parabola gives the -1 point directly, and outside it a Newton step of at most 8 ps moves the stencil. The refinement stops once the estimate moves by less than 0.2 ps. At slow clock slews t_CQ follows D with a slope near -1 for several picoseconds, and the estimate can still move after three rounds. Those values stand, and the unseen-offset check judges them.
+The slope method samples t_CQ at t_0 + 0.5, 1, 2, 4, 8, 16, 32, 64 and 128 ps beyond the passing bound at the 5 ps step, adds the search's passing 5 ps runs up to that reach, drops samples closer than 0.25 ps to the previous one (a sample that would land that close to a search run is not run at all), and takes the first offset where the PCHIP fit's slope rises through -1. The search's runs further out, up to the relaxed one, are too sparse to place a crossing between them and are left out of the fit. The slope after the first sample must be steeper than -1 and the fit's slope at the last sample shallower, or the point has no value and its table is left out. The secant over the last interval is not required to be shallower, because on a - τ ln(t_DC - t_0) the secant over (u, 2u) equals the slope at u / ln 2, and samples at 64 and 128 ps would then miss every point beyond 92 ps. The -1 point of dfsbp_2 and dfrtp_4 at underhood lies 79 to 91 ps beyond t_0.
 
-Only the first point of each case's grid is sampled that way. The other points on its first clock slew and first data slew (the anchors, 13 per case) take its distance d from t_0 to the -1 point as their prediction. For an inner point we predict d as d(i, 0) + d(0, j) - d(0, 0) from the anchors, because d changes smoothly across the grid (27.1 ps at 0.01/0.01 ns and 27.5 ps at 0.3/0.3 ns for DF-QF). A log fit to the search's own passing runs does not serve here, because those runs lie within a few ps of t_0 and put the -1 point two to four times too far out. A predicted point samples at t_0 + d/2, d and 2d, and when the slope between the first two is not steeper than -1, or the slope between the last two is not shallower, the point falls back to the full ladder. Either way the estimate then goes through the same ±1 ps rounds, which also end when a stencil straddles -1, with its left slope steeper than -1 and its right one not, because the -1 point then lies inside it. A table with one point that has no value is left out whole, so once a point of a case has no value the step runs no more points of that case and names that point in their errors.
+The value is then placed by stencils of three runs 2 ps apart at the 1 ps step, for at most three rounds. The first stencil sits at the fit's estimate. When its own parabola puts the -1 point between its outer runs, that point is the value and t_pcq is the parabola's t_CQ there. Otherwise a Newton step of at most 8 ps moves the next stencil. A stencil that is not convex, a stencil run that does not capture, three stencils that do not place the point, and a point placed more than 128 ps beyond t_0 each leave the point without a value, with an error that names it. In the sample's sweep below, 174 of the 216 values were placed by the first stencil, 41 by the second and one by the third.
+
+The stencils run at 1 ps because the -1 point is poorly conditioned. t_DQ bends by only 0.01 to 0.05 per ps there, so a slope error of 0.01 moves the point by 0.2 to 1 ps. At the 5 ps step t_CQ carries an artefact that repeats every 5 ps of offset, and the stencils 1 ps apart of 5 ps runs that the step used up to commit f432029 misplaced the point by up to several ps, and now and then read t_CQ as concave. The figures are in "Step noise of t_CQ" below. The ladder stays at 5 ps, because the fit only has to land within a few ps of the point.
+
+Only the first point of each case's grid is sampled that way. The other points on its first clock slew and first data slew (the anchors, 13 per case) take its distance d from t_0 to the -1 point as their prediction. For an inner point we predict d as d(i, 0) + d(0, j) - d(0, 0) from the anchors, because d changes smoothly across the grid (27.1 ps at 0.01/0.01 ns and 27.5 ps at 0.3/0.3 ns for DF-QF). A log fit to the search's own passing runs does not serve here, because those runs lie within a few ps of t_0 and put the -1 point two to four times too far out. A predicted point samples at t_0 + d/2, d and 2d, and when the slope between the first two is not steeper than -1, or the slope between the last two is not shallower, the point falls back to the full ladder. Either way the estimate then goes through the same stencils. A table with one point that has no value is left out whole, so once a point of a case has no value the step runs no more points of that case and names that point in their errors.
 
 Pushout
 -------
@@ -249,7 +253,7 @@ Checks
      - a fresh bracket 0.0123 ps above and 0.0861 ps below the table value, confirmed at 1 ps by a capture at its top and a failure at its bottom, at every grid point; where either end does not hold, the search steps outward from it at 1 ps, twice by 0.07 ps and then doubling, and bisects at 1 ps to under 0.1 ps
      - 2 ps
    * - unseen offsets, slope
-     - three fresh runs 1.07 ps apart around the table value plus 0.137 ps give the -1 point from their parabola; where that lies more than 2 ps away, fresh slopes 2 ps either side must straddle -1
+     - three fresh runs 2 ps apart at the 1 ps step around the table value plus 0.137 ps give the -1 point from their parabola; where that lies more than 2 ps away, fresh slopes 2 ps either side, each from two runs 2 ps apart at the 1 ps step, must straddle -1
      - 2 ps
    * - unseen offsets, pushout
      - a fresh reference at the relaxed offset and runs 1.07 ps either side of the table value plus 0.137 ps, whose crossing of 1.10 times the reference is linear between them; where they do not straddle it, two runs 1.954 ps either side of the table value must
@@ -261,7 +265,7 @@ Checks
      - one grid point per table, at the 1 ps step: capture at S and a failure 0.1 ps earlier
      - exact
    * - definition, slope
-     - one grid point per table: runs at S - 1, S and S + 1 ps
+     - one grid point per table, at the 1 ps step: runs at S - 2, S and S + 2 ps
      - -1 point within 2 ps
    * - definition, pushout
      - one grid point per table: a fresh reference at the relaxed offset and runs at S - 2, S and S + 2 ps. The crossing of 1.10 times the reference is placed linearly between S and the run on the far side of it, or extrapolated from S and the next run when that run has not crossed yet, and a failed capture counts as above.

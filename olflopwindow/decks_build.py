@@ -31,9 +31,6 @@ QUIET_SPANS = 3
 # D moving 500 ps before the clock ramp, as the decks up to commit b2fb4ed had it, the DR-QF boundary of
 # extracted dfrtp_4 at underhood and 0.01/0.01 ns lay 26 ps away from the one with 1.5 ns there.
 EARLY_SLEW_PS = PRIME_SLEW_PS
-# The run's maximum step holds from FINE_FROM_PS before the early edge to this share of the relaxed
-# t_CQ after it, and the error-controlled step takes over until FINE_FROM_PS before tp.
-EARLY_FINE_TCQ = 1 / 3
 PROBE_PS = 3000.0       # priming pulse and quiet time of the probe that measures the relaxed t_CQ
 QUIET_WINDOW_PS = 100.0
 FINE_FROM_PS = 150.0    # the maximum step holds from this long before tp
@@ -56,8 +53,8 @@ SEEDED_STEP_PS = 8.0
 PREDICT_MARGIN_PS = 1.55
 MAX_SEARCH_RUNS = 48
 
-PER_RUN = ("x ts cr dr er d0 d1 d2 kind tc t1 t2 stop crs drs ers a0 a1 a2 tdc td1 td2 stops tsteps te0 te1 "
-           "tpause tw tq tend tcq xm qpre qmove qend ncross exc cap valid x_w x_p vsettle").split()
+PER_RUN = ("x ts cr dr er d0 d1 d2 kind tc t1 t2 stop crs drs ers a0 a1 a2 tdc td1 td2 stops tsteps te0 "
+           "tpause tw tq tend tcq tcq_w tcq_p es xm qpre qmove qend ncross exc cap valid x_w x_p vsettle").split()
 
 
 @dataclass(frozen=True)
@@ -85,11 +82,6 @@ class Priming:
         tp = float(math.ceil(fall + ramp + self.quiet))
         return {"prime_rise": rise, "prime_high": rise + ramp, "prime_fall": fall, "prime_low": fall + ramp,
                 "early": tp - self.width, "tp": tp}
-
-    @property
-    def early_window(self):
-        """How long the run's maximum step holds after a hold run's early D edge, in ps."""
-        return float(math.ceil(EARLY_FINE_TCQ * self.width / PRIME_TCQ))
 
 
 PROBE = Priming(PROBE_PS, PROBE_PS, PROBE_PS)
@@ -137,7 +129,7 @@ def _vector(name, values):
 def _setup(use, points, with_offsets, priming, shift=0.0):
     times = priming.times()
     lines = ["let runs = 0", f"let tp = {times['tp']:.9g}", f"let settle = {priming.settle:g}",
-             f"let tearly = {times['early']:.9g}", f"let early_window = {priming.early_window:.9g}",
+             f"let tearly = {times['early']:.9g}",
              f"let shift = {shift:.9g}",
              f"let vdd = {use.vdd:.6g}", f"let vh = {use.vdd / 2:.6g}"]
     lines += [f"let {name} = 0" for name in PER_RUN + ["bracket"]]

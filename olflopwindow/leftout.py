@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import cells as cellmod
 from . import netlists
+from .parts import FOLDER, PartError, kinds, read_record, record_path
 from .store import summary_path
 from .verify import library_tables
 
@@ -71,8 +72,27 @@ def expected(misses, use, kind):
     return wanted
 
 
-def judge(build, use, kind, pending_path, library_dir):
-    """Problems found, one line each; an empty list means every miss is left out and listed."""
+def parts_leaving_out(folder, cells, use, kind):
+    """Keys of the tables that the committed parts of these cells at one use leave out of lib/full."""
+    keys = set()
+    for cell in cells:
+        for part_kind in kinds(cell):
+            path = record_path(Path(folder), cell.name, use, kind, part_kind)
+            if not path.is_file():
+                continue
+            try:
+                part = read_record(path)
+            except PartError as error:
+                raise LeftOutError(str(error)) from error
+            keys |= {row_key(part.cell, method, part.use, part.netlist, group, table)
+                     for method, group, table in part.leftout}
+    return keys
+
+
+def judge(build, use, kind, pending_path, library_dir, parts=FOLDER):
+    """Problems found, one line each; an empty list means every miss is left out and listed. A row that this
+    run did not miss stands when a committed part leaves the same table out of lib/full, because the
+    sample and a stale part of the same cell may differ until the part runs again."""
     checks, misses, judged = read_summary(build, use, kind)
     # a row of a cell that this verify run did not judge belongs to another run (the sample judges
     # dfrtp_4 alone, the main job every built cell), and that run's leftout judges it
@@ -102,6 +122,7 @@ def judge(build, use, kind, pending_path, library_dir):
             if place not in rows[key] or f"{measured:.3f}" not in rows[key]:
                 problems.append(f"{key}: the row does not give {place} with its measured {measured:.3f}")
     suffix = netlists.suffix(kind)
+    committed = parts_leaving_out(parts, [cellmod.get_cell(cell) for cell in judged], use, kind)
     for key in rows:
         if not key.startswith(f"{PREFIX}:"):
             continue
@@ -112,6 +133,6 @@ def judge(build, use, kind, pending_path, library_dir):
         corner = parts[2]
         mine = parts[1] in shorts and any(corner == f"{method}_{use}{suffix}"
                                           for method in ("slope", "pushout", "passfail"))
-        if mine and key not in wanted:
+        if mine and key not in wanted and key not in committed:
             problems.append(f"{key}: nothing missed under this row in this run")
     return problems

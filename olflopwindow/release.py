@@ -11,6 +11,7 @@ from .leftout import PREFIX, read_pending, row_key
 from .liberty import GENERATOR, read_library
 from .parts import DELAY, FOLDER, METHODS, PartError, axes_of, kinds, read_record, record_path
 from .spice import ngspice_version
+from .verify import VerifyError, library_tables
 from .tables import GRIDS, GridError, load_grid
 
 STALE = "stale"
@@ -116,6 +117,19 @@ def leftout_keys(part):
     return {row_key(part.cell, method, part.use, part.netlist, group, table) for method, group, table in part.leftout}
 
 
+def sample_leaves_out(root, cell, key):
+    """The committed sample library of a leftout row's corner lacks its table, so the row stands for it."""
+    _prefix, _short, corner, arc = key.split(":")
+    path = Path(root) / "lib" / f"olflopwindow_{corner}.lib"
+    if not path.is_file():
+        return False
+    try:
+        tables, _delays = library_tables(path, cell)
+    except VerifyError:
+        return False
+    return tuple(arc.split("/", 1)) not in tables
+
+
 def check_parts(config, kit, build, uses, pending_path="signoff/pending", root="."):
     """Problems of the parts behind a release configuration's cells, one line each. The cells are extracted
     first, because a fresh clone has no build folder, and every digest is computed anew."""
@@ -143,15 +157,18 @@ def check_parts(config, kit, build, uses, pending_path="signoff/pending", root="
                 listed |= leftout_keys(part)
                 problems += [f"{key}: {path.name} leaves the table out, and signoff/pending does not list it"
                              for key in sorted(leftout_keys(part)) if key not in rows]
-    shorts = {cell.short for cell in cells}
+    shorts = {cell.short: cell for cell in cells}
     for key in rows:
         words = key.split(":")
         if key.startswith((f"{STALE}:", f"{NO_SUMMARY}:")) and key not in named:
             problems.append(f"{key}: no part of the release has this name")
         mine = len(words) == 4 and words[1] in shorts and any(words[2] == f"{method}_{use}"
                                                                for method in METHODS for use in uses)
-        if key.startswith(f"{PREFIX}:") and mine and key not in listed:
-            problems.append(f"{key}: no part of the release leaves this table out")
+        # the sample, written afresh by CI, may leave out a table that a stale part still holds
+        if (key.startswith(f"{PREFIX}:") and mine and key not in listed
+                and not sample_leaves_out(root, shorts[words[1]], key)):
+            problems.append(f"{key}: no part of the release and no committed sample library leaves this "
+                            "table out")
     return problems
 
 

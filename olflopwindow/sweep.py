@@ -304,9 +304,11 @@ def point_record(point, found, slopes, pushed, methods):
                              "reference": entry.get("reference"), "rounds": entry["rounds"],
                              "bracket": [list(end) for end in entry["bracket"]] if entry.get("bracket") else None,
                              "error": entry["error"]}
+    stencil = slopes[point]["stencil"] if point in slopes else {}
     record["samples"] = sorted([x, t] for x, t in samples.items())
     record["fine_samples"] = sorted([x, t] for x, t in found["fine"])
-    record["tccq"] = least_delay(samples | dict(found["fine"]))
+    record["stencil_samples"] = sorted([x, t] for x, t in stencil.items())
+    record["tccq"] = least_delay(samples | dict(found["fine"]) | stencil)
     return record
 
 

@@ -28,12 +28,14 @@ SLEW_LIMIT_PS = 2.0
 FRESH_BRACKET_PS = (0.0123, 0.0861)
 SHIFT_PS = 0.137
 SHIFTED_STEP_PS = 1.07
+# slope runs sit this far apart at the fine step, as the method's stencils do
+SLOPE_STENCIL_PS = 2.0
 PASSFAIL_EARLY_PS = 0.1
 # the pushout definition, written here again so that the check shares no code with the method
 PUSHOUT_FACTOR = 1.10
 INSIDE_LIMIT = 0.977
 PUSHOUT_DEFINITION_STEP_PS = 2.0
-DEFINITION_STEP_PS = 1.0
+DEFINITION_STEP_PS = SLOPE_STENCIL_PS
 
 
 class VerifyError(Exception):
@@ -330,7 +332,8 @@ def unseen_slope(sweeper, cell, libraries):
             for j, data in enumerate(table.index_2):
                 stored = table.values[i, j] * 1000
                 centre = stored + SHIFT_PS
-                wanted = [Point(case, clock, data, centre + k * SHIFTED_STEP_PS) for k in (-1, 0, 1)]
+                wanted = [Point(case, clock, data, centre + k * SLOPE_STENCIL_PS, step=FINE_TSTEP_PS)
+                          for k in (-1, 0, 1)]
                 plan.append((key, Point(case, clock, data), stored, centre, wanted))
                 runs += wanted
     measured = sweeper.offsets(runs, "unseen_slope")
@@ -339,7 +342,7 @@ def unseen_slope(sweeper, cell, libraries):
         item = _item(cell, key, point)
         delays = [measured[p]["tcq"] if measured[p].get("cap") == 1 else None for p in wanted]
         try:
-            offset, _local = implied_offset_error(*delays, SHIFTED_STEP_PS)
+            offset, _local = implied_offset_error(*delays, SLOPE_STENCIL_PS)
             error = abs(centre + offset - stored)
         except VerifyError as problem:
             error, offset = float("inf"), str(problem)
@@ -354,16 +357,17 @@ def unseen_slope(sweeper, cell, libraries):
     wanted = []
     for finding, point, stored in doubtful:
         for edge in (-OFFSET_LIMIT_PS, OFFSET_LIMIT_PS):
-            for half in (-0.5, 0.5):
-                wanted.append(Point(point.case, point.clock_slew, point.data_slew, stored + edge + half + SHIFT_PS / 3))
+            for half in (-SLOPE_STENCIL_PS / 2, SLOPE_STENCIL_PS / 2):
+                wanted.append(Point(point.case, point.clock_slew, point.data_slew,
+                                    stored + edge + half + SHIFT_PS / 3, step=FINE_TSTEP_PS))
     measured = sweeper.offsets(wanted, "unseen_bracket") if wanted else {}
     for index, (finding, point, stored) in enumerate(doubtful):
         runs = [measured[p] for p in wanted[4 * index:4 * index + 4]]
         if not all(run.get("cap") == 1 for run in runs):
             finding.detail += "; a bracket run did not capture"
             continue
-        early = runs[1]["tcq"] - runs[0]["tcq"]
-        late = runs[3]["tcq"] - runs[2]["tcq"]
+        early = (runs[1]["tcq"] - runs[0]["tcq"]) / SLOPE_STENCIL_PS
+        late = (runs[3]["tcq"] - runs[2]["tcq"]) / SLOPE_STENCIL_PS
         finding.extra["bracket"] = [early, late]
         if straddles(early, late):
             finding.passed = True
@@ -457,7 +461,7 @@ def definitions(sweeper, cell, libraries):
                 wanted = [Point(base.case, base.clock_slew, base.data_slew, o, step=FINE_TSTEP_PS)
                           for o in (value, value - PASSFAIL_EARLY_PS)]
             else:
-                wanted = [Point(base.case, base.clock_slew, base.data_slew, o)
+                wanted = [Point(base.case, base.clock_slew, base.data_slew, o, step=FINE_TSTEP_PS)
                           for o in (value - DEFINITION_STEP_PS, value, value + DEFINITION_STEP_PS)]
             if method == "pushout":
                 wanted = [Point(base.case, base.clock_slew, base.data_slew, o)

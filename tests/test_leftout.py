@@ -1,10 +1,13 @@
 import json
+import shutil
+from pathlib import Path
 
 import made_up
 import pytest
 
 from olflopwindow.kit import load_kit
 from olflopwindow.leftout import LeftOutError, judge, row_key
+from olflopwindow.parts import read_record, write_record
 from olflopwindow.uses import get_use
 from olflopwindow.cells import get_cell
 from olflopwindow.store import results_digest, summary_path
@@ -12,6 +15,7 @@ from olflopwindow.verify import library_tables
 from olflopwindow.write import WriteError, write_use
 
 FLOP = made_up.FLOP
+ROOT = Path(__file__).resolve().parent.parent
 KEY = "leftout:dfrtp_4:slope_cabin:hold_rising/fall_constraint"
 OFFSET_MISS = {"check": "offsets", "method": "slope", "cell": FLOP, "passed": False, "limit": 2.0,
                "item": "dfrtp_4 hold_rising fall_constraint at 0.01/0.03 ns", "measured": 5.231,
@@ -88,8 +92,26 @@ def test_row_with_another_error_fails(build, tmp_path):
 
 def test_row_with_nothing_missed_fails(build, tmp_path):
     written(build, [])
-    problems = judge(build, "cabin", "extracted", pending(tmp_path, ROW), build / "lib")
+    problems = judge(build, "cabin", "extracted", pending(tmp_path, ROW), build / "lib", tmp_path / "no_parts")
     assert problems == [f"{KEY}: nothing missed under this row in this run"]
+
+
+def test_row_with_nothing_missed_stands_for_a_part_that_leaves_the_table_out(build, tmp_path):
+    written(build, [])
+    folder = tmp_path / "cells"
+    shutil.copytree(ROOT / "lib" / "cells" / FLOP, folder / FLOP)
+    path = folder / FLOP / "cabin.pin_D.toml"
+    part = read_record(path)
+    part.leftout = [("slope", "hold_rising", "rise_constraint")]
+    write_record(part, "changed for a test")
+    problems = judge(build, "cabin", "extracted", pending(tmp_path, ROW), build / "lib", folder)
+    assert problems == [f"{KEY}: nothing missed under this row in this run"]
+    part.leftout = [("slope", "hold_rising", "fall_constraint")]
+    write_record(part, "changed for a test")
+    assert judge(build, "cabin", "extracted", pending(tmp_path, ROW), build / "lib", folder) == []
+    path.write_text("garbled = [\n")
+    with pytest.raises(LeftOutError):
+        judge(build, "cabin", "extracted", pending(tmp_path, ROW), build / "lib", folder)
 
 
 def test_rows_of_other_corners_are_not_judged(build, tmp_path):

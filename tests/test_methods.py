@@ -77,11 +77,10 @@ def test_shallow_from_first_sample_raises():
 
 
 def test_steep_at_last_sample_raises():
-    tcq = log_curve(300.0, 100.0, 50.0)
     offsets = [50.0 + step for step in slope.SAMPLES_PS]
-    # slope at the last sample is -100/64, still below -1
+    # t_CQ still falls 1.5 ps per ps at the last sample
     with pytest.raises(SlopeError, match="last sample"):
-        slope.estimate(offsets, [tcq(x) for x in offsets])
+        slope.estimate(offsets, [300.0 - 1.5 * x for x in offsets])
 
 
 # malformed samples
@@ -124,7 +123,7 @@ def test_order_does_not_matter():
     ascending = slope.estimate(offsets, [tcq(x) for x in offsets])
 
     descending = offsets[::-1]
-    shuffled = [offsets[k] for k in (5, 0, 9, 2, 10, 7, 1, 4, 8, 3, 6)]
+    shuffled = [offsets[k] for k in (5, 0, 9, 2, 11, 10, 7, 1, 4, 8, 3, 6)]
     for order in (descending, shuffled):
         point, delay = slope.estimate(order, [tcq(x) for x in order])
         assert point == pytest.approx(ascending[0], abs=1e-9)

@@ -17,23 +17,26 @@ def log_curve(a=A, tau=TAU, t0=T0):
     return tcq
 
 
-def stencil(tcq, point, step=1.0):
+def stencil(tcq, point, step=slope.STEP_PS):
     return tcq(point - step), tcq(point), tcq(point + step)
 
 
 # refine on the analytic curve
 def test_inside_one_step_takes_parabola_vertex():
     tcq = log_curve()
+    step = slope.STEP_PS
     before, at, after = stencil(tcq, 61.6)
 
-    gradient = (after - before) / 2.0
-    curvature = after - 2.0 * at + before
+    gradient = (after - before) / (2 * step)
+    curvature = (after - 2.0 * at + before) / step ** 2
     parabola = 61.6 + (-1.0 - gradient) / curvature
-    assert abs(parabola - 61.6) <= 1.0
+    assert abs(parabola - 61.6) <= step
 
     point = slope.refine(61.6, before, at, after)
     assert point == pytest.approx(parabola, abs=1e-9)
-    assert point == pytest.approx(EXACT, abs=0.1)
+    assert point == pytest.approx(EXACT, abs=0.15)
+    placed, _tcq = slope.place(61.6, before, at, after)
+    assert placed == pytest.approx(point, abs=1e-9)
 
 
 def test_far_below_moves_up_at_most_max_jump():

@@ -143,7 +143,22 @@ def test_left_out_tables_and_their_rows_agree(project):
     project["pending"].write_text(f"{key}    unseen-offset error 2.667 ps at 0.3/1.5 ns\n"
                                   "leftout:dfrtp_4:pushout_underhood:hold_rising/rise_constraint    error 3 ps\n")
     assert judged(project) == ["leftout:dfrtp_4:pushout_underhood:hold_rising/rise_constraint: no part of the "
-                               "release leaves this table out"]
+                               "release and no committed sample library leaves this table out"]
+
+
+def test_row_borne_out_by_the_committed_sample_library_alone(project):
+    # the committed sample library at underhood lacks dfrtp_4's slope hold fall table and holds its rise one
+    lacking = "leftout:dfrtp_4:slope_underhood:hold_rising/fall_constraint"
+    holding = "leftout:dfrtp_4:slope_underhood:hold_rising/rise_constraint"
+    project["pending"].write_text(f"{lacking}    unseen-offset error 6.818 ps at 1/1.5 ns\n")
+    assert judged(project) == []
+    project["pending"].write_text(f"{holding}    unseen-offset error 6.818 ps at 1/1.5 ns\n")
+    assert judged(project) == [f"{holding}: no part of the release and no committed sample library leaves this "
+                               "table out"]
+    (project["root"] / "lib" / "olflopwindow_slope_underhood.lib").write_text("library (garbled\n")
+    project["pending"].write_text(f"{lacking}    unseen-offset error 6.818 ps at 1/1.5 ns\n")
+    assert judged(project) == [f"{lacking}: no part of the release and no committed sample library leaves this "
+                               "table out"]
 
 
 def test_changed_netlist_or_missing_part_fails(project):

@@ -8,24 +8,35 @@ from olflopwindow.methods.passfail import Boundary
 from olflopwindow.methods.slope import LEAST_DISTANCE_PS, PREDICTED, SAMPLES_PS
 
 
-# stencil straddle
-@pytest.mark.parametrize("left, right, straddles", [
-    (-1.001, -0.5, True),
-    (-1.0, -0.5, False),
-    (-0.999, -0.5, False),
-    (-3.0, -1.0, True),
-    (-3.0, -1.001, False),
-    (-3.0, -0.999, True),
-])
-def test_straddles_just_past_minus_one(left, right, straddles):
-    at = 400.0
-    assert slope.straddles(at - left, at, at + right) is straddles
+# stencil placement: the parabola's own -1 point between the outer runs, or no value
+def parabola_runs(point, jump, curvature=0.02, step=slope.STEP_PS):
+    """Three runs of t = 400 + c/2 (x - p)^2 - (x - p), whose slope is -1 at p = point + jump."""
+    centre = point + jump
+
+    def tcq(x):
+        return 400.0 + curvature / 2 * (x - centre) ** 2 - (x - centre)
+
+    return [tcq(point + k * step) for k in (-1, 0, 1)], tcq(centre)
 
 
-def test_straddles_scales_with_the_step():
-    at = 400.0
-    assert slope.straddles(at + 2.002, at, at - 1.0, step=2.0)
-    assert not slope.straddles(at + 1.998, at, at - 1.0, step=2.0)
+@pytest.mark.parametrize("jump", [-slope.STEP_PS + 0.001, -0.3, 0.0, 0.7, slope.STEP_PS - 0.001])
+def test_place_inside_the_stencil(jump):
+    runs, tcq = parabola_runs(60.0, jump)
+    placed = slope.place(60.0, *runs)
+    assert placed[0] == pytest.approx(60.0 + jump, abs=1e-9)
+    assert placed[1] == pytest.approx(tcq, abs=1e-9)
+
+
+@pytest.mark.parametrize("jump", [-slope.STEP_PS - 0.001, slope.STEP_PS + 0.001, 9.0])
+def test_place_just_outside_the_stencil_gives_none(jump):
+    runs, _tcq = parabola_runs(60.0, jump)
+    assert slope.place(60.0, *runs) is None
+
+
+@pytest.mark.parametrize("curvature", [0.0, -0.02])
+def test_place_on_a_stencil_that_is_not_convex_gives_none(curvature):
+    runs, _tcq = parabola_runs(60.0, 0.5, curvature)
+    assert slope.place(60.0, *runs) is None
 
 
 # grid positions

@@ -1,12 +1,11 @@
 """The stimulus part of a run, evaluated by ngspice's own control language without a transient."""
 
-import math
 import subprocess
 from types import SimpleNamespace
 
 import pytest
 
-from olflopwindow.decks_build import (EARLY_FINE_TCQ, EARLY_SLEW_PS, FINE_FROM_PS, PRIME_TCQ, Point, Priming,
+from olflopwindow.decks_build import (EARLY_SLEW_PS, FINE_FROM_PS, PRIME_TCQ, Point, Priming,
                                       _setup, ramp_ps)
 from olflopwindow.spice import render
 
@@ -14,21 +13,21 @@ TCQ = {"cabin": 484.6, "underhood": 791.1}
 
 
 def times(tmp_path, priming, kind, x, cr, dr):
-    """t1, t2, tc, te0, te1, tpause and the early ramp of one run, in ps, as the deck computes them."""
+    """t1, t2, tc, te0, tpause and the early ramp of one run, in ps, as the deck computes them."""
     run = render("run.sp", {"quiet_window": "100", "quiet_move": "0.01", "fine_from": f"{FINE_FROM_PS:g}",
                             "early_ramp": f"{ramp_ps(EARLY_SLEW_PS / 1000):.9g}"})
     stimulus = run.split("* one transient")[0]
     setup = _setup(SimpleNamespace(vdd=1.8), [Point("DR-QR", 0.01, 0.01, 0.0)], True, priming)
     lines = [setup, f"let x = {x}", f"let cr = {cr}", f"let dr = {dr}", f"let kind = {kind}", "let d0 = 0",
              "let d1 = 1", "let ts = 5", stimulus,
-             'echo "TIMES $&t1 $&t2 $&tc $&te0 $&te1 $&tpause $&er"']
+             'echo "TIMES $&t1 $&t2 $&tc $&te0 $&tpause $&er"']
     deck = tmp_path / "stimulus.sp"
     deck.write_text("* stimulus\nv1 a 0 1\nr1 a 0 1\n.control\n" + "\n".join(lines) + "\n.endc\n.end\n")
     out = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True).stdout
     found = [line.split()[1:] for line in out.splitlines() if line.startswith("TIMES")]
     assert len(found) == 1, out
-    t1, t2, tc, te0, te1, tpause, er = map(float, found[0])
-    return SimpleNamespace(t1=t1, t2=t2, tc=tc, te0=te0 * 1e12, te1=te1 * 1e12, tpause=tpause * 1e12, er=er)
+    t1, t2, tc, te0, tpause, er = map(float, found[0])
+    return SimpleNamespace(t1=t1, t2=t2, tc=tc, te0=te0 * 1e12, tpause=tpause * 1e12, er=er)
 
 
 @pytest.mark.parametrize("use", ["cabin", "underhood"])
@@ -39,7 +38,6 @@ def test_early_edge_comes_a_pulse_before_the_measured_window(use):
     assert clock["early"] - clock["prime_low"] == pytest.approx(2 * priming.width, abs=1.0)
     assert clock["tp"] - clock["early"] == priming.width
     assert priming.width >= PRIME_TCQ * TCQ[use]
-    assert priming.early_window == math.ceil(EARLY_FINE_TCQ * priming.width / PRIME_TCQ)
 
 
 def test_hold_run_moves_d_early_and_fast_and_measures_the_late_edge(tmp_path):
@@ -53,10 +51,9 @@ def test_hold_run_moves_d_early_and_fast_and_measures_the_late_edge(tmp_path):
     assert found.t1 - found.er / 2 == pytest.approx(clock["early"])
     assert found.tc - cr / 2 == pytest.approx(clock["tp"])
     assert found.t2 - found.tc == pytest.approx(x)
-    # the maximum step holds around the early edge and again from 150 ps before tp
+    # the maximum step holds from 150 ps before the early edge, and a setup run's from 150 ps before tp
     assert found.te0 == pytest.approx(clock["early"] - FINE_FROM_PS)
-    assert found.te1 == pytest.approx(clock["early"] + found.er + priming.early_window)
-    assert found.te1 < found.tpause == pytest.approx(clock["tp"] - FINE_FROM_PS)
+    assert found.te0 < found.tpause == pytest.approx(clock["tp"] - FINE_FROM_PS)
 
 
 def test_hold_run_with_d_back_before_the_clock_starts_its_ramp_at_tp(tmp_path):

@@ -38,12 +38,12 @@ let tq = (tc - cr/2 - {{quiet_window}})*1e-12
 let tsteps = ts*1e-12
 let tpause = (tp - {{fine_from}})*1e-12
 let te0 = (tearly - {{fine_from}})*1e-12
-let te1 = (tearly + er + early_window)*1e-12
 
 * one transient
 destroy all
 let tend = -1
 let tcq = 0
+let es = -1
 let xm = -1e9
 let qpre = -1
 let qend = -1
@@ -72,32 +72,23 @@ alter @vd2[td] = td2
 
 * The priming pulse and the quiet time run at the step that ngspice's error control picks, up to
 * a fiftieth of the run, and the maximum step holds from {{fine_from}} ps before tp until Q is within
-* 2% of the new rail, when only the settling is left. In a hold run it holds around the early D edge
-* too, from {{fine_from}} ps before it to a third of the relaxed t_CQ after it: taken at the
-* error-controlled step, that edge moved the DF-QR boundary at underhood by 3.2 ps. ngspice takes the
-* step limit afresh each time a paused transient resumes. With no reset between runs the circuit's
-* time is still that of the last run, and a stop set in the past sets no breakpoint, so a 1 ps
-* transient brings it back first. When the last run's stop on Q was met at its very last point, ngspice
-* keeps the pause pending and the next transient stops at once; this short one takes that pause, and
-* resume finishes it.
+* 2% of the new rail, when only the settling is left. In a hold run it holds from {{fine_from}} ps before
+* the early D edge on, through that edge's whole settling. Left to error control a third of a t_CQ
+* after the edge, the inner nodes kept the step's error until the measured edge and moved hold values
+* of dfxtp_1 at cabin by up to 0.1 ps. ngspice takes the step limit afresh each time a paused
+* transient resumes. With no reset between runs the circuit's time is still that of the last run, and
+* a stop set in the past sets no breakpoint, so a 1 ps transient brings it back first. When the last
+* run's stop on Q was met at its very last point, ngspice keeps the pause pending and the next
+* transient stops at once; this short one takes that pause, and resume finishes it.
 tran 1p 1p
 resume
 set nostepsizelimit
 if kind eq 1
   stop when time > $&te0
-  tran $&tsteps $&stops
-  delete all
-  unset nostepsizelimit
-  stop when time > $&te1
-  resume
-  delete all
-  set nostepsizelimit
-  stop when time > $&tpause
-  resume
 else
   stop when time > $&tpause
-  tran $&tsteps $&stops
 end
+tran $&tsteps $&stops
 delete all
 unset nostepsizelimit
 let vsettle = vdd*(0.02 + 0.96*d1)
@@ -158,14 +149,29 @@ if tend ge stop - 0.01
       end
     end
   end
-  if abs(xm - x) lt 0.005 and abs(qpre - d0) lt 0.1 and qmove lt {{quiet_move}}
+  * The largest step from one run step before a hold run's early D edge to tpause must keep to the
+  * run's own maximum step, so a plan that leaves that edge or its settling to error control voids the
+  * run. The first step after the pause at te0 still takes the error-controlled size (15 ps at cabin),
+  * so it is not counted.
+  let es = 0
+  if kind eq 1
+    let t0s = time[0,$&nm2]
+    let span = time[1,$&nm1] - t0s
+    let tg = (tearly - ts)*1e-12
+    let early = (t0s ge tg)*(t0s lt tpause)
+    let es = vecmax(span*early)*1e12
+  end
+  if abs(xm - x) lt 0.005 and abs(qpre - d0) lt 0.1 and qmove lt {{quiet_move}} and es le ts*1.001
     let valid = 1
   end
   if valid eq 1 and ncross eq 1 and abs(qend - d1) lt 0.1
     let cap = 1
   end
 end
+* offset and t_CQ as whole and fractional picoseconds, because echo keeps six digits
 let x_w = floor(x)
 let x_p = x - x_w
-echo "RUN $&runs $&j x_w=$&x_w x_p=$&x_p ts=$&ts xm=$&xm stop=$&stop tend=$&tend qpre=$&qpre qmove=$&qmove qend=$&qend ncross=$&ncross tcq=$&tcq exc=$&exc valid=$&valid cap=$&cap"
+let tcq_w = floor(tcq)
+let tcq_p = tcq - tcq_w
+echo "RUN $&runs $&j x_w=$&x_w x_p=$&x_p ts=$&ts xm=$&xm stop=$&stop tend=$&tend qpre=$&qpre qmove=$&qmove qend=$&qend ncross=$&ncross tcq_w=$&tcq_w tcq_p=$&tcq_p es=$&es exc=$&exc valid=$&valid cap=$&cap"
 let runs = runs + 1

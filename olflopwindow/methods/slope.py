@@ -3,10 +3,15 @@
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-SAMPLES_PS = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0)
+from ..decks_build import COARSE_TSTEP_PS, FINE_TSTEP_PS
+
+SAMPLES_PS = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0)
 CRITERION = -1.0
-STEP_PS = 1.0
-SETTLED_PS = 0.2
+# A value is placed by three runs STEP_PS apart at the fine step. At the 5 ps step t_CQ carries an
+# artefact of about 20 fs that repeats every 5 ps of offset, and t_DQ bends by only 0.01 to 0.026 per ps
+# at its least, so a 1 ps stencil of 5 ps runs misplaced the point by 1 to 5 ps.
+STEP_PS = 2.0
+STENCIL_TSTEP_PS = FINE_TSTEP_PS
 ROUNDS = 3
 SPACING_PS = 0.25
 MAX_JUMP_PS = 8.0
@@ -46,8 +51,13 @@ def crossing(curve, where="", criterion=CRITERION):
     """The first offset where the fitted slope rises through the criterion."""
     slope = curve.derivative()
     knots = curve.x
+    # The last secant is not required to rise above the criterion: on a - tau ln(x - t_0) the secant over
+    # (u, 2u) is the slope at u / ln 2, so ladder samples at 64 and 128 ps would miss every point beyond
+    # 92 ps. The stencils confirm a crossing in the last interval or the step stops.
     secants = np.diff(curve(knots)) / np.diff(knots)
-    _require_bracket(secants, criterion, where, ("after", "before"))
+    if secants[0] >= criterion:
+        raise SlopeError(f"{where}: slope {secants[0]:.3f} after the first sample, already at or above "
+                         f"{criterion:g}, so no crossing is bracketed")
     _require_bracket(slope(knots), criterion, where, ("at", "at"))
     roots = _roots(slope, criterion)
     roots = roots[(roots >= knots[0]) & (roots <= knots[-1])]
@@ -102,6 +112,19 @@ def refine(point, before, at, after, step=STEP_PS, fallback=None):
     return point + float(np.clip(jump, -MAX_JUMP_PS, MAX_JUMP_PS))
 
 
+def place(point, before, at, after, step=STEP_PS):
+    """(offset, t_CQ) of the -1 point where the stencil's own parabola puts it between its outer runs, else
+    None."""
+    slope = (after - before) / (2 * step)
+    curvature = (after - 2 * at + before) / step ** 2
+    if curvature <= 0:
+        return None
+    jump = (CRITERION - slope) / curvature
+    if abs(jump) > step:
+        return None
+    return point + jump, at + slope * jump + curvature * jump ** 2 / 2
+
+
 def estimate(offsets, delays, where=""):
     curve = fit(offsets, delays)
     point = crossing(curve, where)
@@ -110,16 +133,6 @@ def estimate(offsets, delays, where=""):
 
 def refine_offsets(point, step=STEP_PS):
     return (point - step, point, point + step)
-
-
-def settled(previous, current):
-    return abs(current - previous) < SETTLED_PS
-
-
-def straddles(before, at, after, step=STEP_PS, criterion=CRITERION):
-    """A stencil whose left secant is steeper than the criterion and whose right one is not holds a
-    crossing between its outer runs."""
-    return (at - before) / step < criterion <= (after - at) / step
 
 
 # Prediction of the distance d from t_0 to the -1 point. The first point of a case's grid takes the
@@ -158,9 +171,9 @@ def step(sweeper, searched, label="slope", samples=SAMPLES_PS, stencil_step=STEP
     The first point of each case starts with the full ladder, the other anchors from its distance, and
     inner points wait for the anchors of their case. A predicted point samples at half, one and two
     times its distance, and falls back to the full ladder when the -1 point is not between those
-    samples. Each estimate is then confirmed by +-1 ps stencils, for at most ROUNDS
-    rounds, until a stencil straddles -1 or the estimate moves by less than SETTLED_PS. A distance given in
-    predicted for a point replaces the anchors' prediction."""
+    samples. Each estimate is then placed by stencils of three runs stencil_step apart at the fine step,
+    for at most ROUNDS rounds, until a stencil's own parabola puts the -1 point between its outer runs. A
+    distance given in predicted for a point replaces the anchors' prediction."""
     positions = grid_positions(list(searched))
     state = {}
     for point, found in searched.items():
@@ -169,7 +182,8 @@ def step(sweeper, searched, label="slope", samples=SAMPLES_PS, stencil_step=STEP
         position = positions[point]
         stage = ("predicted" if given is not None else "ladder" if position == (0, 0) else
                  "origin" if 0 in position else "wait")
-        state[point] = {"base": base, "samples": dict(found["samples"]), "estimate": None, "rounds": 0,
+        state[point] = {"base": base, "samples": dict(found["samples"]), "stencil": {}, "estimate": None,
+                        "rounds": 0,
                         "error": None, "settled": False, "stage": stage, "predicted": given,
                         "fell_back": False, "runs": 0}
     number = 0
@@ -196,27 +210,37 @@ def step(sweeper, searched, label="slope", samples=SAMPLES_PS, stencil_step=STEP
                 continue
             break
         number += 1
-        runs = [type(p)(p.case, p.clock_slew, p.data_slew, x) for p, offsets in wanted.items() for x in offsets]
-        measured = sweeper.offsets(runs, f"{label}{number}_", kind="slope")
-        for point, offsets in wanted.items():
+        queries = {point: [type(point)(point.case, point.clock_slew, point.data_slew, x, step=tstep)
+                           for x, tstep in offsets] for point, offsets in wanted.items()}
+        measured = sweeper.offsets([q for runs in queries.values() for q in runs], f"{label}{number}_",
+                                   kind="slope")
+        for point, runs in queries.items():
             entry = state[point]
-            results = [measured[type(point)(point.case, point.clock_slew, point.data_slew, x)] for x in offsets]
+            results = [measured[q] for q in runs]
             entry["runs"] += len(results)
-            for x, values in zip(offsets, results):
+            # the stencils' fine runs are kept apart, because t_CQ at the two steps differs by up to 0.2 ps
+            kept = entry["stencil"] if entry["stage"] == "refine" else entry["samples"]
+            for values in results:
                 if values.get("cap") == 1:
-                    entry["samples"][values["x"]] = values["tcq"]
+                    kept[values["x"]] = values["tcq"]
             _advance(point, entry, results, stencil_step)
         _stop_failed_cases(state)
-    # an estimate still moving after the last round stands, and the unseen-offset check judges it; a
-    # point that never reached an estimate gets an error, never a value
+    # a value rests on a stencil that placed it within the ladder's reach, never on an estimate still moving
     for point, entry in state.items():
+        where = f"{point.case} at clock {point.clock_slew:g} ns, data {point.data_slew:g} ns"
         if entry["error"] is None and entry["estimate"] is None:
-            entry["error"] = (f"{point.case} at clock {point.clock_slew:g} ns, data {point.data_slew:g} ns: the "
-                              f"slope step ended in its {entry['stage']} stage with no estimate")
+            entry["error"] = f"{where}: the slope step ended in its {entry['stage']} stage with no estimate"
+        elif entry["error"] is None and not entry["settled"]:
+            entry["error"] = (f"{where}: {ROUNDS} stencils did not place the -1 point; the last moved it to "
+                              f"{entry['estimate'] - entry['base']:.1f} ps beyond t_0")
+        elif entry["error"] is None and entry["estimate"] - entry["base"] > _reach(entry):
+            entry["error"] = (f"{where}: the -1 point lies {entry['estimate'] - entry['base']:.1f} ps beyond t_0")
+        if entry["error"] is not None:
+            beyond = entry["estimate"] is not None and entry["estimate"] - entry["base"] > SAMPLES_PS[-1]
+            if beyond:
+                entry["error"] += f", past the ladder's last sample at {SAMPLES_PS[-1]:g} ps"
+            entry["estimate"] = None
             entry["stage"] = "done"
-        if entry["error"] is None:
-            curve = fit(*zip(*thin(sorted(entry["samples"].items()))))
-            entry["tcq"] = float(curve(entry["estimate"]))
     return state
 
 
@@ -261,11 +285,12 @@ def _wanted(entry, samples, stencil_step):
     elif entry["stage"] == "predicted":
         steps = [entry["predicted"] * f for f in PREDICTED]
     elif entry["stage"] == "refine":
-        return list(refine_offsets(entry["estimate"], stencil_step))
+        return [(x, STENCIL_TSTEP_PS) for x in refine_offsets(entry["estimate"], stencil_step)]
     else:
         return []
     # a sample within the thinning spacing of an earlier passing run would be thinned out again
-    return [base + s for s in steps if not any(abs(x - base - s) < SPACING_PS for x in entry["samples"])]
+    return [(base + s, COARSE_TSTEP_PS) for s in steps
+            if not any(abs(x - base - s) < SPACING_PS for x in entry["samples"])]
 
 
 def _brackets(entry):
@@ -285,8 +310,18 @@ def _brackets(entry):
     return slopes[0] < CRITERION < slopes[-1]
 
 
+def _reach(entry):
+    """How far beyond t_0 the fit looks: the ladder's last sample, or a predicted point's last one."""
+    reach = SAMPLES_PS[-1]
+    if entry["predicted"] is not None and not entry["fell_back"]:
+        reach = max(reach, PREDICTED[-1] * entry["predicted"])
+    return reach + SPACING_PS
+
+
 def _estimate(point, entry):
-    kept = thin((x, t) for x, t in entry["samples"].items() if x > entry["base"])
+    # the search's runs further out, up to the relaxed one, are too sparse to place a crossing between
+    reach = entry["base"] + _reach(entry)
+    kept = thin((x, t) for x, t in entry["samples"].items() if entry["base"] < x <= reach)
     where = f"{point.case} at clock {point.clock_slew:g} ns, data {point.data_slew:g} ns"
     try:
         entry["estimate"], entry["tcq"] = estimate([x for x, _ in kept], [t for _, t in kept], where)
@@ -312,17 +347,23 @@ def _advance(point, entry, results, stencil_step):
     if entry["error"] is not None:
         entry["stage"] = "done"
         return
-    if all(values.get("cap") == 1 for values in results):
-        delays = [values["tcq"] for values in results]
+    missed = [values["x"] for values in results if values.get("cap") != 1]
+    if missed:
+        entry["error"] = (f"{point.case} at clock {point.clock_slew:g} ns, data {point.data_slew:g} ns: the "
+                          f"stencil run at {missed[0]:.3f} ps did not capture")
+        entry["stage"] = "done"
+        return
+    delays = [values["tcq"] for values in results]
+    placed = place(previous, *delays, stencil_step)
+    if placed is not None:
+        entry["estimate"], entry["tcq"] = placed
+        entry["settled"] = True
+    else:
         try:
-            entry["estimate"] = refine(previous, *delays, stencil_step, fallback=entry["estimate"])
+            entry["estimate"] = refine(previous, *delays, stencil_step)
         except SlopeError as error:
-            entry["error"] = str(error)
+            entry["error"] = f"{point.case} at clock {point.clock_slew:g} ns, data {point.data_slew:g} ns: {error}"
             entry["stage"] = "done"
             return
-        if straddles(*delays, stencil_step) and abs(entry["estimate"] - previous) <= stencil_step:
-            entry["settled"] = True
-    if settled(previous, entry["estimate"]):
-        entry["settled"] = True
     if entry["settled"] or entry["rounds"] >= ROUNDS:
         entry["stage"] = "done"

@@ -1,0 +1,163 @@
+import math
+import re
+import subprocess
+
+import pytest
+
+from olflopwindow.decks_build import COARSE_TSTEP_PS, FINE_TSTEP_PS, Point, relaxed_offset
+from olflopwindow.methods import slope
+from olflopwindow.methods.passfail import Boundary
+from olflopwindow.spice import DECKS, parse_log
+
+T0 = 50.0
+
+
+def sawtooth_curve(tau, amplitude=0.020, period=5.0):
+    """a - tau ln(x - t0) with the 5 ps step's sawtooth added, ps; its -1 point is t0 + tau."""
+    def tcq(x):
+        return 500.0 - tau * math.log(x - T0) + amplitude * ((x % period) / period - 0.5)
+    return tcq
+
+
+# stencil width against the 5 ps artefact
+def test_two_ps_stencil_places_the_point_where_one_ps_does_not():
+    tau = 27.0
+    tcq = sawtooth_curve(tau)
+    exact = T0 + tau
+    errors = {1.0: [], 2.0: []}
+    for k in range(21):
+        centre = exact - 1.0 + 0.1 * k
+        for step in errors:
+            placed = slope.place(centre, tcq(centre - step), tcq(centre), tcq(centre + step), step)
+            errors[step].append(math.inf if placed is None else abs(placed[0] - exact))
+    assert max(errors[2.0]) < 0.2
+    assert max(errors[1.0]) > 0.2
+
+
+class Curves:
+    """t_CQ = a - tau ln(x - t0) per case, with the maximum step of every run kept."""
+
+    def __init__(self, tau):
+        self.tau = tau
+        self.steps = {}
+
+    def offsets(self, points, label, priming=None, kind="other"):
+        measured = {}
+        for p in points:
+            self.steps[p.offset] = p.step
+            if p.offset > T0:
+                measured[p] = {"x": p.offset, "cap": 1, "tcq": 500.0 - self.tau * math.log(p.offset - T0)}
+            else:
+                measured[p] = {"x": p.offset, "cap": 0, "tcq": 0.0}
+        return measured
+
+
+def one_point(tau):
+    point = Point("DF-QR", 0.3, 0.3)
+    relaxed = relaxed_offset(point)
+    curves = Curves(tau)
+    searched = {point: {"bound": Boundary(T0 + 0.06, T0, 20),
+                        "samples": [(relaxed, 500.0 - tau * math.log(relaxed - T0))]}}
+    return point, curves, slope.step(curves, searched)
+
+
+# ladder reach
+def test_point_100_ps_beyond_t0_is_found_by_the_ladder():
+    point, curves, state = one_point(100.0)
+    entry = state[point]
+    assert entry["error"] is None
+    assert entry["settled"]
+    assert entry["estimate"] == pytest.approx(T0 + 100.0, abs=0.2)
+    assert entry["tcq"] == pytest.approx(500.0 - 100.0 * math.log(entry["estimate"] - T0), abs=0.01)
+    assert curves.steps[T0 + 0.06 + 128.0] == COARSE_TSTEP_PS
+
+
+def test_point_beyond_128_ps_stops_with_the_point_named():
+    point, _curves, state = one_point(140.0)
+    entry = state[point]
+    assert entry["estimate"] is None
+    assert "DF-QR at clock 0.3 ns, data 0.3 ns" in entry["error"]
+    assert "last sample" in entry["error"]
+
+
+# stencils at the fine step, ladder at the coarse one
+def test_stencil_runs_at_the_fine_step():
+    point, curves, state = one_point(30.0)
+    estimate = state[point]["estimate"]
+    stencil = [x for x, step in curves.steps.items() if step == FINE_TSTEP_PS]
+    assert len(stencil) % 3 == 0 and stencil
+    assert min(abs(x - estimate) for x in stencil) <= slope.STEP_PS
+    spaced = sorted(stencil[-3:])
+    assert spaced[1] - spaced[0] == pytest.approx(slope.STEP_PS)
+    assert spaced[2] - spaced[1] == pytest.approx(slope.STEP_PS)
+    assert all(curves.steps[T0 + 0.06 + s] == COARSE_TSTEP_PS for s in slope.SAMPLES_PS)
+
+
+def test_failed_stencil_run_is_an_error_not_a_value():
+    class Failing(Curves):
+        def offsets(self, points, label, priming=None, kind="other"):
+            measured = super().offsets(points, label, priming, kind)
+            for p in points:
+                if p.step == FINE_TSTEP_PS:
+                    measured[p] = {"x": p.offset, "cap": 0, "tcq": 0.0}
+            return measured
+
+    point = Point("DR-QR", 0.01, 0.01)
+    relaxed = relaxed_offset(point)
+    searched = {point: {"bound": Boundary(T0 + 0.06, T0, 20), "samples": [(relaxed, 400.0)]}}
+    entry = slope.step(Failing(30.0), searched)[point]
+    assert entry["error"] and "did not capture" in entry["error"]
+
+
+# t_CQ printed in two parts
+def _echo_lines():
+    """The lines of run.sp that split t_CQ and echo the run."""
+    text = (DECKS / "run.sp").read_text()
+    lines = [line for line in text.splitlines() if re.match(r"^let (x|tcq)_[wp] =", line)]
+    echo = [line for line in text.splitlines() if line.startswith('echo "RUN ')]
+    assert len(lines) == 4 and len(echo) == 1
+    return lines + echo
+
+
+def test_tcq_above_1_ns_reads_back_from_its_two_parts(tmp_path):
+    values = {"x": -437.123456789, "tcq": 1234.56789123}
+    names = ("runs j ts xm stop tend qpre qmove qend ncross es exc valid cap").split()
+    body = [f"let {name} = 1" for name in names]
+    body += [f"let {name} = {value!r}" for name, value in values.items()]
+    deck = tmp_path / "split.sp"
+    deck.write_text("* t_CQ split\n.control\n" + "\n".join(body + _echo_lines())
+                    + '\necho "DECK done runs=1"\n.endc\n.end\n')
+    log = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60).stdout
+    printed = re.search(r"tcq_w=(\S+)", log)
+    assert printed, log
+    result = parse_log("BEGIN 0\n" + "\n".join(line for line in log.splitlines()
+                                                  if line.startswith(("RUN ", "DECK "))), "split")
+    run, = result.runs
+    assert run.values["tcq"] == pytest.approx(values["tcq"], abs=1e-5)
+    assert run.values["x"] == pytest.approx(values["x"], abs=1e-5)
+    # six digits alone would have kept 1234.57
+    assert abs(float(f"{values['tcq']:.6g}") - values["tcq"]) > 1e-3
+
+
+def test_tcq_with_a_whole_part_and_no_fraction_fails():
+    with pytest.raises(Exception, match="tcq has a whole part"):
+        parse_log("BEGIN 0\nRUN 0 0 x_w=1 x_p=0.5 tcq_w=1234 valid=1 cap=1\nDECK done runs=1", "garbled")
+
+
+# a second simulation of one slope table value, at the 0.25 ps step
+def test_slope_table_value_against_runs_at_a_quarter_ps(probed):
+    from pathlib import Path
+
+    from olflopwindow.verify import library_tables
+
+    library = Path(__file__).resolve().parent.parent / "lib" / "olflopwindow_slope_cabin.lib"
+    tables, _delays = library_tables(library, probed.cell)
+    table = tables[("setup_rising", "rise_constraint")]
+    i, j = list(table.index_1).index(0.3), list(table.index_2).index(0.3)
+    value = float(table.values[i, j]) * 1000
+    runs = [Point("DR-QR", 0.3, 0.3, value + k * slope.STEP_PS, step=0.25) for k in (-1, 0, 1)]
+    measured = probed.offsets(runs, "quarter_ps")
+    assert all(measured[p]["cap"] == 1 for p in runs)
+    placed = slope.place(value, *(measured[p]["tcq"] for p in runs))
+    assert placed is not None
+    assert placed[0] == pytest.approx(value, abs=0.25)
