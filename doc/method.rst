@@ -121,7 +121,7 @@ The priming has to suit the netlist. The extracted dfrtp_4 takes 390 ps from clo
 
 The quiet time is three times the architecture's three t_CQ because t_CQ keeps creeping after the priming pulse's falling edge. The clock's low time sets how far a slow internal node has settled, and the relaxed t_CQ of the Q-rising cases still grows by about 0.03 ps for each doubling of the quiet time at 40 ns. With three t_CQ of quiet time, a priming 2 ns earlier moved the relaxed t_CQ by 0.10 ps at cabin and 0.14 ps at underhood. With six it moved it by 0.055 ps at cabin and 0.068 ps at underhood, until the hold runs' early D edge moved into the quiet time, a pulse before the measured window (below). Then it moved DR-QF's relaxed t_CQ by 0.105 ps at cabin and DF-QR's by 0.112 ps at underhood, over the limit of 0.1 ps (``tests/test_priming.py``), because the early edge came only three t_CQ after the pulse. With nine t_CQ of quiet time the same test moves no relaxed or half-relaxed t_CQ by more than 0.041 ps at cabin and 0.043 ps at underhood. The length of the pulse itself changed nothing beyond three t_CQ. The quiet time runs at the error-controlled step, so the longer one costs a few dozen time points a run.
 
-In a hold run D first moves away from the primed level and then back at the measured offset. The first move is a fast edge (10 ps slew) that starts one pulse width, three relaxed t_CQ, before the measured edges may move, so six relaxed t_CQ pass after the priming pulse before it. Only the measured D edge carries the grid's data slew. The decks up to commit b2fb4ed moved D away with the data slew and let it arrive 500 ps before the clock ramp began, and the cell had not settled by then. On the extracted dfrtp_4 at underhood, DR-QF at 0.01/0.01 ns gave a passfail hold of -60.75 ps with 500 ps there, and -87.12 and -87.17 ps with 1.5 and 2.5 ns in a trial; DF-QR at the same point gave -96.98, -97.66 and -97.81 ps. The current stimulus gives -87.17 and -97.81 ps there. Over the whole grid, against the CI run at 2e4e7f0, the passfail hold values of the run at 291c871 moved by up to 4.98 ps at cabin and 50.30 ps at underhood (both DR-QF at 0.01/0.3 ns, lower now), most at small clock slews, and the setup values by at most 0.09 and 0.18 ps. Moving the early edge 1.18 ns earlier moved those boundaries by at most 0.031 ps at cabin and 0.240 ps at underhood, and 0.73 ns later at cabin and 1.18 ns later at underhood by at most 0.098 and 0.240 ps (DF-QR at 1.5/1.5 ns at underhood both times). Clock-to-Q runs had the same 500 ps between D's last move and the measured edge, which moved cell_fall at underhood (0.01 ns, 0.5 fF) by 1.3 ps against 1.5 ns; D now moves a pulse width before that edge.
+In a hold run D first moves away from the primed level and then back at the measured offset. The first move is a fast edge (10 ps slew) that starts one pulse width, three relaxed t_CQ, before the measured edges may move, so six relaxed t_CQ pass after the priming pulse before it. Only the measured D edge carries the grid's data slew. The decks up to commit b2fb4ed moved D away with the data slew and let it arrive 500 ps before the clock ramp began, and the cell had not settled by then. On the extracted dfrtp_4 at underhood, DR-QF at 0.01/0.01 ns gave a passfail hold of -60.75 ps with 500 ps there, and -87.12 and -87.17 ps with 1.5 and 2.5 ns in a trial; DF-QR at the same point gave -96.98, -97.66 and -97.81 ps. The current stimulus gives -87.17 and -97.81 ps there. Over the whole grid, against the CI run at 2e4e7f0, the passfail hold values of the run at 291c871 moved by up to 4.98 ps at cabin and 50.30 ps at underhood (both DR-QF at 0.01/0.3 ns, lower now), most at small clock slews, and the setup values by at most 0.09 and 0.18 ps. Clock-to-Q runs had the same 500 ps between D's last move and the measured edge, which moved cell_fall at underhood (0.01 ns, 0.5 fF) by 1.3 ps against 1.5 ns; D now moves a pulse width before that edge.
 
 A run is void when Q moves by more than 1% of the supply in the last 100 ps before the measured clock ramp begins. With the first slice's 300 ps pulse, DR-QR at 46.5 ps on the extracted netlist was back at the primed rail when the edge came, but had moved by 64% of the supply in those 100 ps. Runs with the sized priming move Q by under 0.06%.
 
@@ -130,7 +130,13 @@ Time step
 
 The priming pulse and the quiet time run at the step that ngspice's error control picks, up to a fiftieth of the run. From 150 ps before the first moment the measured D edge or the measured clock may move, the maximum step is 5 ps, or 1 ps in the runs that finish a passfail search, until Q has come within 2% of the new rail. The rest of the window only shows that Q stays there, and runs at the error-controlled step again. In a hold run the maximum step holds from 150 ps before the early D edge on, through that edge's whole settling and the measured edges, until Q has come within 2% of the new rail. ngspice reads the step limit afresh when a paused transient resumes, so each run pauses at those moments, changes the ``nostepsizelimit`` setting and resumes. A transient has one step limit besides the error-controlled one, so a coarse hold run takes its early edge at 5 ps and a fine one at 1 ps. Each hold run reports the largest step it took from one run step before the early edge to 150 ps before tp, and a run whose largest step there exceeds its own maximum step is void. The first step after the pause still has the error-controlled size (15 ps at cabin), which is why the count starts one run step before the edge.
 
-The early edge needs the run's own step. In a trial with a quiet time of two pulses and the edge in its middle, taking the edge at the error-controlled step moved DF-QR at underhood and 0.01/0.01 ns from -97.81 to -101.03 ps. With the current stimulus, ending that fine stretch a third of the relaxed t_CQ after the edge moved no hold boundary of the six points above by more than 0.049 ps at cabin and 0.031 ps at underhood against keeping the step until the measured edges.
+The early edge and its settling need the run's own step. We measured hold values at five points of the extracted dfrtp_4 at each use and three of dfxtp_1 at cabin with ``tools/step_study.py`` at commit cf10f46, passfail by bisecting single runs to 0.002 ps and slope by stencils 2 ps apart at the 1 ps step. Up to commit f432029 the step held only to a third of the relaxed t_CQ after the edge, and error control took over until 150 ps before tp. On dfrtp_4 that moved no value by more than 0.021 ps (passfail) and 0.039 ps (slope) against the current plan, but on dfxtp_1 it moved DF-QR at 0.1/1.5 ns by 0.106 ps and DR-QF at 0.01/0.01 ns by 0.116 ps (slope). Holding the step costs time points. A 1 ps hold run near the boundary of dfrtp_4 at cabin took about 3,390 points against 2,260, and a 5 ps one 750 against 530, in a trial on the decks of f432029.
+
+Halving the step to 0.5 ps halves it for the measured edges as well, because a transient holds one step limit besides the error-controlled one. At cabin that moved DF-QR at 0.3/0.3 ns by 0.062 ps (passfail) and 0.113 ps (slope) and DF-QR at 0.3/1.5 ns by 0.057 ps (slope), and every other value of the five points by under 0.03 ps. At underhood it moved DF-QR at 0.01/0.01 ns by 0.251 ps (slope) and at 0.3/0.3 ns by 0.072 and 0.095 ps, and the rest by under 0.05 ps. That is more than the 0.05 ps the slope repair aimed at, and it stands in ``signoff/pending`` as ``planned:figure:hold_step``.
+
+How far back the early edge lies matters at underhood. With the early edge 5 ns further back and the 1 ps step held throughout, no value at cabin moved by more than 0.025 ps (passfail) and 0.031 ps (slope). At underhood DR-QF moved by at most 0.039 and 0.066 ps, but DF-QR moved by 0.53 to 0.60 ps (passfail) and 0.47 to 0.63 ps (slope) at 0.01/0.01, 0.06/0.1 and 0.3/0.3 ns, and by about 1 ps with the edge 10 ns further back, lower each time. The step is held throughout, so the shift belongs to the netlist, most likely to a node that keeps settling for tens of ns at 125 C after D moves. We have not found that node. In a trial on the decks of f432029 with the edge up to 40 ns further back, DF-QR at 0.01/0.01 ns kept falling by about 0.7 ps for each doubling. Our hold tables at underhood assume D settled three relaxed t_CQ (2.4 ns) before the clock, which gives the larger hold value. Which history a hold table should assume is open, as ``planned:figure:hold_history`` in ``signoff/pending``.
+
+Against the CI run at f432029, the step held to the measured edges and the slope stencils moved the sample's hold tables at cabin by a median of 0.012 ps (passfail, absolute), 0.221 ps (slope) and 0.017 ps (pushout, absolute), and by at most 0.099, 3.466 and 0.254 ps. The largest change is slope DF-QR at 0.3/1.5 ns, whose table value the 5 ps stencils had put 3.5 ps too low, and which had missed the unseen-offset check. The setup tables moved by nothing (passfail), at most 0.470 ps (slope) and at most 0.035 ps (pushout).
 
 Against runs with the maximum step throughout, the error-controlled priming moved the capture boundary by nothing at 1 ps (DR-QF at cabin and DF-QR at underhood, to 0.02 ps) and by 0.02 to 0.04 ps at 5 ps, and moved t_CQ away from the boundary by up to 0.13 ps at 5 ps and 0.02 ps at 1 ps. A 1 ps run of DR-QF at cabin took 1.3 s against 2.5 s. The second pause waits on Q alone. In a trial, a pause that waited on the time as well moved t_CQ by up to 0.2 ps, while the pause on Q left every capture and every t_CQ of 35 runs (four cases, setup and hold, 0.01 to 1.5 ns slews, at both steps) exactly as they were, and saved 11% of the time at 5 ps and 19% at 1 ps.
 
@@ -217,11 +223,46 @@ Slope
 
 The slope method samples t_CQ at t_0 + 0.5, 1, 2, 4, 8, 16, 32, 64 and 128 ps beyond the passing bound at the 5 ps step, adds the search's passing 5 ps runs up to that reach, drops samples closer than 0.25 ps to the previous one (a sample that would land that close to a search run is not run at all), and takes the first offset where the PCHIP fit's slope rises through -1. The search's runs further out, up to the relaxed one, are too sparse to place a crossing between them and are left out of the fit. The slope after the first sample must be steeper than -1 and the fit's slope at the last sample shallower, or the point has no value and its table is left out. The secant over the last interval is not required to be shallower, because on a - τ ln(t_DC - t_0) the secant over (u, 2u) equals the slope at u / ln 2, and samples at 64 and 128 ps would then miss every point beyond 92 ps. The -1 point of dfsbp_2 and dfrtp_4 at underhood lies 79 to 91 ps beyond t_0.
 
-The value is then placed by stencils of three runs 2 ps apart at the 1 ps step, for at most three rounds. The first stencil sits at the fit's estimate. When its own parabola puts the -1 point between its outer runs, that point is the value and t_pcq is the parabola's t_CQ there. Otherwise a Newton step of at most 8 ps moves the next stencil. A stencil that is not convex, a stencil run that does not capture, three stencils that do not place the point, and a point placed more than 128 ps beyond t_0 each leave the point without a value, with an error that names it. In the sample's sweep below, 174 of the 216 values were placed by the first stencil, 41 by the second and one by the third.
+The value is then placed by stencils of three runs 2 ps apart at the 1 ps step, for at most three rounds. The first stencil sits at the fit's estimate. When its own parabola puts the -1 point between its outer runs, that point is the value and t_pcq is the parabola's t_CQ there. Otherwise a Newton step of at most 8 ps moves the next stencil. A stencil that is not convex, a stencil run that does not capture, three stencils that do not place the point, and a point placed more than 128 ps beyond t_0 each leave the point without a value, with an error that names it. In the CI sample's sweep ("CI time and sample figures"), 174 of the 216 values were placed by the first stencil, 41 by the second and one by the third.
 
-The stencils run at 1 ps because the -1 point is poorly conditioned. t_DQ bends by only 0.01 to 0.05 per ps there, so a slope error of 0.01 moves the point by 0.2 to 1 ps. At the 5 ps step t_CQ carries an artefact that repeats every 5 ps of offset, and the stencils 1 ps apart of 5 ps runs that the step used up to commit f432029 misplaced the point by up to several ps, and now and then read t_CQ as concave. The figures are in "Step noise of t_CQ" below. The ladder stays at 5 ps, because the fit only has to land within a few ps of the point.
+The stencils run at 1 ps because the -1 point is poorly conditioned. t_DQ bends by only 0.026 to 0.084 per ps there at the three points below, so a slope error of 0.01 moves the point by 0.12 to 0.4 ps. At the 5 ps step t_CQ carries an artefact that repeats every 5 ps of offset, and the stencils 1 ps apart of 5 ps runs that the step used up to commit f432029 misplaced the point by up to several ps, and now and then read t_CQ as concave. The figures are in "Step noise of t_CQ" below. The ladder stays at 5 ps, because the fit only has to land within a few ps of the point.
 
 Only the first point of each case's grid is sampled that way. The other points on its first clock slew and first data slew (the anchors, 13 per case) take its distance d from t_0 to the -1 point as their prediction. For an inner point we predict d as d(i, 0) + d(0, j) - d(0, 0) from the anchors, because d changes smoothly across the grid (27.1 ps at 0.01/0.01 ns and 27.5 ps at 0.3/0.3 ns for DF-QF). A log fit to the search's own passing runs does not serve here, because those runs lie within a few ps of t_0 and put the -1 point two to four times too far out. A predicted point samples at t_0 + d/2, d and 2d, and when the slope between the first two is not steeper than -1, or the slope between the last two is not shallower, the point falls back to the full ladder. Either way the estimate then goes through the same stencils. A table with one point that has no value is left out whole, so once a point of a case has no value the step runs no more points of that case and names that point in their errors.
+
+Step noise of t_CQ
+~~~~~~~~~~~~~~~~~~
+
+We scanned t_CQ of the extracted dfrtp_4 at cabin at three grid points with ``tools/step_study.py noise`` at commit cf10f46: at 0.25 ps spacing over ±10 ps around the table value at the 5 ps and at the 1 ps step, and at 1 ps spacing over ±5 ps at the 0.1 ps step. DF-QR at 0.3/1.5 ns is the value that missed the unseen-offset check at f432029. The smooth fit is a fifth-order polynomial in ln(t_DC - t_0), the noise is its residual, and the -1 point and t_DQ's curvature are the fit's. The table value is the sample's, at f432029 and now.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Noise at 5 ps, rms and peak to peak
+     - Noise at 1 ps
+     - Noise at 0.1 ps
+     - Curvature of t_DQ
+     - Table value from the 0.1 ps -1 point, f432029 and now
+   * - DF-QR, 0.3/1.5 ns
+     - 3.3 and 11.9 fs
+     - 0.3 and 1.5 fs
+     - 0.07 and 0.19 fs
+     - 0.026 per ps
+     - 3.438 and 0.028 ps
+   * - DR-QR, 0.01/0.01 ns
+     - 6.6 and 64.9 fs
+     - 0.4 and 2.1 fs
+     - 0.8 and 2.6 fs
+     - 0.045 per ps
+     - 0.084 and 0.013 ps
+   * - DF-QF, 0.3/0.3 ns
+     - 5.0 and 19.3 fs
+     - 2.0 and 13.0 fs
+     - 0.08 and 0.31 fs
+     - 0.084 per ps
+     - 0.083 and 0.040 ps
+
+At DF-QF the 1 ps scan steps by a few fs in places, so its residual is larger than at the other two points, and the parabola of a 2 ps stencil still lands within 0.04 ps of the reference there. A 1 ps run of these scans took 815 to 3,983 time points and a 0.1 ps run 7,253 to 39,004.
 
 Pushout
 -------
