@@ -58,15 +58,7 @@ def test_far_above_moves_back_down():
     (10.0, 10.0, 9.0),
     (9.0, 10.0, 9.5),
 ])
-def test_non_convex_returns_fallback(before, at, after):
-    assert slope.refine(60.0, before, at, after, fallback=61.25) == 61.25
-
-
-@pytest.mark.parametrize("before, at, after", [
-    (10.0, 9.0, 8.0),
-    (10.0, 10.0, 9.0),
-])
-def test_non_convex_without_fallback_raises(before, at, after):
+def test_non_convex_raises(before, at, after):
     with pytest.raises(SlopeError, match="not convex"):
         slope.refine(60.0, before, at, after)
 

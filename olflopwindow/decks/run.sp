@@ -73,9 +73,9 @@ alter @vd2[td] = td2
 * The priming pulse and the quiet time run at the step that ngspice's error control picks, up to
 * a fiftieth of the run, and the maximum step holds from {{fine_from}} ps before tp until Q is within
 * 2% of the new rail, when only the settling is left. In a hold run it holds from {{fine_from}} ps before
-* the early D edge on, through that edge's whole settling. Left to error control a third of a t_CQ
-* after the edge, the inner nodes kept the step's error until the measured edge and moved hold values
-* of dfxtp_1 at cabin by up to 0.1 ps. ngspice takes the step limit afresh each time a paused
+* the early D edge on, through that edge's whole settling. Ending that stretch a third of a t_CQ after
+* the edge, and leaving the rest to error control, moved hold values of dfxtp_1 at cabin by up to
+* 0.12 ps. ngspice takes the step limit afresh each time a paused
 * transient resumes. With no reset between runs the circuit's time is still that of the last run, and
 * a stop set in the past sets no breakpoint, so a 1 ps transient brings it back first. When the last
 * run's stop on Q was met at its very last point, ngspice keeps the pause pending and the next

@@ -8,8 +8,8 @@ from ..decks_build import COARSE_TSTEP_PS, FINE_TSTEP_PS
 SAMPLES_PS = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0)
 CRITERION = -1.0
 # A value is placed by three runs STEP_PS apart at the fine step. At the 5 ps step t_CQ carries an
-# artefact of about 20 fs that repeats every 5 ps of offset, and t_DQ bends by only 0.01 to 0.026 per ps
-# at its least, so a 1 ps stencil of 5 ps runs misplaced the point by 1 to 5 ps.
+# artefact of tens of fs that repeats every 5 ps of offset, and t_DQ bends little at the -1 point, so
+# stencils 1 ps apart of 5 ps runs misplaced it by up to several ps.
 STEP_PS = 2.0
 STENCIL_TSTEP_PS = FINE_TSTEP_PS
 ROUNDS = 3
@@ -94,18 +94,16 @@ def thin(samples, spacing=SPACING_PS):
     return kept
 
 
-def refine(point, before, at, after, step=STEP_PS, fallback=None):
+def refine(point, before, at, after, step=STEP_PS):
     """Next estimate from runs at point - step, point and point + step.
 
     Inside the stencil the local parabola gives the -1 point directly. Outside it, a Newton step
-    of at most MAX_JUMP_PS moves the stencil there, and a non-convex stencil falls back to the fit.
+    of at most MAX_JUMP_PS moves the stencil there. A stencil that is not convex is an error.
     """
     slope = (after - before) / (2 * step)
     curvature = (after - 2 * at + before) / step ** 2
     if curvature <= 0:
-        if fallback is None:
-            raise SlopeError(f"t_CQ is not convex around {point:.3f} ps and there is no fit to fall back on")
-        return fallback
+        raise SlopeError(f"t_CQ is not convex around {point:.3f} ps (curvature {curvature:.4g} per ps)")
     jump = (CRITERION - slope) / curvature
     if abs(jump) <= step:
         return point + jump
