@@ -1,7 +1,7 @@
 CI time and sample figures
 ==========================
 
-``bash .ci/run`` characterises the sample, dfrtp_4, afresh at cabin by the three methods, checks it, signs off the six sample libraries (whose underhood corners read the committed ``lib/olflopwindow_<method>_underhood.lib``), merges the committed parts into ``build/assembled``, runs ``release-inputs`` and signs off the six-cell libraries. It ran twice at commit 3a4f2a7, each time as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with the design documents copied beside the clone, one after the other on the otherwise idle 8-core development machine. The first took 23 min 20 s (1400 s) and the second 24 min 8 s (1448 s), with the same runs, checks, misses and libraries. The limit is 60 minutes and the budget for this sample 42 minutes, which leaves room for the slope repair, paths, energy and three more cells. Both sign-offs ended SIGNOFF PASS in both runs, with the lock compared, all four faults caught and the rebuilt check passing 3 of 3 items in the sample's run and 9 of 9 in the release run.
+``bash .ci/run`` characterises the sample, dfrtp_4, afresh at cabin by the three methods, checks it, signs off the six sample libraries (whose underhood corners read the committed ``lib/olflopwindow_<method>_underhood.lib``), merges the committed parts into ``build/assembled``, runs ``release-inputs`` and signs off the six-cell libraries. With the slope step's stencils at the 1 ps step and the hold runs stepped from their early D edge to the measured edges, it ran at commit 2d14dc0 as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with the design documents copied beside the clone, on the otherwise idle 8-core development machine. It took 32 min 37 s (1957 s). The limit is 60 minutes and the budget 45 minutes, which leaves room for paths, energy and three more cells. Both sign-offs ended SIGNOFF PASS, with the lock compared, all four faults caught and the rebuilt check passing 3 of 3 items in the sample's run and 9 of 9 in the release run. The same script took 23 min 20 s and 24 min 8 s at commit 3a4f2a7 and 25 min 10 s at f432029, before this change.
 
 The tests run beside the sample, so their end overlaps the sweep. The times below are the script's own stamps, in minutes and seconds from its start.
 
@@ -10,36 +10,30 @@ The tests run beside the sample, so their end overlaps the sweep. The times belo
 
    * - Step
      - Work
-     - First run
-     - Second run
+     - Run at 2d14dc0
    * - install
      - venv and the package
-     - 0:00 to 0:41
-     - 0:00 to 0:51
+     - 0:00 to 0:57
    * - tests, beside the sample
-     - 608 tests, by pytest's own count
-     - 7 min 12 s
-     - 6 min 57 s
+     - 652 tests and one listed miss, by pytest's own count
+     - 8 min 21 s
    * - sweep cabin
-     - 5,418 runs, none void, three methods
-     - 0:41 to 14:46
-     - 0:51 to 15:00
+     - 5,061 runs, none void, three methods
+     - 0:57 to 18:56
    * - verify cabin
-     - 2,717 runs, none void, 876 items, 3 misses
-     - 14:46 to 21:17
-     - 15:00 to 21:50
+     - 2,643 runs, none void, 876 items, 2 misses
+     - 18:56 to 30:00
    * - liberty, leftout and the sample's sign-off
-     - three cabin libraries, three tables left out; six corners, every check and the four faults
-     - 21:17 to 22:24, faults in 51 s
-     - 21:50 to 23:06, faults in 56 s
+     - three cabin libraries, two tables left out; six corners, every check and the four faults
+     - 30:00 to 31:16, faults in 52 s
    * - assemble and release-inputs
      - six libraries of three cells and three of the sample merged from 12 parts, three cells extracted and 12 digests computed anew
-     - 22:24 to 22:36
-     - 23:06 to 23:17
+     - 31:16 to 31:32
    * - release sign-off
      - six corners, three cells, rebuilt check of the nine merged libraries
-     - 22:36 to 23:20
-     - 23:17 to 24:08
+     - 31:32 to 32:37
+
+The decks' logs held 9.97 million time points against 5.99 million in the run at f432029. The slope step went from 8.58 runs and 3,681 time points per value, every run at 5 ps, to 3.18 ladder runs at 5 ps and 3.60 stencil runs at 1 ps, 10,193 time points per value (0.80 to 2.20 million in all). The searches went from 2.43 to 2.97 million points and the passfail unseen-offset check from 1.07 to 1.33 million, because every hold run now holds its step from the early D edge on, and the slope unseen-offset check from 0.28 to 1.50 million, because its runs are 1 ps runs 2 ps apart.
 
 Before the sample was cut to cabin, CI characterised it at both uses side by side. That took 41 min 37 s at commit 4988d03, 56 min 35 s at f1e2354 once the release sign-off was added, and 61.6 min on a fresh clone of c0ba657, over the 60-minute limit. The committed underhood sample libraries are now merged from the parts of the main job's run at c94f8c9. They hold the same values, line for line, as the underhood libraries that the run of both uses at 291c871 wrote and that they replace.
 
@@ -116,10 +110,10 @@ Runs per value
      - Total
    * - cabin
      - 216
-     - 13.0
-     - 8.6
-     - 3.3
-     - 24.8
+     - 12.9
+     - 6.8
+     - 3.5
+     - 23.2
    * - underhood
      - 160
      - 14.3
@@ -127,12 +121,12 @@ Runs per value
      - 3.7
      - 27.7
 
-These are the counts of the CI run at 4988d03; the run at 2e4e7f0 had 25.3 at cabin and 28.6 at underhood. The aim of 18 runs per value is not met. The count rose from 23.0 at cabin when a predicted search began to confirm and bisect its bracket at 5 ps (about thirteen runs) where it ran eight runs at 1 ps, because the coarse runs cost a fifth as much.
+The cabin counts are those of the CI run at 2d14dc0, where the run at 4988d03 had 13.0, 8.6, 3.3 and 24.8 with the slope step's earlier stencils. The underhood counts are those of the CI run at 4988d03, the last that characterised underhood in CI; the run at 2e4e7f0 had 25.3 at cabin and 28.6 at underhood. The aim of 18 runs per value is not met. The count rose from 23.0 at cabin when a predicted search began to confirm and bisect its bracket at 5 ps (about thirteen runs) where it ran eight runs at 1 ps, because the coarse runs cost a fifth as much.
 
 Sample figures
 --------------
 
-The figures below come from the checks and the sign-off of the CI run at 4988d03. The run of both uses at commit 291c871, which wrote the committed libraries, gave the same runs, time points, checks and misses.
+The cabin figures come from the checks and the sign-off of the CI run at 2d14dc0, and the underhood ones from the CI run at 4988d03, the last that characterised underhood in CI. The run of both uses at commit 291c871, which wrote the committed underhood libraries, gave the same underhood runs, time points, checks and misses.
 
 .. list-table::
    :header-rows: 1
@@ -150,45 +144,45 @@ The figures below come from the checks and the sign-off of the CI run at 4988d03
      - 3.17% for all three methods
      - not compared, because the kit ships no tables at ss, 125 C and 1.62 V
    * - kit median of constraints, which signoff reports and does not judge
-     - slope 24.82%, pushout 16.78%, passfail 22.24%
+     - slope 20.98%, pushout 16.78%, passfail 22.24%
      - not compared
    * - runs in the sweep and in the checks, void runs
-     - 5,418 and 2,717, none void
+     - 5,061 and 2,643, none void
      - 4,481 and 2,292, none void
    * - check items and misses
-     - 876 items, 3 misses in 3 tables
+     - 876 items, 2 misses in 2 tables
      - 708 items, 4 misses in 4 tables
    * - worst unseen-offset error, passfail (limit 2 ps)
-     - 0.086 ps (setup rise at 0.01/0.06 ns)
+     - 0.086 ps (hold fall at 0.3/1.5 ns)
      - 0.086 ps (setup rise at 0.5/0.75 ns)
    * - worst unseen-offset error, slope (limit 2 ps)
-     - 0.440 ps (hold rise at 0.01/0.01 ns); under 2 ps at four more points only because fresh slopes 2 ps either side straddle -1; missed by 2.667 ps at hold fall 0.3/1.5 ns
+     - 0.227 ps (setup rise at 0.75/0.01 ns), with no point left to fresh slopes either side
      - 1.742 ps (hold fall at 1.5/0.1 ns); under 2 ps at one more point by the straddle; missed by 2.112 ps at setup fall 0.18/0.01 ns and 6.818 ps at hold fall 1/1.5 ns
    * - worst unseen-offset error, pushout (limit 2 ps)
-     - 0.305 ps (hold rise at 0.01/0.06 ns)
+     - 0.312 ps (hold rise at 0.01/0.06 ns)
      - 0.137 ps (hold rise at 1.5/0.01 ns)
    * - worst unseen-slew error against its limit, passfail constraints (limit 5% or 2 ps)
      - 2.274 of 2.625 ps (setup fall at 1.22/0.024 ns)
      - 1.810 of 2.511 ps (setup fall at 1.22/0.173 ns); missed by 2.404 and 2.258 ps at setup fall and hold fall at 0.387/0.032 ns
    * - worst unseen-slew error against its limit, slope constraints
-     - 1.949 of 2 ps (hold fall at 0.017/0.024 ns); missed by 2.161 ps at setup fall 1.22/0.024 ns
+     - 3.156 of 4.340 ps (hold rise at 1.22/1.06 ns); missed by 2.241 ps at setup fall 1.22/0.024 ns
      - 1.672 of 2 ps (setup fall at 1.22/0.173 ns)
    * - worst unseen-slew error against its limit, pushout constraints
-     - 3.200 of 5.057 ps (hold rise at 1.22/1.06 ns); missed by 2.197 ps at setup fall 1.22/0.024 ns
+     - 3.200 of 5.056 ps (hold rise at 1.22/1.06 ns); missed by 2.198 ps at setup fall 1.22/0.024 ns
      - 1.922 of 2 ps (setup fall at 1.22/0.173 ns)
    * - worst unseen-slew error against its limit, clock to Q
      - 8.797 of 29.574 ps (cell_rise at 0.988 ns, 9.26 fF)
      - 12.107 of 49.325 ps (cell_rise at 0.988 ns, 9.26 fF)
    * - definition checks, worst
-     - slope 0.018 ps, pushout 0.007 ps from their points; passfail captures at S and fails 0.1 ps earlier in every table
+     - slope 0.061 ps, pushout 0.007 ps from their points; passfail captures at S and fails 0.1 ps earlier in every table
      - slope 0.100 ps, pushout 0.002 ps; passfail as at cabin
    * - margin against passfail over the grid, median and worst (slope)
-     - 31.50 ps, 60.40 ps (hold fall at 1.5/1.5 ns)
+     - 31.38 ps, 60.67 ps (hold fall at 1.5/1.5 ns)
      - 54.54 ps, 93.07 ps (hold fall at 1/1.5 ns)
    * - margin against passfail over the grid, median and worst (pushout)
-     - 14.83 ps, 91.95 ps (hold fall at 0.01/1.5 ns)
+     - 14.83 ps, 91.69 ps (hold fall at 0.01/1.5 ns)
      - 25.88 ps, 106.74 ps (hold fall at 0.01/1.5 ns)
 
 The margin is each method's table value less the passfail value at the same grid point and table, over all four setup and hold tables and including the tables that are left out, so a positive margin is setup or hold that the method asks for beyond the last capture. A passfail unseen-offset error of 0.012 ps means that the fresh bracket held at once: it captured 0.0123 ps above the table value and failed 0.0861 ps below it.
 
-The tables that missed are left out of their libraries and stand in ``signoff/pending`` with their errors. At underhood the two passfail misses lie at a data slew of 0.032 ns in the first data interval, 0.01 to 0.1 ns, which the scans at a 0.01 ns clock slew left that wide. At 0.387 ns clock slew the passfail value bends more there than along the scanned axis. The slope misses are points where fresh slopes 2 ps either side of the table value both lie on one side of -1.
+The tables that missed are left out of their libraries and stand in ``signoff/pending`` with their errors. At underhood the two passfail misses lie at a data slew of 0.032 ns in the first data interval, 0.01 to 0.1 ns, which the scans at a 0.01 ns clock slew left that wide. At 0.387 ns clock slew the passfail value bends more there than along the scanned axis. The underhood slope misses are points where fresh slopes 2 ps either side of the table value both lie on one side of -1, from the slope step before its stencils moved to 1 ps. At cabin both misses are the unseen-slew check's, slope and pushout setup fall at 1.22/0.024 ns, in the first data interval again.

@@ -16,7 +16,7 @@ The methods are:
 | method | setup (or hold) is the offset where |
 |---|---|
 | passfail | the cell last captures, found by bisection to under 0.1 ps, finished at a 1 ps time step |
-| slope | dt_CQ/dt_DC = -1, so D-to-Q delay is least |
+| slope | dt_CQ/dt_DC = -1, so D-to-Q delay is least; placed by three runs 2 ps apart at a 1 ps time step |
 | pushout | t_CQ has grown to 1.10 times its value at the relaxed offset, bracketed to under 0.5 ps |
 
 Everything not built yet is listed in `signoff/pending`.
