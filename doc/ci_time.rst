@@ -1,7 +1,7 @@
 CI time and sample figures
 ==========================
 
-``bash .ci/run`` characterises the sample, dfrtp_4, afresh at cabin by the three methods, checks it, signs off the six sample libraries (whose underhood corners read the committed ``lib/olflopwindow_<method>_underhood.lib``), merges the committed parts into ``build/assembled``, runs ``release-inputs`` and signs off the six-cell libraries. With the slope step's stencils at the 1 ps step and the hold runs stepped from their early D edge to the measured edges, it ran at commit 2d14dc0 as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with the design documents copied beside the clone, on the otherwise idle 8-core development machine. It took 32 min 37 s (1957 s). The limit is 60 minutes and the budget 45 minutes, which leaves room for paths, energy and three more cells. Both sign-offs ended SIGNOFF PASS, with the lock compared, all four faults caught and the rebuilt check passing 3 of 3 items in the sample's run and 9 of 9 in the release run. The same script took 23 min 20 s and 24 min 8 s at commit 3a4f2a7 and 25 min 10 s at f432029, before this change.
+``bash .ci/run`` characterises the sample, dfrtp_4, afresh at cabin by the three methods, checks it, signs off the six sample libraries (whose underhood corners read the committed ``lib/olflopwindow_<method>_underhood.lib``), merges the committed parts into ``build/assembled``, runs ``release-inputs`` and signs off the six-cell libraries. With the slope step's stencils at the 1 ps step and the hold runs stepped from their early D edge to the measured edges, it ran at commit 2d14dc0 and again at 64f078b, which changed only documents, each time as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with the design documents copied beside the clone, one after the other on the otherwise idle 8-core development machine. The first took 32 min 37 s (1957 s) and the second 33 min 45 s (2025 s), with the same runs, checks, misses and libraries. The limit is 60 minutes and the budget 45 minutes, which leaves room for paths, energy and three more cells. Both sign-offs ended SIGNOFF PASS in both runs, with the lock compared, all four faults caught and the rebuilt check passing 3 of 3 items in the sample's run and 9 of 9 in the release run. The same script took 23 min 20 s and 24 min 8 s at commit 3a4f2a7 and 25 min 10 s at f432029, before this change.
 
 The tests run beside the sample, so their end overlaps the sweep. The times below are the script's own stamps, in minutes and seconds from its start.
 
@@ -11,27 +11,35 @@ The tests run beside the sample, so their end overlaps the sweep. The times belo
    * - Step
      - Work
      - Run at 2d14dc0
+     - Run at 64f078b
    * - install
      - venv and the package
      - 0:00 to 0:57
+     - 0:00 to 1:02
    * - tests, beside the sample
      - 652 tests and one listed miss, by pytest's own count
      - 8 min 21 s
+     - 10 min 4 s
    * - sweep cabin
      - 5,061 runs, none void, three methods
      - 0:57 to 18:56
+     - 1:02 to 20:22
    * - verify cabin
      - 2,643 runs, none void, 876 items, 2 misses
      - 18:56 to 30:00
+     - 20:22 to 31:44
    * - liberty, leftout and the sample's sign-off
      - three cabin libraries, two tables left out; six corners, every check and the four faults
      - 30:00 to 31:16, faults in 52 s
+     - 31:44 to 32:45, faults in 39 s
    * - assemble and release-inputs
      - six libraries of three cells and three of the sample merged from 12 parts, three cells extracted and 12 digests computed anew
      - 31:16 to 31:32
+     - 32:45 to 32:57
    * - release sign-off
      - six corners, three cells, rebuilt check of the nine merged libraries
      - 31:32 to 32:37
+     - 32:57 to 33:45
 
 The decks' logs held 9.97 million time points against 5.99 million in the run at f432029. The slope step went from 8.58 runs and 3,681 time points per value, every run at 5 ps, to 3.18 ladder runs at 5 ps and 3.60 stencil runs at 1 ps, 10,193 time points per value (0.80 to 2.20 million in all). The searches went from 2.43 to 2.97 million points and the passfail unseen-offset check from 1.07 to 1.33 million, because every hold run now holds its step from the early D edge on, and the slope unseen-offset check from 0.28 to 1.50 million, because its runs are 1 ps runs 2 ps apart.
 

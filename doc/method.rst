@@ -136,7 +136,7 @@ Halving the step to 0.5 ps halves it for the measured edges as well, because a t
 
 How far back the early edge lies matters at underhood. With the early edge 5 ns further back and the 1 ps step held throughout, no value at cabin moved by more than 0.025 ps (passfail) and 0.031 ps (slope). At underhood DR-QF moved by at most 0.039 and 0.066 ps, but DF-QR moved by 0.53 to 0.60 ps (passfail) and 0.47 to 0.63 ps (slope) at 0.01/0.01, 0.06/0.1 and 0.3/0.3 ns, and by about 1 ps with the edge 10 ns further back, lower each time. The step is held throughout, so the shift belongs to the netlist, most likely to a node that keeps settling for tens of ns at 125 C after D moves. We have not found that node. In a trial on the decks of f432029 with the edge up to 40 ns further back, DF-QR at 0.01/0.01 ns kept falling by about 0.7 ps for each doubling. Our hold tables at underhood assume D settled three relaxed t_CQ (2.4 ns) before the clock, which gives the larger hold value. Which history a hold table should assume is open, as ``planned:figure:hold_history`` in ``signoff/pending``.
 
-Against the CI run at f432029, the step held to the measured edges and the slope stencils moved the sample's hold tables at cabin by a median of 0.012 ps (passfail, absolute), 0.221 ps (slope) and 0.017 ps (pushout, absolute), and by at most 0.099, 3.466 and 0.254 ps. The largest change is slope DF-QR at 0.3/1.5 ns, whose table value the 5 ps stencils had put 3.5 ps too low, and which had missed the unseen-offset check. The setup tables moved by nothing (passfail), at most 0.470 ps (slope) and at most 0.035 ps (pushout).
+In the CI run at 2d14dc0, against the one at f432029, the step held to the measured edges and the slope stencils moved the sample's hold tables at cabin by a median of 0.012 ps (passfail, absolute), 0.221 ps (slope) and 0.017 ps (pushout, absolute), and by at most 0.099, 3.466 and 0.254 ps. The largest change is slope DF-QR at 0.3/1.5 ns, whose table value the 5 ps stencils had put 3.5 ps too low, and which had missed the unseen-offset check. The setup tables moved by nothing (passfail), at most 0.470 ps (slope) and at most 0.035 ps (pushout).
 
 Against runs with the maximum step throughout, the error-controlled priming moved the capture boundary by nothing at 1 ps (DR-QF at cabin and DF-QR at underhood, to 0.02 ps) and by 0.02 to 0.04 ps at 5 ps, and moved t_CQ away from the boundary by up to 0.13 ps at 5 ps and 0.02 ps at 1 ps. A 1 ps run of DR-QF at cabin took 1.3 s against 2.5 s. The second pause waits on Q alone. In a trial, a pause that waited on the time as well moved t_CQ by up to 0.2 ps, while the pause on Q left every capture and every t_CQ of 35 runs (four cases, setup and hold, 0.01 to 1.5 ns slews, at both steps) exactly as they were, and saved 11% of the time at 5 ps and 19% at 1 ps.
 
