@@ -206,7 +206,14 @@ def cmd_scan(args):
     cell = cellmod.select([args.cell])[0]
     values = [float(v) for v in args.values.split(",")]
     netlist = _netlist(kit, cell, args)
-    scan_axis(kit, use, cell, args.axis, values, args.fixed, args.build, _runner(args), netlist)
+    if args.fixed:
+        ends = [float(v) for v in args.fixed.split(",")]
+    else:
+        from .tables import load_grid
+        grid = load_grid(cell.name, grid_of(use, args.uses))
+        other = grid.data if args.axis == "clock_slew" else grid.clock
+        ends = [min(other), max(other)]
+    scan_axis(kit, use, cell, args.axis, values, ends, args.build, _runner(args), netlist)
     return 0
 
 
@@ -291,7 +298,9 @@ def parser():
     scan.add_argument("--use", default="cabin")
     scan.add_argument("--axis", choices=("clock_slew", "data_slew"), required=True)
     scan.add_argument("--values", required=True, help="slews along the axis, ns")
-    scan.add_argument("--fixed", type=float, default=0.01, help="slew on the other axis, ns")
+    scan.add_argument("--fixed", default=None,
+                      help="slews on the other axis, ns, separated by commas; by default the smallest and largest "
+                           "of its committed grid")
     netlist_option(scan)
     scan.set_defaults(run=cmd_scan)
 

@@ -353,14 +353,15 @@ def sweeper_for(kit, use, cell, build, runner, netlist, results):
     return Sweeper(kit, use, cell, build, runner, netlist, Priming(**results["priming"]))
 
 
-def scan_axis(kit, use, cell, axis, values, fixed, build, runner, netlist):
-    """Passfail and slope at dense slews along one axis, stored for choosing the grid."""
+def scan_axis(kit, use, cell, axis, values, ends, build, runner, netlist):
+    """Passfail and slope at dense slews along one axis, with the other slew held at each of its ends,
+    stored in one file for choosing the grid."""
     sweeper = Sweeper(kit, use, cell, build, runner, netlist)
     sweeper.probe()
     if axis == "clock_slew":
-        points = [Point(case, v, fixed) for case in CASE_ORDER for v in values]
+        points = [Point(case, v, end) for end in ends for case in CASE_ORDER for v in values]
     else:
-        points = [Point(case, fixed, v) for case in CASE_ORDER for v in values]
+        points = [Point(case, end, v) for end in ends for case in CASE_ORDER for v in values]
     searched, slopes, _ = constraint_steps(sweeper, points, ("slope",), label=f"scan_{axis}_")
     rows = []
     for point in points:
@@ -369,7 +370,7 @@ def scan_axis(kit, use, cell, axis, values, fixed, build, runner, netlist):
                      "passfail": searched[point]["bound"].passing, "slope": entry["estimate"],
                      "slope_error": entry["error"]})
     path = Path(build) / "scan" / use.name / netlist.kind / f"{cell.name}.{axis}.json"
-    write_atomic(path, json.dumps({"axis": axis, "fixed": fixed, "ngspice": runner.version,
+    write_atomic(path, json.dumps({"axis": axis, "fixed": list(ends), "ngspice": runner.version,
                                    "netlist": netlist.identity(), "priming": asdict(sweeper.priming),
                                    "rows": rows}, indent=1))
     for row in rows:

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from olflopwindow.gridrule import RuleError, fewest, read_scan, worst_share
+from olflopwindow.gridrule import RuleError, both_ends, fewest, read_scan, worst_of, worst_share
 
 SLEWS = [0.01, 0.1, 0.5, 1.5]
 
@@ -53,6 +53,53 @@ def test_fewest_keeps_the_point_that_bends():
     assert fewest(series(0.0))[0] == [0.01, 1.5]
 
 
+# a bend that only the scan at the far end of the other axis shows
+@pytest.mark.parametrize("far_first", [False, True])
+def test_point_that_only_the_far_end_needs(far_first):
+    near, far = series(0.0), series(20.0)
+    assert fewest(near)[0] == [0.01, 1.5]
+    axis, share, where = fewest(*((far, near) if far_first else (near, far)))
+    assert 0.1 in axis and share <= 1.0
+
+
+@pytest.mark.parametrize("far_first", [False, True])
+def test_worst_over_the_ends_is_the_larger_in_either_order(far_first):
+    near, far = series(3.0), series(9.0)
+    share, where = worst_of((far, near) if far_first else (near, far), [0.01, 0.5, 1.5])
+    assert share == pytest.approx(worst_share(far, [0.01, 0.5, 1.5])[0])
+    assert share > worst_share(near, [0.01, 0.5, 1.5])[0]
+
+
+def scan_file(tmp_path, ends, axis="data_slew"):
+    other = "clock_slew" if axis == "data_slew" else "data_slew"
+    rows = [{"case": "DR-QR", axis: x, other: end, "passfail": 50.0 + x, "slope": 80.0 + x, "slope_error": None}
+            for end in ends for x in SLEWS]
+    path = tmp_path / "scan.json"
+    path.write_text(json.dumps({"axis": axis, "fixed": list(ends), "rows": rows}))
+    return path
+
+
+def test_scan_file_with_both_ends_gives_both_series(tmp_path):
+    ends = read_scan(scan_file(tmp_path, [1.5, 0.01]))
+    near, far = both_ends(ends, [0.01, 0.3, 1.5])
+    assert sorted(ends) == [0.01, 1.5]
+    assert near[("DR-QR", "slope")][0.5] == far[("DR-QR", "slope")][0.5] == 80.5
+
+
+@pytest.mark.parametrize("present", [[0.01], [1.5], [0.01, 1.0]])
+def test_scan_file_missing_one_end_fails(tmp_path, present):
+    with pytest.raises(RuleError, match="no rows with the other slew at"):
+        both_ends(read_scan(scan_file(tmp_path, present)), [0.01, 0.3, 1.5])
+
+
+def test_scan_row_without_its_other_slew_fails(tmp_path):
+    path = tmp_path / "scan.json"
+    path.write_text(json.dumps({"axis": "data_slew", "rows": [{"case": "DR-QR", "data_slew": 0.1, "passfail": 1.0,
+                                                                "slope": 2.0}]}))
+    with pytest.raises(RuleError, match="both slews"):
+        read_scan(path)
+
+
 def test_axis_point_missing_from_the_scan_fails():
     with pytest.raises(RuleError, match="no value at the axis point 0.3"):
         worst_share(series(), [0.01, 0.3, 1.5])
@@ -85,6 +132,7 @@ def test_committed_grids_hold_on_their_scans(cell, use):
     from olflopwindow.tables import load_grid
     grid = load_grid(cell, use)
     scans = Path(__file__).parent.parent / "reports" / "scans"
-    for axis, values in (("clock_slew", grid.clock), ("data_slew", grid.data)):
-        share, where = worst_share(read_scan(scans / f"{cell}.{use}.{axis}.json"), values)
+    for axis, values, other in (("clock_slew", grid.clock, grid.data), ("data_slew", grid.data, grid.clock)):
+        path = scans / f"{cell}.{use}.{axis}.json"
+        share, where = worst_of(both_ends(read_scan(path), other, path), values)
         assert share <= 1.0, (axis, where)
