@@ -123,7 +123,7 @@ def test_order_does_not_matter():
     ascending = slope.estimate(offsets, [tcq(x) for x in offsets])
 
     descending = offsets[::-1]
-    shuffled = [offsets[k] for k in (5, 0, 9, 2, 11, 10, 7, 1, 4, 8, 3, 6)]
+    shuffled = [offsets[k] for k in (5, 0, 9, 2, 11, 10, 12, 7, 1, 4, 8, 3, 6)]
     for order in (descending, shuffled):
         point, delay = slope.estimate(order, [tcq(x) for x in order])
         assert point == pytest.approx(ascending[0], abs=1e-9)

@@ -69,11 +69,11 @@ def test_point_100_ps_beyond_t0_is_found_by_the_ladder():
     assert entry["settled"]
     assert entry["estimate"] == pytest.approx(T0 + 100.0, abs=0.2)
     assert entry["tcq"] == pytest.approx(500.0 - 100.0 * math.log(entry["estimate"] - T0), abs=0.01)
-    assert curves.steps[T0 + 0.06 + 128.0] == COARSE_TSTEP_PS
+    assert curves.steps[T0 + 0.06 + 256.0] == COARSE_TSTEP_PS
 
 
-def test_point_beyond_128_ps_stops_with_the_point_named():
-    point, _curves, state = one_point(140.0)
+def test_point_beyond_256_ps_stops_with_the_point_named():
+    point, _curves, state = one_point(300.0)
     entry = state[point]
     assert entry["estimate"] is None
     assert "DF-QR at clock 0.3 ns, data 0.3 ns" in entry["error"]

@@ -5,14 +5,14 @@ from scipy.interpolate import PchipInterpolator
 
 from ..decks_build import COARSE_TSTEP_PS, FINE_TSTEP_PS
 
-SAMPLES_PS = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0)
+SAMPLES_PS = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0, 256.0)
 CRITERION = -1.0
 # A value is placed by three runs STEP_PS apart at the fine step. At the 5 ps step t_CQ carries an
 # artefact of tens of fs that repeats every 5 ps of offset, and t_DQ bends little at the -1 point, so
 # stencils 1 ps apart of 5 ps runs misplaced it by up to several ps.
 STEP_PS = 2.0
 STENCIL_TSTEP_PS = FINE_TSTEP_PS
-ROUNDS = 3
+ROUNDS = 6
 SPACING_PS = 0.25
 MAX_JUMP_PS = 8.0
 
@@ -352,16 +352,47 @@ def _advance(point, entry, results, stencil_step):
         entry["stage"] = "done"
         return
     delays = [values["tcq"] for values in results]
+    entry.setdefault("slopes", {})[previous] = (delays[2] - delays[0]) / (2 * stencil_step)
+    entry.setdefault("centres", {})[previous] = delays[1]
     placed = place(previous, *delays, stencil_step)
     if placed is not None:
         entry["estimate"], entry["tcq"] = placed
         entry["settled"] = True
     else:
-        try:
-            entry["estimate"] = refine(previous, *delays, stencil_step)
-        except SlopeError as error:
-            entry["error"] = f"{point.case} at clock {point.clock_slew:g} ns, data {point.data_slew:g} ns: {error}"
+        _bracketed(point, entry, previous, delays, stencil_step)
+        if entry["error"] is not None:
             entry["stage"] = "done"
             return
     if entry["settled"] or entry["rounds"] >= ROUNDS:
         entry["stage"] = "done"
+
+
+def _bracketed(point, entry, centre, delays, stencil_step):
+    """Next stencil where the last one did not place the point: its Newton step when that stays inside the
+    bracket that the stencils' own slopes give, else the bracket's middle. Where t_DQ is flat over tens of
+    ps, as at slow data slews at underhood, a stencil can read t_CQ as concave; the bracket still holds.
+    Once two stencils 2 ps or less apart straddle -1, the point is placed between them."""
+    slopes = entry["slopes"]
+    steeper = [x for x, s in slopes.items() if s < CRITERION]
+    shallower = [x for x, s in slopes.items() if s >= CRITERION]
+    low = max(steeper, default=entry["base"])
+    high = min((x for x in shallower if x > low), default=None)
+    if high is not None and low in slopes and high - low <= 2 * stencil_step:
+        share = (CRITERION - slopes[low]) / (slopes[high] - slopes[low])
+        entry["estimate"] = low + share * (high - low)
+        # t_CQ at the point from the nearer stencil, along the mean of its slope and -1
+        near = low if entry["estimate"] - low <= high - entry["estimate"] else high
+        entry["tcq"] = entry["centres"][near] + (entry["estimate"] - near) * (slopes[near] + CRITERION) / 2
+        entry["settled"] = True
+        return
+    try:
+        step = refine(centre, *delays, stencil_step)
+    except SlopeError:
+        step = None
+    inside = step is not None and step > low and (high is None or step < high)
+    if inside:
+        entry["estimate"] = step
+    elif high is None:
+        entry["estimate"] = centre + MAX_JUMP_PS if slopes[centre] < CRITERION else centre + stencil_step
+    else:
+        entry["estimate"] = (low + high) / 2
