@@ -192,3 +192,64 @@ def test_fresh_slopes_either_side_are_per_ps():
         centre = stored + edge + SHIFT_PS / 3
         secant = -tau * math.log((centre + 1.0 - t0) / (centre - 1.0 - t0)) / 2.0
         assert measured == pytest.approx(secant, abs=1e-6)
+
+
+# stencils that do not place the point themselves: the bracket their slopes give
+def _entry(slopes, base=50.0):
+    """An entry after stencils centred at the keys of slopes, with t_CQ 400 ps at each centre."""
+    return {"base": base, "slopes": dict(slopes), "centres": {x: 400.0 for x in slopes},
+            "estimate": None, "settled": False, "error": None}
+
+
+CONCAVE = (402.0, 400.0, 397.0)     # slope -1.25 per ps, curvature -0.25 per ps squared
+
+
+@pytest.mark.parametrize("order", [(60.0, 63.0), (63.0, 60.0)])
+def test_stencils_straddling_minus_one_place_the_point_between_them(order):
+    slopes = {60.0: -1.2, 63.0: -0.9}
+    entry = _entry({x: slopes[x] for x in order})
+    slope._bracketed(Point("DF-QR", 0.01, 1.5), entry, order[-1], CONCAVE, 2.0)
+    assert entry["settled"]
+    assert entry["estimate"] == pytest.approx(62.0)
+    # t_CQ from the nearer stencil, at 63 ps, along the mean of -0.9 and -1
+    assert entry["tcq"] == pytest.approx(400.0 + 0.95)
+
+
+@pytest.mark.parametrize("order", [(55.0, 60.0, 62.0, 63.0), (63.0, 62.0, 60.0, 55.0)])
+def test_bracket_is_the_nearest_steeper_and_shallower_stencils(order):
+    slopes = {55.0: -1.5, 60.0: -1.2, 62.0: -0.9, 63.0: -0.8}
+    entry = _entry({x: slopes[x] for x in order})
+    slope._bracketed(Point("DF-QR", 0.01, 1.5), entry, order[-1], CONCAVE, 2.0)
+    assert entry["settled"]
+    assert entry["estimate"] == pytest.approx(60.0 + 2.0 * 0.2 / 0.3)
+
+
+def test_stencils_just_over_4_ps_apart_do_not_place_the_point():
+    entry = _entry({60.0: -1.2, 64.01: -0.9})
+    slope._bracketed(Point("DF-QR", 0.01, 1.5), entry, 64.01, CONCAVE, 2.0)
+    assert not entry["settled"]
+    # the concave stencil gives no Newton step, so the next stencil goes to the bracket's middle
+    assert entry["estimate"] == pytest.approx(62.005)
+    entry = _entry({60.0: -1.2, 64.0: -0.9})
+    slope._bracketed(Point("DF-QR", 0.01, 1.5), entry, 64.0, CONCAVE, 2.0)
+    assert entry["settled"]
+
+
+def test_newton_step_past_the_bracket_goes_to_its_middle():
+    # convex stencil at 60 ps: slope -1.2, curvature 0.01 per ps squared, Newton step +20 ps, clipped to 8
+    delays = (400.0 + 2.4 + 0.02, 400.0, 400.0 - 2.4 + 0.02)
+    entry = _entry({60.0: -1.2, 66.0: -0.9})
+    slope._bracketed(Point("DF-QR", 0.01, 1.5), entry, 60.0, delays, 2.0)
+    assert not entry["settled"]
+    assert entry["estimate"] == pytest.approx(63.0)
+    # with the shallower stencil further out the clipped step stays inside and is taken
+    entry = _entry({60.0: -1.2, 70.0: -0.9})
+    slope._bracketed(Point("DF-QR", 0.01, 1.5), entry, 60.0, delays, 2.0)
+    assert entry["estimate"] == pytest.approx(68.0)
+
+
+def test_concave_stencil_with_nothing_shallower_moves_out_by_the_largest_jump():
+    entry = _entry({60.0: -1.25})
+    slope._bracketed(Point("DF-QR", 0.01, 1.5), entry, 60.0, CONCAVE, 2.0)
+    assert not entry["settled"]
+    assert entry["estimate"] == pytest.approx(60.0 + slope.MAX_JUMP_PS)

@@ -371,7 +371,8 @@ def _bracketed(point, entry, centre, delays, stencil_step):
     """Next stencil where the last one did not place the point: its Newton step when that stays inside the
     bracket that the stencils' own slopes give, else the bracket's middle. Where t_DQ is flat over tens of
     ps, as at slow data slews at underhood, a stencil can read t_CQ as concave; the bracket still holds.
-    Once two stencils 2 ps or less apart straddle -1, the point is placed between them."""
+    Once two stencils at most twice the stencil step apart (4 ps) straddle -1, the point is placed between
+    them by straight-line interpolation of their slopes."""
     slopes = entry["slopes"]
     steeper = [x for x, s in slopes.items() if s < CRITERION]
     shallower = [x for x, s in slopes.items() if s >= CRITERION]
