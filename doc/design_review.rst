@@ -15,7 +15,7 @@ Design review findings
    * - R1
      - dfxtp_1 DR-QR at ss, 125 C, 1.62 V, 0.01 ns slews: dense points placed from a coarse 20 ps step put the -1 point 2.9 ps late, and at 1.5 ns slews the samples ended at a slope of -0.91 with no crossing.
      - serious
-     - The boundary t_0 is bisected first, the slope step samples at t_0 + 0.5 to 128 ps, places the value with stencils of three runs 2 ps apart at the 1 ps step for up to three rounds (R20), and stops with an error naming the table and point when the samples do not bracket -1 or no stencil places the point.
+     - The boundary t_0 is bisected first, the slope step samples at t_0 + 0.5 to 256 ps, places the value with stencils of three runs 2 ps apart at the 1 ps step for up to six rounds, inside the bracket that the stencils' slopes give (R20), and stops with an error naming the table and point when the samples do not bracket -1 or no stencil places the point.
      - ``tests/test_methods.py`` on the analytic curve a - τ ln(t_DC - t_0), and the unseen-offset check of ``olflopwindow verify`` in CI at both uses. At underhood, in the run of both uses at commit e4d9f5d that wrote the committed libraries, every one of the 160 slope points (40 per case) bracketed -1, including those at 1.5 ns slews. The unseen-offset check passed 159 of 160 slope points, two of them only because fresh slopes 2 ps either side straddle -1, and missed DF-QR at 1.5/0.1 ns by 5.2 ps, where both fresh slopes were shallower than -1 (-0.95 and -0.86). That table is left out and listed in ``signoff/pending``.
    * - R2
      - dlxtp_1: t_CQ falls one for one with earlier data while t_DQ stays at 246 ps, so the pushout reference never exists.
@@ -130,5 +130,5 @@ Design review findings
    * - R20
      - The slope step's stencils at the 1 ps step with a stopping rule of "moves by less than 0.2 ps" would need 6 to 9 runs at 1 ps per value and put ``.ci/run`` at 42 to 50 minutes on 2 cores.
      - serious
-     - The step stops at the first stencil whose own parabola puts the -1 point between its outer runs, and a point that three stencils do not place has no value. The ladder stays at the 5 ps step. The hold runs' early D edge and its settling run at the run's own step as well, which costs more time points than the stencils do. In the CI sample the slope step took 6.77 runs per value, 3.18 of them ladder runs at 5 ps and 3.60 stencil runs at 1 ps, and 174 of 216 values were placed by the first stencil.
+     - The step stops at the first stencil whose own parabola puts the -1 point between its outer runs, or at two stencils at most 4 ps apart whose slopes straddle -1, and a point that six stencils do not place has no value (six and not three since issue 17, for points at slow data slews at underhood where a stencil reads t_CQ as concave). The ladder stays at the 5 ps step. The hold runs' early D edge and its settling run at the run's own step as well, which costs more time points than the stencils do. In the CI sample the slope step took 6.77 runs per value, 3.18 of them ladder runs at 5 ps and 3.60 stencil runs at 1 ps, and 174 of 216 values were placed by the first stencil.
      - The two timed ``.ci/run`` in "CI time and sample figures", and ``tests/test_slope_step.py``.
