@@ -2,6 +2,7 @@ import json
 
 import pytest
 
+from olflopwindow.cells import CELLS
 from olflopwindow.gridrule import RuleError, both_ends, fewest, read_scan, worst_of, worst_share
 
 SLEWS = [0.01, 0.1, 0.5, 1.5]
@@ -124,7 +125,8 @@ def test_garbled_or_missing_scan_fails(tmp_path):
 
 
 # the grids of the cells whose scans are committed hold on them
-@pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfsbp_2"])
+# every built cell, so that a cell added later needs its scans
+@pytest.mark.parametrize("cell", [cell.name for cell in CELLS.values() if cell.built])
 @pytest.mark.parametrize("use", ["cabin", "underhood"])
 def test_committed_grids_hold_on_their_scans(cell, use):
     from pathlib import Path

@@ -253,3 +253,46 @@ def test_concave_stencil_with_nothing_shallower_moves_out_by_the_largest_jump():
     slope._bracketed(Point("DF-QR", 0.01, 1.5), entry, 60.0, CONCAVE, 2.0)
     assert not entry["settled"]
     assert entry["estimate"] == pytest.approx(60.0 + slope.MAX_JUMP_PS)
+
+
+def _stencil_rounds(tau, start):
+    """Stencils on a - tau ln(x - t0) from start, as the step runs them: (round that placed, value)."""
+    def tcq(x):
+        return 500.0 - tau * math.log(x - T0)
+    entry = _entry({}, base=T0)
+    centre = start
+    for number in range(1, slope.ROUNDS + 1):
+        delays = (tcq(centre - 2.0), tcq(centre), tcq(centre + 2.0))
+        entry["slopes"][centre] = (delays[2] - delays[0]) / 4.0
+        entry["centres"][centre] = delays[1]
+        placed = slope.place(centre, *delays, 2.0)
+        if placed is not None:
+            return number, placed[0]
+        slope._bracketed(Point("DF-QR", 0.03, 1.5), entry, centre, delays, 2.0)
+        if entry["settled"]:
+            return number, entry["estimate"]
+        centre = entry["estimate"]
+    return None, centre
+
+
+def test_clipped_steps_widen_so_a_point_60_ps_away_is_placed(monkeypatch):
+    # dfsbp_2 DF-QR at 0.03/1.5 ns at underhood lies about 150 ps beyond t_0, and a scan's first stencil
+    # sat tens of ps short of it
+    number, value = _stencil_rounds(150.0, T0 + 90.0)
+    assert number is not None and number <= slope.ROUNDS
+    assert value == pytest.approx(T0 + 150.0, abs=0.2)
+    monkeypatch.setattr(slope, "WIDEST_JUMP", 1)
+    assert _stencil_rounds(150.0, T0 + 90.0)[0] is None
+
+
+def test_overshoot_after_a_widened_step_is_bracketed():
+    entry = _entry({60.0: -1.25})
+    entry["widened"] = 2
+    slope._bracketed(Point("DF-QR", 0.03, 1.5), entry, 60.0, CONCAVE, 2.0)
+    assert entry["estimate"] == pytest.approx(60.0 + 4 * slope.MAX_JUMP_PS)
+    assert entry["widened"] == 3
+    # the stencil there is shallower than -1: the next one goes back inside the bracket and widens no more
+    entry["slopes"][92.0], entry["centres"][92.0] = -0.8, 400.0
+    slope._bracketed(Point("DF-QR", 0.03, 1.5), entry, 92.0, CONCAVE, 2.0)
+    assert entry["estimate"] == pytest.approx(76.0)
+    assert entry["widened"] == 0

@@ -15,6 +15,8 @@ STENCIL_TSTEP_PS = FINE_TSTEP_PS
 ROUNDS = 6
 SPACING_PS = 0.25
 MAX_JUMP_PS = 8.0
+# a stencil that moved by the whole jump doubles the next one's, up to this many times MAX_JUMP_PS
+WIDEST_JUMP = 4
 
 
 class SlopeError(Exception):
@@ -94,11 +96,11 @@ def thin(samples, spacing=SPACING_PS):
     return kept
 
 
-def refine(point, before, at, after, step=STEP_PS):
+def refine(point, before, at, after, step=STEP_PS, limit=MAX_JUMP_PS):
     """Next estimate from runs at point - step, point and point + step.
 
     Inside the stencil the local parabola gives the -1 point directly. Outside it, a Newton step
-    of at most MAX_JUMP_PS moves the stencil there. A stencil that is not convex is an error.
+    of at most limit moves the stencil there. A stencil that is not convex is an error.
     """
     slope = (after - before) / (2 * step)
     curvature = (after - 2 * at + before) / step ** 2
@@ -107,7 +109,7 @@ def refine(point, before, at, after, step=STEP_PS):
     jump = (CRITERION - slope) / curvature
     if abs(jump) <= step:
         return point + jump
-    return point + float(np.clip(jump, -MAX_JUMP_PS, MAX_JUMP_PS))
+    return point + float(np.clip(jump, -limit, limit))
 
 
 def place(point, before, at, after, step=STEP_PS):
@@ -386,14 +388,20 @@ def _bracketed(point, entry, centre, delays, stencil_step):
         entry["tcq"] = entry["centres"][near] + (entry["estimate"] - near) * (slopes[near] + CRITERION) / 2
         entry["settled"] = True
         return
+    limit = MAX_JUMP_PS * min(2 ** entry.get("widened", 0), WIDEST_JUMP)
     try:
-        step = refine(centre, *delays, stencil_step)
+        step = refine(centre, *delays, stencil_step, limit)
     except SlopeError:
         step = None
     inside = step is not None and step > low and (high is None or step < high)
     if inside:
         entry["estimate"] = step
     elif high is None:
-        entry["estimate"] = centre + MAX_JUMP_PS if slopes[centre] < CRITERION else centre + stencil_step
+        entry["estimate"] = centre + limit if slopes[centre] < CRITERION else centre + stencil_step
     else:
         entry["estimate"] = (low + high) / 2
+    # Where t_DQ is flat, Newton steps of 30 ps and more are clipped round after round, so a move by the
+    # whole limit with no shallower stencil yet doubles the next limit, as a trust region widens; the
+    # bracket then catches an overshoot.
+    whole = high is None and abs(entry["estimate"] - centre) >= limit - 1e-9
+    entry["widened"] = entry.get("widened", 0) + 1 if whole else 0
