@@ -1,12 +1,12 @@
 library (olflopwindow_underhood_pin_D_passfail) {
-  lu_table_template (olf_constraint_8x5_1) {
+  lu_table_template (olf_constraint_9x7_1) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ( \
-      "0.01, 0.06, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
+      "0.01, 0.03, 0.1, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
     );
     index_2 ( \
-      "0.01, 0.1, 0.3, 0.75, 1.5" \
+      "0.01, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
     );
   }
   cell ("sky130_fd_sc_hd__dfrtp_4") {
@@ -15,44 +15,65 @@ library (olflopwindow_underhood_pin_D_passfail) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (olf_constraint_8x5_1) {
+        rise_constraint (olf_constraint_9x7_1) {
           index_1 ( \
-            "0.01, 0.06, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
+            "0.01, 0.03, 0.1, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
           );
           index_2 ( \
-            "0.01, 0.1, 0.3, 0.75, 1.5" \
+            "0.01, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
           );
           values ( \
-            "0.098332, 0.134431, 0.202999, 0.312098, 0.432884", \
-            "0.078452, 0.114672, 0.183361, 0.292193, 0.412519", \
-            "0.046671, 0.083739, 0.152016, 0.257282, 0.373418", \
-            "0.024234, 0.061229, 0.129481, 0.23312, 0.346471", \
-            "-0.003923, 0.03276, 0.1007, 0.203299, 0.313929", \
-            "-0.030766, 0.005361, 0.072843, 0.174983, 0.283859", \
-            "-0.052204, -0.016486, 0.050391, 0.152603, 0.260537", \
-            "-0.084985, -0.049919, 0.015916, 0.118395, 0.225239" \
+            "0.098332, 0.163488, 0.202993, 0.257092, 0.312097, 0.35829, 0.432889", \
+            "0.089671, 0.154803, 0.194429, 0.24855, 0.303773, 0.350038, 0.424661", \
+            "0.066322, 0.132108, 0.171274, 0.224644, 0.27868, 0.32405, 0.397631", \
+            "0.046697, 0.113234, 0.151988, 0.204462, 0.257312, 0.301543, 0.373434", \
+            "0.024228, 0.090886, 0.129471, 0.181388, 0.233099, 0.276289, 0.346489", \
+            "-0.003928, 0.062272, 0.100639, 0.152389, 0.203204, 0.245449, 0.313927", \
+            "-0.030771, 0.034532, 0.072778, 0.124554, 0.175057, 0.216698, 0.283845", \
+            "-0.05224, 0.012412, 0.050391, 0.102191, 0.152672, 0.19395, 0.260542", \
+            "-0.08499, -0.02167, 0.015997, 0.06792, 0.118483, 0.15953, 0.225265" \
+          );
+        }
+        fall_constraint (olf_constraint_9x7_1) {
+          index_1 ( \
+            "0.01, 0.03, 0.1, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
+          );
+          index_2 ( \
+            "0.01, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
+          );
+          values ( \
+            "0.160785, 0.239753, 0.298566, 0.395597, 0.510909, 0.617565, 0.804883", \
+            "0.151066, 0.230107, 0.288944, 0.386143, 0.501719, 0.608494, 0.795931", \
+            "0.123415, 0.202483, 0.261537, 0.359002, 0.473731, 0.579804, 0.766635", \
+            "0.096514, 0.174882, 0.233963, 0.330822, 0.44451, 0.549783, 0.735333", \
+            "0.059181, 0.1368, 0.195278, 0.291047, 0.403354, 0.507732, 0.692046", \
+            "0.006999, 0.084741, 0.142323, 0.236564, 0.347087, 0.450326, 0.63326", \
+            "-0.046308, 0.032332, 0.08931, 0.182024, 0.291021, 0.393267, 0.574821", \
+            "-0.09136, -0.011918, 0.044844, 0.136563, 0.244276, 0.345723, 0.526281", \
+            "-0.165287, -0.085189, -0.028352, 0.062325, 0.168287, 0.268427, 0.447448" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (olf_constraint_8x5_1) {
+        rise_constraint (olf_constraint_9x7_1) {
           index_1 ( \
-            "0.01, 0.06, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
+            "0.01, 0.03, 0.1, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
           );
           index_2 ( \
-            "0.01, 0.1, 0.3, 0.75, 1.5" \
+            "0.01, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
           );
           values ( \
-            "-0.087164, -0.123159, -0.191247, -0.29706, -0.412278", \
-            "-0.067904, -0.104115, -0.172223, -0.277573, -0.392232", \
-            "-0.036868, -0.073972, -0.141764, -0.243824, -0.355069", \
-            "-0.015175, -0.052158, -0.119827, -0.220553, -0.329539", \
-            "0.012111, -0.024361, -0.091809, -0.19193, -0.29869", \
-            "0.038148, 0.002234, -0.064752, -0.1648, -0.270128", \
-            "0.058903, 0.023353, -0.043125, -0.143195, -0.247819", \
-            "0.090564, 0.055716, -0.009719, -0.110395, -0.214218" \
+            "-0.087164, -0.152269, -0.191232, -0.243888, -0.297044, -0.341325, -0.412263", \
+            "-0.078654, -0.14378, -0.182861, -0.235587, -0.288862, -0.333066, -0.404026", \
+            "-0.056024, -0.121899, -0.160565, -0.212345, -0.26448, -0.30798, -0.377944", \
+            "-0.036863, -0.103389, -0.141739, -0.192717, -0.243808, -0.286362, -0.35504", \
+            "-0.015139, -0.081639, -0.119817, -0.170481, -0.220627, -0.262234, -0.32953", \
+            "0.012116, -0.053728, -0.091881, -0.142424, -0.191917, -0.232821, -0.298686", \
+            "0.038153, -0.026842, -0.064826, -0.115538, -0.164813, -0.205257, -0.270127", \
+            "0.058908, -0.005384, -0.043051, -0.09403, -0.143181, -0.183504, -0.247866", \
+            "0.090564, 0.027555, -0.009649, -0.060894, -0.110325, -0.150461, -0.214221" \
           );
         }
       }

@@ -6,7 +6,7 @@ library (olflopwindow_cabin_pin_D_slope) {
       "0.01, 0.03, 0.1, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
     );
     index_2 ( \
-      "0.01, 0.03, 0.1, 0.18, 0.3, 0.5, 1.0, 1.5" \
+      "0.01, 0.06, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
     );
   }
   cell ("sky130_fd_sc_hd__dfsbp_2") {
@@ -20,18 +20,18 @@ library (olflopwindow_cabin_pin_D_slope) {
             "0.01, 0.03, 0.1, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
           );
           index_2 ( \
-            "0.01, 0.03, 0.1, 0.18, 0.3, 0.5, 1.0, 1.5" \
+            "0.01, 0.06, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
           );
           values ( \
-            "0.061756, 0.068882, 0.089512, 0.108421, 0.129386, 0.155113, 0.190237, 0.204104", \
-            "0.054876, 0.061981, 0.082537, 0.101446, 0.122467, 0.147972, 0.182965, 0.196859", \
-            "0.038481, 0.045723, 0.066789, 0.084837, 0.104623, 0.128014, 0.16061, 0.173692", \
-            "0.027883, 0.035133, 0.056087, 0.07399, 0.09317, 0.115415, 0.145518, 0.156906", \
-            "0.018352, 0.025555, 0.046308, 0.064075, 0.083165, 0.104661, 0.133096, 0.142845", \
-            "0.009981, 0.017076, 0.037493, 0.055161, 0.074066, 0.095254, 0.122104, 0.130776", \
-            "0.006133, 0.013111, 0.033156, 0.050455, 0.069528, 0.089872, 0.115496, 0.122616", \
-            "0.006276, 0.013185, 0.032883, 0.049927, 0.06898, 0.088742, 0.112804, 0.119166", \
-            "0.013018, 0.019876, 0.038935, 0.055311, 0.073934, 0.092927, 0.11466, 0.119409" \
+            "0.061833, 0.078552, 0.108245, 0.129333, 0.155022, 0.176326, 0.19008, 0.203879", \
+            "0.054917, 0.071588, 0.101272, 0.122379, 0.147855, 0.169052, 0.182849, 0.196655", \
+            "0.038688, 0.055643, 0.08485, 0.104596, 0.127991, 0.147613, 0.16053, 0.173502", \
+            "0.027995, 0.044897, 0.073873, 0.093097, 0.115338, 0.133634, 0.145468, 0.156875", \
+            "0.018449, 0.03525, 0.063947, 0.082982, 0.104542, 0.122003, 0.133077, 0.142931", \
+            "0.010178, 0.026777, 0.055102, 0.074096, 0.095131, 0.111837, 0.122075, 0.130647", \
+            "0.006257, 0.022576, 0.050425, 0.069382, 0.090008, 0.106014, 0.115539, 0.122664", \
+            "0.006381, 0.022445, 0.049834, 0.068716, 0.088863, 0.104164, 0.112879, 0.119092", \
+            "0.013206, 0.028907, 0.055356, 0.073812, 0.09294, 0.107003, 0.114654, 0.119522" \
           );
         }
         fall_constraint (olf_constraint_9x8_1) {
@@ -39,18 +39,18 @@ library (olflopwindow_cabin_pin_D_slope) {
             "0.01, 0.03, 0.1, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
           );
           index_2 ( \
-            "0.01, 0.03, 0.1, 0.18, 0.3, 0.5, 1.0, 1.5" \
+            "0.01, 0.06, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
           );
           values ( \
-            "0.082006, 0.090497, 0.121954, 0.157261, 0.208869, 0.282499, 0.42955, 0.550571", \
-            "0.074085, 0.082506, 0.113913, 0.150419, 0.201334, 0.274893, 0.421676, 0.542265", \
-            "0.054953, 0.063183, 0.09443, 0.130879, 0.180732, 0.253397, 0.397721, 0.518201", \
-            "0.035705, 0.043855, 0.07505, 0.110566, 0.159755, 0.231638, 0.376049, 0.495677", \
-            "0.013434, 0.02183, 0.052719, 0.087699, 0.135762, 0.206833, 0.35021, 0.470433", \
-            "-0.014556, -0.005836, 0.025039, 0.05948, 0.106647, 0.176392, 0.319186, 0.438797", \
-            "-0.038405, -0.029851, 0.001143, 0.03552, 0.081981, 0.150461, 0.291766, 0.411364", \
-            "-0.055526, -0.046952, -0.016348, 0.017853, 0.063788, 0.131904, 0.272144, 0.391097", \
-            "-0.07529, -0.067853, -0.037506, -0.003788, 0.041413, 0.108418, 0.247184, 0.365601" \
+            "0.082155, 0.103485, 0.157756, 0.208598, 0.282354, 0.360393, 0.429338, 0.550277", \
+            "0.074492, 0.095795, 0.150319, 0.201177, 0.27467, 0.352739, 0.421636, 0.542561", \
+            "0.055426, 0.076416, 0.130662, 0.180775, 0.253294, 0.330193, 0.398279, 0.518232", \
+            "0.036116, 0.05713, 0.110515, 0.159688, 0.231505, 0.308041, 0.376104, 0.495729", \
+            "0.013612, 0.034786, 0.087305, 0.135518, 0.206453, 0.282426, 0.350083, 0.470161", \
+            "-0.013884, 0.007633, 0.059622, 0.106751, 0.176505, 0.251741, 0.319117, 0.439082", \
+            "-0.03808, -0.016594, 0.035208, 0.081646, 0.150435, 0.224857, 0.291694, 0.411275", \
+            "-0.055235, -0.03388, 0.017723, 0.063696, 0.131848, 0.205708, 0.272168, 0.391201", \
+            "-0.075926, -0.054947, -0.003919, 0.041339, 0.108452, 0.181378, 0.247153, 0.365387" \
           );
         }
       }
@@ -62,18 +62,18 @@ library (olflopwindow_cabin_pin_D_slope) {
             "0.01, 0.03, 0.1, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
           );
           index_2 ( \
-            "0.01, 0.03, 0.1, 0.18, 0.3, 0.5, 1.0, 1.5" \
+            "0.01, 0.06, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
           );
           values ( \
-            "-0.021292, -0.029413, -0.049682, -0.066414, -0.084568, -0.105649, -0.132206, -0.139717", \
-            "-0.013299, -0.022477, -0.043246, -0.05977, -0.077737, -0.098688, -0.125034, -0.132812", \
-            "0.001151, -0.006163, -0.026905, -0.043294, -0.060611, -0.079945, -0.105232, -0.112674", \
-            "0.012538, 0.005354, -0.01522, -0.031704, -0.048942, -0.070735, -0.092074, -0.098196", \
-            "0.0234, 0.016366, -0.003894, -0.020506, -0.03749, -0.056687, -0.079543, -0.085632", \
-            "0.033656, 0.026735, 0.006925, -0.009625, -0.026991, -0.045768, -0.067772, -0.073921", \
-            "0.039663, 0.032851, 0.013021, -0.003432, -0.020368, -0.039255, -0.061329, -0.066571", \
-            "0.040654, 0.03384, 0.014911, -0.001267, -0.018873, -0.037195, -0.059182, -0.065146", \
-            "0.035649, 0.028576, 0.009947, -0.005917, -0.023395, -0.042072, -0.063918, -0.069469" \
+            "-0.02176, -0.03838, -0.066315, -0.08451, -0.105227, -0.121746, -0.131798, -0.139895", \
+            "-0.01551, -0.032248, -0.059857, -0.077826, -0.098382, -0.114747, -0.124772, -0.132762", \
+            "0.001118, -0.015865, -0.043223, -0.060733, -0.080071, -0.095558, -0.104995, -0.112361", \
+            "0.012515, -0.004313, -0.0317, -0.049003, -0.068065, -0.082801, -0.091701, -0.098456", \
+            "0.023289, 0.006734, -0.020838, -0.037852, -0.056576, -0.071146, -0.079466, -0.085673", \
+            "0.03351, 0.017124, -0.009904, -0.027001, -0.045559, -0.059821, -0.067877, -0.073632", \
+            "0.03925, 0.023227, -0.003354, -0.020564, -0.039081, -0.053128, -0.060996, -0.066673", \
+            "0.040611, 0.024785, -0.001391, -0.018682, -0.037164, -0.051141, -0.059179, -0.064867", \
+            "0.035156, 0.019731, -0.005876, -0.023339, -0.042118, -0.056113, -0.064014, -0.069471" \
           );
         }
       }

@@ -1,12 +1,12 @@
 library (olflopwindow_underhood_pin_D_slope) {
-  lu_table_template (olf_constraint_8x5_1) {
+  lu_table_template (olf_constraint_8x6_1) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ( \
       "0.01, 0.06, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
     );
     index_2 ( \
-      "0.01, 0.1, 0.3, 0.75, 1.5" \
+      "0.01, 0.18, 0.3, 0.5, 0.75, 1.5" \
     );
   }
   cell ("sky130_fd_sc_hd__dfxtp_1") {
@@ -15,62 +15,80 @@ library (olflopwindow_underhood_pin_D_slope) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (olf_constraint_8x5_1) {
+        rise_constraint (olf_constraint_8x6_1) {
           index_1 ( \
             "0.01, 0.06, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
           );
           index_2 ( \
-            "0.01, 0.1, 0.3, 0.75, 1.5" \
+            "0.01, 0.18, 0.3, 0.5, 0.75, 1.5" \
           );
           values ( \
-            "0.14251, 0.178643, 0.247194, 0.358556, 0.483251", \
-            "0.121334, 0.157428, 0.225876, 0.337909, 0.462396", \
-            "0.089624, 0.126383, 0.193645, 0.301292, 0.421376", \
-            "0.067845, 0.104659, 0.171679, 0.276604, 0.392734", \
-            "0.042136, 0.078771, 0.145522, 0.248437, 0.360835", \
-            "0.019017, 0.055327, 0.121664, 0.223427, 0.333329", \
-            "0.001263, 0.037233, 0.103153, 0.204145, 0.311559", \
-            "-0.025896, 0.009531, 0.074475, 0.17445, 0.278843" \
+            "0.142635, 0.207225, 0.246789, 0.302139, 0.358323, 0.482752", \
+            "0.121629, 0.186313, 0.226029, 0.281402, 0.337978, 0.462552", \
+            "0.090011, 0.155248, 0.193793, 0.247231, 0.301425, 0.421363", \
+            "0.067957, 0.133562, 0.171699, 0.224004, 0.276549, 0.392844", \
+            "0.042377, 0.107653, 0.145551, 0.197326, 0.248447, 0.360895", \
+            "0.019365, 0.0842, 0.121736, 0.173097, 0.223631, 0.333255", \
+            "0.001468, 0.065818, 0.103136, 0.154321, 0.204217, 0.312127", \
+            "-0.025628, 0.037581, 0.074518, 0.125183, 0.174378, 0.278944" \
           );
         }
-        fall_constraint (olf_constraint_8x5_1) {
+        fall_constraint (olf_constraint_8x6_1) {
           index_1 ( \
             "0.01, 0.06, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
           );
           index_2 ( \
-            "0.01, 0.1, 0.3, 0.75, 1.5" \
+            "0.01, 0.18, 0.3, 0.5, 0.75, 1.5" \
           );
           values ( \
-            "0.215506, 0.256449, 0.354035, 0.565281, 0.862751", \
-            "0.190888, 0.23184, 0.329467, 0.542075, 0.841037", \
-            "0.141281, 0.183323, 0.28151, 0.493832, 0.790563", \
-            "0.102277, 0.142863, 0.240467, 0.450994, 0.745751", \
-            "0.047204, 0.087856, 0.184968, 0.392732, 0.685289", \
-            "-0.00819, 0.033071, 0.129628, 0.334871, 0.625198", \
-            "-0.054921, -0.013077, 0.083389, 0.286604, 0.575552", \
-            "-0.131986, -0.08938, 0.007456, 0.208133, 0.494221" \
+            "0.21548, 0.294895, 0.353727, 0.450327, 0.564941, 0.862614", \
+            "0.191058, 0.270566, 0.329454, 0.426506, 0.542066, 0.841044", \
+            "0.142828, 0.22236, 0.28161, 0.379036, 0.493757, 0.790603", \
+            "0.102593, 0.181555, 0.240448, 0.33741, 0.451016, 0.745742", \
+            "0.047624, 0.126282, 0.184954, 0.280748, 0.392791, 0.685293", \
+            "-0.007704, 0.07162, 0.129661, 0.223816, 0.334861, 0.625439", \
+            "-0.054475, 0.025749, 0.083378, 0.177023, 0.286568, 0.575702", \
+            "-0.131563, -0.050278, 0.007413, 0.099978, 0.208118, 0.49421" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (olf_constraint_8x5_1) {
+        rise_constraint (olf_constraint_8x6_1) {
           index_1 ( \
             "0.01, 0.06, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
           );
           index_2 ( \
-            "0.01, 0.1, 0.3, 0.75, 1.5" \
+            "0.01, 0.18, 0.3, 0.5, 0.75, 1.5" \
           );
           values ( \
-            "-0.056827, -0.093526, -0.158377, -0.25527, -0.354894", \
-            "-0.03852, -0.075041, -0.140274, -0.235346, -0.335198", \
-            "-0.007631, -0.044348, -0.109035, -0.201542, -0.299417", \
-            "0.014157, -0.022223, -0.086721, -0.17824, -0.274549", \
-            "0.041287, 0.005457, -0.058673, -0.149754, -0.244775", \
-            "0.066926, 0.03165, -0.031938, -0.122994, -0.217223", \
-            "0.08717, 0.052335, -0.010736, -0.102011, -0.195864", \
-            "0.117486, 0.083288, 0.02118, -0.070514, -0.164092" \
+            "-0.056442, -0.120846, -0.157632, -0.205626, -0.253429, -0.35342", \
+            "-0.038508, -0.10323, -0.139564, -0.1872, -0.234515, -0.334053", \
+            "-0.00712, -0.072384, -0.108283, -0.154727, -0.200627, -0.298186", \
+            "0.014671, -0.050087, -0.085976, -0.132046, -0.177316, -0.27336", \
+            "0.041805, -0.022099, -0.057907, -0.103938, -0.14884, -0.243681", \
+            "0.067503, 0.004572, -0.031077, -0.077297, -0.12201, -0.216068", \
+            "0.087477, 0.025522, -0.009948, -0.056359, -0.100975, -0.194633", \
+            "0.118061, 0.057085, 0.022003, -0.024734, -0.069569, -0.162833" \
+          );
+        }
+        fall_constraint (olf_constraint_8x6_1) {
+          index_1 ( \
+            "0.01, 0.06, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
+          );
+          index_2 ( \
+            "0.01, 0.18, 0.3, 0.5, 0.75, 1.5" \
+          );
+          values ( \
+            "-0.047589, -0.127884, -0.188402, -0.284811, -0.395285, -0.669642", \
+            "-0.024415, -0.106797, -0.16743, -0.264001, -0.374739, -0.64888", \
+            "0.015176, -0.062945, -0.122239, -0.21847, -0.328928, -0.602241", \
+            "0.052966, -0.025052, -0.083579, -0.177558, -0.287095, -0.559094", \
+            "0.107169, 0.027084, -0.030344, -0.123071, -0.231126, -0.500756", \
+            "0.162111, 0.080108, 0.022863, -0.068609, -0.175519, -0.443339", \
+            "0.207836, 0.125161, 0.067751, -0.023151, -0.129109, -0.395094", \
+            "0.281395, 0.199251, 0.141603, 0.051197, -0.053756, -0.317231" \
           );
         }
       }
