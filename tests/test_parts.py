@@ -228,11 +228,16 @@ def test_parts_of_one_cell_on_another_netlist_fail(parts, tmp_path, kit):
     ('kind = "pin_D"', 'kind = "pin_D', "cabin.pin_D.toml"),
     ('"ngspice" = "45"', '"ngspice" = "44"', "digest does not match"),
     ('slope = "cabin.pin_D.slope.lib"', 'slope = "cabin.pin_D.passfail.lib"', "not the part's own files"),
-    ('commit = "c94f8c9"\n', "", "no commit"),
+    ("commit = ", "", "no commit"),
 ])
 def test_garbled_or_edited_record_fails(parts, old, new, says):
     path = parts / FLOP / "cabin.pin_D.toml"
-    assert read_record(path).commit == "c94f8c9"
+    commit = read_record(path).commit
+    assert commit
+    if old == "commit = ":
+        # the record's own commit line, whichever run wrote it
+        old = f'commit = "{commit}"\n'
+    assert old in path.read_text()
     path.write_text(path.read_text().replace(old, new))
     with pytest.raises(PartError, match=says):
         read_record(path)
