@@ -90,6 +90,19 @@ def test_imported_modules_are_the_package_alone():
     assert all(name.startswith("olflopwindow/") and name.endswith(".py") for name in found)
 
 
+# A listed miss (signoff/pending, planned:fix:digest_main_module): run as `python -m olflopwindow.cli`, the
+# command's own module is __main__ and not olflopwindow.cli, so a part made that way does not list cli.py.
+@pytest.mark.xfail(strict=True, reason="a package module run as __main__ is not counted among the imported ones")
+def test_module_run_as_main_counts_among_the_imported(monkeypatch):
+    import sys
+    import types
+    main = types.ModuleType("__main__")
+    main.__file__ = str(digest.PACKAGE / "cli.py")
+    monkeypatch.setitem(sys.modules, "__main__", main)
+    monkeypatch.delitem(sys.modules, "olflopwindow.cli", raising=False)
+    assert "olflopwindow/cli.py" in digest.imported_modules()
+
+
 # parts and assemble, on a copy of the committed parts
 
 @pytest.fixture

@@ -14,7 +14,8 @@ from olflopwindow.spice import ngspice_version
 ROOT = Path(__file__).parent.parent
 FLOP = "sky130_fd_sc_hd__dfrtp_4"
 USES = ("cabin", "underhood")
-CLI = "olflopwindow/cli.py"
+# a module that every part imports
+MODULE = "olflopwindow/sweep.py"
 
 
 # the judgement of one part, on made-up inputs
@@ -36,19 +37,20 @@ def test_current_part_needs_no_row_and_must_not_have_one(part):
 
 def test_stale_part_must_be_listed_with_every_changed_input(part):
     key = stale_key(part)
-    current = dict(part.inputs, **{CLI: "0" * 64, "grid": "1" * 64})
-    assert judge_part(part, current, {}) == [f"{key}: the part's digest changed (grid, {CLI}), and "
+    current = dict(part.inputs, **{MODULE: "0" * 64, "grid": "1" * 64})
+    assert judge_part(part, current, {}) == [f"{key}: the part's digest changed (grid, {MODULE}), and "
                                              "signoff/pending does not list it"]
-    assert judge_part(part, current, {key: f"changed: grid and {CLI}"}) == []
-    assert judge_part(part, current, {key: f"changed: {CLI}"}) == [f"{key}: the row does not name the changed grid"]
-    assert judge_part(part, current, {key: "changed: grid"}) == [f"{key}: the row does not name the changed {CLI}"]
-    gone = {name: value for name, value in part.inputs.items() if name != CLI}
-    assert judge_part(part, gone, {key: f"{CLI} is gone"}) == []
+    assert judge_part(part, current, {key: f"changed: grid and {MODULE}"}) == []
+    assert judge_part(part, current, {key: f"changed: {MODULE}"}) == [f"{key}: the row does not name the changed grid"]
+    assert judge_part(part, current, {key: "changed: grid"}) == [f"{key}: the row does not name the changed {MODULE}"]
+    gone = {name: value for name, value in part.inputs.items() if name != MODULE}
+    assert judge_part(part, gone, {key: f"{MODULE} is gone"}) == []
 
 
 def test_summary_row_follows_the_summary(part):
     key = "planned:summary:dfrtp_4:cabin:pin_D"
-    assert part.summary == ""
+    # as a part split from a run whose results are gone
+    part.summary = ""
     assert judge_summary(part, {key: "the run's results are gone"}) == []
     assert judge_summary(part, {}) == [f"{key}: the part has no study summary, and signoff/pending does not list it"]
     part.summary = "cabin.pin_D.summary.json"
@@ -120,18 +122,18 @@ def test_current_parts_pass_and_release(project, capsys):
 
 
 def test_stale_part_listed_and_unlisted(project):
-    spoil(project, "underhood.delay.toml", {CLI: "0" * 64})
+    spoil(project, "underhood.delay.toml", {MODULE: "0" * 64})
     key = "stale:dfrtp_4:underhood:delay"
-    assert judged(project) == [f"{key}: the part's digest changed ({CLI}), and signoff/pending does not list it"]
-    project["pending"].write_text(f"{key}    made by other code; {CLI} has changed since\n")
+    assert judged(project) == [f"{key}: the part's digest changed ({MODULE}), and signoff/pending does not list it"]
+    project["pending"].write_text(f"{key}    made by other code; {MODULE} has changed since\n")
     assert judged(project) == []
     project["pending"].write_text(f"{key}    made by other code\n")
-    assert judged(project) == [f"{key}: the row does not name the changed {CLI}"]
+    assert judged(project) == [f"{key}: the row does not name the changed {MODULE}"]
 
 
 def test_stale_row_for_a_current_part_fails(project):
-    project["pending"].write_text(f"stale:dfrtp_4:cabin:pin_D    {CLI} has changed\n"
-                                  f"stale:dfxtp_1:cabin:pin_D    {CLI} has changed\n")
+    project["pending"].write_text(f"stale:dfrtp_4:cabin:pin_D    {MODULE} has changed\n"
+                                  f"stale:dfxtp_1:cabin:pin_D    {MODULE} has changed\n")
     assert judged(project) == ["stale:dfrtp_4:cabin:pin_D: the part is current, so the row must go",
                                "stale:dfxtp_1:cabin:pin_D: no part of the release has this name"]
 
@@ -147,9 +149,10 @@ def test_left_out_tables_and_their_rows_agree(project):
 
 
 def test_row_borne_out_by_the_committed_sample_library_alone(project):
-    # the committed sample library at underhood lacks dfrtp_4's slope hold fall table and holds its rise one
-    lacking = "leftout:dfrtp_4:slope_underhood:hold_rising/fall_constraint"
-    holding = "leftout:dfrtp_4:slope_underhood:hold_rising/rise_constraint"
+    # the committed sample library at underhood lacks dfrtp_4's slope setup fall table and holds its hold fall
+    # one, and the fixture's parts leave nothing out
+    lacking = "leftout:dfrtp_4:slope_underhood:setup_rising/fall_constraint"
+    holding = "leftout:dfrtp_4:slope_underhood:hold_rising/fall_constraint"
     project["pending"].write_text(f"{lacking}    unseen-offset error 6.818 ps at 1/1.5 ns\n")
     assert judged(project) == []
     project["pending"].write_text(f"{holding}    unseen-offset error 6.818 ps at 1/1.5 ns\n")
