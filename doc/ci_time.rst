@@ -48,30 +48,50 @@ Before the sample was cut to cabin, CI characterised it at both uses side by sid
 Main job
 --------
 
-The main job characterises every built cell, dfxtp_1, dfrtp_4 and dfsbp_2, at both uses and checks them (``olflopwindow --workers 3 sweep --cells all --use USE``, then ``olflopwindow --workers 3 verify --cells all --use USE``, the two uses side by side). It ran at commit c94f8c9 on six of the eight cores of the development machine (``taskset -c 2-7``), while a CI run used the other two, so it is not a measurement on eight cores.
+The main job characterises every built cell, dfxtp_1, dfrtp_4 and dfsbp_2, at both uses and checks them, in one run for each cell and use, each in a build folder of its own: ``olflopwindow --workers W sweep --cells CELL --use USE``, then ``verify --cells CELL --use USE`` and ``liberty --cells CELL --use USE --parts lib/cells``, which writes the cell's two parts at that use (``delay`` and ``pin_D``) with the study summary. It ran at commit e8f5391 with ngspice-45, launched as ``python -m olflopwindow.cli``, all six cell-and-use runs side by side on the eight cores of the development machine (``--workers 2`` for dfxtp_1 at both uses and dfrtp_4 at cabin, 3 for the others), with a 4-worker scan of dfsbp_2 beside them for its first 31 minutes. They were not run with ``taskset`` on 2 cores, so the budget of 90 minutes a part on 2 cores was not measured; the table gives each run's wall time as it ran, with the machine loaded by up to 18 processes, and its core-minutes, the user and system time of the run and its ngspice processes by ``/usr/bin/time``. A sweep keeps few decks in flight, so a part uses about one to two cores on average.
 
 .. list-table::
    :header-rows: 1
 
-   * - Use
-     - Sweep
-     - Checks
-     - Runs in the sweep, void
-     - Runs in the checks, void
-   * - cabin
-     - 42 min 3 s (2523 s)
-     - 23 min 37 s (1417 s)
-     - 18,695, none
-     - 8,814, none
-   * - underhood
-     - 46 min 41 s (2801 s)
-     - 25 min 11 s (1511 s)
-     - 15,373, none
-     - 7,582, none
+   * - Cell and use (parts ``delay`` and ``pin_D``)
+     - Grid, clock by data
+     - Sweep runs, check runs, void
+     - Wall time
+     - Core-minutes
+   * - dfxtp_1 cabin
+     - 9 by 7
+     - 5,996 and 2,948, none
+     - 35 min 52 s
+     - 36.9
+   * - dfxtp_1 underhood
+     - 8 by 6
+     - 4,846 and 2,482, none
+     - 37 min 11 s
+     - 37.4
+   * - dfrtp_4 cabin
+     - 9 by 7
+     - 5,930 and 2,933, none
+     - 47 min 27 s
+     - 55.2
+   * - dfrtp_4 underhood
+     - 9 by 7
+     - 6,432 and 2,983, none
+     - 50 min 56 s
+     - 79.0
+   * - dfsbp_2 cabin
+     - 9 by 8
+     - 7,151 and 3,264, none
+     - 54 min 55 s
+     - 86.4
+   * - dfsbp_2 underhood
+     - 9 by 8
+     - 7,959 and 3,359, none
+     - 72 min 14 s
+     - 127.0
 
-The two uses together took 71 min 57 s from start to end. Runs per value, from the decks' run lines: dfxtp_1 25.2 at cabin and 28.4 at underhood, dfrtp_4 24.8 and 27.7, dfsbp_2 26.7 and 28.7. The libraries it wrote are committed under ``lib/full/``, its checks' short summaries under ``reports/``, and ``signoff run signoff/release.toml`` on them ended SIGNOFF PASS, with a kit median of delays and slews at cabin of 4.21% for each method.
+The six runs took 72 min 14 s from start to end and 421.9 core-minutes in all. dfsbp_2 at underhood, the largest, needs at least 63.5 minutes on 2 cores by its core-minutes alone. Then ``verify --cells all --use USE`` on the three cells' results merged into one build folder, with the three caches, took 27 s at cabin and 29 s at underhood and ran no simulation, because every check deck was in the cache; it wrote the checks' short summaries ``reports/verify_<use>.txt`` (``verify-summary``) and the libraries that ``leftout`` judged. ``assemble`` then merged the parts into ``lib/full`` and the underhood sample libraries, and the cabin sample libraries in ``lib/`` are those that dfrtp_4's cabin run wrote.
 
-That run's libraries are now kept as parts under ``lib/cells``, two for each cell and use (``delay`` and ``pin_D``), split from its ``lib/full`` by ``tools/split_parts.py`` at commit fd99e64. Each part names commit c94f8c9 and the digest of the modules and deck templates of that commit, the grid of that commit, the extracted netlist (checked against the SHA-256 that the library names), the kit's files and ngspice-45. Since then ``cli.py``, ``liberty.py``, ``sweep.py``, ``verify.py`` and ``write.py`` have changed, so all 12 parts stand as stale in ``signoff/pending``. The run's results are gone, so no part has its study summary yet. The time of each part on its own was not measured, because the run went per use, not per part. A fresh run of dfrtp_4 at cabin at commit ae65c74 (``--workers 6`` on six cores, 5,418 sweep runs and 2,717 check runs, none void) gave every table of that cell's two cabin parts to the last digit, and the same three misses.
+The run before, at commit c94f8c9, swept and checked all three cells per use (``--workers 3 sweep --cells all`` and ``verify --cells all``, the two uses side by side on six cores), in 71 min 57 s, and its parts were split from its ``lib/full`` by ``tools/split_parts.py`` at commit fd99e64, without study summaries because its results were gone. A fresh run of dfrtp_4 at cabin at commit ae65c74 gave every table of that cell's two cabin parts to the last digit.
 
 With the release sign-off added, ``.ci/run`` at commit f1e2354 took 56 min 35 s (3395 s), run the same way with only short commands beside it: install 1:09, 573 tests beside the sample in pytest's 11 min, sweep cabin to 36:05 and its checks to 53:19, sweep underhood to 33:30 and its checks to 52:24, the sample's sign-off from 53:29 to 55:24, and the release sign-off from 55:25 to 56:35. Both sign-offs ended SIGNOFF PASS. That is over the 55-minute budget by 1 min 35 s. The sample's sweeps ran the same simulations as at 4988d03 but ended 11 min 32 s (cabin) and 5 min 52 s (underhood) later, and the tests took 4 minutes longer with the new simulating tests, so that budget stood in ``signoff/pending`` until CI's fresh sample was cut to cabin alone (above).
 

@@ -115,7 +115,7 @@ Design review findings
    * - R17
      - A commit that doubles the constraint runs' Q load in deck building, or tightens a check in ``verify.py``, would leave a digest of templates, methods, sweep, grid and netlist unchanged, so old parts would be merged and signed off. A docstring edit in ``methods/slope.py`` would mark every part stale. signoff takes ``stale:`` rows as the project's own, so ``signoff run --release`` would not see them.
      - serious
-     - A part's record lists what set its values, each with its sha256: every package module that ``sweep``, ``verify`` and ``liberty`` had imported when they ended, hashed as its syntax tree without docstrings, every deck template without its comment lines, the grid axes of its tables, the extracted netlist, the process's device models as the decks reach them, the kit's cell netlists and typical Liberty, and the ngspice version. The digest is taken over that list. ``release-inputs`` computes each input again and fails on a changed part without a ``stale:`` row naming every changed input, and on such a row for a current part. ``release-inputs --release`` fails on any row of ``signoff/pending``.
+     - A part's record lists what set its values, each with its sha256: every package module that ``sweep``, ``verify`` and ``liberty`` had imported when they ended, hashed as its syntax tree without docstrings, every deck template without its comment lines, the grid axes of its tables, the extracted netlist, the process's device models as the decks reach them, the kit's cell netlists and typical Liberty, and the ngspice version. The digest is taken over that list. A module run as ``__main__`` is not among the imported ones, so a part made by ``python -m olflopwindow.cli``, as the run at e8f5391 was, does not list ``cli.py``; that stands as ``planned:fix:digest_main_module``. ``release-inputs`` computes each input again and fails on a changed part without a ``stale:`` row naming every changed input, and on such a row for a current part. ``release-inputs --release`` fails on any row of ``signoff/pending``.
      - ``tests/test_parts.py`` (a comment edit of ``decks/search.sp`` and a docstring edit of ``methods/slope.py`` keep the digest; value edits in ``decks/run.sp``, ``methods/slope.py`` and ``QLOAD_PF`` in ``decks_build.py`` change it and are named), ``tests/test_release_parts.py`` (a stale part listed, unlisted and named in part, a ``stale:`` row for a current part, ``--release`` with one pending row).
    * - R18
      - ``.ci/run`` empties ``build/`` and sweeps dfrtp_4 alone, so the other cells' extracted netlists were missing when the digests were taken.
@@ -125,7 +125,7 @@ Design review findings
    * - R19
      - A fresh clone that adds one cell and runs ``report`` finds no stored results for the other cells, and the Liberty parts carry no t_pcq, t_ccq, t_DQ or values of left-out tables.
      - serious
-     - ``liberty --parts lib/cells`` writes a study summary beside each constrained pin's groups: every method's value and t_CQ there at every grid point of every case, left-out tables included, t_ccq, the relaxed t_CQ and t_DQ per input. The parts split from the main job's run at commit c94f8c9 have none, because that run's results are gone, and each stands as ``planned:summary:CELL:USE:pin_D``. ``report`` and ``paths`` are not built yet.
+     - ``liberty --parts lib/cells`` writes a study summary beside each constrained pin's groups: every method's value and t_CQ there at every grid point of every case, left-out tables included, t_ccq, the relaxed t_CQ and t_DQ per input. Every part of the main job's run at commit e8f5391 has one. The parts split from the earlier run at c94f8c9 had none, because that run's results were gone, and each stood as ``planned:summary:CELL:USE:pin_D`` until that run. ``report`` and ``paths`` are not built yet.
      - ``tests/test_parts.py`` (the summary at one point against the stored values and t_DQ as their sum, and a point with no value), ``planned:command:report`` and ``planned:command:paths``.
    * - R20
      - The slope step's stencils at the 1 ps step with a stopping rule of "moves by less than 0.2 ps" would need 6 to 9 runs at 1 ps per value and put ``.ci/run`` at 42 to 50 minutes on 2 cores.

@@ -85,7 +85,7 @@ Three cells are built. Each one's pins other than CLK and D are held at the leve
 
 Every cell's axes are judged on scans of the cell itself, along each axis with the other slew at both ends of its own axis, 0.01 and 1.5 ns. An axis that holds the bound between its points on both scans is kept, and one that misses is replaced by the axis that the rule keeps on the same scans; ``olflopwindow/grids.toml`` gives the rule, the worst point of each axis and what each axis was before, ``reports/scans/`` holds the scans, and ``tests/test_gridrule.py`` checks the committed axes against them. The clock-to-Q axes are the kit's index points for each cell.
 
-Until commit e8f5391 the scans ran along one axis with the other slew at 0.01 ns, and they did not show how dfsbp_2 bends along the data slew at underhood when the clock slew is large. In the main job at commit c94f8c9, at a 1.22 ns clock slew and a 0.866 ns data slew, between the data axis's 0.5 and 1.5 ns, every one of dfsbp_2's twelve constraint tables at underhood missed the unseen-slew check, by 6.5 to 10.9 ps against limits of 2 to 8.3 ps (and some tables at other points too, the slope hold fall table by up to 22.0 ps), so all twelve were left out of that run's ``lib/full``. Its scans now run at both ends of the other axis. On the scan along the data slew with the clock slew at 1.5 ns, the old axis missed DF-QF passfail at 0.75 ns by 5.4 times its bound, and the axis is now 0.01, 0.1, 0.18, 0.3, 0.5, 0.75, 1.0 and 1.5 ns.
+Until commit e8f5391 the scans ran along one axis with the other slew at 0.01 ns, and they did not show how dfsbp_2 bends along the data slew at underhood when the clock slew is large. In the main job at commit c94f8c9, at a 1.22 ns clock slew and a 0.866 ns data slew, between the data axis's 0.5 and 1.5 ns, every one of dfsbp_2's twelve constraint tables at underhood missed the unseen-slew check, by 6.5 to 10.9 ps against limits of 2 to 8.3 ps (and some tables at other points too, the slope hold fall table by up to 22.0 ps), so all twelve were left out of that run's ``lib/full``. Its scans now run at both ends of the other axis. On the scan along the data slew with the clock slew at 1.5 ns, the old axis missed DF-QF passfail at 0.75 ns by 5.4 times its bound, and the axis is now 0.01, 0.1, 0.18, 0.3, 0.5, 0.75, 1.0 and 1.5 ns. In the main job at commit e8f5391 all twelve tables passed every check; the unseen-slew error that came nearest its limit was 1.317 of 2 ps (pushout setup fall at 1.22/0.387 ns).
 
 dfsbp_2's Q_N gets clock-to-Q_N tables of its own, from decks that load Q_N and leave Q unloaded; Q's tables load Q and leave Q_N unloaded. Q_N rises at the edge that stores 0, where Q falls, and falls at the edge that stores 1. It is driven from the slave latch's own node, so it switches before Q: at cabin, with a 0.1 ns clock slew and 5 fF on Q_N, Q_N rose 395.9 ps after the clock edge and Q fell 446.5 ps after it, in the second simulation of ``tests/test_qn.py``, whose Q_N delay lies within 0.06 ps of the delay deck's at that point. Both outputs use the load axis of the kit's Q_N tables, which reaches 0.3195 pF where its Q tables reach 0.3113 pF.
 
