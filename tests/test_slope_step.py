@@ -204,6 +204,13 @@ def _entry(slopes, base=50.0):
 CONCAVE = (402.0, 400.0, 397.0)     # slope -1.25 per ps, curvature -0.25 per ps squared
 
 
+def _bracket(slopes, centre, delays=CONCAVE):
+    """The entry after _bracketed, on stencils centred at the keys of slopes, the last run at centre."""
+    entry = _entry(slopes)
+    slope._bracketed(Point("DF-QR", 0.01, 1.5), entry, centre, delays, 2.0)
+    return entry
+
+
 @pytest.mark.parametrize("order", [(60.0, 63.0), (63.0, 60.0)])
 def test_stencils_straddling_minus_one_place_the_point_between_them(order):
     slopes = {60.0: -1.2, 63.0: -0.9}
@@ -225,32 +232,25 @@ def test_bracket_is_the_nearest_steeper_and_shallower_stencils(order):
 
 
 def test_stencils_just_over_4_ps_apart_do_not_place_the_point():
-    entry = _entry({60.0: -1.2, 64.01: -0.9})
-    slope._bracketed(Point("DF-QR", 0.01, 1.5), entry, 64.01, CONCAVE, 2.0)
+    entry = _bracket({60.0: -1.2, 64.01: -0.9}, 64.01)
     assert not entry["settled"]
     # the concave stencil gives no Newton step, so the next stencil goes to the bracket's middle
     assert entry["estimate"] == pytest.approx(62.005)
-    entry = _entry({60.0: -1.2, 64.0: -0.9})
-    slope._bracketed(Point("DF-QR", 0.01, 1.5), entry, 64.0, CONCAVE, 2.0)
-    assert entry["settled"]
+    assert _bracket({60.0: -1.2, 64.0: -0.9}, 64.0)["settled"]
 
 
 def test_newton_step_past_the_bracket_goes_to_its_middle():
     # convex stencil at 60 ps: slope -1.2, curvature 0.01 per ps squared, Newton step +20 ps, clipped to 8
     delays = (400.0 + 2.4 + 0.02, 400.0, 400.0 - 2.4 + 0.02)
-    entry = _entry({60.0: -1.2, 66.0: -0.9})
-    slope._bracketed(Point("DF-QR", 0.01, 1.5), entry, 60.0, delays, 2.0)
+    entry = _bracket({60.0: -1.2, 66.0: -0.9}, 60.0, delays)
     assert not entry["settled"]
     assert entry["estimate"] == pytest.approx(63.0)
     # with the shallower stencil further out the clipped step stays inside and is taken
-    entry = _entry({60.0: -1.2, 70.0: -0.9})
-    slope._bracketed(Point("DF-QR", 0.01, 1.5), entry, 60.0, delays, 2.0)
-    assert entry["estimate"] == pytest.approx(68.0)
+    assert _bracket({60.0: -1.2, 70.0: -0.9}, 60.0, delays)["estimate"] == pytest.approx(68.0)
 
 
 def test_concave_stencil_with_nothing_shallower_moves_out_by_the_largest_jump():
-    entry = _entry({60.0: -1.25})
-    slope._bracketed(Point("DF-QR", 0.01, 1.5), entry, 60.0, CONCAVE, 2.0)
+    entry = _bracket({60.0: -1.25}, 60.0)
     assert not entry["settled"]
     assert entry["estimate"] == pytest.approx(60.0 + slope.MAX_JUMP_PS)
 
