@@ -296,3 +296,11 @@ def test_overshoot_after_a_widened_step_is_bracketed():
     slope._bracketed(Point("DF-QR", 0.03, 1.5), entry, 92.0, CONCAVE, 2.0)
     assert entry["estimate"] == pytest.approx(76.0)
     assert entry["widened"] == 0
+
+
+@pytest.mark.parametrize("widened, jump", [(1, 16.0), (2, 32.0), (3, 32.0), (9, 32.0)])
+def test_widened_limit_stops_at_four_times_the_jump(widened, jump):
+    entry = _entry({60.0: -1.25})
+    entry["widened"] = widened
+    slope._bracketed(Point("DF-QR", 0.03, 1.5), entry, 60.0, CONCAVE, 2.0)
+    assert entry["estimate"] == pytest.approx(60.0 + jump)
