@@ -1,7 +1,7 @@
 CI time and sample figures
 ==========================
 
-``bash .ci/run`` characterises the sample, dfrtp_4, afresh at cabin by the three methods, checks it, signs off the six sample libraries (whose underhood corners read the committed ``lib/olflopwindow_<method>_underhood.lib``), merges the committed parts into ``build/assembled``, runs ``release-inputs`` and signs off the six-cell libraries. With the slope step's stencils at the 1 ps step and the hold runs stepped from their early D edge to the measured edges, it ran at commit 2d14dc0 and again at 64f078b, which changed only documents, each time as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with the design documents copied beside the clone, one after the other on the otherwise idle 8-core development machine. The first took 32 min 37 s (1957 s) and the second 33 min 45 s (2025 s), with the same runs, checks, misses and libraries. The limit is 60 minutes and the budget 45 minutes, which leaves room for paths, energy and three more cells. Both sign-offs ended SIGNOFF PASS in both runs, with the lock compared, all four faults caught and the rebuilt check passing 3 of 3 items in the sample's run and 9 of 9 in the release run. The same script took 23 min 20 s and 24 min 8 s at commit 3a4f2a7 and 25 min 10 s at f432029, before this change.
+``bash .ci/run`` characterises the sample, dfrtp_4, afresh at cabin by the three methods, checks it, signs off the six sample libraries (whose underhood corners read the committed ``lib/olflopwindow_<method>_underhood.lib``), merges the committed parts into ``build/assembled``, runs ``release-inputs`` and signs off the six-cell libraries. With the grids judged at both ends of the other axis, which gave the sample a seventh data slew (9 by 7, 252 values a method, where it had 9 by 6 and 216), and the slope step's ladder to 256 ps with six widening stencil rounds, it ran at commit edb7f94 as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with the design documents copied beside the clone, on the otherwise idle 8-core development machine. It took 33 min 5 s (1985 s). The limit is 60 minutes and the budget 45 minutes, which leaves room for paths, energy and three more cells. Both sign-offs ended SIGNOFF PASS, with the lock compared, all four faults caught and the rebuilt check passing 3 of 3 items in the sample's run and 9 of 9 in the release run. With the 9 by 6 grid the same script took 32 min 37 s at commit 2d14dc0 and 33 min 45 s at 64f078b, and 25 min 17 s at 137cc54.
 
 The tests run beside the sample, so their end overlaps the sweep. The times below are the script's own stamps, in minutes and seconds from its start.
 
@@ -10,38 +10,30 @@ The tests run beside the sample, so their end overlaps the sweep. The times belo
 
    * - Step
      - Work
-     - Run at 2d14dc0
-     - Run at 64f078b
+     - Run at edb7f94
    * - install
      - venv and the package
-     - 0:00 to 0:57
-     - 0:00 to 1:02
+     - 0:00 to 0:34
    * - tests, beside the sample
-     - 652 tests and one listed miss, by pytest's own count
-     - 8 min 21 s
-     - 10 min 4 s
+     - 673 tests and two listed misses, by pytest's own count
+     - 10 min 2 s
    * - sweep cabin
-     - 5,061 runs, none void, three methods
-     - 0:57 to 18:56
-     - 1:02 to 20:22
+     - 5,930 runs, none void, three methods
+     - 0:34 to 19:33
    * - verify cabin
-     - 2,643 runs, none void, 876 items, 2 misses
-     - 18:56 to 30:00
-     - 20:22 to 31:44
+     - 2,933 runs, none void, 984 items, 2 misses
+     - 19:33 to 30:06
    * - liberty, leftout and the sample's sign-off
      - three cabin libraries, two tables left out; six corners, every check and the four faults
-     - 30:00 to 31:16, faults in 52 s
-     - 31:44 to 32:45, faults in 39 s
+     - 30:06 to 32:00, faults in 95 s
    * - assemble and release-inputs
      - six libraries of three cells and three of the sample merged from 12 parts, three cells extracted and 12 digests computed anew
-     - 31:16 to 31:32
-     - 32:45 to 32:57
+     - 32:00 to 32:10
    * - release sign-off
      - six corners, three cells, rebuilt check of the nine merged libraries
-     - 31:32 to 32:37
-     - 32:57 to 33:45
+     - 32:10 to 33:05
 
-The decks' logs held 9.97 million time points against 5.99 million in the run at f432029. The slope step went from 8.58 runs and 3,681 time points per value, every run at 5 ps, to 3.18 ladder runs at 5 ps and 3.60 stencil runs at 1 ps, 10,193 time points per value (0.80 to 2.20 million in all). The searches went from 2.43 to 2.97 million points and the passfail unseen-offset check from 1.07 to 1.33 million, because every hold run now holds its step from the early D edge on, and the slope unseen-offset check from 0.28 to 1.50 million, because its runs are 1 ps runs 2 ps apart.
+The decks' logs held 11.56 million time points, against 9.97 million with the 9 by 6 grid at 2d14dc0. The slope step took 6.76 runs per value, 3.20 ladder runs at 5 ps and 3.56 stencil runs at 1 ps, and 10,245 time points per value (0.44 and 2.15 million in all), against 6.77 runs and 10,193 points before.
 
 Before the sample was cut to cabin, CI characterised it at both uses side by side. That took 41 min 37 s at commit 4988d03, 56 min 35 s at f1e2354 once the release sign-off was added, and 61.6 min on a fresh clone of c0ba657, over the 60-minute limit. The committed underhood sample libraries are now merged from the parts of the main job's run at c94f8c9. They hold the same values, line for line, as the underhood libraries that the run of both uses at 291c871 wrote and that they replace.
 
@@ -154,7 +146,7 @@ The cabin counts are those of the CI run at 2d14dc0, where the run at 4988d03 ha
 Sample figures
 --------------
 
-The cabin figures come from the checks and the sign-off of the CI run at 2d14dc0, and the underhood ones from the CI run at 4988d03, the last that characterised underhood in CI. The run of both uses at commit 291c871, which wrote the committed underhood libraries, gave the same underhood runs, time points, checks and misses.
+The cabin figures come from the checks and the sign-off of the CI run at edb7f94. The underhood ones come from the main job's run of dfrtp_4 at underhood at commit e8f5391, whose parts the committed underhood sample libraries are merged from; CI does not characterise underhood.
 
 .. list-table::
    :header-rows: 1
@@ -166,51 +158,51 @@ The cabin figures come from the checks and the sign-off of the CI run at 2d14dc0
      - 484.6 ps, 1460 ps, 4380 ps, 1000 ps
      - 791.1 ps, 2380 ps, 7140 ps, 1590 ps
    * - grid, clock by data slews
-     - 9 by 6
-     - 8 by 5
+     - 9 by 7
+     - 9 by 7
    * - kit median of delays and slews (signoff's reference check, limit 10%)
      - 3.17% for all three methods
      - not compared, because the kit ships no tables at ss, 125 C and 1.62 V
    * - kit median of constraints, which signoff reports and does not judge
-     - slope 20.98%, pushout 16.78%, passfail 22.24%
+     - slope 19.12%, pushout 14.60%, passfail 21.33%
      - not compared
    * - runs in the sweep and in the checks, void runs
-     - 5,061 and 2,643, none void
-     - 4,481 and 2,292, none void
+     - 5,930 and 2,933, none void
+     - 6,432 and 2,983, none void
    * - check items and misses
-     - 876 items, 2 misses in 2 tables
-     - 708 items, 4 misses in 4 tables
+     - 984 items, 2 misses in 2 tables
+     - 984 items, 2 misses in 2 tables
    * - worst unseen-offset error, passfail (limit 2 ps)
-     - 0.086 ps (hold fall at 0.3/1.5 ns)
-     - 0.086 ps (setup rise at 0.5/0.75 ns)
+     - 0.086 ps (setup fall at 1.5/0.3 ns)
+     - 0.086 ps (hold fall at 0.03/1 ns)
    * - worst unseen-offset error, slope (limit 2 ps)
-     - 0.227 ps (setup rise at 0.75/0.01 ns), with no point left to fresh slopes either side
-     - 1.742 ps (hold fall at 1.5/0.1 ns); under 2 ps at one more point by the straddle; missed by 2.112 ps at setup fall 0.18/0.01 ns and 6.818 ps at hold fall 1/1.5 ns
+     - 0.233 ps (setup fall at 0.5/1 ns)
+     - 0.358 ps (hold rise at 0.01/0.5 ns)
    * - worst unseen-offset error, pushout (limit 2 ps)
      - 0.312 ps (hold rise at 0.01/0.06 ns)
-     - 0.137 ps (hold rise at 1.5/0.01 ns)
+     - 0.147 ps (hold rise at 0.01/0.18 ns)
    * - worst unseen-slew error against its limit, passfail constraints (limit 5% or 2 ps)
      - 2.274 of 2.625 ps (setup fall at 1.22/0.024 ns)
-     - 1.810 of 2.511 ps (setup fall at 1.22/0.173 ns); missed by 2.404 and 2.258 ps at setup fall and hold fall at 0.387/0.032 ns
+     - 1.385 of 2 ps (hold fall at 1.22/0.387 ns); missed by 2.071 ps at hold fall 0.232/0.042 ns
    * - worst unseen-slew error against its limit, slope constraints
-     - 3.156 of 4.340 ps (hold rise at 1.22/1.06 ns); missed by 2.241 ps at setup fall 1.22/0.024 ns
-     - 1.672 of 2 ps (setup fall at 1.22/0.173 ns)
+     - 1.353 of 2.282 ps (hold fall at 1.22/0.232 ns); missed by 2.241 ps at setup fall 1.22/0.024 ns
+     - 1.926 of 2.044 ps (hold fall at 0.232/0.042 ns); missed by 3.387 ps (limit 3.354 ps) at setup fall 1.22/0.042 ns
    * - worst unseen-slew error against its limit, pushout constraints
-     - 3.200 of 5.056 ps (hold rise at 1.22/1.06 ns); missed by 2.198 ps at setup fall 1.22/0.024 ns
-     - 1.922 of 2 ps (setup fall at 1.22/0.173 ns)
+     - 1.241 of 2 ps (hold fall at 1.22/0.232 ns); missed by 2.198 ps at setup fall 1.22/0.024 ns
+     - 1.451 of 2 ps (hold fall at 0.232/0.042 ns)
    * - worst unseen-slew error against its limit, clock to Q
-     - 8.797 of 29.574 ps (cell_rise at 0.988 ns, 9.26 fF)
+     - 8.797 of 29.573 ps (cell_rise at 0.988 ns, 9.26 fF)
      - 12.107 of 49.325 ps (cell_rise at 0.988 ns, 9.26 fF)
    * - definition checks, worst
      - slope 0.061 ps, pushout 0.007 ps from their points; passfail captures at S and fails 0.1 ps earlier in every table
-     - slope 0.100 ps, pushout 0.002 ps; passfail as at cabin
+     - slope 0.110 ps, pushout 0.003 ps; passfail as at cabin
    * - margin against passfail over the grid, median and worst (slope)
-     - 31.38 ps, 60.67 ps (hold fall at 1.5/1.5 ns)
-     - 54.54 ps, 93.07 ps (hold fall at 1/1.5 ns)
+     - 32.75 ps, 60.64 ps (hold fall at 1.5/1.5 ns)
+     - 54.93 ps, 90.61 ps (hold fall at 0.5/1.5 ns)
    * - margin against passfail over the grid, median and worst (pushout)
-     - 14.83 ps, 91.69 ps (hold fall at 0.01/1.5 ns)
-     - 25.88 ps, 106.74 ps (hold fall at 0.01/1.5 ns)
+     - 15.02 ps, 91.60 ps (hold fall at 0.01/1.5 ns)
+     - 27.41 ps, 106.73 ps (hold fall at 0.01/1.5 ns)
 
 The margin is each method's table value less the passfail value at the same grid point and table, over all four setup and hold tables and including the tables that are left out, so a positive margin is setup or hold that the method asks for beyond the last capture. A passfail unseen-offset error of 0.012 ps means that the fresh bracket held at once: it captured 0.0123 ps above the table value and failed 0.0861 ps below it.
 
-The tables that missed are left out of their libraries and stand in ``signoff/pending`` with their errors. At underhood the two passfail misses lie at a data slew of 0.032 ns in the first data interval, 0.01 to 0.1 ns, which the scans at a 0.01 ns clock slew left that wide. At 0.387 ns clock slew the passfail value bends more there than along the scanned axis. The underhood slope misses are points where fresh slopes 2 ps either side of the table value both lie on one side of -1, from the slope step before its stencils moved to 1 ps. At cabin both misses are the unseen-slew check's, slope and pushout setup fall at 1.22/0.024 ns, in the first data interval again.
+The tables that missed are left out of their libraries and stand in ``signoff/pending`` with their errors. All four misses lie in the first data interval, at a data slew of 0.024 ns at cabin (0.01 to 0.06 ns) and 0.042 ns at underhood (0.01 to 0.18 ns), at clock slews inside the clock axis. The scans hold the other slew at the ends of its axis, 0.01 and 1.5 ns, and along them those intervals hold the bound; at 0.232 and 1.22 ns clock slew the values bend more there than the scans at the ends show. The slope and pushout unseen-offset misses of the run before, from stencils at the 5 ps step, are gone.

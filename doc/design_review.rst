@@ -130,5 +130,5 @@ Design review findings
    * - R20
      - The slope step's stencils at the 1 ps step with a stopping rule of "moves by less than 0.2 ps" would need 6 to 9 runs at 1 ps per value and put ``.ci/run`` at 42 to 50 minutes on 2 cores.
      - serious
-     - The step stops at the first stencil whose own parabola puts the -1 point between its outer runs, or at two stencils at most 4 ps apart whose slopes straddle -1, and a point that six stencils do not place has no value (six and not three since commit e3b7668, for points at slow data slews at underhood where a stencil reads t_CQ as concave or lies tens of ps short). While no stencil is shallower than -1, a step clipped at 8 ps doubles the next limit, up to 32 ps. The ladder stays at the 5 ps step. The hold runs' early D edge and its settling run at the run's own step as well, which costs more time points than the stencils do. In the CI sample the slope step took 6.77 runs per value, 3.18 of them ladder runs at 5 ps and 3.60 stencil runs at 1 ps, and 174 of 216 values were placed by the first stencil.
+     - The step stops at the first stencil whose own parabola puts the -1 point between its outer runs, or at two stencils at most 4 ps apart whose slopes straddle -1, and a point that six stencils do not place has no value (six and not three since commit e3b7668, for points at slow data slews at underhood where a stencil reads t_CQ as concave or lies tens of ps short). While no stencil is shallower than -1, a step clipped at 8 ps doubles the next limit, up to 32 ps. The ladder stays at the 5 ps step. The hold runs' early D edge and its settling run at the run's own step as well, which costs more time points than the stencils do. In the CI sample the slope step took 6.76 runs per value, 3.20 of them ladder runs at 5 ps and 3.56 stencil runs at 1 ps, and 205 of 252 values were placed by the first stencil (CI run at edb7f94).
      - The two timed ``.ci/run`` in "CI time and sample figures", and ``tests/test_slope_step.py``.

@@ -223,7 +223,7 @@ Slope
 
 The slope method samples t_CQ at t_0 + 0.5, 1, 2, 4, 8, 16, 32, 64, 128 and 256 ps beyond the passing bound at the 5 ps step, adds the search's passing 5 ps runs up to that reach, drops samples closer than 0.25 ps to the previous one (a sample that would land that close to a search run is not run at all), and takes the first offset where the PCHIP fit's slope rises through -1. The search's runs further out, up to the relaxed one, are too sparse to place a crossing between them and are left out of the fit. The slope after the first sample must be steeper than -1 and the fit's slope at the last sample shallower, or the point has no value and its table is left out. The secant over the last interval is not required to be shallower, because on a - τ ln(t_DC - t_0) the secant over (u, 2u) equals the slope at u / ln 2, and samples at 64 and 128 ps would then miss every point beyond 92 ps. The -1 point of dfsbp_2 and dfrtp_4 at underhood lies 79 to 91 ps beyond t_0 at most grid points, but trials on the extracted dfsbp_2 at underhood placed DF-QR at clock 0.01 ns and data 0.75 and 1.5 ns 139.9 and 153.2 ps beyond t_0, past a ladder that ended at 128 ps. The architecture's section "Methods" names a ladder to 128 ps and three rounds of stencils; we run to 256 ps and six rounds, so that those points get a value and not an error.
 
-The value is then placed by stencils of three runs 2 ps apart at the 1 ps step, for at most six rounds. The first stencil sits at the fit's estimate. When its own parabola puts the -1 point between its outer runs, that point is the value and t_pcq is the parabola's t_CQ there. Otherwise the stencils run so far bracket the point: the nearest one whose slope is steeper than -1 (or t_0) and the nearest one beyond it whose slope is not. The Newton step of at most 8 ps moves the next stencil when it stays inside that bracket, else the next stencil goes to the bracket's middle, or 8 ps further out when no stencil is yet shallower than -1. While no stencil is shallower, a move by the whole 8 ps doubles the next one's limit, to 16 and then 32 ps, as a trust region widens: where t_DQ is flat the Newton step is 30 ps and more, round after round, and in the scan at commit e3b7668 stencils that moved 8 ps a round ended six rounds short of dfsbp_2's DF-QR at data 1.5 ns at underhood, at 146.5 and 149.6 ps beyond t_0 (clock 0.06 and 0.03 ns), where runs of the same two points alone at that commit, from a nearer first estimate, placed them at 151.2 and 152.7 ps. An overshoot gives a shallower stencil, and the bracket takes over. Once the two stencils of the bracket lie at most 4 ps apart (twice the stencil's step), the value is placed between them by straight-line interpolation of their slopes, and t_pcq is the nearer stencil's middle t_CQ carried along the mean of its slope and -1. Where t_DQ is flat over tens of ps, as at slow data slews at underhood, a stencil can read t_CQ as concave although the slopes of its neighbours still bracket -1; before this, such a stencil ended the step with no value. A stencil run that does not capture, six stencils that do not place the point, and a point placed beyond the last sample (256 ps beyond t_0 for the ladder, twice the predicted distance for a predicted point) each leave the point without a value, with an error that names it. In the CI sample's sweep ("CI time and sample figures"), 174 of the 216 values were placed by the first stencil, 41 by the second and one by the third.
+The value is then placed by stencils of three runs 2 ps apart at the 1 ps step, for at most six rounds. The first stencil sits at the fit's estimate. When its own parabola puts the -1 point between its outer runs, that point is the value and t_pcq is the parabola's t_CQ there. Otherwise the stencils run so far bracket the point: the nearest one whose slope is steeper than -1 (or t_0) and the nearest one beyond it whose slope is not. The Newton step of at most 8 ps moves the next stencil when it stays inside that bracket, else the next stencil goes to the bracket's middle, or 8 ps further out when no stencil is yet shallower than -1. While no stencil is shallower, a move by the whole 8 ps doubles the next one's limit, to 16 and then 32 ps, as a trust region widens: where t_DQ is flat the Newton step is 30 ps and more, round after round, and in the scan at commit e3b7668 stencils that moved 8 ps a round ended six rounds short of dfsbp_2's DF-QR at data 1.5 ns at underhood, at 146.5 and 149.6 ps beyond t_0 (clock 0.06 and 0.03 ns), where runs of the same two points alone at that commit, from a nearer first estimate, placed them at 151.2 and 152.7 ps. An overshoot gives a shallower stencil, and the bracket takes over. Once the two stencils of the bracket lie at most 4 ps apart (twice the stencil's step), the value is placed between them by straight-line interpolation of their slopes, and t_pcq is the nearer stencil's middle t_CQ carried along the mean of its slope and -1. Where t_DQ is flat over tens of ps, as at slow data slews at underhood, a stencil can read t_CQ as concave although the slopes of its neighbours still bracket -1; before this, such a stencil ended the step with no value. A stencil run that does not capture, six stencils that do not place the point, and a point placed beyond the last sample (256 ps beyond t_0 for the ladder, twice the predicted distance for a predicted point) each leave the point without a value, with an error that names it. In the CI run at commit edb7f94 ("CI time and sample figures"), 205 of the sample's 252 slope values were placed by the first stencil and 47 by the second. In the main job at e8f5391 every one of the 1,524 slope values of the three cells at both uses got a value: 810 from the first stencil, 627 from the second, 69 from the third, 10 from the fourth and 8 from the fifth, 7 of those last for dfsbp_2 at underhood.
 
 The stencils run at 1 ps because the -1 point is poorly conditioned. t_DQ bends by only 0.026 to 0.084 per ps there at the three points below, so a slope error of 0.01 moves the point by 0.12 to 0.4 ps. At the 5 ps step t_CQ carries an artefact that repeats every 5 ps of offset, and the stencils 1 ps apart of 5 ps runs that the step used up to commit f432029 misplaced the point by up to several ps, and now and then read t_CQ as concave. The figures are in "Step noise of t_CQ" below. The ladder stays at 5 ps, because the fit only has to land within a few ps of the point.
 
