@@ -92,7 +92,7 @@ These steps ran on dfrtp_4 at commit d7a6998 (4,511 sweep runs and 2,277 check r
 | `olflopwindow leftout --use USE` | fails unless every table that missed is gone from its library and listed in `signoff/pending` with its error |
 | `olflopwindow verify-summary --use USE --cells CELLS --ran COMMAND -o FILE` | writes the short summary of the last `verify` at the use: the command, commit, ngspice version and date, and the worst unseen-offset and unseen-slew error per cell, method and table |
 | `olflopwindow release-inputs signoff/release.toml` | fails unless each corner's library is there, is ours for that corner, and holds exactly the cells that the configuration names, and unless every part of those cells is there and either current or listed as `stale:` with its changed inputs, with its left-out tables listed; it extracts the cells first. With `--release` it fails on any row of `signoff/pending` too, so the release starts with it |
-| `olflopwindow scan --axis clock_slew --values ...` | passfail and slope along one slew axis, which is how the grids were chosen |
+| `olflopwindow scan --cell CELL --use USE --axis clock_slew --values ...` | passfail and slope along one slew axis, with the other slew held at the smallest and the largest value of its committed axis (`--fixed A,B` to choose), in one file under `build/scan/`; the grids were chosen on such scans, committed in `reports/scans/` |
 | `olflopwindow paths`, `olflopwindow report` | not built yet, exit with a message |
 
 `sweep`, `liberty`, `verify`, `leftout`, `assemble` and `scan` take `--netlist extracted` (the default) or `--netlist plain`.
