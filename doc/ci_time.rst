@@ -1,7 +1,7 @@
 CI time and sample figures
 ==========================
 
-``bash .ci/run`` characterises the sample, dfrtp_4, afresh at cabin by the three methods, checks it, signs off the six sample libraries (whose underhood corners read the committed ``lib/olflopwindow_<method>_underhood.lib``), merges the committed parts into ``build/assembled``, runs ``release-inputs`` and signs off the six-cell libraries. With the grids judged at both ends of the other axis, which gave the sample a seventh data slew (9 by 7, 252 values a method, where it had 9 by 6 and 216), and the slope step's ladder to 256 ps with six widening stencil rounds, it ran at commit edb7f94 as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with the design documents copied beside the clone, on the otherwise idle 8-core development machine. It took 33 min 5 s (1985 s). The limit is 60 minutes and the budget 45 minutes, which leaves room for paths, energy and three more cells. Both sign-offs ended SIGNOFF PASS, with the lock compared, all four faults caught and the rebuilt check passing 3 of 3 items in the sample's run and 9 of 9 in the release run. With the 9 by 6 grid the same script took 32 min 37 s at commit 2d14dc0 and 33 min 45 s at 64f078b, and 25 min 17 s at 137cc54.
+``bash .ci/run`` characterises the sample, dfrtp_4, afresh at cabin by the three methods, checks it, signs off the six sample libraries (whose underhood corners read the committed ``lib/olflopwindow_<method>_underhood.lib``), merges the committed parts into ``build/assembled``, runs ``release-inputs`` and signs off the six-cell libraries. With the grids judged at both ends of the other axis, which gave the sample a seventh data slew (9 by 7, 252 values a method, where it had 9 by 6 and 216), and the slope step's ladder to 256 ps with six widening stencil rounds, it ran at commit edb7f94 and again at 46f38cb, which changed only documents and tests, each time as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with the design documents copied beside the clone, one after the other on the otherwise idle 8-core development machine. The first took 33 min 5 s (1985 s) and the second 36 min 43 s (2203 s), with the same runs, checks, misses and libraries; its sweep and checks took 3 min 10 s longer on the same simulations. The limit is 60 minutes and the budget 45 minutes, which leaves room for paths, energy and three more cells. Both sign-offs ended SIGNOFF PASS in both runs, with the lock compared, all four faults caught and the rebuilt check passing 3 of 3 items in the sample's run and 9 of 9 in the release run. With the 9 by 6 grid the same script took 32 min 37 s at commit 2d14dc0 and 33 min 45 s at 64f078b, and 25 min 17 s at 137cc54.
 
 The tests run beside the sample, so their end overlaps the sweep. The times below are the script's own stamps, in minutes and seconds from its start.
 
@@ -11,27 +11,35 @@ The tests run beside the sample, so their end overlaps the sweep. The times belo
    * - Step
      - Work
      - Run at edb7f94
+     - Run at 46f38cb
    * - install
      - venv and the package
      - 0:00 to 0:34
+     - 0:00 to 0:44
    * - tests, beside the sample
-     - 673 tests and two listed misses, by pytest's own count
+     - 673 and 677 tests, and two listed misses, by pytest's own count
      - 10 min 2 s
+     - 10 min 16 s
    * - sweep cabin
      - 5,930 runs, none void, three methods
      - 0:34 to 19:33
+     - 0:44 to 21:18
    * - verify cabin
      - 2,933 runs, none void, 984 items, 2 misses
      - 19:33 to 30:06
+     - 21:18 to 33:24
    * - liberty, leftout and the sample's sign-off
      - three cabin libraries, two tables left out; six corners, every check and the four faults
      - 30:06 to 32:00, faults in 95 s
+     - 33:24 to 35:41, faults in 110 s
    * - assemble and release-inputs
      - six libraries of three cells and three of the sample merged from 12 parts, three cells extracted and 12 digests computed anew
      - 32:00 to 32:10
+     - 35:41 to 35:53
    * - release sign-off
      - six corners, three cells, rebuilt check of the nine merged libraries
      - 32:10 to 33:05
+     - 35:53 to 36:43
 
 The decks' logs held 11.56 million time points, against 9.97 million with the 9 by 6 grid at 2d14dc0. The slope step took 6.76 runs per value, 3.20 ladder runs at 5 ps and 3.56 stencil runs at 1 ps, and 10,245 time points per value (0.44 and 2.15 million in all), against 6.77 runs and 10,193 points before.
 
