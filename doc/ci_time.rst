@@ -1,7 +1,7 @@
 CI time and sample figures
 ==========================
 
-``bash .ci/run`` characterises the sample, dfrtp_4, afresh at cabin by the three methods, checks it, signs off the six sample libraries (whose underhood corners read the committed ``lib/olflopwindow_<method>_underhood.lib``), merges the committed parts into ``build/assembled``, runs ``release-inputs`` and signs off the six-cell libraries. With the grids judged at both ends of the other axis, which gave the sample a seventh data slew (9 by 7, 252 values a method, where it had 9 by 6 and 216), and the slope step's ladder to 256 ps with six widening stencil rounds, it ran at commit edb7f94 and again at 46f38cb, which changed only documents and tests, each time as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with the design documents copied beside the clone, one after the other on the otherwise idle 8-core development machine. The first took 33 min 5 s (1985 s) and the second 36 min 43 s (2203 s), with the same runs, checks, misses and libraries; its sweep and checks took 3 min 10 s longer on the same simulations. The limit is 60 minutes and the budget 45 minutes, which leaves room for paths, energy and three more cells. Both sign-offs ended SIGNOFF PASS in both runs, with the lock compared, all four faults caught and the rebuilt check passing 3 of 3 items in the sample's run and 9 of 9 in the release run. With the 9 by 6 grid the same script took 32 min 37 s at commit 2d14dc0 and 33 min 45 s at 64f078b, and 25 min 17 s at 137cc54.
+``bash .ci/run`` characterises the sample, dfrtp_4, afresh at cabin by the three methods, checks it, signs off the six sample libraries (whose underhood corners read the committed ``lib/olflopwindow_<method>_underhood.lib``), merges the committed parts into ``build/assembled``, runs ``release-inputs`` and signs off the six-cell libraries. With the grids judged at both ends of the other axis, which gave the sample a seventh data slew (9 by 7, 252 values a method, where it had 9 by 6 and 216), and the slope step's ladder to 256 ps with six widening stencil rounds, it ran at commit edb7f94 and again at 46f38cb, which changed only documents and tests, each time as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with the design documents copied beside the clone, one after the other on the otherwise idle 8-core development machine. The first took 33 min 5 s (1985 s) and the second 36 min 43 s (2203 s), with the same runs, checks, misses and libraries; its sweep and checks took 3 min 8 s longer on the same simulations. The limit is 60 minutes and the budget 45 minutes, which leaves room for paths, energy and three more cells. Both sign-offs ended SIGNOFF PASS in both runs, with the lock compared, all four faults caught and the rebuilt check passing 3 of 3 items in the sample's run and 9 of 9 in the release run. With the 9 by 6 grid the same script took 32 min 37 s at commit 2d14dc0 and 33 min 45 s at 64f078b, and 25 min 17 s at 137cc54.
 
 The tests run beside the sample, so their end overlaps the sweep. The times below are the script's own stamps, in minutes and seconds from its start.
 
