@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-"Design review of the architecture" found R1 to R11, each shown with ngspice 45, Yosys 0.69 and OpenSTA 3.1.0 runs. A second review of the plan, done by reading the plan and the specification, added four cases (C1 to C4). Its section "Review of the netlist and search-cost change" added R12 to R16, worked on the netlists that ``signoff extract`` writes, and "Review of the slope-step, CI-sample and main-job change" added R17 to R21, worked from the plan's figures, the recorded CI times and the code. R21 gets its row with the scan cell. This table keeps each finding with its failing case, what we did about it and what covers it now. Where a part is not built yet, its row in ``signoff/pending`` stands in until it is.
+"Design review of the architecture" found R1 to R11, each shown with ngspice 45, Yosys 0.69 and OpenSTA 3.1.0 runs. A second review of the plan, done by reading the plan and the specification, added four cases (C1 to C4). Its section "Review of the netlist and search-cost change" added R12 to R16, worked on the netlists that ``signoff extract`` writes, and "Review of the slope-step, CI-sample and main-job change" added R17 to R21, worked from the plan's figures, the recorded CI times and the code. R21 gets its row with the scan cell. The minor findings of "Review of the joint grid rule, the closure and the job-control change" that concern the sample's cost have one row, and the held-out draw in the note after R26 has a row of its own. This table keeps each finding with its failing case, what we did about it and what covers it now. Where a part is not built yet, its row in ``signoff/pending`` stands in until it is.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,13 @@ Design review findings
      - serious
      - The step stops at the first stencil whose own parabola puts the -1 point between its outer runs, or at two stencils at most 4 ps apart whose slopes straddle -1, and a point that six stencils do not place has no value (six and not three since commit e3b7668, for points at slow data slews at underhood where a stencil reads t_CQ as concave or lies tens of ps short). While no stencil is shallower than -1, a step clipped at 8 ps doubles the next limit, up to 32 ps. The ladder stays at the 5 ps step. The hold runs' early D edge and its settling run at the run's own step as well, which costs more time points than the stencils do. In the CI sample the slope step took 6.76 runs per value, 3.20 of them ladder runs at 5 ps and 3.56 stencil runs at 1 ps, and 205 of 252 values were placed by the first stencil (CI run at edb7f94).
      - The two timed ``.ci/run`` in "CI time and sample figures", and ``tests/test_slope_step.py``.
+   * - Minor, fourth review
+     - Decks of a fixed 192 runs or 60 searches left a round's last deck running alone (7.7% of the sweep's core time idle in the CI run at 27baca6, by ``tools/ci_cost.py``), and decks sized by ``--workers`` would make a deck's text, and so its cache key, depend on the machine. The unseen-offset pushout check repeated the sweep's relaxed run at every grid point. The four cuts come to about 14%, not 18%.
+     - minor
+     - A round's runs are cut into an even number of decks of about 50,000 expected time points, from the runs alone, with the searches of one case in one deck. The 1 ps transient between runs has a step limit of its own. The coarse bisection stops under 0.1 ps. A stencil that moves 2 to 4 ps goes onto the last stencil's 2 ps lattice and shares its runs. The unseen-offset pushout check takes its reference 0.137 ps past the relaxed offset. The 18-run aim stands in ``signoff/pending`` as ``planned:figure:runs_per_value``.
+     - ``tests/test_deck_cut.py``, ``tests/test_void_underhood.py`` (the short transient and its pending pause), ``tests/test_check_runs.py`` (no unseen-offset run repeats a sweep run), ``tests/test_slope_step.py`` (the lattice), and the pair of CI runs in "CI time and sample figures".
+   * - Held-out draw
+     - Decks written apart from the project's, with a new seed, compared 384 constraint values off the grid with every table in ``lib/full``. dfxtp_1's slope setup fall table at underhood missed by 2.60 ps against its 2.0 ps bound in its last clock interval (1.0 to 1.5 ns) and first data interval (0.01 to 0.18 ns). The main job's own verify had passed that table.
+     - not graded
+     - The review's fix moves the check points, and the scans' middle slews, from the geometric to the arithmetic middle of each interval, because at the geometric middle of a wide interval such as 0.01 to 0.18 ns a straight line's error is about 62% of its peak. Until the part runs again, its record lists the table as left out with the draw as ``found_by`` and with its error, bound and place, the part's groups no longer hold it, ``lib/full`` was assembled again without it, and ``signoff/pending`` lists it. ``assemble``, ``release-inputs`` and ``leftout`` treat such an entry as they treat a verify miss, and accept its row only when the row names the run and gives the error.
+     - ``tests/test_parts.py`` (an entry read back, garbled and missing fields, and ``assemble`` leaving the table out), ``tests/test_release_parts.py`` and ``tests/test_leftout.py`` (rows that name the run and give the error, name no run, or lack the error), ``leftout:dfxtp_1:slope_underhood:setup_rising/fall_constraint``, and the next held-out draw.

@@ -94,7 +94,9 @@ Stimulus
 
 A fast clock edge (10 ps slew) at 100 ps first stores the level opposite to the one under test, so no internal node is set with ``.ic``. D then moves at the requested offset and the measured clock edge carries the grid's clock slew. Q drives 5 fF in every constraint run.
 
-The measured clock edge and the two D edges are PWL sources of their own, in series with the priming clock and the D level, and each run places them with ``alter`` on their ``td``, which keeps a time to double precision. ``alterparam`` needs a ``reset``, which parses the deck and its models again. That took 5.3 s of 26.2 s in a list deck of 36 runs of the extracted dfrtp_4 at cabin, and the same runs with ``alter`` gave the same offsets, captures and t_CQ to every printed digit (Q before the edge differed by under 1e-10 of the supply). Ramp lengths are rounded to six digits in ps, because ``alter`` passes a PWL list on with that many. With no reset the circuit's time stays at the end of the last run, and a ``stop when time`` given before the next ``tran`` then sets no breakpoint and ngspice warns, so each run first computes an operating point, which brings the time back to 0.
+The measured clock edge and the two D edges are PWL sources of their own, in series with the priming clock and the D level, and each run places them with ``alter`` on their ``td``, which keeps a time to double precision. ``alterparam`` needs a ``reset``, which parses the deck and its models again. That took 5.3 s of 26.2 s in a list deck of 36 runs of the extracted dfrtp_4 at cabin, and the same runs with ``alter`` gave the same offsets, captures and t_CQ to every printed digit (Q before the edge differed by under 1e-10 of the supply). Ramp lengths are rounded to six digits in ps, because ``alter`` passes a PWL list on with that many. With no reset the circuit's time stays at the end of the last run, and a ``stop when time`` given before the next ``tran`` then sets no breakpoint and ngspice warns, so each run first runs a 1 ps transient, which brings the time back to 0 and takes a pause that the last run's stop on Q left pending when it was met at that run's very last point. That transient has a step limit of its own (``tran 1p 1p 0 1p``), because ngspice's default of a fiftieth of its span gave 59 time points a run where the limit gives 16 (``tests/cases/pending_pause_rc.sp``).
+
+A step's runs for many grid points share decks, which are cut to about equal weight: each run is weighed by the time points it is expected to take, from its step, its case, its ramps and its offset, and the runs in their order are cut into decks of about 50,000 points, into an even number of decks where there are runs enough. A deck's text is its cache key, so the cut depends on the runs alone and never on ``--workers``. The searches of one case stay in one deck whatever its weight, because each search there is seeded by the ones before it. Decks start heaviest first. Up to commit 27baca6 decks held a fixed 192 runs or 60 searches, so a round of 177 runs was one deck that ran alone, and the last three searches of each case (clock slew 1.5 ns) ran unseeded in a deck of their own.
 
 Each deck includes the kit's combined device models for the use's process cut down to the subcircuits and model cards that the netlist's devices reach, written to ``build/models/``. Every parameter, option and other line of the process's section stays in its place. Loading the whole section took 8.3 s a deck and the cut-down file 0.3 s, and both give identical runs at cabin and underhood (``tests/test_models.py``).
 
@@ -212,18 +214,20 @@ Passfail
 
 The search starts at the relaxed offset, where D finishes its ramp 500 ps before the clock ramp begins, and must capture there. That run's t_CQ is also the pushout reference. Coarse steps then move inward (50 ps, doubling) until a run fails. A search that follows another of the same case in its deck starts 8 ps above the previous result instead, and steps outward from there, doubling, when that run fails. On the first data slew the seed is the result one clock slew lower rather than the end of the previous row, which lies hundreds of picoseconds away. Bisection at the 5 ps step then narrows the bracket.
 
-Each case's grid points are searched in one deck, row by row, so most points have three neighbours searched before them. For a point at clock index i and data index j, the deck predicts its value as v(i-1, j) + v(i, j-1) - v(i-1, j-1) and runs the bracket 1.55 ps above and below the prediction at the 5 ps step. When the top captures and the bottom fails, six halvings at 5 ps take the 3.1 ps bracket under 0.05 ps, and the search finishes at 1 ps as an unpredicted one does. When the top fails, coarse steps go up from it, and when the bottom captures, they go down from it, and the search goes on as an unpredicted one. The prediction only places the first two runs. On the extracted sample at commit b82b164, the prediction was within 1.5 ps of the value at 93% of the 160 inner points, and 4.2 ps away at worst. Points on the first clock or data slew of a case, and the searches of ``scan``, have no such neighbours and are searched as before.
+Each case's grid points are searched in one deck, row by row, so most points have three neighbours searched before them. For a point at clock index i and data index j, the deck predicts its value as v(i-1, j) + v(i, j-1) - v(i-1, j-1) and runs the bracket 1.55 ps above and below the prediction at the 5 ps step. When the top captures and the bottom fails, five halvings at 5 ps take the 3.1 ps bracket under 0.1 ps, and the search finishes at 1 ps as an unpredicted one does. When the top fails, coarse steps go up from it, and when the bottom captures, they go down from it, and the search goes on as an unpredicted one. The prediction only places the first two runs. On the extracted sample at commit b82b164, the prediction was within 1.5 ps of the value at 93% of the 160 inner points, and 4.2 ps away at worst. Points on the first clock or data slew of a case, and the searches of ``scan``, have no such neighbours and are searched as before.
 
 The bracket was first confirmed and bisected at 1 ps, which took eight runs where the coarse confirmation takes about thirteen. A 1 ps run costs about five times a 5 ps one, though, so those eight runs took more time than a whole unpredicted search. We counted the time points in two sweeps of the cabin sample on the same stimulus decks, one with each confirmation: a 1 ps run of a predicted search took 2,130 to 3,540 points and a 5 ps one 580 to 640, depending on the case. A predicted search took 15,600 to 25,400 points with the 1 ps confirmation and 11,200 to 17,500 with the coarse one, and an unpredicted search 11,700 to 19,900.
 
-The boundary at a 5 ps step is not the one at 1 ps. On the extracted dfrtp_4 at cabin the two differed by 0.070 ps at the median and by up to 0.42 ps, either way, over the 216 searches of the sample at commit cc94504, all of them unpredicted, and DR-QF at 0.01/0.01 ns captures at -38.8021 ps with the 5 ps step but fails there with 1 ps. So the coarse bisection goes on to under 0.05 ps, and the search finishes at the 1 ps step. Its first fine run is the middle of the coarse bracket. When that run captures, the next one is 0.099 ps below it, and when it fails, 0.099 ps above it, and so on until the result turns, by two steps of 0.099 ps and then doubling ones; a bisection at 1 ps then takes the bracket under 0.1 ps. A fine boundary within 0.099 ps of the middle takes two runs at 1 ps, and one within 0.198 ps three. Until commit b2fb4ed the search ran 0.07 ps above the coarse bracket and 0.07 ps below it before bisecting, three runs at 1 ps at least and 3.3 on average in the CI run at 2e4e7f0. Both reported bounds are therefore 1 ps runs, and the passing one is the table value, rounded up to 1 fs. It is never moved afterwards, because moving a finished value up until it captures would hide a bisection that returned its failing bound. The coarse bounds are stored beside the fine ones.
+The boundary at a 5 ps step is not the one at 1 ps. On the extracted dfrtp_4 at cabin the two differed by 0.070 ps at the median and by up to 0.42 ps, either way, over the 216 searches of the sample at commit cc94504, all of them unpredicted, and DR-QF at 0.01/0.01 ns captures at -38.8021 ps with the 5 ps step but fails there with 1 ps. So the coarse bisection goes on to under 0.1 ps, and the search finishes at the 1 ps step. Up to commit 27baca6 it went on to under 0.05 ps. Its first fine run is the middle of the coarse bracket. When that run captures, the next one is 0.099 ps below it, and when it fails, 0.099 ps above it, and so on until the result turns, by two steps of 0.099 ps and then doubling ones; a bisection at 1 ps then takes the bracket under 0.1 ps. A fine boundary within 0.099 ps of the middle takes two runs at 1 ps, and one within 0.198 ps three. Until commit b2fb4ed the search ran 0.07 ps above the coarse bracket and 0.07 ps below it before bisecting, three runs at 1 ps at least and 3.3 on average in the CI run at 2e4e7f0. Both reported bounds are therefore 1 ps runs, and the passing one is the table value, rounded up to 1 fs. It is never moved afterwards, because moving a finished value up until it captures would hide a bisection that returned its failing bound. The coarse bounds are stored beside the fine ones.
 
 Slope
 -----
 
 The slope method samples t_CQ at t_0 + 0.5, 1, 2, 4, 8, 16, 32, 64, 128 and 256 ps beyond the passing bound at the 5 ps step, adds the search's passing 5 ps runs up to that reach, drops samples closer than 0.25 ps to the previous one (a sample that would land that close to a search run is not run at all), and takes the first offset where the PCHIP fit's slope rises through -1. The search's runs further out, up to the relaxed one, are too sparse to place a crossing between them and are left out of the fit. The slope after the first sample must be steeper than -1 and the fit's slope at the last sample shallower, or the point has no value and its table is left out. The secant over the last interval is not required to be shallower, because on a - τ ln(t_DC - t_0) the secant over (u, 2u) equals the slope at u / ln 2, and samples at 64 and 128 ps would then miss every point beyond 92 ps. The -1 point of dfsbp_2 and dfrtp_4 at underhood lies 79 to 91 ps beyond t_0 at most grid points, but trials on the extracted dfsbp_2 at underhood placed DF-QR at clock 0.01 ns and data 0.75 and 1.5 ns 139.9 and 153.2 ps beyond t_0, past a ladder that ended at 128 ps. The architecture's section "Methods" names a ladder to 128 ps and three rounds of stencils; we run to 256 ps and six rounds, so that those points get a value and not an error.
 
-The value is then placed by stencils of three runs 2 ps apart at the 1 ps step, for at most six rounds. The first stencil sits at the fit's estimate. When its own parabola puts the -1 point between its outer runs, that point is the value and t_pcq is the parabola's t_CQ there. Otherwise the stencils run so far bracket the point: the nearest one whose slope is steeper than -1 (or t_0) and the nearest one beyond it whose slope is not. The Newton step of at most 8 ps moves the next stencil when it stays inside that bracket, else the next stencil goes to the bracket's middle, or 8 ps further out when no stencil is yet shallower than -1. While no stencil is shallower, a move by the whole 8 ps doubles the next one's limit, to 16 and then 32 ps, as a trust region widens: where t_DQ is flat the Newton step is 30 ps and more, round after round, and in the scan at commit e3b7668 stencils that moved 8 ps a round ended six rounds short of dfsbp_2's DF-QR at data 1.5 ns at underhood, at 146.5 and 149.6 ps beyond t_0 (clock 0.06 and 0.03 ns), where runs of the same two points alone at that commit, from a nearer first estimate, placed them at 151.2 and 152.7 ps. An overshoot gives a shallower stencil, and the bracket takes over. Once the two stencils of the bracket lie at most 4 ps apart (twice the stencil's step), the value is placed between them by straight-line interpolation of their slopes, and t_pcq is the nearer stencil's middle t_CQ carried along the mean of its slope and -1. Where t_DQ is flat over tens of ps, as at slow data slews at underhood, a stencil can read t_CQ as concave although the slopes of its neighbours still bracket -1; before this, such a stencil ended the step with no value. A stencil run that does not capture, six stencils that do not place the point, and a point placed beyond the last sample (256 ps beyond t_0 for the ladder, twice the predicted distance for a predicted point) each leave the point without a value, with an error that names it. In the CI run at commit edb7f94 ("CI time and sample figures"), 205 of the sample's 252 slope values were placed by the first stencil and 47 by the second. In the main job at e8f5391 every one of the 1,524 slope values of the three cells at both uses got a value: 810 from the first stencil, 627 from the second, 69 from the third, 10 from the fourth and 8 from the fifth, 7 of those last for dfsbp_2 at underhood.
+The value is then placed by stencils of three runs 2 ps apart at the 1 ps step, for at most six rounds. The first stencil sits at the fit's estimate. When its own parabola puts the -1 point between its outer runs, that point is the value and t_pcq is the parabola's t_CQ there. Otherwise the stencils run so far bracket the point: the nearest one whose slope is steeper than -1 (or t_0) and the nearest one beyond it whose slope is not. The Newton step of at most 8 ps moves the next stencil when it stays inside that bracket, else the next stencil goes to the bracket's middle, or 8 ps further out when no stencil is yet shallower than -1. While no stencil is shallower, a move by the whole 8 ps doubles the next one's limit, to 16 and then 32 ps, as a trust region widens: where t_DQ is flat the Newton step is 30 ps and more, round after round, and in the scan at commit e3b7668 stencils that moved 8 ps a round ended six rounds short of dfsbp_2's DF-QR at data 1.5 ns at underhood, at 146.5 and 149.6 ps beyond t_0 (clock 0.06 and 0.03 ns), where runs of the same two points alone at that commit, from a nearer first estimate, placed them at 151.2 and 152.7 ps. An overshoot gives a shallower stencil, and the bracket takes over. A stencil that moves 2 to 4 ps from the one before is placed on that one's 2 ps lattice (2 or 4 ps on, whichever is nearer), so that it shares one or two runs with it and runs only the others, unless the lattice point falls outside the bracket. Once the two stencils of the bracket lie at most 4 ps apart (twice the stencil's step), the value is placed between them by straight-line interpolation of their slopes, and t_pcq is the nearer stencil's middle t_CQ carried along the mean of its slope and -1. Where t_DQ is flat over tens of ps, as at slow data slews at underhood, a stencil can read t_CQ as concave although the slopes of its neighbours still bracket -1; before this, such a stencil ended the step with no value. A stencil run that does not capture, six stencils that do not place the point, and a point placed beyond the last sample (256 ps beyond t_0 for the ladder, twice the predicted distance for a predicted point) each leave the point without a value, with an error that names it. In the CI run at commit edb7f94 ("CI time and sample figures"), 205 of the sample's 252 slope values were placed by the first stencil and 47 by the second. In the main job at e8f5391 every one of the 1,524 slope values of the three cells at both uses got a value: 810 from the first stencil, 627 from the second, 69 from the third, 10 from the fourth and 8 from the fifth, 7 of those last for dfsbp_2 at underhood.
+
+Where the stencil lands moves the value by up to about 0.3 ps. The parabola through three runs places the -1 point best near its middle run, and on a - τ ln(t_DC - t_0) with τ = 27 ps it places it 0.05 ps late there and 0.10 ps early at an outer run; the cell's t_CQ bends more than that curve. At DF-QF 0.18/0.18 ns a stencil at 149.15 ps placed the point at 151.11 ps, near its outer run, where in the CI run at 27baca6 a stencil at 149.10 ps just missed it and the next one, centred at 151.11 ps, placed it at 151.39 ps. So a change that moves t_0 by a few hundredths of a ps, or moves a stencil, moves some slope values by more than 0.1 ps. With the cuts of the first repair, 8 of the sample's 252 slope values moved by 0.110 to 0.274 ps (pair of CI runs in "CI time and sample figures"). A fit of the log curve itself through the same three runs did not place the point more steadily. This stands in ``signoff/pending`` as ``planned:figure:slope_repeatability``.
 
 The stencils run at 1 ps because the -1 point is poorly conditioned. t_DQ bends by only 0.026 to 0.084 per ps there at the three points below, so a slope error of 0.01 moves the point by 0.12 to 0.4 ps. At the 5 ps step t_CQ carries an artefact that repeats every 5 ps of offset, and the stencils 1 ps apart of 5 ps runs that the step used up to commit f432029 misplaced the point by up to several ps, and now and then read t_CQ as concave. The figures are in "Step noise of t_CQ" below. The ladder stays at 5 ps, because the fit only has to land within a few ps of the point.
 
@@ -297,7 +301,7 @@ Checks
      - three fresh runs 2 ps apart at the 1 ps step around the table value plus 0.137 ps give the -1 point from their parabola; where that lies more than 2 ps away, fresh slopes 2 ps either side, each from two runs 2 ps apart at the 1 ps step, must straddle -1
      - 2 ps
    * - unseen offsets, pushout
-     - a fresh reference at the relaxed offset and runs 1.07 ps either side of the table value plus 0.137 ps, whose crossing of 1.10 times the reference is linear between them; where they do not straddle it, two runs 1.954 ps either side of the table value must
+     - a fresh reference at the relaxed offset plus 0.137 ps and runs 1.07 ps either side of the table value plus 0.137 ps, whose crossing of 1.10 times the reference is linear between them; where they do not straddle it, two runs 1.954 ps either side of the table value must
      - 2 ps
    * - unseen slews
      - the three methods and the clock-to-Q tables at the geometric mean of the first, a middle and the last interval of each axis. Each passfail search there starts from the passfail table read at that point, confirmed by a capture 1.55 ps above it and a failure 1.55 ps below it at 5 ps, or steps on from the end that did not hold, as a predicted grid point does

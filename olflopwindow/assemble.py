@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import netlists
 from .cells import SAMPLE
-from .liberty import write_library
+from .liberty import CONSTRAINT_TABLES, write_library
 from .model import CellModel
 from .parts import DELAY, METHODS, PartError, kinds, read_groups, read_record, stated_identity
 from .write import leftout_note
@@ -52,11 +52,27 @@ def cell_models(parts, cell, use, kind):
             if part.comments != model.comments:
                 raise PartError(f"{part.path}: its netlist and priming differ from {used[0].path}")
             groups = read_groups(part, method)
-            model.constraints += groups.constraints
+            model.constraints += _kept(groups.constraints, {(group, table) for who, group, table in part.leftout
+                                                            if who == method})
             model.delays += groups.delays
             model.capacitance.update(groups.capacitance)
         models[method] = model
     return models, used
+
+
+def _kept(arcs, gone):
+    """The arcs without the tables that their part's record leaves out, and without an arc left empty.
+
+    The record decides, because a miss that another run found is entered there, and the part's groups may
+    still hold that table."""
+    kept = []
+    for arc in arcs:
+        for table in CONSTRAINT_TABLES:
+            if (arc.timing_type, table) in gone:
+                setattr(arc, table, None)
+        if arc.rise_constraint is not None or arc.fall_constraint is not None:
+            kept.append(arc)
+    return kept
 
 
 def _commits(used):

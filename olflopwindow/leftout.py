@@ -1,6 +1,7 @@
 """Tables that missed a check: left out of the written library and listed in signoff/pending."""
 
 import json
+import re
 from pathlib import Path
 
 from . import cells as cellmod
@@ -72,9 +73,21 @@ def expected(misses, use, kind):
     return wanted
 
 
+def finding_problems(key, finding, reason):
+    """A row for a miss that another run found must name that run and give its measured error in ps."""
+    problems = []
+    if finding.found_by not in reason:
+        problems.append(f"{key}: the row does not name the run that found the miss ({finding.found_by})")
+    given = [float(number) for number in re.findall(r"(-?\d+(?:\.\d+)?) ps\b", reason)]
+    if not any(round(value, 3) == round(finding.error_ps, 3) for value in given):
+        problems.append(f"{key}: the row does not give the measured error {finding.error_ps:.2f} ps")
+    return problems
+
+
 def parts_leaving_out(folder, cells, use, kind):
-    """Keys of the tables that the committed parts of these cells at one use leave out of lib/full."""
-    keys = set()
+    """Key -> Finding (None for a miss of the part's own verify) of the tables that the committed parts of
+    these cells at one use leave out of lib/full."""
+    keys = {}
     for cell in cells:
         for part_kind in kinds(cell):
             path = record_path(Path(folder), cell.name, use, kind, part_kind)
@@ -84,8 +97,8 @@ def parts_leaving_out(folder, cells, use, kind):
                 part = read_record(path)
             except PartError as error:
                 raise LeftOutError(str(error)) from error
-            keys |= {row_key(part.cell, method, part.use, part.netlist, group, table)
-                     for method, group, table in part.leftout}
+            keys.update({row_key(part.cell, method, part.use, part.netlist, group, table):
+                         part.found.get((method, group, table)) for method, group, table in part.leftout})
     return keys
 
 
@@ -135,4 +148,6 @@ def judge(build, use, kind, pending_path, library_dir, parts=FOLDER):
                                           for method in ("slope", "pushout", "passfail"))
         if mine and key not in wanted and key not in committed:
             problems.append(f"{key}: nothing missed under this row in this run")
+        if committed.get(key) is not None:
+            problems += finding_problems(key, committed[key], rows[key])
     return problems

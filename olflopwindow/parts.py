@@ -1,6 +1,7 @@
 """Parts of the main job: one cell's data of one kind at one use, kept under lib/cells for assemble."""
 
 import json
+import math
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -8,7 +9,7 @@ from pathlib import Path
 
 from . import digest, netlists
 from .decks_build import CASES, CASE_ORDER
-from .liberty import read_part, write_part
+from .liberty import CONSTRAINT_TABLES, CONSTRAINT_TYPES, read_part, write_part
 from .model import CellModel
 from .summary import INPUTS, setup_point
 
@@ -22,6 +23,16 @@ CONSTRAINT_AXES = ("clock_slew", "data_slew")
 
 class PartError(Exception):
     pass
+
+
+@dataclass
+class Finding:
+    """A miss that a run other than the part's own verify found, so the part leaves its table out."""
+
+    found_by: str
+    error_ps: float
+    bound_ps: float
+    where: str
 
 
 def kinds(cell):
@@ -55,6 +66,7 @@ class Part:
     groups: dict
     comments: list = field(default_factory=list)
     leftout: list = field(default_factory=list)
+    found: dict = field(default_factory=dict)
     summary: str = ""
     qload_pf: float = None
     digest: str = ""
@@ -88,6 +100,10 @@ def record_text(part, generator):
     for method, timing_type, table in part.leftout:
         lines += ["", "[[leftout]]", f"method = {_string(method)}", f"group = {_string(timing_type)}",
                   f"table = {_string(table)}"]
+        finding = part.found.get((method, timing_type, table))
+        if finding is not None:
+            lines += [f"found_by = {_string(finding.found_by)}", f"error_ps = {float(finding.error_ps)!r}",
+                      f"bound_ps = {float(finding.bound_ps)!r}", f"where = {_string(finding.where)}"]
     lines += ["", "[inputs]"] + [f"{_string(name)} = {_string(value)}" for name, value in sorted(part.inputs.items())]
     return "\n".join(lines) + "\n"
 
@@ -126,14 +142,21 @@ def read_record(path):
     extra = set(data) - set(_KEYS) - {"qload_pf", "summary", "leftout"}
     if extra:
         raise PartError(f"{path}: unknown keys {', '.join(sorted(extra))}")
-    leftout = []
-    for entry in data.get("leftout", []):
-        if not isinstance(entry, dict) or set(entry) != {"method", "group", "table"}:
-            raise PartError(f"{path}: a [[leftout]] entry needs exactly method, group and table")
-        leftout.append((entry["method"], entry["group"], entry["table"]))
+    leftout, found = [], {}
+    entries = data.get("leftout", [])
+    if not isinstance(entries, list):
+        raise PartError(f"{path}: leftout is not a list of [[leftout]] entries")
+    for entry in entries:
+        key, finding = _leftout_entry(path, entry)
+        if key in leftout:
+            raise PartError(f"{path}: {' '.join(key)} is left out twice")
+        leftout.append(key)
+        if finding is not None:
+            found[key] = finding
     part = Part(data["cell"], data["use"], data["process"], data["netlist"], data["kind"], data["commit"],
                 data["ngspice"], {str(k): str(v) for k, v in data["inputs"].items()}, dict(data["groups"]),
-                list(data["comments"]), leftout, data.get("summary", ""), data.get("qload_pf"), data["digest"], path)
+                list(data["comments"]), leftout, found, data.get("summary", ""), data.get("qload_pf"),
+                data["digest"], path)
     netlists.check_kind(part.netlist)
     if part.kind != DELAY and not re.fullmatch(r"pin_[A-Z][A-Z_]*", part.kind):
         raise PartError(f"{path}: kind {part.kind} is neither {DELAY} nor pin_PIN")
@@ -146,6 +169,35 @@ def read_record(path):
         raise PartError(f"{path}: its groups are {', '.join(f'{k} {v}' for k, v in sorted(part.groups.items()))}, "
                         f"not the part's own files")
     return part
+
+
+_LEFTOUT = {"method", "group", "table"}
+_FINDING = {"found_by", "error_ps", "bound_ps", "where"}
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _leftout_entry(path, entry):
+    """One [[leftout]] entry as (method, group, table) and its Finding, or None for a miss of the part's
+    own verify."""
+    if not isinstance(entry, dict) or set(entry) not in (_LEFTOUT, _LEFTOUT | _FINDING):
+        raise PartError(f"{path}: a [[leftout]] entry needs exactly method, group and table, and with found_by "
+                        f"also error_ps, bound_ps and where")
+    method, group, table = entry["method"], entry["group"], entry["table"]
+    if method not in METHODS or group not in CONSTRAINT_TYPES or table not in CONSTRAINT_TABLES:
+        raise PartError(f"{path}: [[leftout]] {method!r} {group!r} {table!r} names no constraint table of a method")
+    if "found_by" not in entry:
+        return (method, group, table), None
+    found_by, error, bound, where = (entry[key] for key in ("found_by", "error_ps", "bound_ps", "where"))
+    if not isinstance(found_by, str) or not found_by.strip() or not isinstance(where, str) or not where.strip():
+        raise PartError(f"{path}: [[leftout]] {method} {group} {table} needs found_by and where as text")
+    # an entry of another run stands for a miss, so its error must lie past its bound
+    if not (_number(error) and _number(bound) and 0 < bound < error):
+        raise PartError(f"{path}: [[leftout]] {method} {group} {table} needs error_ps past a positive bound_ps, "
+                        f"not {error!r} against {bound!r}")
+    return (method, group, table), Finding(found_by, float(error), float(bound), where)
 
 
 def group_names(use, netlist, kind):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import digest, netlists
 from .cells import get_cell
-from .leftout import PREFIX, read_pending, row_key
+from .leftout import PREFIX, finding_problems, read_pending, row_key
 from .liberty import GENERATOR, read_library
 from .parts import DELAY, FOLDER, METHODS, PartError, axes_of, kinds, read_record, record_path
 from .spice import ngspice_version
@@ -157,6 +157,10 @@ def check_parts(config, kit, build, uses, pending_path="signoff/pending", root="
                 listed |= leftout_keys(part)
                 problems += [f"{key}: {path.name} leaves the table out, and signoff/pending does not list it"
                              for key in sorted(leftout_keys(part)) if key not in rows]
+                for (method, group, table), finding in sorted(part.found.items()):
+                    key = row_key(part.cell, method, part.use, part.netlist, group, table)
+                    if key in rows:
+                        problems += finding_problems(key, finding, rows[key])
     shorts = {cell.short: cell for cell in cells}
     for key in rows:
         words = key.split(":")

@@ -10,9 +10,9 @@ from pathlib import Path
 
 from . import cells as cellmod
 from . import digest, models, netlists
-from .decks_build import (CASE_ORDER, COARSE_TSTEP_PS, NUDGE_PS, PRIME_SLEW_PS, PROBE, QLOAD_PF,
-                          QUIET_MOVE, QUIET_WINDOW_PS, RAMP, Point, Priming, constraint_deck, ports,
-                          relaxed_offset)
+from .decks_build import (CASE_ORDER, CASES, COARSE_TSTEP_PS, FINE_TSTEP_PS, NUDGE_PS,
+                          PRIME_SLEW_PS, PROBE, QLOAD_PF, QUIET_MOVE, QUIET_WINDOW_PS, RAMP, Point, Priming,
+                          constraint_deck, ports, ramp_ps, relaxed_offset)
 from .methods import passfail, pushout, slope
 from .spice import render, together
 # load_results and SweepError are read from here by the commands and tests too
@@ -32,9 +32,22 @@ def progress_line(label):
     return show
 
 
-SEARCHES_PER_DECK = 60
-RUNS_PER_DECK = 192
 DELAYS_PER_DECK = 16
+# A round's runs are cut into decks of about this many expected time points (some 20 s of one core),
+# and into an even number of decks, so that the last deck of a round does not run alone on a 2-core
+# machine. The cut depends on the runs alone, never on --workers, because a deck's text is its cache key.
+DECK_POINTS = 50000
+# Expected time points of a run: those under error control, and the stretch at the run's maximum step,
+# which grows with the priming (the relaxed t_CQ), the ramps and the offset, and in a hold run with the
+# early D edge a pulse width before tp. A search's runs lie near the failure boundary, where Q settles
+# late, so they take more points than the runs of a list deck. Fitted by least squares to the 8,804 runs
+# of the sample's sweep and checks in the CI run at 27baca6 (median error 4.3% for list runs and 6.8% for
+# search runs), less the 43 points a run that the short transient's step limit has saved since.
+LIST_RUN = {"free": 95.0, "priming": 0.55, "clock": 0.37, "data": 0.38, "offset": 0.78}
+SEARCH_RUN = {"free": 62.0, "priming": 0.87, "clock": 0.58, "data": 0.45, "offset": 0.40}
+# coarse and fine runs of a search from the relaxed offset, as counted at 27baca6 less the coarse one that
+# the 0.1 ps coarse bracket saves
+SEARCH_RUNS = (9.6, 2.5)
 
 
 def _chunks(items, size):
@@ -42,9 +55,47 @@ def _chunks(items, size):
     return [items[k:k + size] for k in range(0, len(items), size)]
 
 
-def _weight(point):
-    """A rough cost of a run, so that the costliest decks start first."""
-    return (1.0 + point.clock_slew + point.data_slew) * (3.0 if point.step != COARSE_TSTEP_PS else 1.0)
+def expected_points(point, priming, step=None, offset=None, model=LIST_RUN):
+    """Time points a run of this point is expected to take."""
+    step = step or point.step
+    offset = point.offset if offset is None else offset
+    fine = (model["priming"] * priming.width + model["clock"] * ramp_ps(point.clock_slew)
+            + model["data"] * ramp_ps(point.data_slew) + model["offset"] * abs(offset))
+    if CASES[point.case]["kind"] == 1:
+        fine += priming.width
+    return model["free"] + fine / step
+
+
+def search_points(point, priming):
+    """Time points a search is expected to take: coarse runs and the fine finish, or the fine runs alone
+    for a bracket given at the fine step."""
+    coarse, fine = SEARCH_RUNS
+    if point.bracket and point.step == FINE_TSTEP_PS:
+        return 1.5 * fine * expected_points(point, priming, FINE_TSTEP_PS, point.bracket[0], SEARCH_RUN)
+    offset = point.bracket[0] if point.bracket else relaxed_offset(point) / 2
+    return (coarse * expected_points(point, priming, COARSE_TSTEP_PS, offset, SEARCH_RUN)
+            + fine * expected_points(point, priming, FINE_TSTEP_PS, offset / 2, SEARCH_RUN))
+
+
+def cut(items, weights, target=DECK_POINTS):
+    """Items in their order, cut into pieces of about equal weight: about target each and an even number
+    of pieces where there are items enough."""
+    if len(items) != len(weights):
+        raise SweepError("every item needs a weight")
+    if not items:
+        return []
+    if any(not math.isfinite(w) or w <= 0 for w in weights):
+        raise SweepError("a weight is not a positive number")
+    total = sum(weights)
+    count = max(1, math.ceil(total / target))
+    count = min(count + count % 2, len(items))
+    share = total / count
+    pieces = [[] for _ in range(count)]
+    done = 0.0
+    for item, weight in zip(items, weights):
+        pieces[min(count - 1, int((done + weight / 2) / share))].append(item)
+        done += weight
+    return [piece for piece in pieces if piece]
 
 
 class Sweeper:
@@ -69,10 +120,13 @@ class Sweeper:
             self._models = models.prepare(self.kit, self.use.process, self.netlist, self.build)
         return self._models
 
-    def _decks(self, chunks, search, label, priming=None, shift=0.0):
-        priming = priming or self.priming
-        if priming is None:
+    def _priming(self):
+        if self.priming is None:
             raise SweepError("the priming is not sized yet; the probe step runs first")
+        return self.priming
+
+    def _decks(self, chunks, search, label, priming=None, shift=0.0):
+        priming = priming or self._priming()
         return [(f"{self.tag}_{label}{number}",
                  constraint_deck(self.kit, self.use, self.cell, self.netlist, self.models, priming, chunk, search,
                                  f"{self.cell.name} {self.use.name} {self.netlist.kind} {label} {number}", shift))
@@ -93,13 +147,20 @@ class Sweeper:
         self.priming = Priming.from_tcq(max(delays.values()))
         return delays
 
-    # search decks: one case each, so that a point's neighbours are searched earlier in its deck
+    # search decks: one case each, so that a point's neighbours are searched earlier in its deck; searches
+    # from a given bracket seed no other, so they are cut by weight
     def run_searches(self, order, label, shift=0.0):
+        priming = self._priming()
         chunks = []
         for case in CASE_ORDER:
-            chunks += _chunks([p for p in order if p.case == case], SEARCHES_PER_DECK)
+            mine = [p for p in order if p.case == case]
+            seeded = [p for p in mine if not p.bracket]
+            if seeded:
+                chunks.append(seeded)
+            bracketed = [p for p in mine if p.bracket]
+            chunks += cut(bracketed, [search_points(p, priming) for p in bracketed])
         decks = self._decks(chunks, True, label, shift=shift)
-        weights = [sum(map(_weight, chunk)) for chunk in chunks]
+        weights = [sum(search_points(p, priming) for p in chunk) for chunk in chunks]
         ran = []
         for (name, _text), chunk, (result, _cached) in zip(decks, chunks, self.runner.run_many(decks, weights)):
             self._count("passfail", len(result.runs))
@@ -127,9 +188,11 @@ class Sweeper:
         return measured
 
     def _list(self, points, label, priming=None, kind="other"):
-        chunks = _chunks(list(points), RUNS_PER_DECK)
+        priming = priming or self._priming()
+        points = list(points)
+        chunks = cut(points, [expected_points(p, priming) for p in points])
         decks = self._decks(chunks, False, label, priming)
-        weights = [sum(map(_weight, chunk)) for chunk in chunks]
+        weights = [sum(expected_points(p, priming) for p in chunk) for chunk in chunks]
         measured = {}
         for chunk, (result, _cached) in zip(chunks, self.runner.run_many(decks, weights)):
             self._count(kind, len(result.runs))

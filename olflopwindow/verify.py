@@ -221,7 +221,7 @@ def _tcq(values):
 
 
 def unseen_pushout(sweeper, cell, libraries):
-    """A fresh reference at the relaxed offset and two runs around each table value, shifted off the
+    """A fresh reference at the relaxed offset and two runs around each table value, all shifted off the
     sweep's offsets; where the two do not straddle 1.10 times the reference, two runs just inside the
     limit on either side must."""
     findings = []
@@ -235,7 +235,8 @@ def unseen_pushout(sweeper, cell, libraries):
                 stored = table.values[i, j] * 1000
                 base = Point(case, float(clock), float(data))
                 centre = stored + SHIFT_PS
-                wanted = [Point(case, base.clock_slew, base.data_slew, relaxed_offset(base))]
+                # the sweep ran the relaxed offset itself, so the reference moves by the same shift
+                wanted = [Point(case, base.clock_slew, base.data_slew, relaxed_offset(base) + SHIFT_PS)]
                 wanted += [Point(case, base.clock_slew, base.data_slew, centre + k * SHIFTED_STEP_PS)
                            for k in (-1, 1)]
                 plan.append((key, base, stored, wanted))

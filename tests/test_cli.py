@@ -1,3 +1,4 @@
+import threading
 from pathlib import Path
 
 import pytest
@@ -24,7 +25,13 @@ def simulator(monkeypatch):
 
     monkeypatch.setattr(spice, "ngspice_version", version)
     monkeypatch.setattr(spice.Runner, "_simulate", simulate)
-    return started
+    yield started
+
+    # A command stopped by the stand-in may leave a deck's thread that starts after the stop; it must end
+    # here, before the next test patches the runner again.
+    for thread in threading.enumerate():
+        if thread is not threading.current_thread() and thread.name.startswith("ThreadPoolExecutor"):
+            thread.join(timeout=10)
 
 
 def run(tmp_path, capsys, *words):

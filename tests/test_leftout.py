@@ -7,7 +7,7 @@ import pytest
 
 from olflopwindow.kit import load_kit
 from olflopwindow.leftout import LeftOutError, judge, row_key
-from olflopwindow.parts import read_record, write_record
+from olflopwindow.parts import Finding, read_record, write_record
 from olflopwindow.uses import get_use
 from olflopwindow.cells import get_cell
 from olflopwindow.store import results_digest, summary_path
@@ -112,6 +112,25 @@ def test_row_with_nothing_missed_stands_for_a_part_that_leaves_the_table_out(bui
     path.write_text("garbled = [\n")
     with pytest.raises(LeftOutError):
         judge(build, "cabin", "extracted", pending(tmp_path, ROW), build / "lib", folder)
+
+
+def test_row_stands_for_a_part_that_another_run_found_missing(build, tmp_path):
+    written(build, [])
+    folder = tmp_path / "cells"
+    shutil.copytree(ROOT / "lib" / "cells" / FLOP, folder / FLOP)
+    part = read_record(folder / FLOP / "cabin.pin_D.toml")
+    table = ("slope", "hold_rising", "fall_constraint")
+    draw = "the held-out draw at review (Design review of the architecture, the note after R26)"
+    part.leftout, part.found = [table], {table: Finding(draw, 2.6, 2.0, "first clock and data interval")}
+    write_record(part, "changed for a test")
+    found = f"{KEY}  left out after {draw} found 2.60 ps against the 2.0 ps bound"
+    assert judge(build, "cabin", "extracted", pending(tmp_path, found), build / "lib", folder) == []
+    unnamed = f"{KEY}  unseen-offset error 2.60 ps at 0.01/0.03 ns"
+    assert judge(build, "cabin", "extracted", pending(tmp_path, unnamed), build / "lib", folder) == \
+        [f"{KEY}: the row does not name the run that found the miss ({draw})"]
+    other = found.replace("hold_rising/fall", "hold_rising/rise")
+    assert judge(build, "cabin", "extracted", pending(tmp_path, other), build / "lib", folder) == \
+        [f"{KEY.replace('fall', 'rise')}: nothing missed under this row in this run"]
 
 
 def test_rows_of_other_corners_are_not_judged(build, tmp_path):

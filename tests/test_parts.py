@@ -11,7 +11,8 @@ from olflopwindow.assemble import assemble, find_parts
 from olflopwindow.cells import get_cell
 from olflopwindow.kit import load_kit, plain
 from olflopwindow.liberty import model_from_cell, read_library
-from olflopwindow.parts import PartError, read_groups, read_record, record_text, study_summary, write_record
+from olflopwindow.parts import (Finding, PartError, read_groups, read_record, record_text, study_summary,
+                                write_record)
 from olflopwindow.store import results_digest, summary_path
 from olflopwindow.uses import get_use
 from olflopwindow.write import write_use
@@ -262,6 +263,78 @@ def test_record_reads_back_as_written(parts):
     again.write_text(record_text(part, "a copy"))
     assert record_text(part, "a copy") == again.read_text()
     assert part.leftout and all(len(entry) == 3 for entry in part.leftout)
+
+
+# a table left out after a miss that another run found
+
+DRAW = "the held-out draw at review (Design review of the architecture, the note after R26)"
+ENTRY = ('[[leftout]]\nmethod = "slope"\ngroup = "hold_rising"\ntable = "rise_constraint"\n'
+         f'found_by = "{DRAW}"\nerror_ps = 2.6\nbound_ps = 2.0\nwhere = "first clock and data interval"\n')
+
+
+def with_entry(parts, entry):
+    path = parts / FLOP / "cabin.pin_D.toml"
+    path.write_text(path.read_text().replace("[inputs]", entry + "\n[inputs]"))
+    return path
+
+
+def test_record_with_a_finding_reads_back_as_written(parts):
+    part = read_record(with_entry(parts, ENTRY))
+    key = ("slope", "hold_rising", "rise_constraint")
+    assert part.leftout[-1] == key
+    assert part.found == {key: Finding(DRAW, 2.6, 2.0, "first clock and data interval")}
+    assert record_text(part, "a copy").split("\n", 1)[1] == part.path.read_text().split("\n", 1)[1]
+    committed = read_record(ROOT / "lib" / "cells" / "sky130_fd_sc_hd__dfxtp_1" / "underhood.pin_D.toml")
+    assert committed.found[("slope", "setup_rising", "fall_constraint")].found_by == DRAW
+
+
+@pytest.mark.parametrize("old, new, says", [
+    (f'found_by = "{DRAW}"\n', "", "needs exactly method, group and table"),
+    ('where = "first clock and data interval"\n', "", "needs exactly method, group and table"),
+    ("error_ps = 2.6\n", "error_ps = 2.6\nseed = 7\n", "needs exactly method, group and table"),
+    (f'found_by = "{DRAW}"', 'found_by = ""', "needs found_by and where as text"),
+    (f'found_by = "{DRAW}"', "found_by = 26", "needs found_by and where as text"),
+    ("error_ps = 2.6", 'error_ps = "2.6"', "past a positive bound_ps"),
+    ("error_ps = 2.6", "error_ps = 2.0", "past a positive bound_ps"),
+    ("error_ps = 2.6", "error_ps = nan", "past a positive bound_ps"),
+    ("bound_ps = 2.0", "bound_ps = 0.0", "past a positive bound_ps"),
+    ('method = "slope"', 'method = "slopes"', "names no constraint table"),
+    (f'found_by = "{DRAW}"', f'found_by = "{DRAW}', "cabin.pin_D.toml"),
+    ("found_by", ENTRY.split("found_by")[0] + "\n" + ENTRY.split("found_by")[0] + "found_by", "left out twice"),
+])
+def test_garbled_or_missing_finding_fails(parts, old, new, says):
+    entry = ENTRY.replace(old, new)
+    assert entry != ENTRY
+    with pytest.raises(PartError, match=says) as error:
+        read_record(with_entry(parts, entry))
+    assert "\n" not in str(error.value)
+
+
+def test_leftout_that_is_no_list_fails(parts):
+    path = parts / FLOP / "cabin.pin_D.toml"
+    _rewrite(path, lambda part: setattr(part, "leftout", []))
+    path.write_text(path.read_text().replace("[groups]", "leftout = 3\n\n[groups]"))
+    with pytest.raises(PartError, match="leftout is not a list"):
+        read_record(path)
+
+
+def test_finding_just_past_its_bound_reads(parts):
+    part = read_record(with_entry(parts, ENTRY.replace("error_ps = 2.6", "error_ps = 2.001")))
+    assert part.found[("slope", "hold_rising", "rise_constraint")].error_ps == 2.001
+
+
+def test_assemble_leaves_out_a_table_that_another_run_found(parts, tmp_path, kit):
+    # the part's own groups still hold the table, and the record alone decides
+    with_entry(parts, ENTRY)
+    assemble(kit, get_use(kit, "cabin"), parts, tmp_path / "out", [get_cell(FLOP)])
+    for method, gone in (("slope", True), ("pushout", False)):
+        library = read_library(tmp_path / "out" / "full" / f"olflopwindow_{method}_cabin.lib")
+        merged = tables_of(model_from_cell(library.get_groups("cell")[0]))
+        assert (("D", "hold_rising", "rise_constraint") not in merged) == gone
+        assert ("D", "hold_rising", "fall_constraint") in merged
+        comment = str(plain(library["comment"]))
+        assert ("dfrtp_4 hold_rising rise_constraint" in comment) == gone
+        assert "dfrtp_4 setup_rising fall_constraint" in comment
 
 
 # parts written by liberty from stored results, through assemble back to the library liberty wrote

@@ -6,7 +6,7 @@ import pytest
 from olflopwindow import netlists
 from olflopwindow.cli import main
 from olflopwindow.kit import load_kit
-from olflopwindow.parts import read_record, write_record
+from olflopwindow.parts import Finding, read_record, write_record
 from olflopwindow.release import (check_parts, current_inputs, judge_part, judge_summary, release_rows,
                                   stale_key)
 from olflopwindow.spice import ngspice_version
@@ -104,11 +104,12 @@ def judged(project):
     return check_parts(project["config"], project["kit"], "build", USES, project["pending"])
 
 
-def spoil(project, name, inputs=None, leftout=None):
+def spoil(project, name, inputs=None, leftout=None, found=None):
     path = project["root"] / "lib" / "cells" / FLOP / name
     part = read_record(path)
     part.inputs.update(inputs or {})
     part.leftout += leftout or []
+    part.found.update(found or {})
     write_record(part, "changed for a test")
 
 
@@ -146,6 +147,37 @@ def test_left_out_tables_and_their_rows_agree(project):
                                   "leftout:dfrtp_4:pushout_underhood:hold_rising/rise_constraint    error 3 ps\n")
     assert judged(project) == ["leftout:dfrtp_4:pushout_underhood:hold_rising/rise_constraint: no part of the "
                                "release and no committed sample library leaves this table out"]
+
+
+DRAW = "the held-out draw at review (Design review of the architecture, the note after R26)"
+
+
+@pytest.mark.parametrize("reason, says", [
+    (f"left out after {DRAW} found 2.60 ps against the 2.0 ps bound", None),
+    ("unseen-offset error 2.60 ps at 0.01/0.02 ns", "does not name the run that found the miss"),
+    (f"left out after {DRAW} found a miss", "does not give the measured error 2.60 ps"),
+    (f"left out after {DRAW} found 2.61 ps against the 2.0 ps bound", "does not give the measured error 2.60 ps"),
+])
+def test_row_of_a_miss_that_another_run_found(project, capsys, reason, says):
+    key = "leftout:dfrtp_4:slope_cabin:hold_rising/fall_constraint"
+    table = ("slope", "hold_rising", "fall_constraint")
+    spoil(project, "cabin.pin_D.toml", leftout=[table], found={table: Finding(DRAW, 2.6, 2.0, "first intervals")})
+    project["pending"].write_text(f"{key}    {reason}\n")
+    command = ["release-inputs", project["config"], "--pending", str(project["pending"])]
+    if says is None:
+        assert judged(project) == []
+        assert main(command) == 0
+        return
+    assert judged(project) == [f"{key}: the row {says}" + (f" ({DRAW})" if "name" in says else "")]
+    assert main(command) == 1
+    assert says in capsys.readouterr().err
+
+
+def test_row_naming_a_run_that_no_part_backs_fails(project):
+    key = "leftout:dfrtp_4:slope_cabin:hold_rising/rise_constraint"
+    project["pending"].write_text(f"{key}    left out after {DRAW} found 2.60 ps against the 2.0 ps bound\n")
+    assert judged(project) == [f"{key}: no part of the release and no committed sample library leaves this "
+                               "table out"]
 
 
 def test_row_borne_out_by_the_committed_sample_library_alone(project):

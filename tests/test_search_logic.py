@@ -193,7 +193,8 @@ def test_garbled_result_fails(line):
 # predicted brackets
 BOUNDARY = 46.403
 COARSE = 46.4518
-COARSE_HALVINGS = 6
+# five halvings take the 3.1 ps predicted bracket under the 0.1 ps coarse resolution (3.1 / 32 = 0.097 ps)
+COARSE_HALVINGS = 5
 
 
 def check_fine(result, item, fine):

@@ -85,7 +85,7 @@ def test_stencil_runs_at_the_fine_step():
     point, curves, state = one_point(30.0)
     estimate = state[point]["estimate"]
     stencil = [x for x, step in curves.steps.items() if step == FINE_TSTEP_PS]
-    assert len(stencil) % 3 == 0 and stencil
+    assert len(stencil) >= 3
     assert min(abs(x - estimate) for x in stencil) <= slope.STEP_PS
     spaced = sorted(stencil[-3:])
     assert spaced[1] - spaced[0] == pytest.approx(slope.STEP_PS)
@@ -234,8 +234,9 @@ def test_bracket_is_the_nearest_steeper_and_shallower_stencils(order):
 def test_stencils_just_over_4_ps_apart_do_not_place_the_point():
     entry = _bracket({60.0: -1.2, 64.01: -0.9}, 64.01)
     assert not entry["settled"]
-    # the concave stencil gives no Newton step, so the next stencil goes to the bracket's middle
-    assert entry["estimate"] == pytest.approx(62.005)
+    # the concave stencil gives no Newton step, so the next stencil goes to the bracket's middle, 62.005 ps,
+    # and from there onto the last stencil's lattice
+    assert entry["estimate"] == pytest.approx(62.01)
     assert _bracket({60.0: -1.2, 64.0: -0.9}, 64.0)["settled"]
 
 
@@ -244,7 +245,8 @@ def test_newton_step_past_the_bracket_goes_to_its_middle():
     delays = (400.0 + 2.4 + 0.02, 400.0, 400.0 - 2.4 + 0.02)
     entry = _bracket({60.0: -1.2, 66.0: -0.9}, 60.0, delays)
     assert not entry["settled"]
-    assert entry["estimate"] == pytest.approx(63.0)
+    # the middle, 63 ps, lies 3 ps on, so the stencil goes to the lattice point 4 ps on
+    assert entry["estimate"] == pytest.approx(64.0)
     # with the shallower stencil further out the clipped step stays inside and is taken
     assert _bracket({60.0: -1.2, 70.0: -0.9}, 60.0, delays)["estimate"] == pytest.approx(68.0)
 
@@ -304,3 +306,58 @@ def test_widened_limit_stops_at_four_times_the_jump(widened, jump):
     entry["widened"] = widened
     slope._bracketed(Point("DF-QR", 0.03, 1.5), entry, 60.0, CONCAVE, 2.0)
     assert entry["estimate"] == pytest.approx(60.0 + jump)
+
+
+# a second stencil 2 to 4 ps away sits on the first one's lattice and shares its runs
+@pytest.mark.parametrize("move, placed", [(1.99, 61.99), (2.0, 62.0), (2.99, 62.0), (3.0, 64.0), (4.0, 64.0),
+                                          (4.01, 64.01), (-1.99, 58.01), (-2.5, 58.0), (-3.5, 56.0),
+                                          (-4.01, 55.99)])
+def test_move_of_one_to_two_steps_lands_on_the_lattice(move, placed):
+    assert slope.on_lattice(60.0, 60.0 + move, 40.0, None) == pytest.approx(placed)
+
+
+def test_lattice_point_outside_the_bracket_is_not_taken():
+    # 63.5 ps would go to 64, which is the shallower stencil itself
+    assert slope.on_lattice(60.0, 63.5, 59.0, 64.0) == pytest.approx(63.5)
+    assert slope.on_lattice(60.0, 63.5, 59.0, 64.5) == pytest.approx(64.0)
+    # and backwards, to 56 below the steeper one at 56.5
+    assert slope.on_lattice(60.0, 56.5, 56.5, None) == pytest.approx(56.5)
+    assert slope.on_lattice(60.0, 56.5, 55.0, None) == pytest.approx(56.0)
+
+
+def _refine_entry(tau, centre, estimate):
+    """An entry in its stencil stage whose first stencil ran at centre and whose next one is at estimate."""
+    def tcq(x):
+        return 500.0 - tau * math.log(x - T0)
+    samples = {T0 + 0.06 + s: tcq(T0 + 0.06 + s) for s in slope.SAMPLES_PS}
+    stencil = {x: tcq(x) for x in slope.refine_offsets(centre)}
+    return tcq, {"base": T0 + 0.06, "samples": samples, "stencil": stencil, "estimate": estimate,
+                 "rounds": 1, "error": None, "settled": False, "stage": "refine", "predicted": None,
+                 "fell_back": False, "runs": 0, "slopes": {}, "centres": {}}
+
+
+@pytest.mark.parametrize("move, new", [(2.0, 1), (4.0, 2), (-2.0, 1), (-4.0, 2), (3.0, 3)])
+def test_stencil_on_the_lattice_runs_only_its_new_offsets(move, new):
+    _tcq, entry = _refine_entry(30.0, 70.0, 70.0 + move)
+    wanted = slope._wanted(entry, slope.SAMPLES_PS, slope.STEP_PS)
+    assert len(wanted) == new
+    assert all(step == FINE_TSTEP_PS for _x, step in wanted)
+
+
+def test_stencil_with_shared_runs_places_the_point():
+    # tau 30 ps: the -1 point lies at 80 ps; the first stencil at 76 ps, the second on its lattice at 78
+    tcq, entry = _refine_entry(30.0, 76.0, 78.0)
+    (offset, step), = slope._wanted(entry, slope.SAMPLES_PS, slope.STEP_PS)
+    assert offset == pytest.approx(80.0)
+    result = {"x": offset, "cap": 1, "tcq": tcq(offset)}
+    entry["stencil"][offset] = tcq(offset)
+    slope._advance(Point("DF-QR", 0.3, 0.3), entry, [result], slope.STEP_PS)
+    assert entry["error"] is None and entry["settled"]
+    assert entry["estimate"] == pytest.approx(T0 + 30.0, abs=0.1)
+
+
+def test_stencil_that_lacks_a_run_is_an_error():
+    _tcq, entry = _refine_entry(30.0, 76.0, 78.0)
+    slope._advance(Point("DF-QR", 0.3, 0.3), entry, [], slope.STEP_PS)
+    assert entry["estimate"] is None or entry["stage"] == "done"
+    assert "lacks a run" in entry["error"]

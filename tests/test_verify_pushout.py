@@ -133,7 +133,8 @@ def test_garbled_run_fails(delays, reference):
 
 # the unseen-offset check of pushout tables on a log curve
 class Curve:
-    """t_CQ = a - tau ln(x - t0) above t0, a failed capture below; the relaxed run reads a."""
+    """t_CQ = a - tau ln(x - t0) above t0, a failed capture below; a run within 1 ps of the relaxed
+    offset reads 390 ps."""
 
     def __init__(self, t0, a=500.0, tau=20.0):
         self.t0, self.a, self.tau = t0, a, tau
@@ -146,7 +147,7 @@ class Curve:
         self.labels.append(label)
         measured = {}
         for point in points:
-            if point.offset == relaxed_offset(point):
+            if abs(point.offset - relaxed_offset(point)) < 1.0:
                 measured[point] = {"x": point.offset, "cap": 1, "tcq": 390.0}
             elif point.offset > self.t0:
                 measured[point] = {"x": point.offset, "cap": 1, "tcq": self.tcq(point.offset)}
@@ -184,7 +185,7 @@ def test_unseen_pushout_needs_a_fresh_reference():
         def offsets(self, points, label, priming=None, kind="other"):
             measured = super().offsets(points, label, priming, kind)
             for point in points:
-                if point.offset == relaxed_offset(point):
+                if abs(point.offset - relaxed_offset(point)) < 1.0:
                     measured[point] = {"x": point.offset, "cap": 0, "tcq": 0.0}
             return measured
 

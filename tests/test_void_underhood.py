@@ -57,34 +57,44 @@ def test_deck_runs_on_after_a_late_capture(probed_underhood):
 
 # The window now ends 0.37 ps later, so LATE's stop on Q no longer falls on the last point. The same
 # lines of the run template are therefore tried on an RC deck whose stop is met at its last point.
-def test_run_prelude_takes_a_pending_pause(tmp_path):
+def _pending_pause_deck(tmp_path, prelude):
     import subprocess
-    from olflopwindow.spice import DECKS
-    lines = (DECKS / "run.sp").read_text().splitlines()
-    start = lines.index("tran 1p 1p")
-    prelude = "\n".join(lines[start:start + 2])
-    assert prelude == "tran 1p 1p\nresume"
+    text = (Path(__file__).parent / "cases" / "pending_pause_rc.sp").read_text().replace("{{prelude}}", prelude)
     deck = tmp_path / "pending.sp"
-    deck.write_text(f"""* stop met at the last point
-v1 a 0 pwl(0 0 2n 1)
-r1 a 0 1k
-.control
-stop when v(a) > 0.99999
-tran 10p 2n
-delete all
-{prelude}
-tran 10p 2n
-let n = length(time)
-echo "POINTS $&n"
-.endc
-.end
-""")
+    deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     out = done.stdout
-    assert "condition met" in done.stdout + done.stderr
-    points = int(float(out.split("POINTS ")[1].split()[0]))
-    assert points > 100
+    assert "condition met" in out + done.stderr
+    count = {word: int(float(out.split(word + " ")[1].split()[0])) for word in ("RESET", "POINTS")}
+    return count, out
+
+
+def _prelude():
+    from olflopwindow.spice import DECKS
+    lines = (DECKS / "run.sp").read_text().splitlines()
+    start = lines.index("tran 1p 1p 0 1p")
+    return "\n".join(lines[start:start + 2])
+
+
+def test_run_prelude_takes_a_pending_pause(tmp_path):
+    prelude = _prelude()
+    assert prelude == "tran 1p 1p 0 1p\nresume"
+    count, out = _pending_pause_deck(tmp_path, prelude)
+    assert count["POINTS"] > 100
+    # the short transient stopped at its first point, which took the pause, and resume finished it
+    rows = [int(line.split(":")[1]) for line in out.splitlines() if line.startswith("No. of Data Rows")]
+    assert rows[1] <= 20
+
     # without the prelude the second transient stops at its first point
-    deck.write_text(deck.read_text().replace(prelude + "\n", ""))
-    out = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True).stdout
-    assert int(float(out.split("POINTS ")[1].split()[0])) == 1
+    count, _out = _pending_pause_deck(tmp_path, "")
+    assert count["POINTS"] == 1
+
+
+# the step limit keeps the short transient to a few points; ngspice's default step gave 59
+def test_run_prelude_is_short(tmp_path):
+    prelude = _prelude()
+    _count, out = _pending_pause_deck(tmp_path, prelude)
+    limited = [int(line.split(":")[1]) for line in out.splitlines() if line.startswith("No. of Data Rows")]
+    _count, out = _pending_pause_deck(tmp_path, prelude.replace("tran 1p 1p 0 1p", "tran 1p 1p"))
+    default = [int(line.split(":")[1]) for line in out.splitlines() if line.startswith("No. of Data Rows")]
+    assert limited[1] <= 20 < 40 <= default[1]

@@ -79,8 +79,9 @@ alter @vd2[td] = td2
 * transient resumes. With no reset between runs the circuit's time is still that of the last run, and
 * a stop set in the past sets no breakpoint, so a 1 ps transient brings it back first. When the last
 * run's stop on Q was met at its very last point, ngspice keeps the pause pending and the next
-* transient stops at once; this short one takes that pause, and resume finishes it.
-tran 1p 1p
+* transient stops at once; this short one takes that pause, and resume finishes it. Its own step limit
+* of 1 ps keeps it to a few points, where ngspice's default of a fiftieth of the span gave about 50.
+tran 1p 1p 0 1p
 resume
 set nostepsizelimit
 if kind eq 1

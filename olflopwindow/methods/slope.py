@@ -1,5 +1,7 @@
 """Slope: setup (or hold) where dt_CQ/dx = -1, x being the offset on its own side."""
 
+import math
+
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
@@ -135,6 +137,28 @@ def refine_offsets(point, step=STEP_PS):
     return (point - step, point, point + step)
 
 
+# a run echoes its offset to a few fs, so a stencil finds its shared runs within this
+SAME_RUN_PS = 1e-3
+
+
+def stencil_run(stencil, offset):
+    """(offset, t_CQ) of the stencil run at this offset, or None."""
+    near = [x for x in stencil if abs(x - offset) < SAME_RUN_PS]
+    return (near[0], stencil[near[0]]) if near else None
+
+
+def on_lattice(centre, estimate, low, high, step=STEP_PS):
+    """A move of one to two stencil steps lands on the last stencil's lattice, so that the next stencil
+    shares one or two of its runs; it stays where it was when the lattice point leaves the bracket."""
+    move = estimate - centre
+    if not step <= abs(move) <= 2 * step:
+        return estimate
+    snapped = centre + math.copysign(step * math.floor(abs(move) / step + 0.5), move)
+    if snapped <= low or (high is not None and snapped >= high):
+        return estimate
+    return snapped
+
+
 # Prediction of the distance d from t_0 to the -1 point. The first point of a case's grid takes the
 # full ladder of SAMPLES_PS. The other points on its first clock or data slew (the anchors) take its
 # distance, and an inner point takes d(i, 0) + d(0, j) - d(0, 0) from the anchors. A predicted point is
@@ -199,11 +223,12 @@ def step(sweeper, searched, label="slope", samples=SAMPLES_PS, stencil_step=STEP
             offsets = _wanted(entry, samples, stencil_step)
             if offsets:
                 wanted[point] = offsets
-            elif entry["stage"] in ("ladder", "predicted"):
-                # every sample it asks for lies within the thinning spacing of a run it already has
-                before = entry["stage"]
+            elif entry["stage"] in ("ladder", "predicted", "refine"):
+                # every sample it asks for lies within the thinning spacing of a run it already has, or
+                # every run of the stencil ran in an earlier one
+                before = (entry["stage"], entry["estimate"])
                 _advance(point, entry, [], stencil_step)
-                moved = moved or entry["stage"] != before
+                moved = moved or (entry["stage"], entry["estimate"]) != before
         if not wanted:
             if moved:
                 _stop_failed_cases(state)
@@ -285,7 +310,8 @@ def _wanted(entry, samples, stencil_step):
     elif entry["stage"] == "predicted":
         steps = [entry["predicted"] * f for f in PREDICTED]
     elif entry["stage"] == "refine":
-        return [(x, STENCIL_TSTEP_PS) for x in refine_offsets(entry["estimate"], stencil_step)]
+        return [(x, STENCIL_TSTEP_PS) for x in refine_offsets(entry["estimate"], stencil_step)
+                if stencil_run(entry["stencil"], x) is None]
     else:
         return []
     # a sample within the thinning spacing of an earlier passing run would be thinned out again
@@ -353,7 +379,13 @@ def _advance(point, entry, results, stencil_step):
                           f"stencil run at {missed[0]:.3f} ps did not capture")
         entry["stage"] = "done"
         return
-    delays = [values["tcq"] for values in results]
+    delays = [stencil_run(entry["stencil"], x) for x in refine_offsets(previous, stencil_step)]
+    if any(run is None for run in delays):
+        entry["error"] = (f"{point.case} at clock {point.clock_slew:g} ns, data {point.data_slew:g} ns: the "
+                          f"stencil at {previous:.3f} ps lacks a run")
+        entry["stage"] = "done"
+        return
+    delays = [tcq for _x, tcq in delays]
     entry.setdefault("slopes", {})[previous] = (delays[2] - delays[0]) / (2 * stencil_step)
     entry.setdefault("centres", {})[previous] = delays[1]
     placed = place(previous, *delays, stencil_step)
@@ -400,6 +432,7 @@ def _bracketed(point, entry, centre, delays, stencil_step):
         entry["estimate"] = centre + limit if slopes[centre] < CRITERION else centre + stencil_step
     else:
         entry["estimate"] = (low + high) / 2
+    entry["estimate"] = on_lattice(centre, entry["estimate"], low, high, stencil_step)
     # Where t_DQ is flat, Newton steps of 30 ps and more are clipped round after round, so a move by the
     # whole limit with no shallower stencil yet doubles the next limit, as a trust region widens; the
     # bracket then catches an overshoot.

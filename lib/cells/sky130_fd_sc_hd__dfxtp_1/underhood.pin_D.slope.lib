@@ -33,24 +33,6 @@ library (olflopwindow_underhood_pin_D_slope) {
             "-0.025628, 0.037581, 0.074518, 0.125183, 0.174378, 0.278944" \
           );
         }
-        fall_constraint (olf_constraint_8x6_1) {
-          index_1 ( \
-            "0.01, 0.06, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5" \
-          );
-          index_2 ( \
-            "0.01, 0.18, 0.3, 0.5, 0.75, 1.5" \
-          );
-          values ( \
-            "0.21548, 0.294895, 0.353727, 0.450327, 0.564941, 0.862614", \
-            "0.191058, 0.270566, 0.329454, 0.426506, 0.542066, 0.841044", \
-            "0.142828, 0.22236, 0.28161, 0.379036, 0.493757, 0.790603", \
-            "0.102593, 0.181555, 0.240448, 0.33741, 0.451016, 0.745742", \
-            "0.047624, 0.126282, 0.184954, 0.280748, 0.392791, 0.685293", \
-            "-0.007704, 0.07162, 0.129661, 0.223816, 0.334861, 0.625439", \
-            "-0.054475, 0.025749, 0.083378, 0.177023, 0.286568, 0.575702", \
-            "-0.131563, -0.050278, 0.007413, 0.099978, 0.208118, 0.49421" \
-          );
-        }
       }
       timing () {
         related_pin : "CLK";

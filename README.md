@@ -97,10 +97,10 @@ These steps ran on dfrtp_4 at commit d7a6998 (4,511 sweep runs and 2,277 check r
 
 `sweep`, `liberty`, `verify`, `leftout`, `assemble` and `scan` take `--netlist extracted` (the default) or `--netlist plain`.
 
-`liberty` only reads stored results and stops with a message naming the `sweep` to run when they are missing. `verify` writes every table of the stored results through the same Liberty writer into `build/verify/lib/`, reads them back and runs fresh simulations at offsets and slews that the sweep never used; its summary names the results it judged, and `liberty` stops when the stored results have changed since. When a table misses an accuracy check, `liberty` leaves it out of the library and names it in the library's comment, and the table stands in `signoff/pending` under `leftout:CELL:METHOD_USE:TIMING_TYPE/TABLE` with the missed points and errors until it passes.
+`liberty` only reads stored results and stops with a message naming the `sweep` to run when they are missing. `verify` writes every table of the stored results through the same Liberty writer into `build/verify/lib/`, reads them back and runs fresh simulations at offsets and slews that the sweep never used; its summary names the results it judged, and `liberty` stops when the stored results have changed since. When a table misses an accuracy check, `liberty` leaves it out of the library and names it in the library's comment, and the table stands in `signoff/pending` under `leftout:CELL:METHOD_USE:TIMING_TYPE/TABLE` with the missed points and errors until it passes. A miss that another run finds in a committed table, such as the held-out draw at review, goes into the part's record as a `[[leftout]]` entry that also gives the run (`found_by`), its error and bound in ps (`error_ps`, `bound_ps`) and where it lies (`where`), and the table is removed from the part's groups. `assemble` leaves such a table out of `lib/full` and names it in the comment as it does a verify miss, while `release-inputs` and `leftout` accept its row only when the reason names that run and gives its measured error.
 
 Decks are rendered from the templates in `olflopwindow/decks/`, one model load per deck, and cached by hash in `build/cache/`. A cache entry and a results file are written to a temporary file and renamed into place, so a killed command leaves the old file or the new one, and the same command goes on from the finished decks. Each entry carries a digest of its own contents, and an entry that cannot be read, does not match its digest or holds a log without the deck's closing line is set aside as `.unusable` with one line naming it, and its deck runs again. Ctrl-C stops the running simulations and ends with one line and exit 130. Each deck includes the kit's device models for the use's process cut down to the devices that the cell's netlist uses (`build/models/`), which load in a fraction of a second where the whole library takes about 8 s. Each worker runs one single-threaded ngspice process in its own folder under `build/runs/`. The sweep first measures the netlist's relaxed clock-to-Q delay at the use, and sizes the priming pulse and the quiet time before the measured clock edge from it.
 
 ## Tests and CI
 
-`bash .ci/run` installs the package into `.venv` and runs the tests beside a fresh characterisation of the sample at cabin on the extracted netlist, followed by its checks. It then writes the three cabin libraries, confirms with `leftout` that every missed table is left out and listed, and runs one whole sign-off of `signoff/olflopwindow.toml` with six corners, whose underhood corners read the committed sample libraries. Last it merges the committed parts into `build/assembled`, runs `release-inputs` on `signoff/release.toml` and signs off the six-cell libraries, with signoff's rebuilt check comparing the committed `lib/full` and underhood sample libraries with the ones just merged. It prints `signoff/pending` at the end, and the time of each step as it goes.
+`bash .ci/run` installs the package into `.venv` and runs the tests beside a fresh characterisation of the sample at cabin on the extracted netlist, followed by its checks. It then writes the three cabin libraries, confirms with `leftout` that every missed table is left out and listed, and runs one whole sign-off of `signoff/olflopwindow.toml` with six corners, whose underhood corners read the committed sample libraries. Last it merges the committed parts into `build/assembled`, runs `release-inputs` on `signoff/release.toml` and signs off the six-cell libraries, with signoff's rebuilt check comparing the committed `lib/full` and underhood sample libraries with the ones just merged. It prints `signoff/pending` at the end, and the time of each step as it goes. `python3 tools/ci_cost.py build` then counts the sample's runs, time points, core-seconds and idle share from the decks' logs, for comparing a run before a change with one after.
