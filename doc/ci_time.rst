@@ -45,6 +45,70 @@ The decks' logs held 11.56 million time points, against 9.97 million with the 9 
 
 Before the sample was cut to cabin, CI characterised it at both uses side by side. That took 41 min 37 s at commit 4988d03, 56 min 35 s at f1e2354 once the release sign-off was added, and 61.6 min on a fresh clone of c0ba657, over the 60-minute limit. The committed underhood sample libraries are now merged from the parts of the main job's run at c94f8c9. They hold the same values, line for line, as the underhood libraries that the run of both uses at 291c871 wrote and that they replace.
 
+Cuts of the first repair
+------------------------
+
+Four cuts that change no value beyond a method's own resolution, or were meant not to, came in at commit da87527: decks of about equal weight cut from the runs alone, a step limit on the 1 ps transient between runs, the 5 ps bisection stopping under 0.1 ps, and a second slope stencil on the first one's 2 ps lattice. The unseen-offset pushout check also moved its reference off the sweep's relaxed run. We measured them in one pair of CI runs on the 8-core development machine, started together from fresh clones with an empty HOME and ``CI=true``: ``taskset -c 0,1 bash .ci/run`` at 27baca6 (before) and ``taskset -c 2,3 bash .ci/run`` at da87527 (after), with nothing else running but short commands. The figures are ``python3 tools/ci_cost.py build`` on each run's build folder. Core-seconds are the decks' own elapsed times, which include the load of the tests that run beside the sweep in CI, so the ngspice CPU time of the analyses is given beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before, 27baca6
+     - After, da87527
+   * - runs per transition and grid point (passfail, slope, pushout)
+     - 23.3 (13.1, 6.8, 3.4)
+     - 21.8 (11.7, 6.5, 3.5)
+   * - time points per transition and grid point, sweep and checks
+     - 28,196 and 19,747
+     - 25,799 and 19,014
+   * - the same, counting only the constraint runs' own transients
+     - 26,142 and 18,940
+     - 24,773 and 18,710
+   * - decks, sweep and checks
+     - 32 and 30
+     - 85 and 134
+   * - core-seconds, sweep and checks
+     - 1,564.2 and 909.2
+     - 1,479.3 and 878.0
+   * - ngspice CPU time of the analyses, sweep and checks
+     - 1,448.2 and 869.2 s
+     - 1,363.2 and 824.7 s
+   * - idle share of the two cores, sweep and checks
+     - 6.7% and 6.8%
+     - 3.9% and 1.0%
+   * - 1 ps runs' share of the core time, sweep and checks
+     - 54.0% and 79.6%
+     - 56.7% and 80.1%
+   * - sweep, checks (wall, by the script's stamps)
+     - 841 s and 493 s
+     - 772 s and 450 s
+   * - whole ``.ci/run``
+     - 1510 s (25 min 10 s)
+     - 1399 s (23 min 19 s)
+
+Sweep and checks together took 4.7% fewer core-seconds (5.6% less ngspice CPU time, 6.5% fewer time points) and 8.4% less wall time. The repair aimed at 20 runs per transition and grid point and 12% fewer core-seconds, and the plan at 18 runs and 20,000 time points, and none of these is met, so they stand in ``signoff/pending`` as ``planned:figure:runs_per_value``. The checks gained little because most of their time lies in runs that no cut touched: the unseen-offset slope and passfail runs at 1 ps, 3.37 of their 4.79 million time points, took only the 43 points a run of the short transient. The step limit took the short transient from 59 points to 16 in each of the 8,358 constraint runs. The 1 ps runs now take a larger share of the time, because the cuts removed 381 runs at 5 ps (sweep and checks together, mostly the coarse halving that the bisection no longer needs) and 65 at 1 ps.
+
+Both runs passed both sign-offs with every fault caught (4 of 4) and the rebuilt check at 3 of 3 and 9 of 9, and the after run's tests (781, two of them listed misses) took 6 min 12 s against 5 min 20 s for the before run's 677. Its values, against the before run's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Largest move, setup rise / setup fall / hold rise / hold fall (ps)
+     - Resolution
+   * - passfail
+     - 0.087 / 0.097 / 0.085 / 0.095
+     - 0.1 ps bracket
+   * - slope
+     - 0.226 / 0.274 / 0.082 / 0.159
+     - 0.1 ps
+   * - pushout
+     - 0.001 / 0.046 / 0.013 / 0.035
+     - 0.5 ps bracket
+
+Eight slope values moved by more than 0.1 ps, because a slope value moves with where its stencil lands (see "Method notes", section Slope, and ``planned:figure:slope_repeatability``). The same two tables missed the unseen-slew check in both runs, slope and pushout setup fall at 1.22474/0.024495 ns, by 2.242 against 2.241 ps and 2.197 against 2.198 ps. 207 slope values were placed by the first stencil, 44 by the second and one by the third, against 205 and 47 before.
+
 Main job
 --------
 
@@ -149,7 +213,7 @@ Runs per value
      - 3.7
      - 27.7
 
-The cabin counts are those of the CI run at 2d14dc0, where the run at 4988d03 had 13.0, 8.6, 3.3 and 24.8 with the slope step's earlier stencils. The underhood counts are those of the CI run at 4988d03, the last that characterised underhood in CI; the run at 2e4e7f0 had 25.3 at cabin and 28.6 at underhood. The aim of 18 runs per value is not met. The count rose from 23.0 at cabin when a predicted search began to confirm and bisect its bracket at 5 ps (about thirteen runs) where it ran eight runs at 1 ps, because the coarse runs cost a fifth as much.
+The cabin counts are those of the CI run at 2d14dc0, where the run at 4988d03 had 13.0, 8.6, 3.3 and 24.8 with the slope step's earlier stencils. The underhood counts are those of the CI run at 4988d03, the last that characterised underhood in CI; the run at 2e4e7f0 had 25.3 at cabin and 28.6 at underhood. The aim of 18 runs per value is not met. Since commit da87527 the sample at cabin takes 21.8 (section "Cuts of the first repair"). The count rose from 23.0 at cabin when a predicted search began to confirm and bisect its bracket at 5 ps (about thirteen runs) where it ran eight runs at 1 ps, because the coarse runs cost a fifth as much.
 
 Sample figures
 --------------
