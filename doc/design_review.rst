@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-"Design review of the architecture" found R1 to R11, each shown with ngspice 45, Yosys 0.69 and OpenSTA 3.1.0 runs. A second review of the plan, done by reading the plan and the specification, added four cases (C1 to C4). Its section "Review of the netlist and search-cost change" added R12 to R16, worked on the netlists that ``signoff extract`` writes, and "Review of the slope-step, CI-sample and main-job change" added R17 to R21, worked from the plan's figures, the recorded CI times and the code. R21 gets its row with the scan cell. The minor findings of "Review of the joint grid rule, the closure and the job-control change" that concern the sample's cost have one row, and the held-out draw in the note after R26 has a row of its own. This table keeps each finding with its failing case, what we did about it and what covers it now. Where a part is not built yet, its row in ``signoff/pending`` stands in until it is.
+"Design review of the architecture" found R1 to R11, each shown with ngspice 45, Yosys 0.69 and OpenSTA 3.1.0 runs. A second review of the plan, done by reading the plan and the specification, added four cases (C1 to C4). Its section "Review of the netlist and search-cost change" added R12 to R16, worked on the netlists that ``signoff extract`` writes, and "Review of the slope-step, CI-sample and main-job change" added R17 to R21, worked from the plan's figures, the recorded CI times and the code. R21 gets its row with the scan cell. "Review of the joint grid rule, the closure and the job-control change", worked by reading the committed scans, grids, check summaries and recorded times, added R22 to R26: R25 and R26 have rows here, R22 to R24 get theirs with the grid repair, its minor findings that concern the sample's cost have one row, and the held-out draw in the note after R26 has a row of its own. This table keeps each finding with its failing case, what we did about it and what covers it now. Where a part is not built yet, its row in ``signoff/pending`` stands in until it is.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ Design review findings
    * - R17
      - A commit that doubles the constraint runs' Q load in deck building, or tightens a check in ``verify.py``, would leave a digest of templates, methods, sweep, grid and netlist unchanged, so old parts would be merged and signed off. A docstring edit in ``methods/slope.py`` would mark every part stale. signoff takes ``stale:`` rows as the project's own, so ``signoff run --release`` would not see them.
      - serious
-     - A part's record lists what set its values, each with its sha256: every package module that ``sweep``, ``verify`` and ``liberty`` had imported when they ended, hashed as its syntax tree without docstrings, every deck template without its comment lines, the grid axes of its tables, the extracted netlist, the process's device models as the decks reach them, the kit's cell netlists and typical Liberty, and the ngspice version. The digest is taken over that list. A module run as ``__main__`` is not among the imported ones, so a part made by ``python -m olflopwindow.cli``, as the run at e8f5391 was, does not list ``cli.py``; that stands as ``planned:fix:digest_main_module``. ``release-inputs`` computes each input again and fails on a changed part without a ``stale:`` row naming every changed input, and on such a row for a current part. ``release-inputs --release`` fails on any row of ``signoff/pending``.
+     - A part's record lists what set its values, each with its sha256: every module on the declared list of modules that set values (R26), hashed as its syntax tree without docstrings, every deck template without its comment lines, the grid axes of its tables, the extracted netlist, the process's device models as the decks reach them, the kit's cell netlists and typical Liberty, and the versions of ngspice, Python, NumPy and SciPy (R25). The digest is taken over that list. Up to the parts of the run at e8f5391 the list was the modules that ``sweep``, ``verify`` and ``liberty`` had imported, which missed ``cli.py`` when it ran as ``__main__``. ``release-inputs`` computes each input again and fails on a changed part without a ``stale:`` row naming every changed input, and on such a row for a current part. ``release-inputs --release`` fails on any row of ``signoff/pending``.
      - ``tests/test_parts.py`` (a comment edit of ``decks/search.sp`` and a docstring edit of ``methods/slope.py`` keep the digest; value edits in ``decks/run.sp``, ``methods/slope.py`` and ``QLOAD_PF`` in ``decks_build.py`` change it and are named), ``tests/test_release_parts.py`` (a stale part listed, unlisted and named in part, a ``stale:`` row for a current part, ``--release`` with one pending row).
    * - R18
      - ``.ci/run`` empties ``build/`` and sweeps dfrtp_4 alone, so the other cells' extracted netlists were missing when the digests were taken.
@@ -132,6 +132,16 @@ Design review findings
      - serious
      - The step stops at the first stencil whose own parabola puts the -1 point between its outer runs, or at two stencils at most 4 ps apart whose slopes straddle -1, and a point that six stencils do not place has no value (six and not three since commit e3b7668, for points at slow data slews at underhood where a stencil reads t_CQ as concave or lies tens of ps short). While no stencil is shallower than -1, a step clipped at 8 ps doubles the next limit, up to 32 ps. The ladder stays at the 5 ps step. The hold runs' early D edge and its settling run at the run's own step as well, which costs more time points than the stencils do. In the CI sample the slope step took 6.76 runs per value, 3.20 of them ladder runs at 5 ps and 3.56 stencil runs at 1 ps, and 205 of 252 values were placed by the first stencil (CI run at edb7f94).
      - The two timed ``.ci/run`` in "CI time and sample figures", and ``tests/test_slope_step.py``.
+   * - R25
+     - The digest hashed ``ast.dump()``, which Python 3.12 and 3.13 change, while ``requires-python`` allowed 3.11 and later and the version was no digest input, so a part made on 3.12 read stale on 3.11 and current on 3.12.
+     - serious
+     - ``requires-python`` names 3.11 alone, every package is pinned in ``constraints.txt``, which the README and ``.ci/run`` install from, and the Python minor, NumPy and SciPy versions are digest inputs beside ngspice's. The package is installed editable, because a plain install ran and hashed a copy in the venv, so an edit to the checkout passed ``release-inputs`` and a reverted edit still read as stale.
+     - ``tests/test_declared.py`` (the versions are inputs, and a changed Python minor is named), ``.ci/run`` on a fresh clone.
+   * - R26
+     - Counting every imported module closes the ``__main__`` blind spot, but ``cli.py`` holds every command's help text and 15 of 94 commits had touched it, so each would have made all 12 parts stale.
+     - serious
+     - The digest takes a declared list of the modules that set values, by their paths in the checkout, and every other module stands on a list of those that set none, ``cli.py`` among them, whose value-setting defaults (methods, checks, kit, use) moved to the modules they belong to. A module run as ``__main__`` counts under its own path among the imported ones. A small sweep, verify and ``liberty --parts``, each run as ``python -m olflopwindow.cli`` runs it, must import no module that is on neither list, and its parts must carry the code inputs that a normal import computes.
+     - ``tests/test_declared.py`` (both lists cover the package, a help-text edit of ``cli.py`` stales nothing, a value edit of ``decks_build.py`` is named, the small run's imports and parts), ``tests/test_parts.py`` (a module run as ``__main__``).
    * - Minor, fourth review
      - Decks of a fixed 192 runs or 60 searches left a round's last deck running alone (7.7% of the sweep's core time idle in the CI run at 27baca6, by ``tools/ci_cost.py``), and decks sized by ``--workers`` would make a deck's text, and so its cache key, depend on the machine. The unseen-offset pushout check repeated the sweep's relaxed run at every grid point. The four cuts come to about 14%, not 18%.
      - minor

@@ -197,7 +197,7 @@ Every run lands in the cache as part of its deck's entry, and a command that sto
      - both are written to a temporary file in the same folder and renamed into place; an entry that cannot be read is set aside as ``.unusable`` with one line naming it, and its deck runs again
      - ``tests/test_recovery.py``: an empty and a truncated entry, a temporary file left behind, a rename that fails
    * - a number changed inside a cache entry went into the results and the library
-     - each entry carries the SHA-256 of its deck name and log, checked on every read, and an entry that does not match is set aside
+     - each entry carries the SHA-256 of its key, deck name and log, checked on every read, and an entry that does not match is set aside
      - ``tests/test_recovery.py``: ``cell_rise=370.458`` made ``170.458``
    * - an entry whose log was cut short was named but never run again
      - it is set aside and its deck runs once more; a fresh log that is cut short too stops the command
@@ -208,6 +208,21 @@ Every run lands in the cache as part of its deck's entry, and a command that sto
    * - Ctrl-C ended in a traceback, ``--workers 0`` and an empty ``--cells`` gave no clear message, and an empty results file named no command
      - Ctrl-C stops the running simulations, drops the decks not started and ends with one line and exit 130; the others stop with one line each, and a garbled results file names the ``sweep`` that makes it again
      - ``tests/test_recovery.py`` (a real ``sweep`` interrupted at its first ngspice run) and ``tests/test_cli.py``
+   * - a cache entry copied into another deck's place was read as that deck's, so 3 of the sample's 252 values changed (DF-QF at 1.5/1.5 ns from 458.87 to 125.19 ps) and the command ended with exit 0
+     - an entry holds its key, the deck hash that names its file, inside its SHA-256 and is read only under that key; an entry under another key, or one without a key as older versions wrote them, is set aside and its deck runs again
+     - ``tests/test_recovery.py``: an entry copied over another deck's, one renamed to another key, one without a key, a garbled key sealed anew, and a key that is a number
+   * - a table left out of a library took its check out of OpenSTA without a word: a falling D at 4.97 ns on a 5 ns clock was MET on the slope cabin library, which has no setup fall table, and VIOLATED by 0.08 ns on the passfail one, with ``No paths found`` on that edge
+     - ``liberty`` and ``assemble`` print one warning per left-out table on stderr, naming the library, cell, pin, timing type and the edge of D that a timing run on it does not check, and the library comment names the same checks in one sentence. A ``rise_constraint`` is the check of D rising and a ``fall_constraint`` that of D falling, under ``setup_rising`` and ``hold_rising`` alike
+     - ``tests/test_leftout.py`` (``liberty``) and ``tests/test_parts.py`` (``assemble``): each of the four tables, its warning and the comment's sentence
+   * - the hint for a use from ``--uses`` named a ``sweep`` without ``--uses`` or ``--build``, so run as printed it stopped with ``unknown use``
+     - a hint that names another command gives it whole, with the top-level options that differ from their defaults before the command, for example ``olflopwindow --uses tests/cases/uses_limits.toml --build other sweep --cells sky130_fd_sc_hd__dfrtp_4 --use hot150 --netlist extracted``
+     - ``tests/test_cli.py``: the hint of ``liberty`` for ``hot150`` in another build folder, parsed back by the command's own parser and run
+   * - a uses file that is not UTF-8 (saved as UTF-16, so starting with the bytes FF FE) ended in a traceback
+     - it stops with one line naming the file and exit 2
+     - ``tests/test_uses.py``: files starting with FF FE, FE FF and 80, and a ``sweep`` given one
+   * - SIGTERM ended a ``sweep`` with no message and left two ngspice processes running, and after a kill -9 one ngspice ran on and wrote the same log file as the rerun
+     - SIGTERM is handled as Ctrl-C is. The running simulations are stopped, and the command prints one line and exits 143. Every ngspice is started through ``setpriv --pdeathsig KILL`` and gets SIGKILL when the command dies. A command holds a lock on each run folder it uses, so a second command on the same folders stops with one line naming the folder and the pid holding it. Without ``setpriv`` on PATH a command stops with one line naming it before it starts any ngspice
+     - ``tests/test_processes.py``: SIGTERM and kill -9 of a real ``sweep`` once one of its ngspice has run for a second, with every ngspice of it gone within 5 s and 3 s, a second ``sweep`` on the same build beside a first, a lock file left by a dead command, a ``sweep`` with no ``setpriv`` on PATH, and a ``setpriv`` that refuses ``--pdeathsig``
 
 Passfail
 --------

@@ -1,5 +1,6 @@
 """The libraries under lib/full, and the sample's libraries that CI does not rebuild, merged from the parts."""
 
+import sys
 from pathlib import Path
 
 from . import netlists
@@ -7,7 +8,7 @@ from .cells import SAMPLE
 from .liberty import CONSTRAINT_TABLES, write_library
 from .model import CellModel
 from .parts import DELAY, METHODS, PartError, kinds, read_groups, read_record, stated_identity
-from .write import leftout_note
+from .write import leftout_note, leftout_warning
 
 FULL = "full"
 # CI characterises the sample afresh at cabin, so only the other use's sample libraries come from parts
@@ -84,7 +85,7 @@ def _commits(used):
 
 
 def _library(kit, use, kind, method, cells, parts, path):
-    models, used, names, loads = [], [], [], set()
+    models, used, gone, loads = [], [], [], set()
     for cell in cells:
         merged, cell_parts = cell_models(parts, cell, use, kind)
         models.append(merged[method])
@@ -92,7 +93,8 @@ def _library(kit, use, kind, method, cells, parts, path):
         for part in cell_parts:
             if part.kind != DELAY:
                 loads.add(part.qload_pf)
-            names += [f"{cell.short} {group} {table}" for who, group, table in part.leftout if who == method]
+                pin = part.kind.split("_", 1)[1]
+                gone += [(cell.name, pin, group, table) for who, group, table in part.leftout if who == method]
     if len(loads) != 1 or None in loads:
         raise PartError(f"the parts of {path.name} load Q with {', '.join(map(str, sorted(loads, key=str)))} pF, "
                         f"not with one load")
@@ -100,10 +102,13 @@ def _library(kit, use, kind, method, cells, parts, path):
                 _commits(used),
                 f"netlist {kind}: {netlists.DESCRIPTION[kind]}",
                 f"constraint runs load Q with {loads.pop() * 1000:g} fF"]
-    comments += [note for note in (leftout_note(names),) if note]
+    comments += leftout_note(gone)
     name = path.stem
     path.parent.mkdir(parents=True, exist_ok=True)
-    return write_library(path, kit, use, method, models, comments, name)
+    written = write_library(path, kit, use, method, models, comments, name)
+    for entry in gone:
+        print(leftout_warning(path, *entry), file=sys.stderr)
+    return written
 
 
 def assemble(kit, use, folder, output, cells, kind=netlists.DEFAULT, sample=SAMPLE):

@@ -2,18 +2,20 @@
 
 import argparse
 import os
+import signal
 import sys
 from pathlib import Path
 
 from . import cells as cellmod
 from . import netlists
-from .kit import KitError, load_kit
-from .uses import BUILT, UseError, get_use, grid_of
+from .kit import DEFAULT_KIT, KitError, load_kit
+from .methods import BUILT as BUILT_METHODS
+from .methods import NAMES as METHODS
+from .uses import BUILT, DEFAULT as DEFAULT_USE, UseError, get_use, grid_of
+from .verify import CHECKS
 
-METHODS = ("slope", "pushout", "passfail")
 # verify ran every check it was asked for and some missed; the next liberty leaves those tables out
 MISSES_FOUND = 4
-BUILT_METHODS = ("slope", "pushout", "passfail")
 BUILT_USES = tuple(BUILT)
 
 
@@ -58,9 +60,10 @@ def _netlist(kit, cell, args):
 
 
 def _runner(args):
-    from .spice import Runner
-    from .sweep import progress_line
-    return Runner(args.build, workers=args.workers, progress=progress_line(args.command),
+    from .spice import Progress, Runner
+    progress = Progress(args.command)
+    args.closing.append(progress.close)
+    return Runner(args.build, workers=args.workers, progress=progress,
                   tag=f"{args.command}-{getattr(args, 'use', None) or 'all'}")
 
 
@@ -79,6 +82,8 @@ def cmd_sweep(args):
     grids = {cell.name: load_grid(cell.name, grid_use) for cell in cells}
     chosen = {cell.name: _netlist(kit, cell, args) for cell in cells}
     runner = _runner(args)
+    from .sweep import planned_runs
+    runner.progress.plan(sum(planned_runs(grids[cell.name], cell) for cell in cells))
     failed = 0
     for cell in cells:
         grid = grids[cell.name]
@@ -119,11 +124,15 @@ def cmd_verify(args):
     use = _use(kit, args.use, args.uses)
     checks = tuple(c.strip() for c in args.checks.split(","))
     for check in checks:
-        if check not in ("offsets", "slews", "definition"):
+        if check not in CHECKS:
             raise UseError(f"unknown check {check}; the checks are offsets, slews and definition")
     kind = _netlist_kind(args)
     cells = _cells(args)
     runner = _runner(args)
+    from .sweep import planned_runs
+    from .tables import load_grid
+    runner.progress.plan(sum(planned_runs(load_grid(cell.name, grid_of(use, args.uses)), cell, check=True)
+                             for cell in cells))
     misses = verify_use(kit, use, args.build, runner, args.report, checks, kind, args.signoff_config, cells)
     print(f"verify: {runner.runs} runs, {runner.void} void", file=sys.stderr)
     return MISSES_FOUND if misses else 0
@@ -228,7 +237,7 @@ def netlist_option(command):
 
 def parser():
     top = argparse.ArgumentParser(prog="olflopwindow", description=__doc__)
-    top.add_argument("--kit", default="sky130")
+    top.add_argument("--kit", default=DEFAULT_KIT)
     top.add_argument("--build", default="build")
     top.add_argument("--uses", default=None, help="TOML file of more uses")
     top.add_argument("--workers", type=int, default=None)
@@ -238,23 +247,23 @@ def parser():
 
     sweep = commands.add_parser("sweep", help="run the simulations of cells at a use")
     sweep.add_argument("--cells", default=cellmod.SAMPLE, help="cells separated by commas, or all built ones")
-    sweep.add_argument("--use", default="cabin")
-    sweep.add_argument("--methods", default="slope,pushout,passfail")
+    sweep.add_argument("--use", default=DEFAULT_USE)
+    sweep.add_argument("--methods", default=",".join(METHODS))
     sweep.add_argument("--keep-going", action="store_true",
                        help="exit 0 when slope or pushout points have no value; their tables are left out")
     netlist_option(sweep)
     sweep.set_defaults(run=cmd_sweep)
 
     verify = commands.add_parser("verify", help="accuracy and definition checks on the swept results")
-    verify.add_argument("--use", default="cabin")
+    verify.add_argument("--use", default=DEFAULT_USE)
     verify.add_argument("--cells", default=cellmod.SAMPLE, help="cells separated by commas, or all built ones")
     verify.add_argument("--report", default=None, help="also write the findings to this file")
-    verify.add_argument("--checks", default="offsets,slews,definition")
+    verify.add_argument("--checks", default=",".join(CHECKS))
     netlist_option(verify)
     verify.set_defaults(run=cmd_verify)
 
     liberty = commands.add_parser("liberty", help="write one library per method")
-    liberty.add_argument("--use", default="cabin")
+    liberty.add_argument("--use", default=DEFAULT_USE)
     liberty.add_argument("--cells", default=cellmod.SAMPLE, help="cells separated by commas, or all built ones")
     liberty.add_argument("-o", "--output", default="build/lib")
     liberty.add_argument("--parts", default=None,
@@ -263,7 +272,7 @@ def parser():
     liberty.set_defaults(run=cmd_liberty)
 
     summary = commands.add_parser("verify-summary", help="the short summary of the last verify run at a use")
-    summary.add_argument("--use", default="cabin")
+    summary.add_argument("--use", default=DEFAULT_USE)
     summary.add_argument("--cells", default=cellmod.SAMPLE, help="the cells that verify judged")
     summary.add_argument("--ran", required=True, help="the verify command that ran, as the summary names it")
     summary.add_argument("-o", "--output", required=True)
@@ -279,7 +288,7 @@ def parser():
 
     merge = commands.add_parser("assemble", help="merge the committed parts into lib/full and the sample's "
                                 "libraries of the uses that CI does not rebuild")
-    merge.add_argument("--use", default="cabin")
+    merge.add_argument("--use", default=DEFAULT_USE)
     merge.add_argument("--cells", default="all", help="cells separated by commas, or all built ones")
     merge.add_argument("--parts", default="lib/cells")
     merge.add_argument("-o", "--output", default="lib", help="folder of the sample's libraries; full/ below it")
@@ -287,7 +296,7 @@ def parser():
     merge.set_defaults(run=cmd_assemble)
 
     leftout = commands.add_parser("leftout", help="tables that missed are left out of the library and listed")
-    leftout.add_argument("--use", default="cabin")
+    leftout.add_argument("--use", default=DEFAULT_USE)
     leftout.add_argument("--pending", default="signoff/pending")
     leftout.add_argument("--lib", default="build/lib", help="folder of the written libraries")
     netlist_option(leftout)
@@ -295,7 +304,7 @@ def parser():
 
     scan = commands.add_parser("scan", help="passfail and slope along one slew axis, to choose a grid")
     scan.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_4")
-    scan.add_argument("--use", default="cabin")
+    scan.add_argument("--use", default=DEFAULT_USE)
     scan.add_argument("--axis", choices=("clock_slew", "data_slew"), required=True)
     scan.add_argument("--values", required=True, help="slews along the axis, ns")
     scan.add_argument("--fixed", default=None,
@@ -306,25 +315,51 @@ def parser():
 
     for name in ("paths", "report"):
         other = commands.add_parser(name, help="not built yet")
-        other.add_argument("--use", default="cabin")
+        other.add_argument("--use", default=DEFAULT_USE)
         other.add_argument("--design", default=None)
         other.set_defaults(run=cmd_not_built)
     return top
 
 
+def _keep_top_options(args):
+    """Hand the top-level options given away from their defaults to the hints that name another command.
+    --workers is left out, because it changes no result."""
+    from .store import keep_options
+    defaults = parser()
+    keep_options({f"--{name.replace('_', '-')}": getattr(args, name) for name in ("kit", "uses", "signoff_config")
+                  if getattr(args, name) != defaults.get_default(name)})
+
+
+class Terminated(KeyboardInterrupt):
+    """SIGTERM, which stops a command as Ctrl-C does."""
+
+
+def _terminate(signum, frame):
+    raise Terminated
+
+
 def main(argv=None):
     args = parser().parse_args(argv)
+    args.closing = []
+    _keep_top_options(args)
+    # only while a command runs, so importing the package leaves SIGTERM alone
+    before = signal.signal(signal.SIGTERM, _terminate)
     try:
         if args.workers is not None and args.workers < 1:
             raise UseError(f"--workers {args.workers}: at least one worker is needed")
         return args.run(args)
-    except KeyboardInterrupt:
+    except KeyboardInterrupt as stop:
+        # a second signal must not break off the stop with a traceback
+        signal.signal(signal.SIGINT, signal.SIG_IGN)
+        signal.signal(signal.SIGTERM, signal.SIG_IGN)
         from .spice import stop_simulations
         stop_simulations()
-        print("olflopwindow: interrupted; every deck that finished is in the cache, so the same command goes on "
+        _close(args)
+        how = "terminated" if isinstance(stop, Terminated) else "interrupted"
+        print(f"olflopwindow: {how}; every deck that finished is in the cache, so the same command goes on "
               "from there", file=sys.stderr, flush=True)
         # the worker threads may still wait on simulations that were just stopped
-        os._exit(130)
+        os._exit(143 if isinstance(stop, Terminated) else 130)
     except NotBuilt as error:
         print(f"olflopwindow: {error}", file=sys.stderr)
         return 3
@@ -351,6 +386,14 @@ def main(argv=None):
             print(f"olflopwindow: {error}", file=sys.stderr)
             return 1
         raise
+    finally:
+        _close(args)
+        signal.signal(signal.SIGTERM, signal.SIG_DFL if before is None else before)
+
+
+def _close(args):
+    while args.closing:
+        args.closing.pop()()
 
 
 if __name__ == "__main__":

@@ -11,6 +11,42 @@ from . import models
 PACKAGE = Path(__file__).resolve().parent
 DECKS = "decks"
 
+# Every module of the package stands on exactly one of these lists, by its path in the checkout. A part's
+# digest takes the first, so an edit to a help text, to the digest itself or to a command that only
+# merges, judges or reports stales no part.
+SETS_VALUES = (
+    "olflopwindow/cells.py",
+    "olflopwindow/decks_build.py",
+    "olflopwindow/kit.py",
+    "olflopwindow/liberty.py",
+    "olflopwindow/methods/__init__.py",
+    "olflopwindow/methods/passfail.py",
+    "olflopwindow/methods/pushout.py",
+    "olflopwindow/methods/slope.py",
+    "olflopwindow/model.py",
+    "olflopwindow/models.py",
+    "olflopwindow/netlists.py",
+    "olflopwindow/parts.py",
+    "olflopwindow/spice.py",
+    "olflopwindow/summary.py",
+    "olflopwindow/sweep.py",
+    "olflopwindow/tables.py",
+    "olflopwindow/uses.py",
+    "olflopwindow/verify.py",
+    "olflopwindow/write.py",
+)
+SETS_NO_VALUE = (
+    "olflopwindow/__init__.py",
+    "olflopwindow/assemble.py",
+    "olflopwindow/cli.py",
+    "olflopwindow/digest.py",
+    "olflopwindow/gridrule.py",
+    "olflopwindow/leftout.py",
+    "olflopwindow/release.py",
+    "olflopwindow/store.py",
+    "olflopwindow/verify_summary.py",
+)
+
 
 class DigestError(Exception):
     pass
@@ -49,10 +85,11 @@ def template_hash(path):
 
 
 def imported_modules():
-    """The package's modules that this process has imported, as paths under the package's parent."""
+    """The package's modules that this process has imported, as paths under the package's parent; a module
+    run as __main__ (python -m olflopwindow.cli) counts under its own path."""
     found = set()
     for name, module in list(sys.modules.items()):
-        if name != "olflopwindow" and not name.startswith("olflopwindow."):
+        if name not in ("olflopwindow", "__main__") and not name.startswith("olflopwindow."):
             continue
         source = getattr(module, "__file__", None)
         if source is None:
@@ -64,11 +101,17 @@ def imported_modules():
     return sorted(found)
 
 
-def code_inputs(modules=None, package=PACKAGE):
-    """Module path -> hash for the modules given (default: those imported now), and every deck template."""
+def undeclared(modules):
+    """The modules given that stand on neither list."""
+    return sorted(set(modules) - set(SETS_VALUES) - set(SETS_NO_VALUE))
+
+
+def code_inputs(modules=SETS_VALUES, package=PACKAGE):
+    """Module path -> hash for the modules given (default: those that set values), and every deck
+    template."""
     package = Path(package)
     inputs = {}
-    for name in imported_modules() if modules is None else modules:
+    for name in modules:
         path = package.parent / name
         inputs[name] = module_hash(path) if path.is_file() else "missing"
     templates = sorted((package / DECKS).glob("*.sp"))
@@ -119,9 +162,18 @@ def _read_kit(kit, process):
             "kit liberty": _sha(liberty)}
 
 
+def versions():
+    """Python's minor version and those of NumPy and SciPy: a syntax tree's dump differs between Python
+    versions, and the fits and interpolation rest on the other two."""
+    import numpy
+    import scipy
+    return {"python": f"{sys.version_info.major}.{sys.version_info.minor}", "numpy": numpy.__version__,
+            "scipy": scipy.__version__}
+
+
 def part_inputs(code, axes, netlist_sha256, kit, process, ngspice):
     return {**code, "grid": grid_hash(axes), "netlist": netlist_sha256, **kit_inputs(kit, process),
-            "ngspice": str(ngspice)}
+            "ngspice": str(ngspice), **versions()}
 
 
 def digest(inputs):

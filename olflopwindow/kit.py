@@ -14,6 +14,7 @@ class KitError(Exception):
 
 
 KNOWN_KITS = ("sky130",)
+DEFAULT_KIT = KNOWN_KITS[0]
 
 LIBRARY = "sky130_fd_sc_hd"
 
@@ -281,7 +282,7 @@ class Kit:
         return path if path.is_file() else None
 
 
-def load_kit(name="sky130", pdk_root=None) -> Kit:
+def load_kit(name=DEFAULT_KIT, pdk_root=None) -> Kit:
     if name not in KNOWN_KITS:
         raise KitError(f"unknown kit '{name}', known kits: {', '.join(KNOWN_KITS)}")
     if pdk_root is None:

@@ -7,7 +7,7 @@ from pathlib import Path
 from . import cells as cellmod
 from . import netlists
 from .parts import FOLDER, PartError, kinds, read_record, record_path
-from .store import summary_path
+from .store import command, summary_path
 from .verify import library_tables
 
 PREFIX = "leftout"
@@ -26,7 +26,8 @@ def row_key(cell, method, use, kind, timing_type, table):
 def read_summary(build, use, kind):
     path = summary_path(build, use, kind)
     if not path.is_file():
-        raise LeftOutError(f"{path} is missing; run olflopwindow verify --use {use} --netlist {kind} first")
+        raise LeftOutError(f"{path} is missing; run the checks first: "
+                           f"{command('verify', build, use=use, netlist=kind)}")
     try:
         summary = json.loads(path.read_text())
         misses = summary["misses"]

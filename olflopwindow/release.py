@@ -67,14 +67,13 @@ def check_inputs(config, root="."):
 
 def current_inputs(part, kit, netlist_sha256, ngspice, grids=GRIDS):
     """The inputs of a part as the checkout and the machine give them now."""
-    modules = [name for name in part.inputs if name.endswith(".py")]
     try:
         grid = load_grid(part.cell, part.use, grids)
         axes = axes_of(part.kind, {"clock_slew": grid.clock, "data_slew": grid.data, "slew": grid.slew,
                                    "load": grid.load})
     except GridError:
         axes = None
-    inputs = digest.part_inputs(digest.code_inputs(modules), axes or {}, netlist_sha256, kit, part.process, ngspice)
+    inputs = digest.part_inputs(digest.code_inputs(), axes or {}, netlist_sha256, kit, part.process, ngspice)
     if axes is None:
         inputs["grid"] = "missing"
     return inputs

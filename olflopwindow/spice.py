@@ -1,5 +1,6 @@
 """Deck rendering, hashing, the result cache, the runner and log parsing."""
 
+import fcntl
 import hashlib
 import json
 import os
@@ -10,6 +11,7 @@ import signal
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -182,19 +184,28 @@ def parse_log(text, name="deck"):
     return DeckResult(runs, results, failures, total)
 
 
-def seal(name, log):
-    """The digest a cache entry carries of its own contents."""
-    return hashlib.sha256(f"{name}\n{log}".encode()).hexdigest()
+def seal(key, name, log):
+    """The digest a cache entry carries of its own key and contents."""
+    return hashlib.sha256(f"{key}\n{name}\n{log}".encode()).hexdigest()
 
 
 def read_entry(path, name):
     """(DeckResult, None) from a cache entry, or (None, why it cannot be used)."""
+    path = Path(path)
     try:
-        stored = json.loads(Path(path).read_text())
+        stored = json.loads(path.read_text())
         log, sealed = stored["log"], stored["sha256"]
     except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError) as error:
         return None, f"cannot be read ({type(error).__name__}: {error})"
-    if not isinstance(log, str) or sealed != seal(stored.get("name"), log):
+
+    # An entry is read only under its own key. A copy of another deck's entry is sealed correctly, and
+    # only its key tells that it holds another deck's log.
+    key = stored.get("key")
+    if key is None:
+        return None, "carries no key, as an older version wrote it"
+    if key != path.stem:
+        return None, f"carries the key {str(key)[:16]}..., not its own"
+    if not isinstance(log, str) or sealed != seal(key, stored.get("name"), log):
         return None, "does not match its own digest"
     try:
         return parse_log(log, name), None
@@ -211,6 +222,89 @@ def set_aside(path, name, problem):
         pass    # a command beside this one set it aside first
     print(f"olflopwindow: cache entry {path} of deck {name} {problem}; set aside as {aside.name}, and the deck "
           "runs again", file=sys.stderr, flush=True)
+
+
+class Progress:
+    """One progress line for a whole command: the cell, use and step last started, the runs done and the
+    runs planned. Runs are counted from the logs of the decks still running as well as from those done,
+    so the line moves while a long deck runs. At a terminal the line is rewritten in place every interval;
+    in a log file a line is written when a deck finishes, and after quiet seconds without one."""
+
+    def __init__(self, command, stream=None, interval=1.0, quiet=30.0):
+        self.command = command
+        self.stream = stream or sys.stderr
+        self.tty = self.stream.isatty()
+        self.interval, self.quiet = interval, quiet
+        self.step = "starting"
+        self.planned = 0.0
+        self.done = 0
+        self.running = {}
+        self._lock = threading.Lock()
+        self._start = time.monotonic()
+        self._shown = self._start
+        self._stop = threading.Event()
+        self._poller = threading.Thread(target=self._poll, daemon=True)
+        self._poller.start()
+
+    def plan(self, runs):
+        with self._lock:
+            self.planned += runs
+
+    def at(self, step):
+        with self._lock:
+            self.step = step
+
+    def started(self, name, log, runs):
+        with self._lock:
+            self.running[name] = (Path(log), runs)
+
+    def finished(self, name, runs):
+        with self._lock:
+            self.running.pop(name, None)
+            self.done += runs
+        self.show()
+
+    def counts(self):
+        """(runs done, runs planned): finished decks' runs and those the running decks' logs hold, and at
+        least as many planned as are done and still queued in running decks."""
+        with self._lock:
+            running = dict(self.running)
+            done, planned = self.done, self.planned
+        live, queued = 0, 0
+        for log, runs in running.values():
+            try:
+                found = sum(1 for line in log.read_text(errors="replace").splitlines() if line.startswith("RUN "))
+            except OSError:
+                found = 0
+            live += found
+            queued += max(runs, found)
+        return done + live, max(planned, done + queued)
+
+    def line(self):
+        done, planned = self.counts()
+        return (f"{self.command} {self.step}: {done:,} of about {round(planned):,} runs "
+                f"({time.monotonic() - self._start:.0f} s)")
+
+    def show(self):
+        text = self.line()
+        with self._lock:
+            self._shown = time.monotonic()
+            if self.tty:
+                self.stream.write("\r" + text.ljust(100))
+            else:
+                self.stream.write(text + "\n")
+            self.stream.flush()
+
+    def _poll(self):
+        while not self._stop.wait(self.interval):
+            if self.tty or time.monotonic() - self._shown >= self.quiet:
+                self.show()
+
+    def close(self):
+        self._stop.set()
+        if self.tty:
+            self.stream.write("\n")
+            self.stream.flush()
 
 
 class Runner:
@@ -239,8 +333,13 @@ class Runner:
         self.void = 0
 
     def _folder(self):
-        folder = self.build / "runs" / f"{self.prefix}worker{self._local.slot}"
-        folder.mkdir(parents=True, exist_ok=True)
+        # every worker's folder is taken before the first ngspice, so a command that finds one in use
+        # stops with nothing started
+        folders = [self.build / "runs" / f"{self.prefix}worker{slot}" for slot in range(self.workers)]
+        for folder in folders:
+            folder.mkdir(parents=True, exist_ok=True)
+            hold_folder(folder)
+        folder = folders[self._local.slot]
         (folder / ".spiceinit").write_text(SPICEINIT)
         return folder
 
@@ -251,16 +350,30 @@ class Runner:
 
         NGspiceSimulator.set_compatibility_mode(None)
         logging.getLogger("spicelib").setLevel(logging.CRITICAL)
+
+        # The kernel sends the death signal when the thread that forked ngspice ends, not the process.
+        # spicelib forks from its task thread, which waits in subprocess.run until ngspice ends, so the
+        # signal comes only when this command dies.
+        class TiedNGspice(NGspiceSimulator):
+            spice_exe = tied_ngspice()
+
         folder = self._folder()
         deck = self.build / "decks" / f"{name}.sp"
         deck.parent.mkdir(parents=True, exist_ok=True)
         deck.write_text(text)
-        runner = SimRunner(simulator=NGspiceSimulator, parallel_sims=1, output_folder=str(folder),
+        # an older log of the same deck would be counted as this run's progress
+        (folder / f"{name}.log").unlink(missing_ok=True)
+        if self.progress:
+            self.progress.started(name, folder / f"{name}.log", planned_runs(text))
+        runner = SimRunner(simulator=TiedNGspice, parallel_sims=1, output_folder=str(folder),
                            cwd=str(folder), timeout=24 * 3600)
         _raw, log = runner.run_now(str(deck), run_filename=deck.name, exe_log=True)
         log = Path(log) if log else folder / f"{name}.log"
         if not log.is_file():
-            raise SpiceError(f"deck {name}: ngspice left no log in {folder}")
+            said = folder / f"{name}.exe.log"
+            last = said.read_text(errors="replace").strip().splitlines()[-1:] if said.is_file() else []
+            raise SpiceError(f"deck {name}: ngspice left no log in {folder}"
+                             + (f" ({last[0].strip()})" if last else ""))
         return log.read_text(errors="replace")
 
     def run(self, name, text):
@@ -272,6 +385,8 @@ class Runner:
             if problem is None:
                 with self._lock:
                     self.cached += 1
+                if self.progress:
+                    self.progress.finished(name, len(result.runs))
                 return result, True
             set_aside(path, name, problem)
         slot = self._slots.get()
@@ -282,11 +397,13 @@ class Runner:
             self._slots.put(slot)
         result = parse_log(log, name)
         if not any(run.void for run in result.runs) and not result.failures:
-            write_atomic(path, json.dumps({"name": name, "log": log, "sha256": seal(name, log)}))
+            write_atomic(path, json.dumps({"key": key, "name": name, "log": log, "sha256": seal(key, name, log)}))
         with self._lock:
             self.ran += 1
             self.runs += len(result.runs)
             self.void += sum(run.void for run in result.runs)
+        if self.progress:
+            self.progress.finished(name, len(result.runs))
         return result, False
 
     def run_many(self, decks, weights=None):
@@ -294,20 +411,23 @@ class Runner:
 
         Decks with the larger weight start first, so the last ones to finish are short.
         """
-        done = [0]
-
-        def one(pair):
-            result = self.run(*pair)
-            with self._lock:
-                done[0] += 1
-                if self.progress:
-                    self.progress(done[0], len(decks))
-            return result
-
         order = range(len(decks)) if weights is None else sorted(range(len(decks)), key=lambda k: -weights[k])
         pool = ThreadPoolExecutor(max_workers=self.workers)
-        futures = {k: pool.submit(one, decks[k]) for k in order}
+        futures = {k: pool.submit(self.run, *decks[k]) for k in order}
         return _gather(pool, [futures[k] for k in range(len(decks))])
+
+
+# a search deck's runs are not known before it runs; about this many a search, as in the sample at cabin
+SEARCH_RUNS = 12
+
+
+def planned_runs(text):
+    """Runs a deck is set up for: its list length, or its searches times SEARCH_RUNS."""
+    found = re.search(r"^let (nlist|nsearch) = (\d+)$", text, re.MULTILINE)
+    if found is None:
+        return 0
+    runs = int(found.group(2))
+    return runs * SEARCH_RUNS if found.group(1) == "nsearch" else runs
 
 
 def together(*steps):
@@ -330,6 +450,46 @@ def _gather(pool, futures):
         raise
     pool.shutdown()
     return results
+
+
+def tied_ngspice():
+    """The command that starts ngspice so that it gets SIGKILL when this command dies."""
+    setpriv = shutil.which("setpriv")
+    if not setpriv:
+        raise SpiceError("setpriv (util-linux) is not on PATH; every ngspice is started through "
+                         "setpriv --pdeathsig KILL so that it ends with the command")
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise SpiceError("ngspice is not on PATH")
+    return [setpriv, "--pdeathsig", "KILL", ngspice]
+
+
+# run folders this process holds, with their lock files kept open until it ends
+_held = {}
+_holding = threading.Lock()
+
+
+def hold_folder(folder):
+    """Lock a run folder for this command, or stop when another command holds it."""
+    folder = Path(folder).resolve()
+    with _holding:
+        if folder in _held:
+            return
+        try:
+            handle = os.open(folder / ".lock", os.O_RDWR | os.O_CREAT, 0o644)
+        except OSError as error:
+            raise SpiceError(f"cannot open the lock file of run folder {folder}: {error}") from None
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except OSError as error:
+            holder = os.read(handle, 32).decode(errors="replace").strip() or "unknown"
+            os.close(handle)
+            if isinstance(error, BlockingIOError):
+                raise SpiceError(f"run folder {folder} is in use by another command (pid {holder})") from None
+            raise SpiceError(f"cannot lock run folder {folder}: {error}") from None
+        os.ftruncate(handle, 0)
+        os.write(handle, f"{os.getpid()}\n".encode())
+        _held[folder] = handle
 
 
 def _children(pid):

@@ -4,14 +4,44 @@ import hashlib
 import json
 import os
 import secrets
+import shlex
 import subprocess
 from pathlib import Path
 
 from . import netlists
 
 
+# the command line's default build folder
+BUILD = "build"
+
+# Top-level options that the running command was given away from their defaults, flag -> value. The
+# command line keeps them here, because a hint that names another command must carry them (a use from
+# --uses is unknown without that file).
+_given = {}
+
+
 class SweepError(Exception):
     pass
+
+
+def keep_options(options):
+    _given.clear()
+    _given.update(options)
+
+
+def command(name, build, **options):
+    """A command line that runs as printed: the top-level options before the command, only where they differ
+    from their defaults, and the build folder given here."""
+    top = {flag: value for flag, value in _given.items() if flag != "--build"}
+    if Path(build) != Path(BUILD):
+        top["--build"] = build
+    words = ["olflopwindow"]
+    for flag, value in top.items():
+        words += [flag, str(value)]
+    words.append(name)
+    for key, value in options.items():
+        words += [f"--{key.replace('_', '-')}", str(value)]
+    return shlex.join(words)
 
 
 def write_atomic(path, text):
@@ -40,16 +70,16 @@ def results_path(build, use, cell, netlist=netlists.DEFAULT):
 
 def load_results(build, use, cell, netlist=netlists.DEFAULT):
     path = results_path(build, use, cell, netlist)
+    sweep = command("sweep", build, cells=cell, use=use, netlist=netlist)
     if not path.is_file():
-        raise SweepError(f"no results for {cell} at {use} on the {netlist} netlist in {path.parent}; run "
-                         f"'olflopwindow sweep --cells {cell} --use {use} --netlist {netlist}' first")
+        raise SweepError(f"no results for {cell} at {use} on the {netlist} netlist in {path.parent}; run the "
+                         f"sweep first: {sweep}")
     try:
         stored = json.loads(path.read_text())
         if not isinstance(stored, dict):
             raise ValueError("it holds no results")
     except (UnicodeDecodeError, ValueError) as error:
-        raise SweepError(f"{path} is empty or garbled ({error}); 'olflopwindow sweep --cells {cell} --use {use} "
-                         f"--netlist {netlist}' makes it again") from error
+        raise SweepError(f"{path} is empty or garbled ({error}); the sweep makes it again: {sweep}") from error
     kind = (stored.get("netlist") or {}).get("kind")
     if kind != netlist:
         raise SweepError(f"{path} holds results of the {kind} netlist, not the {netlist} one")

@@ -23,15 +23,6 @@ DELAY_TSTEP = "5p"
 PIN_SLEW_NS = 0.1
 
 
-def progress_line(label):
-    start = time.monotonic()
-
-    def show(done, total):
-        print(f"{label}: {done} of {total} decks done, {total - done} left "
-              f"({time.monotonic() - start:.0f} s)", file=sys.stderr, flush=True)
-    return show
-
-
 DELAYS_PER_DECK = 16
 # A round's runs are cut into decks of about this many expected time points (some 20 s of one core),
 # and into an even number of decks, so that the last deck of a round does not run alone on a 2-core
@@ -98,6 +89,21 @@ def cut(items, weights, target=DECK_POINTS):
     return [piece for piece in pieces if piece]
 
 
+# runs per transition and grid point of a sweep and of its checks, as the sample at cabin took them,
+# for the progress line's plan before the searches have run
+SWEEP_RUNS = 22.0
+CHECK_RUNS = 11.5
+
+
+def planned_runs(grid, cell, check=False):
+    """About how many runs a sweep of one cell (or its checks) takes on this grid."""
+    points = len(CASE_ORDER) * len(grid.clock) * len(grid.data)
+    delays = len(grid.slew) * len(grid.load) * len(cell.outputs)
+    if check:
+        return points * CHECK_RUNS
+    return points * SWEEP_RUNS + delays + 3
+
+
 class Sweeper:
     """Runs the decks of one cell at one use and gathers what the methods need."""
 
@@ -125,8 +131,14 @@ class Sweeper:
             raise SweepError("the priming is not sized yet; the probe step runs first")
         return self.priming
 
+    def _at(self, label):
+        progress = getattr(self.runner, "progress", None)
+        if progress:
+            progress.at(f"{self.cell.short} at {self.use.name}, {label.rstrip('_')}")
+
     def _decks(self, chunks, search, label, priming=None, shift=0.0):
         priming = priming or self._priming()
+        self._at(label)
         return [(f"{self.tag}_{label}{number}",
                  constraint_deck(self.kit, self.use, self.cell, self.netlist, self.models, priming, chunk, search,
                                  f"{self.cell.name} {self.use.name} {self.netlist.kind} {label} {number}", shift))
@@ -243,6 +255,7 @@ class Sweeper:
                 "fall_edge": 2 if inverted else 3, "fall_from": "tas" if inverted else "tbs"})
             decks.append((f"{self.tag}_{label}{number}", text))
         tables = {name: {} for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        self._at(label)
         for (name, _), chunk, (result, _cached) in zip(decks, chunks, self.runner.run_many(decks, weights)):
             by_item = {run.item: run for run in result.runs}
             for index, pair in enumerate(chunk):
@@ -308,6 +321,7 @@ class Sweeper:
             "temperature": f"{self.use.temperature:g}", "vdd": f"{self.use.vdd:.6g}",
             "sources": "\n".join(sources), "instance": " ".join(inst_nodes + [self.cell.name]),
             "tstep": "5p", "stop": f"{stop:.6g}", "measures": "\n".join(measures), "report": " ".join(report)})
+        self._at("pin charge")
         (result, _cached), = self.runner.run_many([(f"{self.tag}_pins", text)])
         if len(result.runs) != 1 or result.runs[0].void:
             raise SweepError(f"deck {self.tag}_pins: the pin charge run was void")

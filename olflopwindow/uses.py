@@ -37,6 +37,7 @@ class Use:
 
 # the built uses and their processes; each has its own grids in grids.toml
 BUILT = {"cabin": "tt", "underhood": "ss"}
+DEFAULT = "cabin"
 
 
 def builtin_uses(kit):
@@ -63,6 +64,8 @@ def read_uses(path):
         raise UseError(f"cannot read uses file {path}: {error}") from error
     except tomllib.TOMLDecodeError as error:
         raise UseError(f"uses file {path} is malformed: {error}") from error
+    except UnicodeDecodeError as error:
+        raise UseError(f"uses file {path} is not UTF-8 text: {error}") from error
 
     unknown = set(document) - {"use"}
     if unknown:

@@ -38,6 +38,9 @@ PUSHOUT_DEFINITION_STEP_PS = 2.0
 DEFINITION_STEP_PS = SLOPE_STENCIL_PS
 
 
+CHECKS = ("offsets", "slews", "definition")
+
+
 class VerifyError(Exception):
     pass
 
@@ -130,7 +133,7 @@ def _table_key(case):
     return f"{facts['timing_type']}_rising", facts["table"]
 
 
-def verify_use(kit, use, build, runner, report_path=None, checks=("offsets", "slews", "definition"),
+def verify_use(kit, use, build, runner, report_path=None, checks=CHECKS,
                kind=netlists.DEFAULT, config=netlists.SIGNOFF_CONFIG, cells=None):
     findings = []
     # the full tables as swept, written through the same Liberty writer; the library that liberty

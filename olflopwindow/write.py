@@ -2,6 +2,7 @@
 
 import json
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +14,7 @@ from .liberty import write_library
 from .methods import passfail
 from .model import CellModel, ConstraintArc, DelayArc, Table
 from .parts import write_cell_parts
-from .store import commit, load_results, results_digest, summary_path
+from .store import command, commit, load_results, results_digest, summary_path
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -105,9 +106,32 @@ def verify_report(build, use, kind):
     return json.loads(path.read_text())
 
 
-def leftout_note(names):
-    """The library comment's short list of left-out tables; their errors stand in signoff/pending."""
-    return f"left out, each listed with its errors in signoff/pending: {', '.join(names)}" if names else ""
+def unchecked(timing_type, table, pin):
+    """The check that a timing run loses with a table, for example 'setup of D falling'.
+
+    rise_constraint constrains the rising transition of the constrained pin, so it is the check of D rising.
+    """
+    edges = {"rise_constraint": "rising", "fall_constraint": "falling"}
+    if table not in edges or not timing_type.startswith(("setup_", "hold_")):
+        raise WriteError(f"{timing_type} {table} is not a setup or hold table")
+    return f"{timing_type.split('_')[0]} of {pin} {edges[table]}"
+
+
+def leftout_warning(library, cell, pin, timing_type, table):
+    return (f"olflopwindow: warning: {library} has no {timing_type} {table} for {cell} pin {pin}, so a timing run "
+            f"on it checks no {unchecked(timing_type, table, pin)}")
+
+
+def leftout_note(gone):
+    """The library comment on its left-out tables, each given as (cell, pin, timing_type, table); their errors
+    stand in signoff/pending."""
+    if not gone:
+        return []
+    names = [f"{cell.split('__', 1)[-1]} {timing_type} {table}" for cell, _pin, timing_type, table in gone]
+    # OpenSTA reads such a library without a warning and reports no path on that data edge
+    checks = [unchecked(timing_type, table, f"{cell} pin {pin}") for cell, pin, timing_type, table in gone]
+    return [f"left out, each listed with its errors in signoff/pending: {', '.join(names)}",
+            f"a timing run on this library gives no warning and checks no {' and no '.join(checks)}"]
 
 
 def write_use(kit, use, build, output, kind=netlists.DEFAULT, leave_out=True, cells=None, parts=None):
@@ -120,22 +144,24 @@ def write_use(kit, use, build, output, kind=netlists.DEFAULT, leave_out=True, ce
     written = []
     cells = cells or [cellmod.get_cell(cellmod.SAMPLE)]
     results = {c.name: load_results(build, use.name, c.name, kind) for c in cells}
+    verify = command("verify", build, cells=",".join(c.name for c in cells), use=use.name, netlist=kind)
     if report is not None:
         judged = report.get("results")
         if not isinstance(judged, dict):
-            raise WriteError(f"{summary_path(build, use.name, kind)} names no results; run olflopwindow verify "
-                             f"--use {use.name} --netlist {kind} again")
+            raise WriteError(f"{summary_path(build, use.name, kind)} names no results; run the checks again: "
+                             f"{verify}")
         for cell in cells:
             if judged.get(cell.name) != results_digest(build, use.name, cell.name, kind):
                 raise WriteError(f"{summary_path(build, use.name, kind)} judged other results of {cell.name} "
-                                 f"than the stored ones; run olflopwindow verify --use {use.name} "
-                                 f"--netlist {kind} again")
+                                 f"than the stored ones; run the checks again: {verify}")
     if parts is not None:
-        code = _checked_for_parts(report, results, use, kind)
+        code = _checked_for_parts(report, results, use, kind, build)
     methods = sorted({m for r in results.values() for m in r["methods"]})
     kept = {cell.name: ({}, {}) for cell in cells}
     for method in methods:
-        models, names = [], []
+        name = f"olflopwindow_{method}_{use.name}{netlists.suffix(kind)}"
+        path = Path(output) / f"{name}.lib"
+        models, unchecked_tables = [], []
         for cell in cells:
             data = results[cell.name]
             if method not in data["methods"]:
@@ -158,7 +184,7 @@ def write_use(kit, use, build, output, kind=netlists.DEFAULT, leave_out=True, ce
             for key, reason in missing.items():
                 why.setdefault(key, []).append(reason)
             gone = sorted(set(missing) | set(excluded))
-            names += [f"{cell.short} {timing_type} {table}" for timing_type, table in gone]
+            unchecked_tables += [(cell.name, cell.constrained[0], timing_type, table) for timing_type, table in gone]
             for key in gone:
                 print(f"olflopwindow_{method}_{use.name}: {cell.short} {key[0]} {key[1]} left out: "
                       f"{'; '.join(why[key])}")
@@ -173,12 +199,12 @@ def write_use(kit, use, build, output, kind=netlists.DEFAULT, leave_out=True, ce
                                            "none run" if report is None else
                                            f"{', '.join(report.get('checks', []))}: {len(report['misses'])} "
                                            f"misses")]
-        comments += [note for note in (leftout_note(names),) if note]
-        name = f"olflopwindow_{method}_{use.name}{netlists.suffix(kind)}"
-        path = Path(output) / f"{name}.lib"
+        comments += leftout_note(unchecked_tables)
         path.parent.mkdir(parents=True, exist_ok=True)
         write_library(path, kit, use, method, models, comments, name)
         written.append(path)
+        for entry in unchecked_tables:
+            print(leftout_warning(path, *entry), file=sys.stderr)
     if parts is not None:
         for cell in cells:
             models, gone = kept[cell.name]
@@ -187,10 +213,12 @@ def write_use(kit, use, build, output, kind=netlists.DEFAULT, leave_out=True, ce
     return written
 
 
-def _checked_for_parts(report, results, use, kind):
+def _checked_for_parts(report, results, use, kind, build):
     """Parts are written only from fully checked results of all three methods; returns the code inputs of
     the sweep, verify and this run together."""
-    again = f"run olflopwindow verify --use {use.name} --netlist {kind} and then liberty"
+    cells = ",".join(results)
+    verify = command("verify", build, cells=cells, use=use.name, netlist=kind)
+    again = f"run every check and then liberty again: {verify}"
     if report is None:
         raise WriteError(f"no verify summary at {use.name}, so no part can be written; {again}")
     if set(report.get("checks", [])) != {"offsets", "slews", "definition"}:
@@ -199,7 +227,7 @@ def _checked_for_parts(report, results, use, kind):
     records = [report.get("code")] + [data.get("code") for data in results.values()]
     if any(not isinstance(record, dict) for record in records):
         raise WriteError(f"the results or the verify summary at {use.name} do not record the code that made them; "
-                         f"run the sweep again")
+                         f"run the sweep again: {command('sweep', build, cells=cells, use=use.name, netlist=kind)}")
     try:
         return digest.merge_code(*records, digest.code_inputs())
     except digest.DigestError as error:

@@ -47,3 +47,11 @@ def probed(flop):
 def probed_underhood(flop):
     """The same at underhood."""
     return _probed(flop, "underhood")
+
+
+@pytest.fixture(autouse=True)
+def forget_top_options():
+    """The top-level options of a command that one test runs must not reach the hints of the next."""
+    yield
+    from olflopwindow.store import keep_options
+    keep_options({})

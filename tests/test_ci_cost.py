@@ -26,9 +26,10 @@ def make_build(root, decks, results=True):
         (build / folder).mkdir(parents=True, exist_ok=True)
     for name, case, start, end in decks:
         log = (CASES / case).read_text() if isinstance(case, str) else case(CASES)
-        seal = hashlib.sha256(f"{name}\n{log}".encode()).hexdigest()
         key = hashlib.sha256(name.encode()).hexdigest()
-        (build / "cache" / f"{key}.json").write_text(json.dumps({"name": name, "log": log, "sha256": seal}))
+        seal = hashlib.sha256(f"{key}\n{name}\n{log}".encode()).hexdigest()
+        (build / "cache" / f"{key}.json").write_text(json.dumps({"key": key, "name": name, "log": log,
+                                                                  "sha256": seal}))
         deck = build / "decks" / f"{name}.sp"
         deck.write_text(f"* olflopwindow {name}\n")
         os.utime(deck, (start, start))
@@ -171,6 +172,11 @@ def test_garbled_cache(tmp_path, capsys):
     assert "does not match its own digest" in fails(build, capsys)
     entry.write_text("{\"name\": ")
     assert "cannot be read" in fails(build, capsys)
+    entry.write_text(json.dumps({key: stored[key] for key in ("name", "log", "sha256")}))
+    assert "cannot be read" in fails(build, capsys)
+    other = sorted((build / "cache").glob("*.json"))[1]
+    entry.write_text(other.read_text())
+    assert "carries another key" in fails(build, capsys)
 
 
 def test_uncached_deck(tmp_path, capsys):

@@ -1,11 +1,12 @@
+import shlex
 import threading
 from pathlib import Path
 
 import pytest
 
 from olflopwindow import cells as cellmod
-from olflopwindow import spice
-from olflopwindow.cli import main
+from olflopwindow import spice, store
+from olflopwindow.cli import main, parser
 
 CASES = Path(__file__).parent / "cases"
 
@@ -95,11 +96,46 @@ def test_liberty_without_results_names_sweep(tmp_path, capsys, assert_nothing_ra
     output = tmp_path / "lib"
     code, error, build = run(tmp_path, capsys, "liberty", "--use", "cabin", "-o", str(output), "--netlist", netlist)
     assert code != 0
-    assert "olflopwindow sweep" in error
-    assert "--use cabin" in error
-    assert f"--netlist {netlist}" in error
+    args = hinted(error, "run the sweep first: ")
+    assert (args.command, args.use, args.netlist, args.build, args.uses) == ("sweep", "cabin", netlist, str(build),
+                                                                             None)
     assert not output.exists()
     assert_nothing_ran(build)
+
+
+def hinted(error, before):
+    """The command line that ends a one-line hint, parsed as the olflopwindow command parses it."""
+    assert error.count("\n") == 1
+    words = shlex.split(error.split(before, 1)[1])
+    assert words[0] == "olflopwindow"
+    return parser().parse_args(words[1:])
+
+
+# A use from --uses is unknown to a command run without that file, so the hint carries it, and the build
+# folder, before the command.
+def test_hint_for_a_use_of_a_uses_file_runs_as_printed(tmp_path, capsys):
+    uses = str(CASES / "uses_limits.toml")
+    build = tmp_path / "elsewhere"
+    code = main(["--uses", uses, "--build", str(build), "liberty", "--use", "hot150", "--cells", cellmod.SAMPLE,
+                 "--netlist", "plain", "-o", str(tmp_path / "lib")])
+    error = capsys.readouterr().err
+    assert code == 1
+    args = hinted(error, "run the sweep first: ")
+    assert (args.command, args.use, args.cells, args.build, args.uses, args.netlist) == \
+        ("sweep", "hot150", cellmod.SAMPLE, str(build), uses, "plain")
+    words = shlex.split(error.split("run the sweep first: ", 1)[1])[1:]
+    with pytest.raises(AssertionError, match="was sent to ngspice"):
+        main(words)
+    assert "unknown use" not in capsys.readouterr().err
+
+
+def test_hint_leaves_out_options_at_their_defaults():
+    assert parser().get_default("build") == store.BUILD
+    assert store.command("sweep", "build", cells="c", use="cabin") == "olflopwindow sweep --cells c --use cabin"
+    assert store.command("sweep", Path("./build"), use="cabin") == "olflopwindow sweep --use cabin"
+    store.keep_options({"--uses": "my uses.toml", "--build": "ignored"})
+    words = shlex.split(store.command("verify", "other build", use="hot150"))
+    assert words == ["olflopwindow", "--uses", "my uses.toml", "--build", "other build", "verify", "--use", "hot150"]
 
 
 # the extracted netlist without signoff: the sweep stops before any simulation
@@ -123,7 +159,8 @@ def test_cells_all_runs_the_built_ones_and_names_the_rest(tmp_path, capsys, monk
     from olflopwindow import cli, sweep, tables
     _only(monkeypatch, {cellmod.SAMPLE, "sky130_fd_sc_hd__dfxtp_1"})
     ran = []
-    monkeypatch.setattr(tables, "load_grid", lambda cell, use: object())
+    grid = tables.Grid((0.01, 0.1), (0.01, 0.1), (0.01, 0.1), (0.001, 0.01))
+    monkeypatch.setattr(tables, "load_grid", lambda cell, use: grid)
     monkeypatch.setattr(cli, "_netlist", lambda kit, cell, args: type("N", (), {"describe": lambda self: "n"})())
 
     def characterise(kit, use, cell, grid, methods, build, runner, netlist):

@@ -12,7 +12,9 @@ from olflopwindow.uses import get_use
 from olflopwindow.cells import get_cell
 from olflopwindow.store import results_digest, summary_path
 from olflopwindow.verify import library_tables
-from olflopwindow.write import WriteError, write_use
+from olflopwindow.kit import plain
+from olflopwindow.liberty import read_library
+from olflopwindow.write import WriteError, unchecked, write_use
 
 FLOP = made_up.FLOP
 ROOT = Path(__file__).resolve().parent.parent
@@ -247,3 +249,44 @@ def test_full_tables_for_verify_keep_what_missed(build):
     left = library_tables(build / "lib" / "olflopwindow_slope_cabin.lib", cell)[0]
     assert ("hold_rising", "fall_constraint") in full
     assert ("hold_rising", "fall_constraint") not in left
+
+
+# OpenSTA reads a library without a left-out table quietly and checks nothing on that data edge, so each
+# left-out table is warned of and the comment says which checks a timing run loses
+EDGES = [("setup_rising", "rise_constraint", "setup of D rising"),
+         ("setup_rising", "fall_constraint", "setup of D falling"),
+         ("hold_rising", "rise_constraint", "hold of D rising"),
+         ("hold_rising", "fall_constraint", "hold of D falling")]
+
+
+@pytest.mark.parametrize("timing_type, table, lost", EDGES)
+def test_liberty_warns_of_the_data_edge_a_left_out_table_leaves_unchecked(build, capsys, timing_type, table, lost):
+    miss = dict(OFFSET_MISS, method="passfail", timing_type=timing_type, table=table,
+                item=f"dfrtp_4 {timing_type} {table} at 0.01/0.03 ns")
+    written(build, [miss])
+    captured = capsys.readouterr()
+    warnings = [line for line in captured.err.splitlines() if "warning" in line]
+    library = build / "lib" / "olflopwindow_passfail_cabin.lib"
+    assert warnings == [f"olflopwindow: warning: {library} has no {timing_type} {table} for "
+                        f"{FLOP} pin D, so a timing run on it checks no {lost}"]
+    assert "warning" not in captured.out
+    comment = str(plain(read_library(library)["comment"]))
+    assert f"; a timing run on this library gives no warning and checks no {lost.replace('D', f'{FLOP} pin D')}" \
+        in comment
+    assert "checks no" not in str(plain(read_library(build / "lib" / "olflopwindow_slope_cabin.lib")["comment"]))
+
+
+def test_comment_names_every_left_out_table_in_one_sentence(build, capsys):
+    misses = [dict(OFFSET_MISS, timing_type=timing_type, table=table) for timing_type, table, _lost in EDGES[1:3]]
+    written(build, misses)
+    assert capsys.readouterr().err.count("olflopwindow_slope_cabin.lib has no") == 2
+    comment = str(plain(read_library(build / "lib" / "olflopwindow_slope_cabin.lib")["comment"]))
+    assert comment.endswith(f"; a timing run on this library gives no warning and checks no hold of {FLOP} pin D "
+                            f"rising and no setup of {FLOP} pin D falling")
+
+
+@pytest.mark.parametrize("timing_type, table", [("setup_rising", "values"), ("recovery_rising", "rise_constraint"),
+                                                ("setup_rising", "")])
+def test_table_that_is_no_setup_or_hold_table_fails(timing_type, table):
+    with pytest.raises(WriteError, match="is not a setup or hold table"):
+        unchecked(timing_type, table, "D")

@@ -91,9 +91,7 @@ def test_imported_modules_are_the_package_alone():
     assert all(name.startswith("olflopwindow/") and name.endswith(".py") for name in found)
 
 
-# A listed miss (signoff/pending, planned:fix:digest_main_module): run as `python -m olflopwindow.cli`, the
-# command's own module is __main__ and not olflopwindow.cli, so a part made that way does not list cli.py.
-@pytest.mark.xfail(strict=True, reason="a package module run as __main__ is not counted among the imported ones")
+# run as `python -m olflopwindow.cli`, the command's own module is __main__ and not olflopwindow.cli
 def test_module_run_as_main_counts_among_the_imported(monkeypatch):
     import sys
     import types
@@ -335,6 +333,24 @@ def test_assemble_leaves_out_a_table_that_another_run_found(parts, tmp_path, kit
         comment = str(plain(library["comment"]))
         assert ("dfrtp_4 hold_rising rise_constraint" in comment) == gone
         assert "dfrtp_4 setup_rising fall_constraint" in comment
+
+
+@pytest.mark.parametrize("group, table, lost", [("setup_rising", "rise_constraint", "setup of D rising"),
+                                               ("setup_rising", "fall_constraint", "setup of D falling"),
+                                               ("hold_rising", "rise_constraint", "hold of D rising"),
+                                               ("hold_rising", "fall_constraint", "hold of D falling")])
+def test_assemble_warns_of_the_data_edge_a_left_out_table_leaves_unchecked(parts, tmp_path, kit, capsys, group,
+                                                                            table, lost):
+    with_entry(parts, ENTRY.replace('"slope"', '"passfail"').replace('"hold_rising"', f'"{group}"')
+               .replace('"rise_constraint"', f'"{table}"'))
+    assemble(kit, get_use(kit, "cabin"), parts, tmp_path / "out", [get_cell(FLOP)])
+    warnings = [line for line in capsys.readouterr().err.splitlines() if "olflopwindow_passfail" in line]
+    library = tmp_path / "out" / "full" / "olflopwindow_passfail_cabin.lib"
+    assert warnings == [f"olflopwindow: warning: {library} has no {group} {table} for {FLOP} pin D, so a timing "
+                        f"run on it checks no {lost}"]
+    comment = str(plain(read_library(library)["comment"]))
+    assert comment.endswith(f"; a timing run on this library gives no warning and checks no "
+                            f"{lost.replace('D', f'{FLOP} pin D')}")
 
 
 # parts written by liberty from stored results, through assemble back to the library liberty wrote

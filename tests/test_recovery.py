@@ -1,5 +1,8 @@
+import hashlib
 import json
 import os
+import shlex
+import shutil
 import signal
 import subprocess
 import sys
@@ -11,12 +14,14 @@ import pytest
 
 from olflopwindow import store
 from olflopwindow.cells import get_cell
+from olflopwindow.cli import parser
 from olflopwindow.kit import load_kit, plain
 from olflopwindow.liberty import read_library
-from olflopwindow.spice import Runner, SpiceError, seal
+from olflopwindow.spice import Runner, SpiceError, read_entry, seal
 from olflopwindow.store import SweepError, load_results, results_path, write_atomic
 from olflopwindow.uses import UseError, get_use, grid_of
 from olflopwindow.write import write_use
+from procs import ngspice_children, running as ngspice_running
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -48,8 +53,9 @@ def test_entry_carries_its_digest_and_is_read_back(runner):
     runner, calls = runner
     first, cached = runner.run("deck", "* deck")
     assert not cached and calls == ["deck"]
-    stored = json.loads(entry(runner).read_text())
-    assert stored["sha256"] == seal("deck", LOG)
+    path = entry(runner)
+    stored = json.loads(path.read_text())
+    assert stored["key"] == path.stem and stored["sha256"] == seal(path.stem, "deck", LOG)
     again, cached = runner.run("deck", "* deck")
     assert cached and calls == ["deck"] and again.runs[0].values == first.runs[0].values
 
@@ -70,7 +76,28 @@ def _number_changed(text):
 def _log_cut_and_sealed(text):
     stored = json.loads(text)
     stored["log"] = stored["log"].replace("DECK done runs=1\n", "")
-    stored["sha256"] = seal(stored["name"], stored["log"])
+    stored["sha256"] = seal(stored["key"], stored["name"], stored["log"])
+    return json.dumps(stored)
+
+
+def _no_key(text):
+    # as an older version wrote it, sealed over the name and log alone
+    stored = json.loads(text)
+    del stored["key"]
+    stored["sha256"] = hashlib.sha256(f"{stored['name']}\n{stored['log']}".encode()).hexdigest()
+    return json.dumps(stored)
+
+
+def _key_garbled_and_sealed(text):
+    stored = json.loads(text)
+    stored["key"] = ("0" if stored["key"][0] != "0" else "1") + stored["key"][1:]
+    stored["sha256"] = seal(stored["key"], stored["name"], stored["log"])
+    return json.dumps(stored)
+
+
+def _key_not_text(text):
+    stored = json.loads(text)
+    stored["key"] = 12345
     return json.dumps(stored)
 
 
@@ -89,6 +116,9 @@ def _not_an_entry(text):
     (_truncated, "cannot be read"),
     (_number_changed, "does not match its own digest"),
     (_log_cut_and_sealed, "does not end with the deck's closing line"),
+    (_no_key, "carries no key"),
+    (_key_garbled_and_sealed, "not its own"),
+    (_key_not_text, "carries the key 12345..., not its own"),
     (_no_digest, "cannot be read"),
     (_not_an_entry, "cannot be read"),
 ])
@@ -104,6 +134,37 @@ def test_unusable_entry_is_set_aside_and_the_deck_runs_again(runner, capsys, spo
     assert len(lines) == 1 and str(path) in lines[0] and says in lines[0] and "runs again" in lines[0]
     assert path.with_suffix(".unusable").is_file()
     assert runner.run("deck", "* deck")[1] and calls == ["deck", "deck"]
+
+
+def test_entry_copied_into_another_key_is_set_aside_and_the_deck_runs_again(runner, capsys):
+    runner, calls = runner
+    other = "BEGIN 0\nRUN 0 0 valid=1 cell_rise=125.19\nDECK done runs=1\n"
+    own = "BEGIN 0\nRUN 0 0 valid=1 cell_rise=458.87\nDECK done runs=1\n"
+    runner.run("other", other)
+    runner.run("own", own)
+    by_name = {json.loads(path.read_text())["name"]: path for path in runner.cache.glob("*.json")}
+    assert len(by_name) == 2
+    shutil.copyfile(by_name["other"], by_name["own"])
+    capsys.readouterr()
+
+    result, cached = runner.run("own", own)
+    assert not cached and calls == ["other", "own", "own"]
+    assert result.runs[0].values["cell_rise"] == 458.87
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and str(by_name["own"]) in lines[0] and "runs again" in lines[0]
+    assert f"carries the key {by_name['other'].stem[:16]}..., not its own" in lines[0]
+    assert by_name["own"].with_suffix(".unusable").is_file()
+    assert runner.run("own", own)[0].runs[0].values["cell_rise"] == 458.87 and len(calls) == 3
+    assert runner.run("other", other)[0].runs[0].values["cell_rise"] == 125.19 and len(calls) == 3
+
+
+def test_entry_renamed_into_another_key_is_unusable(runner):
+    runner, _calls = runner
+    runner.run("deck", "* deck")
+    path = entry(runner)
+    elsewhere = path.with_name("f" * 64 + ".json")
+    path.rename(elsewhere)
+    assert read_entry(elsewhere, "deck")[1] == f"carries the key {path.stem[:16]}..., not its own"
 
 
 def test_a_log_cut_short_runs_once_and_then_stops(runner):
@@ -145,9 +206,13 @@ def test_empty_or_garbled_results_name_the_sweep(tmp_path, text):
     path = results_path(tmp_path, "cabin", made_up.FLOP, "extracted")
     path.parent.mkdir(parents=True)
     path.write_bytes(text.encode(errors="surrogateescape"))
-    with pytest.raises(SweepError, match=f"empty or garbled .*'olflopwindow sweep --cells {made_up.FLOP} --use "
-                                         "cabin --netlist extracted' makes it again"):
+    with pytest.raises(SweepError, match="empty or garbled .*; the sweep makes it again: ") as stop:
         load_results(tmp_path, "cabin", made_up.FLOP, "extracted")
+    words = shlex.split(str(stop.value).split("makes it again: ", 1)[1])
+    assert words[0] == "olflopwindow"
+    args = parser().parse_args(words[1:])
+    assert (args.command, args.cells, args.use, args.netlist, args.build) == \
+        ("sweep", made_up.FLOP, "cabin", "extracted", str(tmp_path))
 
 
 # user uses
@@ -195,17 +260,6 @@ def test_kit_corner_example_is_a_shipped_corner():
 
 # Ctrl-C
 
-def _ngspice_children(pid):
-    found = []
-    for stat in Path("/proc").glob("[0-9]*/stat"):
-        try:
-            text = stat.read_text()
-        except OSError:
-            continue
-        if int(text.rsplit(")", 1)[1].split()[1]) == pid and "(ngspice)" in text:
-            found.append(int(stat.parent.name))
-    return found
-
 
 def test_ctrl_c_ends_with_one_line_and_exit_130(tmp_path):
     command = [sys.executable, "-m", "olflopwindow.cli", "--build", str(tmp_path / "build"), "--workers", "1",
@@ -216,7 +270,7 @@ def test_ctrl_c_ends_with_one_line_and_exit_130(tmp_path):
                                preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     running = []
     for _attempt in range(600):
-        running = _ngspice_children(process.pid)
+        running = ngspice_children(process.pid)
         if running or process.poll() is not None:
             break
         time.sleep(0.1)
@@ -227,7 +281,7 @@ def test_ctrl_c_ends_with_one_line_and_exit_130(tmp_path):
     finally:
         # a command that did not stop must not go on sweeping beside the other tests
         if process.poll() is None:
-            for pid in _ngspice_children(process.pid):
+            for pid in ngspice_children(process.pid):
                 os.kill(pid, signal.SIGKILL)
             process.kill()
             process.communicate()
@@ -235,16 +289,7 @@ def test_ctrl_c_ends_with_one_line_and_exit_130(tmp_path):
     assert "Traceback" not in error
     assert error.splitlines()[-1].startswith("olflopwindow: interrupted")
     assert sum(line.startswith("olflopwindow:") for line in error.splitlines()) == 1
-    assert not any(_running(pid) for pid in running)
-
-
-def _running(pid):
-    """A process that still runs; one that has ended but is not reaped yet (state Z) does not count."""
-    try:
-        text = Path(f"/proc/{pid}/stat").read_text()
-    except OSError:
-        return False
-    return "(ngspice)" in text and text.rsplit(")", 1)[1].split()[0] not in ("Z", "X")
+    assert not any(ngspice_running(pid) for pid in running)
 
 
 def test_atomic_write_keeps_the_mode_of_a_plain_write(tmp_path):

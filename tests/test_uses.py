@@ -61,3 +61,22 @@ def test_bad_file(name, message):
 def test_unknown_use():
     with pytest.raises(UseError, match="cabin, underhood"):
         get_use(CaseKit("header_good.lib"), "moon")
+
+
+# a uses file saved as UTF-16, as some editors do, starts with the bytes FF FE
+@pytest.mark.parametrize("start", [b"\xff\xfe", b"\xfe\xff", b"\x80"])
+def test_file_that_is_not_utf8(tmp_path, start):
+    path = tmp_path / "uses.toml"
+    path.write_bytes(start + '[[use]]\nname = "hot"\n'.encode("utf-16-le"))
+    with pytest.raises(UseError, match=f"uses file {path} is not UTF-8 text"):
+        load_uses(CaseKit("header_good.lib"), path)
+
+
+def test_file_that_is_not_utf8_stops_the_command_with_one_line(tmp_path, capsys):
+    from olflopwindow.cli import main
+    path = tmp_path / "uses.toml"
+    path.write_bytes(b"\xff\xfe" + '[[use]]\nname = "hot"\n'.encode("utf-16-le"))
+    assert main(["--build", str(tmp_path / "build"), "--uses", str(path), "sweep", "--use", "hot"]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and str(path) in error and "Traceback" not in error
+    assert not (tmp_path / "build").exists()

@@ -134,12 +134,14 @@ def read_cache(build):
     for path in sorted((build / "cache").glob("*.json")):
         try:
             stored = json.loads(path.read_text())
-            name, log, sealed = stored["name"], stored["log"], stored["sha256"]
+            key, name, log, sealed = stored["key"], stored["name"], stored["log"], stored["sha256"]
         except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError) as error:
             raise CostError(f"cache entry {path} cannot be read ({type(error).__name__})") from error
         if not isinstance(name, str) or not isinstance(log, str):
             raise CostError(f"cache entry {path} has no name or log")
-        if sealed != hashlib.sha256(f"{name}\n{log}".encode()).hexdigest():
+        if key != path.stem:
+            raise CostError(f"cache entry {path} carries another key, so it is not this deck's entry")
+        if sealed != hashlib.sha256(f"{key}\n{name}\n{log}".encode()).hexdigest():
             raise CostError(f"cache entry {path} does not match its own digest")
         if name in entries:
             raise CostError(f"deck {name} has two cache entries; the build folder holds more than one run")

@@ -37,36 +37,59 @@ The extracted netlists are the default because only they come close enough to th
 | tool | used for |
 |---|---|
 | ngspice (45) | every simulation |
+| `setpriv` (util-linux) | starting every ngspice so that it dies with the command |
 | OpenSTA (`sta`) | reading the written libraries, in the tests |
 | Yosys | reading the written libraries, in the tests |
 | `signoff` | the project's sign-off, and the extraction of the default netlists |
-| Python 3.11 or newer | the package |
+| Python 3.11 | the package, whose `requires-python` names this one minor version |
 
 The kit is found through `$PDK_ROOT` (sky130A with sky130_fd_sc_hd and the combined device models).
-The specification names spicelib, liberty-parser, numpy, scipy, pandas, matplotlib and pytest, and all of them are used as named.
+The packages are pinned in `constraints.txt`. The specification names spicelib, liberty-parser, numpy, scipy, pandas, matplotlib and pytest. All of them are installed, but pandas and matplotlib are not imported yet, because the report that uses them is not built.
 
 A library counts as signed off only when the last line of `signoff run signoff/olflopwindow.toml` (the sample) or `signoff run signoff/release.toml` (the libraries under `lib/full`) reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 ## Set-up on a fresh machine
 
-Install and run the sample on the built-in defaults (dfrtp_4 at cabin by the three methods, then the checks and the libraries):
+Install the package editable into a venv, with every package pinned, and put the venv on PATH:
 
-    python3 -m venv .venv && .venv/bin/pip install . && .venv/bin/olflopwindow sweep && .venv/bin/olflopwindow verify; .venv/bin/olflopwindow liberty
+    python3 -m venv .venv
+    .venv/bin/pip install -c constraints.txt -e ".[test]"
+    source .venv/bin/activate
+
+The install is editable so that the `olflopwindow` command and `python -m olflopwindow.cli` run the same files, the checkout's own. With a plain install the command ran and hashed a copy in the venv, so an edit to the checkout went unseen. Then run the sample on the built-in defaults (dfrtp_4 at cabin by the three methods, then the checks and the libraries). `verify` exits 4 when some tables missed a check, and `liberty` then leaves those tables out, so it runs after exit 0 or 4:
+
+    olflopwindow sweep && { olflopwindow verify || test $? -eq 4; } && olflopwindow liberty
+
+Options that every command takes go before the command's name:
+
+| option | default | meaning |
+|---|---|---|
+| `--workers N` | the cores this process may use | ngspice processes run side by side, one thread each |
+| `--build DIR` | `build` | folder of the cache, the runs, the results and the written libraries |
+| `--uses FILE` | none | TOML file of more uses (see below) |
+| `--kit NAME` | `sky130` | the process kit, found through `$PDK_ROOT` |
+| `--signoff-config FILE` | `signoff/olflopwindow.toml` | the configuration that `signoff extract` reads |
+
+For example, `olflopwindow --workers 2 --build build2 sweep --use underhood` sweeps the sample at underhood on two workers into `build2`.
 
 The main job runs a cell at a use, then its checks, its libraries with its parts under `lib/cells`, the list of left-out tables and the checks' short summary, and merges the parts into `lib/full` (repeat for each cell and with `--use underhood`):
 
-    olflopwindow sweep --cells sky130_fd_sc_hd__dfxtp_1 --use cabin
-    olflopwindow verify --cells sky130_fd_sc_hd__dfxtp_1 --use cabin --report build/verify/cabin.txt
-    olflopwindow liberty --cells sky130_fd_sc_hd__dfxtp_1 --use cabin --parts lib/cells
-    olflopwindow leftout --use cabin
+    olflopwindow sweep --cells sky130_fd_sc_hd__dfxtp_1 --use cabin &&
+    { olflopwindow verify --cells sky130_fd_sc_hd__dfxtp_1 --use cabin --report build/verify/cabin.txt || test $? -eq 4; } &&
+    olflopwindow liberty --cells sky130_fd_sc_hd__dfxtp_1 --use cabin --parts lib/cells &&
+    olflopwindow leftout --use cabin &&
     olflopwindow assemble --use cabin
+
+Once every built cell has been checked at the use, `verify --cells all` on their results, which are all in the cache, writes the summary that `verify-summary` turns into the short report:
+
+    { olflopwindow verify --cells all --use cabin || test $? -eq 4; } &&
     olflopwindow verify-summary --cells all --use cabin --ran "olflopwindow verify --cells all --use cabin" -o reports/verify_cabin.txt
 
-A part is one cell at one use and one kind of data: `delay` (the clock-to-output and pin-capacitance tables) or `pin_D` (the constrained pin's tables by all three methods). Its record, `lib/cells/CELL/USE.KIND.toml`, names the commit of the run that wrote it and lists, each with its sha256, everything that set its values: the package modules that `sweep`, `verify` and `liberty` imported (as syntax trees, so comments and docstrings do not count), the deck templates without their comment lines, the grid axes, the extracted netlist, the kit's device models for the process, its cell netlists and typical Liberty, and the ngspice version. Its digest is taken over that list. Beside the record lie its Liberty groups (`USE.KIND.lib`, or one file per method for a pin) and, for a pin, a study summary (`USE.KIND.summary.json`) with every method's value and t_CQ there at every grid point of every case, left-out tables included, t_ccq and t_DQ per input. A part whose digest no longer matches stands in `signoff/pending` as `stale:CELL:USE:KIND` with the changed inputs until it runs again.
+A part is one cell at one use and one kind of data: `delay` (the clock-to-output and pin-capacitance tables) or `pin_D` (the constrained pin's tables by all three methods). Its record, `lib/cells/CELL/USE.KIND.toml`, names the commit of the run that wrote it and lists, each with its sha256, everything that set its values: every module on the package's declared list of modules that set values (`SETS_VALUES` in `olflopwindow/digest.py`, hashed as syntax trees, so comments and docstrings do not count), the deck templates without their comment lines, the grid axes, the extracted netlist, the kit's device models for the process, its cell netlists and typical Liberty, and the versions of ngspice, Python (major and minor), NumPy and SciPy. The other modules, `cli.py` with every help text among them, stand on a list of modules that set no value, so editing them stales no part, and a test fails when `sweep`, `verify` or `liberty` imports a module that is on neither list. Its digest is taken over that list. Beside the record lie its Liberty groups (`USE.KIND.lib`, or one file per method for a pin) and, for a pin, a study summary (`USE.KIND.summary.json`) with every method's value and t_CQ there at every grid point of every case, left-out tables included, t_ccq and t_DQ per input. A part whose digest no longer matches stands in `signoff/pending` as `stale:CELL:USE:KIND` with the changed inputs until it runs again.
 
 Install and pass the tests:
 
-    python3 -m venv .venv && .venv/bin/pip install ".[test]" && .venv/bin/python -m pytest -q
+    python3 -m venv .venv && .venv/bin/pip install -c constraints.txt -e ".[test]" && .venv/bin/python -m pytest -q
 
 ## Uses of your own
 
@@ -74,9 +97,9 @@ A TOML file given with `--uses FILE` adds uses. Each `[[use]]` names a process (
 
 Where the kit ships tables at the use's corner, signoff's reference check compares our delays and slews with them as it does at cabin. `tests/cases/uses_kitslow.toml` holds such a use, ss at 100 C and 1.60 V (`sky130_fd_sc_hd__ss_100C_1v60.lib`), and `tests/cases/signoff_kitslow.toml` a configuration that signs off its passfail library:
 
-    olflopwindow --uses tests/cases/uses_kitslow.toml sweep --use kitslow
-    olflopwindow --uses tests/cases/uses_kitslow.toml verify --use kitslow
-    olflopwindow --uses tests/cases/uses_kitslow.toml liberty --use kitslow -o build/lib
+    olflopwindow --uses tests/cases/uses_kitslow.toml sweep --use kitslow &&
+    { olflopwindow --uses tests/cases/uses_kitslow.toml verify --use kitslow || test $? -eq 4; } &&
+    olflopwindow --uses tests/cases/uses_kitslow.toml liberty --use kitslow -o build/lib &&
     signoff run tests/cases/signoff_kitslow.toml
 
 These steps ran on dfrtp_4 at commit d7a6998 (4,511 sweep runs and 2,277 check runs, none void; 708 check items, one miss, passfail hold fall at 0.387/0.032 ns by 2.290 ps against 2 ps). The reference check compared 196 table entries and failed: the median error was 12.5% against the 10% bound for extracted netlists, so that library is not signed off. The architecture's section Uses notes that the combined ss device models and the shipped ss library already disagree by about that much at this corner, so kitslow stands in `signoff/pending` as a use not built yet. `leftout --use kitslow` fails until each table that missed is listed there too.
@@ -97,10 +120,10 @@ These steps ran on dfrtp_4 at commit d7a6998 (4,511 sweep runs and 2,277 check r
 
 `sweep`, `liberty`, `verify`, `leftout`, `assemble` and `scan` take `--netlist extracted` (the default) or `--netlist plain`.
 
-`liberty` only reads stored results and stops with a message naming the `sweep` to run when they are missing. `verify` writes every table of the stored results through the same Liberty writer into `build/verify/lib/`, reads them back and runs fresh simulations at offsets and slews that the sweep never used; its summary names the results it judged, and `liberty` stops when the stored results have changed since. When a table misses an accuracy check, `liberty` leaves it out of the library and names it in the library's comment, and the table stands in `signoff/pending` under `leftout:CELL:METHOD_USE:TIMING_TYPE/TABLE` with the missed points and errors until it passes. A miss that another run finds in a committed table, such as the held-out draw at review, goes into the part's record as a `[[leftout]]` entry that also gives the run (`found_by`), its error and bound in ps (`error_ps`, `bound_ps`) and where it lies (`where`), and the table is removed from the part's groups. `assemble` leaves such a table out of `lib/full` and names it in the comment as it does a verify miss, while `release-inputs` and `leftout` accept its row only when the reason names that run and gives its measured error.
+`liberty` only reads stored results and stops with a message naming the `sweep` to run when they are missing, given whole with the top-level options such as `--uses` and `--build` before it. `verify` writes every table of the stored results through the same Liberty writer into `build/verify/lib/`, reads them back and runs fresh simulations at offsets and slews that the sweep never used; its summary names the results it judged, and `liberty` stops when the stored results have changed since. When a table misses an accuracy check, `liberty` leaves it out of the library and names it in the library's comment, and the table stands in `signoff/pending` under `leftout:CELL:METHOD_USE:TIMING_TYPE/TABLE` with the missed points and errors until it passes. OpenSTA reads such a library without a warning and checks nothing on that data edge, so `liberty` and `assemble` print a warning for every left-out table that names the cell, pin, timing type and the edge of D left unchecked (D rising for a `rise_constraint`, D falling for a `fall_constraint`), and the library comment names the same checks. A miss that another run finds in a committed table, such as the held-out draw at review, goes into the part's record as a `[[leftout]]` entry that also gives the run (`found_by`), its error and bound in ps (`error_ps`, `bound_ps`) and where it lies (`where`), and the table is removed from the part's groups. `assemble` leaves such a table out of `lib/full` and names it in the comment as it does a verify miss, while `release-inputs` and `leftout` accept its row only when the reason names that run and gives its measured error.
 
-Decks are rendered from the templates in `olflopwindow/decks/`, one model load per deck, and cached by hash in `build/cache/`. A cache entry and a results file are written to a temporary file and renamed into place, so a killed command leaves the old file or the new one, and the same command goes on from the finished decks. Each entry carries a digest of its own contents, and an entry that cannot be read, does not match its digest or holds a log without the deck's closing line is set aside as `.unusable` with one line naming it, and its deck runs again. Ctrl-C stops the running simulations and ends with one line and exit 130. Each deck includes the kit's device models for the use's process cut down to the devices that the cell's netlist uses (`build/models/`), which load in a fraction of a second where the whole library takes about 8 s. Each worker runs one single-threaded ngspice process in its own folder under `build/runs/`. The sweep first measures the netlist's relaxed clock-to-Q delay at the use, and sizes the priming pulse and the quiet time before the measured clock edge from it.
+Decks are rendered from the templates in `olflopwindow/decks/`, one model load per deck, and cached by hash in `build/cache/`. A cache entry and a results file are written to a temporary file and renamed into place, so a killed command leaves the old file or the new one, and the same command goes on from the finished decks. Each entry carries its own key (the deck hash that names its file) and a digest of that key and its contents, and an entry that cannot be read, lies under another key, carries no key (as an older version wrote it), does not match its digest or holds a log without the deck's closing line is set aside as `.unusable` with one line naming it, and its deck runs again. Ctrl-C and SIGTERM stop the running simulations and end the command with one line, with exit 130 and 143. Every ngspice is started through `setpriv --pdeathsig KILL`, so it dies with a command that is killed outright, and a command holds a lock on each run folder it uses, so a second command on the same folders (the same command and use on one build) stops with one line naming the folder. Each deck includes the kit's device models for the use's process cut down to the devices that the cell's netlist uses (`build/models/`), which load in a fraction of a second where the whole library takes about 8 s. Each worker runs one single-threaded ngspice process in its own folder under `build/runs/`. While a command runs it keeps one progress line on stderr, naming the cell, use and step and giving the runs done, counted from the running decks' logs as well, against about how many the whole command takes. At a terminal the line is rewritten every second, and in a log a line is written when a deck finishes and after 30 s without one. The sweep first measures the netlist's relaxed clock-to-Q delay at the use, and sizes the priming pulse and the quiet time before the measured clock edge from it.
 
 ## Tests and CI
 
-`bash .ci/run` installs the package into `.venv` and runs the tests beside a fresh characterisation of the sample at cabin on the extracted netlist, followed by its checks. It then writes the three cabin libraries, confirms with `leftout` that every missed table is left out and listed, and runs one whole sign-off of `signoff/olflopwindow.toml` with six corners, whose underhood corners read the committed sample libraries. Last it merges the committed parts into `build/assembled`, runs `release-inputs` on `signoff/release.toml` and signs off the six-cell libraries, with signoff's rebuilt check comparing the committed `lib/full` and underhood sample libraries with the ones just merged. It prints `signoff/pending` at the end, and the time of each step as it goes. `python3 tools/ci_cost.py build` then counts the sample's runs, time points, core-seconds and idle share from the decks' logs, for comparing a run before a change with one after.
+`bash .ci/run` installs the package editable into `.venv` from `constraints.txt` and runs the tests beside a fresh characterisation of the sample at cabin on the extracted netlist, followed by its checks. It then writes the three cabin libraries, confirms with `leftout` that every missed table is left out and listed, and runs one whole sign-off of `signoff/olflopwindow.toml` with six corners, whose underhood corners read the committed sample libraries. Last it merges the committed parts into `build/assembled`, runs `release-inputs` on `signoff/release.toml` and signs off the six-cell libraries, with signoff's rebuilt check comparing the committed `lib/full` and underhood sample libraries with the ones just merged. It prints `signoff/pending` at the end, and the time of each step as it goes. `python3 tools/ci_cost.py build` then counts the sample's runs, time points, core-seconds and idle share from the decks' logs, for comparing a run before a change with one after.
