@@ -313,13 +313,13 @@ Checks
      - a fresh bracket 0.0123 ps above and 0.0861 ps below the table value, confirmed at 1 ps by a capture at its top and a failure at its bottom, at every grid point; where either end does not hold, the search steps outward from it at 1 ps, twice by 0.07 ps and then doubling, and bisects at 1 ps to under 0.1 ps
      - 2 ps
    * - unseen offsets, slope
-     - three fresh runs 2 ps apart at the 1 ps step around the table value plus 0.137 ps give the -1 point from their parabola; where that lies more than 2 ps away, fresh slopes 2 ps either side, each from two runs 2 ps apart at the 1 ps step, must straddle -1
+     - three fresh runs 2 ps apart at the 1 ps step around the table value plus 0.137 ps. Where their parabola puts the -1 point between the outer runs, that point gives the error. Elsewhere the stencil moves as the slope step moves its own, above the stored passfail bound: by a Newton step clipped to 8 ps, with the clip widened while no stencil is shallower than -1, or to the middle of the bracket where the step would leave it, and the point is interpolated between two stencils at most 4 ps apart whose slopes lie either side of -1. The stencils still open move together, one round of runs at a time, and six stencils at most place a point. A run that does not capture, or six stencils that do not place the point, fail the table, and the item gives the reason with each stencil's slope
      - 2 ps
    * - unseen offsets, pushout
      - a fresh reference at the relaxed offset plus 0.137 ps and runs 1.07 ps either side of the table value plus 0.137 ps, whose crossing of 1.10 times the reference is linear between them; where they do not straddle it, two runs 1.954 ps either side of the table value must
      - 2 ps
    * - unseen slews
-     - the three methods and the clock-to-Q tables at the geometric mean of the first, a middle and the last interval of each axis. Each passfail search there starts from the passfail table read at that point, confirmed by a capture 1.55 ps above it and a failure 1.55 ps below it at 5 ps, or steps on from the end that did not hold, as a predicted grid point does
+     - the three methods and the clock-to-Q tables at the arithmetic middle of a set of grid cells that holds the four corner cells and every interval of both axes. The inner intervals of the two axes are paired in order, and those left over on the longer axis go with the middle interval of the other, so a 9 × 7 constraint grid gets 10 points and a 7 × 7 clock-to-Q grid 8. The clock-to-Q runs go one slew to a deck, with only the loads paired with it. Each passfail search there starts from the passfail table read at that point, confirmed by a capture 1.55 ps above it and a failure 1.55 ps below it at 5 ps, or steps on from the end that did not hold, as a predicted grid point does
      - 5% or 2 ps, whichever is larger
    * - definition, passfail
      - one grid point per table, at the 1 ps step: capture at S and a failure 0.1 ps earlier

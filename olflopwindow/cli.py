@@ -1,6 +1,7 @@
 """The olflopwindow commands."""
 
 import argparse
+import math
 import os
 import signal
 import sys
@@ -16,6 +17,8 @@ from .verify import CHECKS
 
 # verify ran every check it was asked for and some missed; the next liberty leaves those tables out
 MISSES_FOUND = 4
+# close planned no round, and said why
+NO_ROUND = 5
 BUILT_USES = tuple(BUILT)
 
 
@@ -226,6 +229,36 @@ def cmd_scan(args):
     return 0
 
 
+def cmd_close(args):
+    from .closure import SCANS, ClosureError, close
+    from .tables import GRIDS
+    kit = load_kit(args.kit)
+    use = _use(kit, args.use, args.uses)
+    cell = cellmod.select([args.cell])[0]
+    try:
+        added, without, why = close(args.build, cell, use, _netlist_kind(args), args.spent, args.last,
+                                    args.grids or GRIDS, args.scans or SCANS)
+    except ClosureError as error:
+        print(f"olflopwindow: {error}", file=sys.stderr)
+        return 1
+    for miss in without:
+        where = f"{cell.short} {miss.method} {miss.timing_type} {miss.table} at {miss.clock:g}/{miss.data:g} ns"
+        if math.isfinite(miss.error):
+            print(f"close: {where} cannot be closed, because neither axis has a scanned slew left inside that cell")
+        else:
+            print(f"close: {where} has no value, so its table is left out and its slews do not grow the grid")
+    if why:
+        print(f"close: no round for {cell.short} at {use.name}: {why}")
+        return NO_ROUND
+    for addition in added:
+        other = ("no scanned slew on the other axis" if addition.other_error_ps is None
+                 else f"{addition.other_error_ps:.2f} ps on the other axis")
+        print(f"close: {cell.short} at {use.name} gains {addition.axis} {addition.slew:g} ns between "
+              f"{addition.interval[0]:g} and {addition.interval[1]:g} ns (scan error {addition.scan_error_ps:.2f} ps "
+              f"against {other}), for {addition.miss}")
+    return 0
+
+
 def cmd_not_built(args):
     raise NotBuilt(f"command {args.command} is not built yet")
 
@@ -312,6 +345,16 @@ def parser():
                            "of its committed grid")
     netlist_option(scan)
     scan.set_defaults(run=cmd_scan)
+
+    closing = commands.add_parser("close", help="one closure round of a cell's constraint grid, in the main job")
+    closing.add_argument("--cell", required=True)
+    closing.add_argument("--use", default=DEFAULT_USE)
+    closing.add_argument("--spent", type=float, default=None, help="core-minutes the part has taken so far")
+    closing.add_argument("--last", type=float, default=None, help="core-minutes of its last sweep and verify")
+    closing.add_argument("--grids", default=None, help="grids file to grow (default: the package's grids.toml)")
+    closing.add_argument("--scans", default=None, help="folder of the scans (default: reports/scans)")
+    netlist_option(closing)
+    closing.set_defaults(run=cmd_close)
 
     for name in ("paths", "report"):
         other = commands.add_parser(name, help="not built yet")

@@ -39,6 +39,7 @@ SETS_NO_VALUE = (
     "olflopwindow/__init__.py",
     "olflopwindow/assemble.py",
     "olflopwindow/cli.py",
+    "olflopwindow/closure.py",
     "olflopwindow/digest.py",
     "olflopwindow/gridrule.py",
     "olflopwindow/leftout.py",

@@ -239,6 +239,7 @@ class Progress:
         self.planned = 0.0
         self.done = 0
         self.running = {}
+        self.steps = {}
         self._lock = threading.Lock()
         self._start = time.monotonic()
         self._shown = self._start
@@ -250,9 +251,11 @@ class Progress:
         with self._lock:
             self.planned += runs
 
-    def at(self, step):
+    def at(self, step, decks=()):
+        """The step that the decks named belong to, and the one shown while no deck runs."""
         with self._lock:
             self.step = step
+            self.steps.update((name, step) for name in decks)
 
     def started(self, name, log, runs):
         with self._lock:
@@ -282,7 +285,15 @@ class Progress:
 
     def line(self):
         done, planned = self.counts()
-        return (f"{self.command} {self.step}: {done:,} of about {round(planned):,} runs "
+        with self._lock:
+            steps = list(dict.fromkeys(self.steps.get(name, self.step) for name in self.running)) or [self.step]
+        # steps of one cell and use share its name: "dfrtp_4 at cabin, search and delay"
+        where = {step.split(", ", 1)[0] for step in steps}
+        if len(where) == 1 and all(", " in step for step in steps):
+            shown = f"{where.pop()}, " + " and ".join(step.split(", ", 1)[1] for step in steps)
+        else:
+            shown = " and ".join(steps)
+        return (f"{self.command} {shown}: {done:,} of about {round(planned):,} runs "
                 f"({time.monotonic() - self._start:.0f} s)")
 
     def show(self):

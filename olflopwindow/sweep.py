@@ -131,18 +131,19 @@ class Sweeper:
             raise SweepError("the priming is not sized yet; the probe step runs first")
         return self.priming
 
-    def _at(self, label):
+    def _at(self, label, decks=()):
         progress = getattr(self.runner, "progress", None)
         if progress:
-            progress.at(f"{self.cell.short} at {self.use.name}, {label.rstrip('_')}")
+            progress.at(f"{self.cell.short} at {self.use.name}, {label.rstrip('_')}", [name for name, _ in decks])
 
     def _decks(self, chunks, search, label, priming=None, shift=0.0):
         priming = priming or self._priming()
-        self._at(label)
-        return [(f"{self.tag}_{label}{number}",
-                 constraint_deck(self.kit, self.use, self.cell, self.netlist, self.models, priming, chunk, search,
-                                 f"{self.cell.name} {self.use.name} {self.netlist.kind} {label} {number}", shift))
-                for number, chunk in enumerate(chunks)]
+        decks = [(f"{self.tag}_{label}{number}",
+                  constraint_deck(self.kit, self.use, self.cell, self.netlist, self.models, priming, chunk, search,
+                                  f"{self.cell.name} {self.use.name} {self.netlist.kind} {label} {number}", shift))
+                 for number, chunk in enumerate(chunks)]
+        self._at(label, decks)
+        return decks
 
     # relaxed t_CQ, which sizes the priming pulse and the quiet time
     def probe(self):
@@ -255,7 +256,7 @@ class Sweeper:
                 "fall_edge": 2 if inverted else 3, "fall_from": "tas" if inverted else "tbs"})
             decks.append((f"{self.tag}_{label}{number}", text))
         tables = {name: {} for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-        self._at(label)
+        self._at(label, decks)
         for (name, _), chunk, (result, _cached) in zip(decks, chunks, self.runner.run_many(decks, weights)):
             by_item = {run.item: run for run in result.runs}
             for index, pair in enumerate(chunk):
@@ -321,7 +322,7 @@ class Sweeper:
             "temperature": f"{self.use.temperature:g}", "vdd": f"{self.use.vdd:.6g}",
             "sources": "\n".join(sources), "instance": " ".join(inst_nodes + [self.cell.name]),
             "tstep": "5p", "stop": f"{stop:.6g}", "measures": "\n".join(measures), "report": " ".join(report)})
-        self._at("pin charge")
+        self._at("pin charge", [(f"{self.tag}_pins", text)])
         (result, _cached), = self.runner.run_many([(f"{self.tag}_pins", text)])
         if len(result.runs) != 1 or result.runs[0].void:
             raise SweepError(f"deck {self.tag}_pins: the pin charge run was void")

@@ -65,8 +65,42 @@ def interpolate(index_1, index_2, values, x, y):
                  + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
 
 
-def off_grid(axis):
-    """Check points between grid points: the first, a middle and the last interval."""
-    axis = list(axis)
-    picks = sorted({0, (len(axis) - 2) // 2, len(axis) - 2})
-    return [round(float(np.sqrt(axis[k] * axis[k + 1])), 6) for k in picks]
+def _index(axis, name):
+    try:
+        values = [float(value) for value in axis]
+    except (TypeError, ValueError) as error:
+        raise GridError(f"{name}: {error}") from error
+    if len(values) < 2:
+        raise GridError(f"{name}: {len(values)} point(s), a check cell needs two or more")
+    if not all(np.isfinite(values)):
+        raise GridError(f"{name}: a point is not finite")
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise GridError(f"{name}: {values} is not strictly increasing")
+    return values
+
+
+def check_cells(index_1, index_2):
+    """(i, j) of the grid cells that the unseen-slew check samples, sorted, i and j counting intervals.
+
+    The cells are the four corners, the inner intervals of both axes paired in order, and the inner
+    intervals left over on the longer axis, each with the middle interval of the other axis. Every
+    interval of both axes thus lies in one cell at least."""
+    rows = len(_index(index_1, "index_1")) - 1
+    columns = len(_index(index_2, "index_2")) - 1
+    cells = {(0, 0), (0, columns - 1), (rows - 1, 0), (rows - 1, columns - 1)}
+
+    inner_rows = [i for i in range(rows) if i not in (0, rows - 1)]
+    inner_columns = [j for j in range(columns) if j not in (0, columns - 1)]
+    cells |= set(zip(inner_rows, inner_columns))
+    paired = min(len(inner_rows), len(inner_columns))
+    cells |= {(i, (columns - 1) // 2) for i in inner_rows[paired:]}
+    cells |= {((rows - 1) // 2, j) for j in inner_columns[paired:]}
+    return sorted(cells)
+
+
+def check_points(index_1, index_2):
+    """(x, y) at the arithmetic middle of each check cell. OpenSTA interpolates on the index values, so a
+    straight line's error under constant curvature peaks there, not at the geometric middle."""
+    first, second = _index(index_1, "index_1"), _index(index_2, "index_2")
+    return [(round((first[i] + first[i + 1]) / 2, 6), round((second[j] + second[j + 1]) / 2, 6))
+            for i, j in check_cells(first, second)]

@@ -4,6 +4,7 @@ import json
 import math
 import sys
 from dataclasses import dataclass, field
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -11,12 +12,12 @@ import numpy as np
 from . import cells as cellmod
 from . import digest, netlists
 from .decks_build import CASES, CASE_ORDER, FINE_TSTEP_PS, Point, relaxed_offset
-from .liberty import read_library, table_from_group
+from .liberty import DELAY_TABLES, read_library, table_from_group
 from .spice import together
-from .methods import passfail
+from .methods import passfail, slope
 from .store import full_library_dir, load_results, results_digest, summary_path, write_atomic
 from .sweep import constraint_steps, sweeper_for
-from .tables import interpolate, off_grid
+from .tables import check_points, interpolate
 from .write import write_use
 
 OFFSET_LIMIT_PS = 2.0
@@ -201,7 +202,7 @@ def presence(cell, libraries):
 
 def unseen_offsets(sweeper, cell, results, libraries):
     parts = together(lambda: unseen_passfail(sweeper, cell, results, libraries),
-                     lambda: unseen_slope(sweeper, cell, libraries),
+                     lambda: unseen_slope(sweeper, cell, results, libraries),
                      lambda: unseen_pushout(sweeper, cell, libraries))
     return [finding for part in parts for finding in part]
 
@@ -321,82 +322,120 @@ def fresh_brackets(sweeper, stored, bracket):
     return {point: result[search] for search, point in searches.items()}
 
 
-def unseen_slope(sweeper, cell, libraries):
+def unseen_slope(sweeper, cell, results, libraries):
+    """Fresh stencils of three runs 2 ps apart at the fine step, the first around the table value shifted
+    off the sweep's offsets. A stencil whose parabola puts the -1 point inside it gives the error at once.
+    Elsewhere the stencil moves as the sweep's own do, at most six in all, all such points in one round of
+    runs at a time."""
     findings = []
     if "slope" not in libraries:
         return findings
-    slope_tables = libraries["slope"][0]
-    plan, runs = [], []
+    bounds = {(r["case"], r["clock_slew"], r["data_slew"]): r.get("passfail") for r in results["points"]}
+    walks = []
     for case in CASE_ORDER:
         key = _table_key(case)
-        table = slope_tables.get(key)
+        table = libraries["slope"][0].get(key)
         if table is None:
             continue
         for i, clock in enumerate(table.index_1):
             for j, data in enumerate(table.index_2):
-                stored = table.values[i, j] * 1000
-                centre = stored + SHIFT_PS
-                wanted = [Point(case, clock, data, centre + k * SLOPE_STENCIL_PS, step=FINE_TSTEP_PS)
-                          for k in (-1, 0, 1)]
-                plan.append((key, Point(case, clock, data), stored, centre, wanted))
-                runs += wanted
-    measured = sweeper.offsets(runs, "unseen_slope")
-    doubtful = []
-    for key, point, stored, centre, wanted in plan:
-        item = _item(cell, key, point)
-        delays = [measured[p]["tcq"] if measured[p].get("cap") == 1 else None for p in wanted]
-        try:
-            offset, _local = implied_offset_error(*delays, SLOPE_STENCIL_PS)
-            error = abs(centre + offset - stored)
-        except VerifyError as problem:
-            error, offset = float("inf"), str(problem)
-        finding = Finding("offsets", "slope", cell.name, item, error, OFFSET_LIMIT_PS, error <= OFFSET_LIMIT_PS,
-                          key[1], key[0], "error ps" if error < float("inf") else offset, {"error": True})
-        findings.append(finding)
-        if not finding.passed:
-            doubtful.append((finding, point, stored))
+                point = Point(case, clock, data)
+                bound = bounds.get((case, clock, data))
+                walks.append({"key": key, "point": point, "stored": table.values[i, j] * 1000,
+                              "estimate": table.values[i, j] * 1000 + SHIFT_PS, "runs": {}, "slopes": {},
+                              "centres": {}, "base": bound["passing"] if bound else None,
+                              "settled": False, "stencils": 0, "found": None, "why": None})
 
-    # Where t_CQ runs near slope -1 for picoseconds, three runs cannot place the -1 point, so a
-    # fresh slope is taken on each side of the limit instead and must straddle -1.
-    wanted = []
-    for finding, point, stored in doubtful:
-        for edge in (-OFFSET_LIMIT_PS, OFFSET_LIMIT_PS):
-            for half in (-SLOPE_STENCIL_PS / 2, SLOPE_STENCIL_PS / 2):
-                wanted.append(Point(point.case, point.clock_slew, point.data_slew,
-                                    stored + edge + half + SHIFT_PS / 3, step=FINE_TSTEP_PS))
-    measured = sweeper.offsets(wanted, "unseen_bracket") if wanted else {}
-    for index, (finding, point, stored) in enumerate(doubtful):
-        runs = [measured[p] for p in wanted[4 * index:4 * index + 4]]
-        if not all(run.get("cap") == 1 for run in runs):
-            finding.detail += "; a bracket run did not capture"
+    active, number = walks, 0
+    while active:
+        wanted = []
+        for walk in active:
+            for offset in slope.refine_offsets(walk["estimate"], SLOPE_STENCIL_PS):
+                if slope.stencil_run(walk["runs"], offset) is None:
+                    wanted.append((walk, offset, Point(walk["point"].case, walk["point"].clock_slew,
+                                                       walk["point"].data_slew, offset, step=FINE_TSTEP_PS)))
+        runs = [run for _walk, _offset, run in wanted]
+        measured = sweeper.offsets(runs, f"unseen_bracket{number}" if number else "unseen_slope") if runs else {}
+        for walk, offset, run in wanted:
+            walk["runs"][offset] = measured[run]
+        for walk in active:
+            _next_stencil(walk)
+        active = [walk for walk in active if walk["found"] is None and walk["why"] is None]
+        number += 1
+
+    for walk in walks:
+        item = _item(cell, walk["key"], walk["point"])
+        extra = {"error": True, "stencils": [[float(centre - walk["stored"]), float(gradient)]
+                                             for centre, gradient in sorted(walk["slopes"].items())]}
+        if walk["why"]:
+            findings.append(Finding("offsets", "slope", cell.name, item, float("inf"), OFFSET_LIMIT_PS, False,
+                                    walk["key"][1], walk["key"][0], f"{walk['why']}, error", extra))
             continue
-        early = (runs[1]["tcq"] - runs[0]["tcq"]) / SLOPE_STENCIL_PS
-        late = (runs[3]["tcq"] - runs[2]["tcq"]) / SLOPE_STENCIL_PS
-        finding.extra["bracket"] = [early, late]
-        if straddles(early, late):
-            finding.passed = True
-            finding.detail = (f"local fit {finding.measured:.3f} ps away, but slope {early:.3f} at "
-                              f"-{OFFSET_LIMIT_PS:g} ps and {late:.3f} at +{OFFSET_LIMIT_PS:g} ps straddle -1, error ps under")
-            finding.measured = OFFSET_LIMIT_PS
-        else:
-            finding.detail += f"; slope {early:.3f} at -{OFFSET_LIMIT_PS:g} ps and {late:.3f} at +{OFFSET_LIMIT_PS:g} ps"
+        error = abs(walk["found"] - walk["stored"])
+        detail = "error ps" if walk["stencils"] == 1 else f"placed by fresh stencil {walk['stencils']}, error ps"
+        findings.append(Finding("offsets", "slope", cell.name, item, error, OFFSET_LIMIT_PS, error <= OFFSET_LIMIT_PS,
+                                walk["key"][1], walk["key"][0], detail, extra))
     return findings
+
+
+def _next_stencil(walk):
+    """Judge the stencil around the walk's estimate, and move the estimate on where it does not place the
+    -1 point."""
+    centre, stored = walk["estimate"], walk["stored"]
+    offsets = slope.refine_offsets(centre, SLOPE_STENCIL_PS)
+    delays = [_tcq(slope.stencil_run(walk["runs"], x)[1]) for x in offsets]
+    for x, delay in zip(offsets, delays):
+        if delay is None or not math.isfinite(delay):
+            walk["why"] = (f"the fresh run at {x - stored:+.3f} ps from the table value "
+                           f"{'did not capture' if delay is None else 'gave no finite t_CQ'}")
+            return
+    walk["stencils"] += 1
+    walk["slopes"][centre] = (delays[2] - delays[0]) / (2 * SLOPE_STENCIL_PS)
+    walk["centres"][centre] = delays[1]
+    placed = slope.place(centre, *delays, SLOPE_STENCIL_PS)
+    if placed is not None:
+        walk["found"] = placed[0]
+        return
+
+    # moved as the sweep moves its own stencils, from its passfail bound upward
+    if walk["base"] is None:
+        walk["why"] = ("the first fresh stencil did not place the -1 point, and the results hold no passfail "
+                       "bound at this point to move it from")
+        return
+    slope._bracketed(walk["point"], walk, centre, delays, SLOPE_STENCIL_PS)
+    if walk["settled"]:
+        walk["found"] = walk["estimate"]
+    elif walk["stencils"] >= slope.ROUNDS:
+        walk["why"] = _unplaced(walk)
+
+
+def _unplaced(walk):
+    """Why a walk's stencils did not place the -1 point, from their slopes."""
+    stencils = [(centre - walk["stored"], gradient) for centre, gradient in sorted(walk["slopes"].items())]
+    listed = ", ".join(f"{gradient:.3f} at {offset:+.1f} ps" for offset, gradient in stencils)
+    crossings = [(a, b) for (a, early), (b, late) in zip(stencils, stencils[1:]) if straddles(early, late)]
+    if crossings:
+        a, b = crossings[0]
+        why = (f"t_CQ reaches slope -1 between {a:+.1f} and {b:+.1f} ps from the table value, and no two "
+               f"stencils there lay within {2 * SLOPE_STENCIL_PS:g} ps")
+    elif all(gradient < slope.CRITERION for _offset, gradient in stencils):
+        why = "every slope lies below -1"
+    elif all(gradient > slope.CRITERION for _offset, gradient in stencils):
+        why = "every slope lies above -1"
+    else:
+        why = "the slopes do not rise through -1 along the offset"
+    return f"{len(stencils)} fresh stencils did not place the -1 point ({why}; slopes {listed})"
 
 
 def unseen_slews(sweeper, cell, results, libraries):
     findings = []
     grid = results["grid"]
-    clocks, datas = off_grid(grid["clock_slew"]), off_grid(grid["data_slew"])
-    points = [Point(case, c, d, predicted=_passfail_guess(libraries, case, c, d))
-              for case in CASE_ORDER for c in clocks for d in datas]
-    slews, loads = off_grid(grid["slew"]), off_grid(grid["load"])
-
-    def fresh_delays():
-        return {output: sweeper.delays(slews, loads, label="offgrid_delay", output=output)
-                for output in cell.outputs}
+    points = [Point(case, clock, data, predicted=_passfail_guess(libraries, case, clock, data))
+              for case in CASE_ORDER for clock, data in check_points(grid["clock_slew"], grid["data_slew"])]
+    pairs = check_points(grid["slew"], grid["load"])
 
     (found, state, pushed), fresh = together(lambda: constraint_steps(sweeper, points, list(libraries), "offgrid_"),
-                                             fresh_delays)
+                                             lambda: fresh_delays(sweeper, cell, pairs))
     for method, (tables, _delays) in libraries.items():
         for point in points:
             key = _table_key(point.case)
@@ -423,18 +462,41 @@ def unseen_slews(sweeper, cell, results, libraries):
         for (pin, name), table in delays.items():
             # the first output keeps the items' old names
             label = name if pin == cell.outputs[0] else f"{pin} {name}"
-            for a, slew in enumerate(slews):
-                for b, load in enumerate(loads):
-                    measured = fresh[pin][name][a][b] * 1000
-                    predicted = interpolate(table.index_1, table.index_2, table.values * 1000, slew, load)
-                    ok, error = within_slew_limit(measured, predicted)
-                    findings.append(Finding("slews", method, cell.name,
-                                            f"{cell.short} {label} at {slew:g} ns, {load:g} pF", error,
-                                            slew_limit(measured), ok,
-                                            name, "rising_edge",
-                                            f"table {predicted:.2f} ps, ngspice {measured:.2f} ps, error ps",
-                                            {"error": True}))
+            for slew, load in pairs:
+                measured = fresh[pin][name][(slew, load)] * 1000
+                predicted = interpolate(table.index_1, table.index_2, table.values * 1000, slew, load)
+                ok, error = within_slew_limit(measured, predicted)
+                findings.append(Finding("slews", method, cell.name,
+                                        f"{cell.short} {label} at {slew:g} ns, {load:g} pF", error,
+                                        slew_limit(measured), ok,
+                                        name, "rising_edge",
+                                        f"table {predicted:.2f} ps, ngspice {measured:.2f} ps, error ps",
+                                        {"error": True}))
     return findings
+
+
+def fresh_delays(sweeper, cell, pairs):
+    """output -> table -> (slew, load) -> value in ns, measured at exactly the given pairs.
+
+    The sweeper measures every load of a call at every slew of it, so each slew goes in a call of its own
+    with only the loads paired with it, and the calls run side by side."""
+    loads = {}
+    for slew, load in pairs:
+        loads.setdefault(slew, []).append(load)
+    slews = sorted(loads)
+    calls = [(output, number, slew) for output in cell.outputs for number, slew in enumerate(slews)]
+    measured = together(*(partial(sweeper.delays, [slew], loads[slew], label=f"offgrid_delay_slew{number}_",
+                                  output=output) for output, number, slew in calls))
+
+    fresh = {output: {name: {} for name in DELAY_TABLES} for output in cell.outputs}
+    for (output, _number, slew), found in zip(calls, measured):
+        for name in DELAY_TABLES:
+            rows = found.get(name)
+            if rows is None or len(rows) != 1 or len(rows[0]) != len(loads[slew]):
+                raise VerifyError(f"clock to {output} at slew {slew:g} ns: no {name} value for each of the "
+                                  f"{len(loads[slew])} loads")
+            fresh[output][name].update(((slew, load), value) for load, value in zip(loads[slew], rows[0]))
+    return fresh
 
 
 def _passfail_guess(libraries, case, clock, data):

@@ -192,3 +192,16 @@ def test_uncached_deck(tmp_path, capsys):
     assert (cost["sweep"]["decks"], cost["sweep"]["uncached"], cost["sweep"]["time_points"]) == (3, 1, 7000)
     log.write_text((CASES / "search.txt").read_text().split("DECK done")[0])
     assert "no closing DECK done" in fails(build, capsys)
+
+
+# the unseen-offset slope check's later rounds and their retries, and the delay check's decks per slew
+@pytest.mark.parametrize("label", ["unseen_bracket0", "unseen_bracket10", "unseen_bracket1_retry0",
+                                   "offgrid_delay_slew3_0", "unseen_pushout_limit0"])
+def test_check_deck_names(label):
+    assert ci_cost.classify(f"{TAG}_{label}", TAG) == ("checks", label)
+
+
+@pytest.mark.parametrize("label", ["unseen_brackets0", "bracket1", "offgrid_bracket0"])
+def test_other_deck_names_fail(label):
+    with pytest.raises(ci_cost.CostError):
+        ci_cost.classify(f"{TAG}_{label}", TAG)

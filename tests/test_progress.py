@@ -99,3 +99,19 @@ def test_the_sweep_names_cell_use_and_step(flop, progress):
     with pytest.raises(StopIteration):
         sweeper.offsets([Point("DR-QR", 0.01, 0.01, 40.0)], "slope3_")
     assert line.step == "dfrtp_4 at cabin, slope3"
+
+
+# decks of two steps run side by side, and the line names both
+def test_the_line_names_the_steps_of_the_running_decks(tmp_path, progress):
+    line, stream = progress
+    line.at("dfrtp_4 at cabin, search", ["s0"])
+    line.at("dfrtp_4 at cabin, delay", ["d0"])
+    line.started("s0", tmp_path / "s0.log", 10)
+    line.started("d0", tmp_path / "d0.log", 4)
+    assert line.line().startswith("sweep dfrtp_4 at cabin, search and delay: 0 of about 14 runs")
+    line.at("dfxtp_1 at cabin, slope2", ["x0"])
+    line.started("x0", tmp_path / "x0.log", 1)
+    assert line.line().startswith("sweep dfrtp_4 at cabin, search and dfrtp_4 at cabin, delay and dfxtp_1 at cabin, slope2:")
+    line.finished("x0", 1)
+    line.finished("s0", 10)
+    assert stream.getvalue().splitlines()[-1].startswith("sweep dfrtp_4 at cabin, delay: 11 of about 15 runs")

@@ -163,37 +163,6 @@ def test_slope_table_value_against_runs_at_a_quarter_ps(probed):
     assert placed[0] == pytest.approx(value, abs=0.25)
 
 
-# the unseen-offset check's fresh slopes either side of the limit, as slopes per ps of runs 2 ps apart
-def test_fresh_slopes_either_side_are_per_ps():
-    from types import SimpleNamespace
-
-    import numpy as np
-
-    from olflopwindow.cells import get_cell
-    from olflopwindow.verify import OFFSET_LIMIT_PS, SHIFT_PS, unseen_slope
-
-    tau, t0 = 30.0, -100.0
-
-    class Fresh:
-        steps = set()
-
-        def offsets(self, points, label, priming=None, kind="other"):
-            self.steps |= {p.step for p in points}
-            return {p: {"cap": 1, "tcq": 500.0 - tau * math.log(p.offset - t0)} for p in points}
-
-    stored = t0 + tau + 3.0
-    table = SimpleNamespace(index_1=np.array([0.3]), index_2=np.array([0.3]), values=np.array([[stored / 1000]]))
-    sweeper = Fresh()
-    finding, = unseen_slope(sweeper, get_cell("sky130_fd_sc_hd__dfrtp_4"),
-                            {"slope": ({("hold_rising", "fall_constraint"): table}, {})})
-    assert not finding.passed
-    assert sweeper.steps == {FINE_TSTEP_PS}
-    for edge, measured in zip((-OFFSET_LIMIT_PS, OFFSET_LIMIT_PS), finding.extra["bracket"]):
-        centre = stored + edge + SHIFT_PS / 3
-        secant = -tau * math.log((centre + 1.0 - t0) / (centre - 1.0 - t0)) / 2.0
-        assert measured == pytest.approx(secant, abs=1e-6)
-
-
 # stencils that do not place the point themselves: the bracket their slopes give
 def _entry(slopes, base=50.0):
     """An entry after stencils centred at the keys of slopes, with t_CQ 400 ps at each centre."""

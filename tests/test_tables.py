@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from olflopwindow.tables import Grid, GridError, interpolate, load_grid, off_grid
+from olflopwindow.tables import Grid, GridError, check_cells, check_points, interpolate, load_grid
 
 CASES = Path(__file__).parent / "cases"
 FLOP = "sky130_fd_sc_hd__dfrtp_4"
@@ -87,22 +87,75 @@ def test_mismatched_shape_raises():
         interpolate(INDEX_1, INDEX_2[:3], VALUES, 2.0, 3.0)
 
 
-# check points off the grid
-@pytest.mark.parametrize("axis", [
-    [0.01, 0.05, 0.2, 0.6, 1.5],
-    [0.0005, 0.002, 0.01, 0.05, 0.2, 0.5],
-    [0.01, 1.5],
-    [0.01, 0.2, 1.5],
+# check cells and points off the grid
+CLOCK = [0.01, 0.03, 0.1, 0.18, 0.3, 0.5, 0.75, 1.0, 1.5]
+DATA = [0.01, 0.06, 0.18, 0.3, 0.5, 1.0, 1.5]
+
+
+def covers(index_1, index_2, cells):
+    rows, columns = len(index_1) - 1, len(index_2) - 1
+    corners = {(0, 0), (0, columns - 1), (rows - 1, 0), (rows - 1, columns - 1)}
+    return (corners <= set(cells) and {i for i, _ in cells} == set(range(rows))
+            and {j for _, j in cells} == set(range(columns)))
+
+
+@pytest.mark.parametrize("index_1, index_2, count", [
+    (CLOCK, DATA, 10),
+    ([0.01, 1.5], [0.01, 1.5], 1),
+    (CLOCK[:3], CLOCK, 10),
+    (CLOCK, CLOCK[:3], 10),
+    (DATA, CLOCK, 10),
+    ([0.01, 0.5, 1.5], [0.01, 1.5], 2),
 ])
-def test_off_grid_strictly_between(axis):
-    points = off_grid(axis)
-    intervals = []
-    for point in points:
-        inside = [k for k in range(len(axis) - 1) if axis[k] < point < axis[k + 1]]
-        assert len(inside) == 1, f"{point} is not strictly between two grid points of {axis}"
-        intervals.append(inside[0])
-    assert 0 in intervals
-    assert len(axis) - 2 in intervals
+def test_cells_cover_every_interval_and_the_corners(index_1, index_2, count):
+    cells = check_cells(index_1, index_2)
+    assert cells == sorted(set(cells))
+    assert len(cells) == count
+    assert covers(index_1, index_2, cells)
+
+
+def test_cells_of_the_sample_grid():
+    # the inner intervals pair in order, and the two clock intervals left take the middle data interval
+    assert check_cells(CLOCK, DATA) == [(0, 0), (0, 5), (1, 1), (2, 2), (3, 3), (4, 4), (5, 2), (6, 2),
+                                        (7, 0), (7, 5)]
+
+
+def test_cells_unequal_axes_in_both_orders():
+    # 2 clock intervals and 8 data intervals: the six inner data intervals go with clock interval 0
+    assert check_cells(CLOCK[:3], CLOCK) == [(0, j) for j in range(8)] + [(1, 0), (1, 7)]
+    assert check_cells(CLOCK, CLOCK[:3]) == [(0, 0), (0, 1)] + [(i, 0) for i in range(1, 8)] + [(7, 1)]
+
+
+def test_points_are_arithmetic_middles():
+    points = check_points(CLOCK, DATA)
+    assert points[0] == (0.02, 0.035)
+    assert points[-1] == (1.25, 1.25)
+    # 0.01 to 0.18 ns would be 0.042 ns at its geometric middle
+    assert check_points([0.01, 0.18], [0.01, 0.18]) == [(0.095, 0.095)]
+    for (x, y), (i, j) in zip(points, check_cells(CLOCK, DATA)):
+        assert x == pytest.approx((CLOCK[i] + CLOCK[i + 1]) / 2, abs=1e-6)
+        assert y == pytest.approx((DATA[j] + DATA[j + 1]) / 2, abs=1e-6)
+
+
+def test_points_are_rounded_to_six_digits():
+    assert check_points([0.0005, 0.00160702], [0.01, 0.0230506]) == [(0.001054, 0.016525)]
+
+
+@pytest.mark.parametrize("index_1, index_2, named", [
+    ([0.01], DATA, "index_1"),
+    (CLOCK, [0.5], "index_2"),
+    ([], DATA, "index_1"),
+    ([0.01, 0.3, 0.1], DATA, "index_1"),
+    (CLOCK, [0.01, 0.06, 0.06, 1.5], "index_2"),
+    (CLOCK, [0.01, float("nan"), 1.5], "index_2"),
+    (["0.01", "fast"], DATA, "index_1"),
+    (None, DATA, "index_1"),
+])
+def test_bad_axis_fails(index_1, index_2, named):
+    with pytest.raises(GridError, match=named):
+        check_cells(index_1, index_2)
+    with pytest.raises(GridError, match=named):
+        check_points(index_1, index_2)
 
 
 # grids file

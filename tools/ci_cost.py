@@ -16,7 +16,7 @@ STEPS_PS = (1.0, 5.0)
 NUMBER = r"(?:_retry)?\d+"
 OUTPUT = r"(?:_[a-z][a-z0-9_]*?)?"
 SWEEP = re.compile(rf"probe{NUMBER}|search{NUMBER}|(?:slope|pushout)\d+_{NUMBER}|delay{OUTPUT}\d+|pins")
-CHECKS = re.compile(rf"unseen_(?:pushout_limit|pushout|slope|bracket){NUMBER}|unseen_passfail_{NUMBER}"
+CHECKS = re.compile(rf"unseen_(?:pushout_limit|pushout|slope){NUMBER}|unseen_bracket\d*{NUMBER}|unseen_passfail_{NUMBER}"
                     rf"|offgrid_search{NUMBER}|offgrid_(?:slope|pushout)\d+_{NUMBER}|offgrid_delay{OUTPUT}\d+"
                     rf"|definition{NUMBER}")
 

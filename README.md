@@ -72,12 +72,14 @@ Options that every command takes go before the command's name:
 
 For example, `olflopwindow --workers 2 --build build2 sweep --use underhood` sweeps the sample at underhood on two workers into `build2`.
 
-The main job runs a cell at a use, then its checks, its libraries with its parts under `lib/cells`, the list of left-out tables and the checks' short summary, and merges the parts into `lib/full` (repeat for each cell and with `--use underhood`):
+The main job runs a cell at a use and its checks, closes its grid, writes its parts under `lib/cells`, and merges the parts into `lib/full`. `tools/main_job.sh` runs the sweep and the checks on two cores and then `olflopwindow close`, up to two closure rounds, each a sweep and checks again on the grown grid (repeat for each cell and with `--use underhood`, each in a build folder of its own):
 
-    olflopwindow sweep --cells sky130_fd_sc_hd__dfxtp_1 --use cabin &&
-    { olflopwindow verify --cells sky130_fd_sc_hd__dfxtp_1 --use cabin --report build/verify/cabin.txt || test $? -eq 4; } &&
-    olflopwindow liberty --cells sky130_fd_sc_hd__dfxtp_1 --use cabin --parts lib/cells &&
-    olflopwindow leftout --use cabin &&
+    tools/main_job.sh sky130_fd_sc_hd__dfxtp_1 cabin 0,1 build_dfxtp_1_cabin
+
+A table that misses the unseen-slew check between grid points gains a scanned slew in that cell of the grid, on the axis whose scan error there is the larger: the base slew inside the interval nearest the check point, or the scan's middle slew where no base slew lies inside. `close` grows `olflopwindow/grids.toml` and runs a round only while the part's core time so far, with another pass as costly as the last, stays within 180 core-minutes (90 minutes on 2 cores), and never a third round. A check point where a method gives no value never grows the grid, and its table is left out. Once the grids are committed, the parts are written from each build's last pass, so that they name a commit that holds their grid:
+
+    olflopwindow --build build_dfxtp_1_cabin liberty --cells sky130_fd_sc_hd__dfxtp_1 --use cabin --parts lib/cells -o build_dfxtp_1_cabin/lib &&
+    olflopwindow --build build_dfxtp_1_cabin leftout --use cabin --lib build_dfxtp_1_cabin/lib &&
     olflopwindow assemble --use cabin
 
 Once every built cell has been checked at the use, `verify --cells all` on their results, which are all in the cache, writes the summary that `verify-summary` turns into the short report:
@@ -115,7 +117,8 @@ These steps ran on dfrtp_4 at commit d7a6998 (4,511 sweep runs and 2,277 check r
 | `olflopwindow leftout --use USE` | fails unless every table that missed is gone from its library and listed in `signoff/pending` with its error |
 | `olflopwindow verify-summary --use USE --cells CELLS --ran COMMAND -o FILE` | writes the short summary of the last `verify` at the use: the command, commit, ngspice version and date, and the worst unseen-offset and unseen-slew error per cell, method and table |
 | `olflopwindow release-inputs signoff/release.toml` | fails unless each corner's library is there, is ours for that corner, and holds exactly the cells that the configuration names, and unless every part of those cells is there and either current or listed as `stale:` with its changed inputs, with its left-out tables listed; it extracts the cells first. With `--release` it fails on any row of `signoff/pending` too, so the release starts with it |
-| `olflopwindow scan --cell CELL --use USE --axis clock_slew --values ...` | passfail and slope along one slew axis, with the other slew held at the smallest and the largest value of its committed axis (`--fixed A,B` to choose), in one file under `build/scan/`; the grids were chosen on such scans, committed in `reports/scans/` |
+| `olflopwindow scan --cell CELL --use USE --axis clock_slew --values ...` | passfail and slope along one slew axis, with the other slew held at the smallest and the largest value of its committed axis (`--fixed A,B` to choose), in one file under `build/scan/`; the grids were chosen on such scans, committed in `reports/scans/`, by `python -m olflopwindow.gridrule CELL USE` |
+| `olflopwindow close --cell CELL --use USE --spent MIN --last MIN` | one closure round of the cell's constraint grid from the last `verify` at the use and the scans, in the main job; exit 5 when no round runs, with the reason |
 | `olflopwindow paths`, `olflopwindow report` | not built yet, exit with a message |
 
 `sweep`, `liberty`, `verify`, `leftout`, `assemble` and `scan` take `--netlist extracted` (the default) or `--netlist plain`.

@@ -2,12 +2,13 @@
 
 Generated files; do not edit. Each `CELL.USE.AXIS.json` was written by
 
-    python -m olflopwindow.cli --build BUILD --workers 4 scan --cell CELL --use USE --axis AXIS \
-        --values 0.01,0.03,0.06,0.1,0.18,0.3,0.5,0.75,1,1.5 --fixed 0.01,1.5
+    olflopwindow --build BUILD --workers 2 scan --cell CELL --use USE --axis AXIS \
+        --values 0.01,0.02,0.03,0.045,0.06,0.08,0.1,0.14,0.18,0.24,0.3,0.4,0.5,0.625,0.75,0.875,1,1.25,1.5 \
+        --fixed 0.01,1.5
 
-on the extracted netlist with ngspice-45, and copied here from `BUILD/scan/USE/extracted/`. Each file holds
-passfail and slope at ten slews along its axis, with the other slew held at 0.01 and at 1.5 ns, the two ends
-of its axis. Eleven files were written at commit e3b7668. `sky130_fd_sc_hd__dfsbp_2.underhood.clock_slew.json`
-was written again at commit e8f5391, because at e3b7668 six slope values of DF-QR at data 1.5 ns had none.
-`olflopwindow/grids.toml` names the axes that these scans chose, and `tests/test_gridrule.py` checks the
-committed axes against them.
+at commit 5ffc558 on the extracted netlist with ngspice-45, each in a build folder of its own, and copied here
+from `BUILD/scan/USE/extracted/`. Each file holds passfail and slope at 19 slews along its axis, the ten base
+slews and the arithmetic middle of every pair of neighbours, with the other slew held at 0.01 and at 1.5 ns,
+the two ends of its range. Every one of the 1,824 rows has both values. `python -m olflopwindow.gridrule CELL
+USE` chooses both axes of a cell and use from its two files, `olflopwindow/grids.toml` names the axes they
+chose, and `tests/test_gridrule.py` checks the committed axes against them.
