@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-"Design review of the architecture" found R1 to R11, each shown with ngspice 45, Yosys 0.69 and OpenSTA 3.1.0 runs. A second review of the plan, done by reading the plan and the specification, added four cases (C1 to C4). Its section "Review of the netlist and search-cost change" added R12 to R16, worked on the netlists that ``signoff extract`` writes, and "Review of the slope-step, CI-sample and main-job change" added R17 to R21, worked from the plan's figures, the recorded CI times and the code. R21 gets its row with the scan cell. "Review of the joint grid rule, the closure and the job-control change", worked by reading the committed scans, grids, check summaries and recorded times, added R22 to R26: R25 and R26 have rows here, R22 to R24 get theirs with the grid repair, its minor findings that concern the sample's cost have one row, and the held-out draw in the note after R26 has a row of its own. This table keeps each finding with its failing case, what we did about it and what covers it now. Where a part is not built yet, its row in ``signoff/pending`` stands in until it is.
+"Design review of the architecture" found R1 to R11, each shown with ngspice 45, Yosys 0.69 and OpenSTA 3.1.0 runs. A second review of the plan, done by reading the plan and the specification, added four cases (C1 to C4). Its section "Review of the netlist and search-cost change" added R12 to R16, worked on the netlists that ``signoff extract`` writes, and "Review of the slope-step, CI-sample and main-job change" added R17 to R21, worked from the plan's figures, the recorded CI times and the code. R21 gets its row with the scan cell. "Review of the joint grid rule, the closure and the job-control change", worked by reading the committed scans, grids, check summaries and recorded times, added R22 to R26, which have rows here, its minor findings that concern the sample's cost have one row, and the held-out draw in the note after R26 has a row of its own. This table keeps each finding with its failing case, what we did about it and what covers it now. Where a part is not built yet, its row in ``signoff/pending`` stands in until it is.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ Design review findings
      - The shipped 0.01, 0.5, 1.5 ns index read dfxtp_1 setup 16.1 ps low at 0.255 ns data slew.
      - serious
      - Each axis was chosen from a scan of ten slews along it for the extracted dfrtp_4 at each use and is committed in ``olflopwindow/grids.toml`` with the scan. On the extracted netlist the grid is 9 clock slews by 6 data slews at cabin and 8 by 5 at underhood.
-     - The unseen-slew check of ``olflopwindow verify``, at points in the first, a middle and the last interval of both axes.
+     - The unseen-slew check of ``olflopwindow verify``, at the arithmetic middle of grid cells that cover every interval of both axes and the four corner cells. Both axes of every cell and use are now chosen together from scans of 19 slews (R22).
    * - R9
      - Yosys and ``write_path_spice`` stopped on the two-cell library and the kit netlist.
      - serious
@@ -132,6 +132,21 @@ Design review findings
      - serious
      - The step stops at the first stencil whose own parabola puts the -1 point between its outer runs, or at two stencils at most 4 ps apart whose slopes straddle -1, and a point that six stencils do not place has no value (six and not three since commit e3b7668, for points at slow data slews at underhood where a stencil reads t_CQ as concave or lies tens of ps short). While no stencil is shallower than -1, a step clipped at 8 ps doubles the next limit, up to 32 ps. The ladder stays at the 5 ps step. The hold runs' early D edge and its settling run at the run's own step as well, which costs more time points than the stencils do. In the CI sample the slope step took 6.76 runs per value, 3.20 of them ladder runs at 5 ps and 3.56 stencil runs at 1 ps, and 205 of 252 values were placed by the first stencil (CI run at edb7f94).
      - The two timed ``.ci/run`` in "CI time and sample figures", and ``tests/test_slope_step.py``.
+   * - R22
+     - The scans ran at ten slews, and an interval's straight-line error is measured only at a scanned slew that the axis leaves out, so dfrtp_4's cabin clock axis, which left out only 0.06 ns, had 7 of its 8 intervals unmeasured, 1.0 to 1.5 ns among them, where setup fall missed the check at 1.22/0.0245 ns.
+     - serious
+     - Scans run at the ten base slews and at the arithmetic middle of every pair of neighbours, 19 slews, with the other slew at both ends. Axis points are base slews, an interval without a scanned slew fails, and both axes are chosen together: every interval of one against every interval of the other, the two worst errors over both scan lines must add up to no more than the bound. No pair of base axes met that for any cell and use, because an interval between neighbouring base slews can miss alone (dfrtp_4 at underhood, DF-QF, clock 1.0 to 1.5 ns: 2.23 ps at 1.25 ns against 2 ps), so a cell that the grid of every base slew misses too may use as much of the bound as that grid's worst base cell inside it, and is left to the check and the closure.
+     - ``tests/test_gridrule.py`` (each axis holds alone and the pair misses, in both orders; sums just past the bound; an interval with no scanned slew; a scan missing a middle or base slew; a tolerated cell that does not excuse a coarser one; every committed pair against its scans).
+   * - R23
+     - One closure round reruns the whole part, about 169 core-minutes at dfrtp_4 underhood, and a closure in one pin's part would stale the other pins' parts of a cell.
+     - serious
+     - ``olflopwindow close`` runs a round only when the core time spent so far and another pass as costly as the last stay within 180 core-minutes (90 minutes on 2 cores), never a third, and grows the grid in ``olflopwindow/grids.toml``; ``tools/main_job.sh`` sweeps and checks again on the grown grid in the usual order, so CI's fresh sample reproduces the committed part, and CI runs no round. Every built cell has one constrained pin, so no cell closes across pins yet.
+     - ``tests/test_closure.py`` (a round that grows a first and a last interval, the axis with the larger scan error in either order, a tie, a third round that does not run, no room in the budget, garbled core times), and the part times in "CI time and sample figures".
+   * - R24
+     - The check reported inf where a method gave no value, and adding such a point's slews to the axes would stop the next sweep there.
+     - serious
+     - ``close`` takes only misses with a measured error. A point where a method gave no value leaves its table out at once and never grows the grid, and a missed cell with no scanned slew left inside it on either axis is not closed. The slope check moves a fresh stencil that does not place the point by the method's own bracket steps, up to six stencils, so its error is in ps or its finding says why the runs could not place the point.
+     - ``tests/test_closure.py`` (a point without a value, a cell with no scanned slew left), ``tests/test_unseen_slope.py`` (t_CQ straight over the first stencil, six stencils that do not place the point).
    * - R25
      - The digest hashed ``ast.dump()``, which Python 3.12 and 3.13 change, while ``requires-python`` allowed 3.11 and later and the version was no digest input, so a part made on 3.12 read stale on 3.11 and current on 3.12.
      - serious

@@ -83,7 +83,11 @@ Three cells are built. Each one's pins other than CLK and D are held at the leve
      - 9 by 8
      - 9 by 8
 
-Every cell's axes are judged on scans of the cell itself, along each axis with the other slew at both ends of its own axis, 0.01 and 1.5 ns. An axis that holds the bound between its points on both scans is kept, and one that misses is replaced by the axis that the rule keeps on the same scans; ``olflopwindow/grids.toml`` gives the rule, the worst point of each axis and what each axis was before, ``reports/scans/`` holds the scans, and ``tests/test_gridrule.py`` checks the committed axes against them. The clock-to-Q axes are the kit's index points for each cell.
+Both constraint axes of a cell and use are chosen together from two scans of the cell itself, one along each axis, at the ten base slews (0.01, 0.03, 0.06, 0.1, 0.18, 0.3, 0.5, 0.75, 1 and 1.5 ns) and at the arithmetic middle of every pair of neighbours, with the other slew at 0.01 and at 1.5 ns. Inside one cell of the grid, bilinear interpolation errs by about the sum of the straight-line errors along each axis there, so a pair of axes is judged on every pair of intervals: for each table, the worst error of the clock interval and that of the data interval, each over both scan lines, must add up to no more than 5% of the smaller of the two measured values or 2 ps. Axis points are base slews, so every interval holds at least one scanned slew, and an interval without one fails. The fewest grid points win, then the least share of the bound (``python -m olflopwindow.gridrule CELL USE``).
+
+On the scans at commit 5ffc558 no pair of base axes met that bound anywhere, not even the grid of every base slew: its worst share was 1.37 (dfrtp_4 at cabin) to 7.57 (dfsbp_2 at cabin), because an interval between two neighbouring base slews can miss on its own. At dfrtp_4 underhood, for one, DF-QF's clock interval from 1.0 to 1.5 ns lies 2.23 ps off its straight line at 1.25 ns, against 2 ps. No axis of base slews can split such an interval, so a cell where the grid of every base slew misses too may use as much of the bound as that grid's worst base cell inside it, and the unseen-slew check and the closure judge it. The rule then kept every base slew on the clock axis of each cell and use, and on the data axis too except for dfxtp_1 (9 data slews) and dfrtp_4 (8) at underhood, where the clock axes had 8 or 9 slews before and the data axes 6 to 8. ``olflopwindow/grids.toml`` lists the pairs and how many cells each leaves to the check, ``reports/scans/`` holds the scans, and ``tests/test_gridrule.py`` checks every committed pair against them. The clock-to-Q axes are the kit's index points for each cell.
+
+The check has the last word. In the main job a table that misses the unseen-slew check between grid points gains a scanned slew in that cell (``olflopwindow close``): on the axis whose scan error in the cell is the larger, both on a tie, the base slew inside the interval nearest the check point, or the scan's middle slew where no base slew lies inside. The part is then swept and checked again on the grown grid, at most twice, and only while the core time spent so far and another pass as costly as the last stay within 180 core-minutes, the part budget of 90 minutes on 2 cores. A check point where a method gives no value never grows the grid, and its table is left out.
 
 Until commit e8f5391 the scans ran along one axis with the other slew at 0.01 ns, and they did not show how dfsbp_2 bends along the data slew at underhood when the clock slew is large. In the main job at commit c94f8c9, at a 1.22 ns clock slew and a 0.866 ns data slew, between the data axis's 0.5 and 1.5 ns, every one of dfsbp_2's twelve constraint tables at underhood missed the unseen-slew check, by 6.5 to 10.9 ps against limits of 2 to 8.3 ps (and some tables at other points too, the slope hold fall table by up to 22.0 ps), so all twelve were left out of that run's ``lib/full``. Its scans now run at both ends of the other axis. On the scan along the data slew with the clock slew at 1.5 ns, the old axis missed DF-QF passfail at 0.75 ns by 5.4 times its bound, and the axis is now 0.01, 0.1, 0.18, 0.3, 0.5, 0.75, 1.0 and 1.5 ns. In the main job at commit e8f5391 all twelve tables passed every check; the unseen-slew error that came nearest its limit was 1.317 of 2 ps (pushout setup fall at 1.22/0.387 ns).
 

@@ -21,7 +21,8 @@ timed() {
     local times="$build/.time.$$" status
     /usr/bin/time -f "%U %S" -o "$times" taskset -c "$cores" "$@" >> "$log" 2>&1
     status=$?
-    spent=$(awk -v spent="$spent" '{printf "%.3f", spent + ($1 + $2) / 60}' "$times")
+    # time puts a line before the figures when the command exits non-zero (verify's 4, close's 5)
+    spent=$(tail -n 1 "$times" | awk -v spent="$spent" '{printf "%.3f", spent + ($1 + $2) / 60}')
     rm -f "$times"
     return $status
 }
