@@ -112,48 +112,89 @@ Eight slope values moved by more than 0.1 ps, because a slope value moves with w
 Main job
 --------
 
-The main job characterises every built cell, dfxtp_1, dfrtp_4 and dfsbp_2, at both uses and checks them, in one run for each cell and use, each in a build folder of its own: ``olflopwindow --workers W sweep --cells CELL --use USE``, then ``verify --cells CELL --use USE`` and ``liberty --cells CELL --use USE --parts lib/cells``, which writes the cell's two parts at that use (``delay`` and ``pin_D``) with the study summary. It ran at commit e8f5391 with ngspice-45, launched as ``python -m olflopwindow.cli``, all six cell-and-use runs side by side on the eight cores of the development machine (``--workers 2`` for dfxtp_1 at both uses and dfrtp_4 at cabin, 3 for the others), with a 4-worker scan of dfsbp_2 beside them for its first 31 minutes. They were not run with ``taskset`` on 2 cores, so the budget of 90 minutes a part on 2 cores was not measured; the table gives each run's wall time as it ran, with the machine loaded by up to 18 processes, and its core-minutes, the user and system time of the run and its ngspice processes by ``/usr/bin/time``. A sweep keeps few decks in flight, so a part uses about one to two cores on average.
+The main job characterises every built cell, dfxtp_1, dfrtp_4 and dfsbp_2, at both uses and checks it, one job for each cell and use, each in a build folder of its own and on two cores of its own: ``tools/main_job.sh CELL USE CORES BUILD`` runs ``olflopwindow --workers 2 sweep`` and ``verify`` under ``taskset`` and then ``olflopwindow close``, which plans a closure round from the checks and the scans, and sweeps and checks again while a round is planned. It ran at commit 2ada656 with ngspice-45 on the grids that the joint rule chose from the scans of 19 slews, four jobs at a time on the eight cores of the development machine (dfsbp_2 and dfrtp_4 at both uses first, then the two dfxtp_1 jobs on the cores that came free). Core-minutes are the user and system time of every command of a job, ngspice included, by ``/usr/bin/time``. The parts were then written from each job's last pass by ``liberty --parts`` at commit 79b337b, which holds the grown grid, and ``verify --cells all`` at each use on the merged results ran no simulation, every check deck coming from the jobs' caches, and wrote ``reports/verify_<use>.txt``.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cell and use (parts ``delay`` and ``pin_D``)
+   * - Cell and use
      - Grid, clock by data
      - Sweep runs, check runs, void
-     - Wall time
+     - Check items, misses
+     - Wall time on 2 cores
      - Core-minutes
-   * - dfxtp_1 cabin
-     - 9 by 7
-     - 5,996 and 2,948, none
-     - 35 min 52 s
-     - 36.9
+   * - dfxtp_1 cabin, pass 0
+     - 10 by 10
+     - 8,577 and 4,399, none
+     - 1,440, 1 (slope setup fall at 1.25/0.02 ns, 2.037 ps against 2 ps)
+     - 20 min 6 s
+     - 38.8
+   * - dfxtp_1 cabin, closure round 1
+     - 11 by 10
+     - 9,318 and 4,622, none
+     - 1,572, none
+     - 21 min 34 s
+     - 41.3
    * - dfxtp_1 underhood
-     - 8 by 6
-     - 4,846 and 2,482, none
-     - 37 min 11 s
-     - 37.4
-   * - dfrtp_4 cabin
-     - 9 by 7
-     - 5,930 and 2,933, none
-     - 47 min 27 s
-     - 55.2
+     - 10 by 9
+     - 8,235 and 4,075, none
+     - 1,320, none
+     - 22 min 9 s
+     - 43.0
+   * - dfrtp_4 cabin (the CI sample)
+     - 10 by 10
+     - 8,529 and 4,405, none
+     - 1,440, none
+     - 28 min 51 s
+     - 56.2
    * - dfrtp_4 underhood
-     - 9 by 7
-     - 6,432 and 2,983, none
-     - 50 min 56 s
-     - 79.0
+     - 10 by 8
+     - 7,449 and 3,734, none
+     - 1,200, none
+     - 34 min 4 s
+     - 66.6
    * - dfsbp_2 cabin
-     - 9 by 8
-     - 7,151 and 3,264, none
-     - 54 min 55 s
-     - 86.4
+     - 10 by 10
+     - 8,984 and 4,432, none
+     - 1,536, none
+     - 41 min 6 s
+     - 79.4
    * - dfsbp_2 underhood
-     - 9 by 8
-     - 7,959 and 3,359, none
-     - 72 min 14 s
-     - 127.0
+     - 10 by 10
+     - 10,013 and 4,478, none
+     - 1,536, none
+     - 64 min 40 s
+     - 127.3
 
-The six runs took 72 min 14 s from start to end and 421.9 core-minutes in all. dfsbp_2 at underhood, the largest, needs at least 63.5 minutes on 2 cores by its core-minutes alone. Then ``verify --cells all --use USE`` on the three cells' results merged into one build folder, with the three caches, took 27 s at cabin and 29 s at underhood and ran no simulation, because every check deck was in the cache; it wrote the checks' short summaries ``reports/verify_<use>.txt`` (``verify-summary``) and the libraries that ``leftout`` judged. ``assemble`` then merged the parts into ``lib/full`` and the underhood sample libraries, and the cabin sample libraries in ``lib/`` are those that dfrtp_4's cabin run wrote.
+Every part ran within its 90 minutes on 2 cores, dfsbp_2 at underhood, the largest, in 64 min 40 s. Only dfxtp_1 at cabin missed between grid points, and its round fitted the budget (38.8 core-minutes spent and as much again for the round, against 180); the whole job took 41 min 43 s and 80.2 core-minutes. A closure round would not have fitted at dfsbp_2 underhood (127.3 and 127.3 again). The six jobs took 81 min 59 s from the first start to the last end, with the two dfxtp_1 jobs started on cores that the first jobs left free, and 452.7 core-minutes in all. At commit e8f5391 they took 421.9 core-minutes on grids of 48 to 72 points a table, where they now have 80 to 110.
+
+The worst unseen-offset and unseen-slew errors of every table of the final passes, as a share of their limits, came from the two merged ``verify --cells all`` runs at 79b337b:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Unseen offsets at cabin, passfail / slope / pushout (ps, limit 2)
+     - Unseen slews at cabin, worst error of its limit (ps)
+     - Unseen offsets at underhood
+     - Unseen slews at underhood
+   * - dfxtp_1
+     - 0.086 / 0.266 / 0.377
+     - passfail 0.632 of 2, slope 1.304 of 4.069, pushout 0.610 of 2, clock to Q 7.332 of 23.431
+     - 0.086 / 0.424 / 0.173
+     - passfail 2.571 of 6.534, slope 2.497 of 4.565, pushout 1.211 of 2.252, clock to Q 9.677 of 38.440
+   * - dfrtp_4
+     - 0.086 / 0.623 / 0.310
+     - passfail 2.008 of 2.777, slope 1.925 of 2, pushout 1.988 of 2.311, clock to Q 10.168 of 38.469
+     - 0.086 / 0.354 / 0.163
+     - passfail 1.304 of 3.290, slope 1.198 of 2, pushout 1.261 of 2.107, clock to Q 1.887 of 7.934
+   * - dfsbp_2
+     - 0.086 / 1.937 / 0.418
+     - passfail 1.015 of 2, slope 12.540 of 18.436, pushout 1.038 of 2, clock to Q 5.511 of 9.756
+     - 0.086 / 1.039 / 0.140
+     - passfail 1.209 of 2.772, slope 1.008 of 2, pushout 1.172 of 2.761, clock to Q 8.689 of 15.078
+
+dfsbp_2's slope hold fall at cabin, left out at e8f5391 with an unseen-offset error of inf (fresh slopes of -1.003 on both sides), now reads 1.937 ps at 0.75/1.5 ns, where the check's stencils moved by the method's own bracket steps until one placed the point. dfxtp_1's slope setup fall at underhood, which the held-out draw at review had found 2.60 ps off on the old grid, reads 2.497 ps against its limit of 4.565 ps at 1.25/0.02 ns, the arithmetic middle of its last clock and first data interval.
 
 The run before, at commit c94f8c9, swept and checked all three cells per use (``--workers 3 sweep --cells all`` and ``verify --cells all``, the two uses side by side on six cores), in 71 min 57 s, and its parts were split from its ``lib/full`` by ``tools/split_parts.py`` at commit fd99e64, without study summaries because its results were gone. A fresh run of dfrtp_4 at cabin at commit ae65c74 gave every table of that cell's two cabin parts to the last digit.
 

@@ -70,18 +70,18 @@ Three cells are built. Each one's pins other than CLK and D are held at the leve
    * - dfxtp_1
      - nothing
      - Q
-     - 9 by 7
-     - 8 by 6
+     - 11 by 10
+     - 10 by 9
    * - dfrtp_4
      - RESET_B at 1
      - Q
-     - 9 by 7
-     - 9 by 7
+     - 10 by 10
+     - 10 by 8
    * - dfsbp_2
      - SET_B at 1
      - Q and Q_N
-     - 9 by 8
-     - 9 by 8
+     - 10 by 10
+     - 10 by 10
 
 Both constraint axes of a cell and use are chosen together from two scans of the cell itself, one along each axis, at the ten base slews (0.01, 0.03, 0.06, 0.1, 0.18, 0.3, 0.5, 0.75, 1 and 1.5 ns) and at the arithmetic middle of every pair of neighbours, with the other slew at 0.01 and at 1.5 ns. Inside one cell of the grid, bilinear interpolation errs by about the sum of the straight-line errors along each axis there, so a pair of axes is judged on every pair of intervals: for each table, the worst error of the clock interval and that of the data interval, each over both scan lines, must add up to no more than 5% of the smaller of the two measured values or 2 ps. Axis points are base slews, so every interval holds at least one scanned slew, and an interval without one fails. The fewest grid points win, then the least share of the bound (``python -m olflopwindow.gridrule CELL USE``).
 

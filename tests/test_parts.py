@@ -256,15 +256,16 @@ def test_garbled_or_edited_record_fails(parts, old, new, says):
 
 
 def test_record_reads_back_as_written(parts):
-    part = read_record(parts / FLOP / "underhood.pin_D.toml")
+    part = read_record(with_entry(parts, PLAIN))
     again = part.path.with_name("copy.toml")
     again.write_text(record_text(part, "a copy"))
     assert record_text(part, "a copy") == again.read_text()
-    assert part.leftout and all(len(entry) == 3 for entry in part.leftout)
+    assert part.leftout == [("passfail", "setup_rising", "fall_constraint")] and part.found == {}
 
 
 # a table left out after a miss that another run found
 
+PLAIN = '[[leftout]]\nmethod = "passfail"\ngroup = "setup_rising"\ntable = "fall_constraint"\n'
 DRAW = "the held-out draw at review (Design review of the architecture, the note after R26)"
 ENTRY = ('[[leftout]]\nmethod = "slope"\ngroup = "hold_rising"\ntable = "rise_constraint"\n'
          f'found_by = "{DRAW}"\nerror_ps = 2.6\nbound_ps = 2.0\nwhere = "first clock and data interval"\n')
@@ -282,8 +283,6 @@ def test_record_with_a_finding_reads_back_as_written(parts):
     assert part.leftout[-1] == key
     assert part.found == {key: Finding(DRAW, 2.6, 2.0, "first clock and data interval")}
     assert record_text(part, "a copy").split("\n", 1)[1] == part.path.read_text().split("\n", 1)[1]
-    committed = read_record(ROOT / "lib" / "cells" / "sky130_fd_sc_hd__dfxtp_1" / "underhood.pin_D.toml")
-    assert committed.found[("slope", "setup_rising", "fall_constraint")].found_by == DRAW
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -332,7 +331,6 @@ def test_assemble_leaves_out_a_table_that_another_run_found(parts, tmp_path, kit
         assert ("D", "hold_rising", "fall_constraint") in merged
         comment = str(plain(library["comment"]))
         assert ("dfrtp_4 hold_rising rise_constraint" in comment) == gone
-        assert "dfrtp_4 setup_rising fall_constraint" in comment
 
 
 @pytest.mark.parametrize("group, table, lost", [("setup_rising", "rise_constraint", "setup of D rising"),

@@ -180,9 +180,24 @@ def test_row_naming_a_run_that_no_part_backs_fails(project):
                                "table out"]
 
 
+def without_table(text, timing_type, table):
+    """Liberty text with one constraint table of the timing group of that type cut out."""
+    start = text.index(f"{table} (", text.index(f"timing_type : {timing_type};"))
+    depth, end = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        end += 1
+        if depth == 0:
+            break
+    line = text.rindex("\n", 0, start) + 1
+    return text[:line] + text[end + 1:]
+
+
 def test_row_borne_out_by_the_committed_sample_library_alone(project):
-    # the committed sample library at underhood lacks dfrtp_4's slope setup fall table and holds its hold fall
-    # one, and the fixture's parts leave nothing out
+    # the sample library at underhood lacks dfrtp_4's slope setup fall table and holds its hold fall one, and
+    # the fixture's parts leave nothing out
+    sample = project["root"] / "lib" / "olflopwindow_slope_underhood.lib"
+    sample.write_text(without_table(sample.read_text(), "setup_rising", "fall_constraint"))
     lacking = "leftout:dfrtp_4:slope_underhood:setup_rising/fall_constraint"
     holding = "leftout:dfrtp_4:slope_underhood:hold_rising/fall_constraint"
     project["pending"].write_text(f"{lacking}    unseen-offset error 6.818 ps at 1/1.5 ns\n")
