@@ -1,7 +1,7 @@
 CI time and sample figures
 ==========================
 
-``bash .ci/run`` characterises the sample, dfrtp_4, afresh at cabin by the three methods, checks it, signs off the six sample libraries (whose underhood corners read the committed ``lib/olflopwindow_<method>_underhood.lib``), merges the committed parts into ``build/assembled``, runs ``release-inputs`` and signs off the six-cell libraries. With the grids judged at both ends of the other axis, which gave the sample a seventh data slew (9 by 7, 252 values a method, where it had 9 by 6 and 216), and the slope step's ladder to 256 ps with six widening stencil rounds, it ran at commit edb7f94 and again at 46f38cb, which changed only documents and tests, each time as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with the design documents copied beside the clone, one after the other on the otherwise idle 8-core development machine. The first took 33 min 5 s (1985 s) and the second 36 min 43 s (2203 s), with the same runs, checks, misses and libraries; its sweep and checks took 3 min 8 s longer on the same simulations. The limit is 60 minutes and the budget 45 minutes, which leaves room for paths, energy and three more cells. Both sign-offs ended SIGNOFF PASS in both runs, with the lock compared, all four faults caught and the rebuilt check passing 3 of 3 items in the sample's run and 9 of 9 in the release run. With the 9 by 6 grid the same script took 32 min 37 s at commit 2d14dc0 and 33 min 45 s at 64f078b, and 25 min 17 s at 137cc54.
+``bash .ci/run`` characterises the sample, dfrtp_4, afresh at cabin by the three methods, checks it, signs off the six sample libraries (whose underhood corners read the committed ``lib/olflopwindow_<method>_underhood.lib``), merges the committed parts into ``build/assembled``, runs ``release-inputs`` and signs off the six-cell libraries. With the grids judged at both ends of the other axis, which gave the sample a seventh data slew (9 by 7, 252 values a method, where it had 9 by 6 and 216), and the slope step's ladder to 256 ps with six widening stencil rounds, it ran at commit edb7f94 and again at 46f38cb, which changed only documents and tests, each time as ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with the design documents copied beside the clone, one after the other on the otherwise idle 8-core development machine. The first took 33 min 5 s (1985 s) and the second 36 min 43 s (2203 s), with the same runs, checks, misses and libraries; its sweep and checks took 3 min 8 s longer on the same simulations. The limit is 60 minutes and the budget 45 minutes, which leaves room for paths, energy and three more cells. Both sign-offs ended SIGNOFF PASS in both runs, with the lock compared, all four faults caught and the rebuilt check passing 3 of 3 items in the sample's run and 9 of 9 in the release run. With the 9 by 6 grid the same script took 32 min 37 s at commit 2d14dc0 and 33 min 45 s at 64f078b, and 25 min 17 s at 137cc54. Since then the grids have grown to the joint rule's, and the current times are in the section "Joint grids" below.
 
 The tests run beside the sample, so their end overlaps the sweep. The times below are the script's own stamps, in minutes and seconds from its start.
 
@@ -44,6 +44,37 @@ The tests run beside the sample, so their end overlaps the sweep. The times belo
 The decks' logs held 11.56 million time points, against 9.97 million with the 9 by 6 grid at 2d14dc0. The slope step took 6.76 runs per value, 3.20 ladder runs at 5 ps and 3.56 stencil runs at 1 ps, and 10,245 time points per value (0.44 and 2.15 million in all), against 6.77 runs and 10,193 points before.
 
 Before the sample was cut to cabin, CI characterised it at both uses side by side. That took 41 min 37 s at commit 4988d03, 56 min 35 s at f1e2354 once the release sign-off was added, and 61.6 min on a fresh clone of c0ba657, over the 60-minute limit. The committed underhood sample libraries are now merged from the parts of the main job's run at c94f8c9. They hold the same values, line for line, as the underhood libraries that the run of both uses at 291c871 wrote and that they replace.
+
+Joint grids
+-----------
+
+With the grids that the joint rule chose from scans of 19 slews, the sample, dfrtp_4 at cabin, has 10 clock by 10 data slews (400 transitions and grid points, where it had 252), and the unseen-slew check sits at the arithmetic middles of 11 cells a table. ``.ci/run`` ran twice at commit 3e834ea, side by side from fresh clones with an empty HOME and ``CI=true``, as ``taskset -c 0,1 bash .ci/run`` and ``taskset -c 2,3 bash .ci/run`` on the 8-core development machine with nothing else running: 35 min 3 s (2103 s) and 35 min 28 s (2128 s), against the budget of 45 minutes. Both sign-offs ended SIGNOFF PASS in both runs, with all four faults caught and the rebuilt check at 3 of 3 and 9 of 9, and the 908 tests passed with the one listed miss in 10 min 45 s and 11 min 2 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Run on cores 0 and 1
+     - Run on cores 2 and 3
+   * - install
+     - 0:00 to 0:37
+     - 0:00 to 0:36
+   * - sweep cabin, 8,529 runs, none void
+     - 0:37 to 20:55
+     - 0:36 to 21:39
+   * - verify cabin, 4,405 runs, none void, 1,440 items, no miss
+     - 20:55 to 32:32
+     - 21:39 to 33:06
+   * - liberty, leftout and the sample's sign-off
+     - 32:32 to 34:14, faults in 83 s
+     - 33:06 to 34:43, faults in 74 s
+   * - assemble, release-inputs and the release sign-off
+     - 34:14 to 35:03
+     - 34:43 to 35:28
+
+Counted by ``tools/ci_cost.py`` on the first run's build folder, the sweep took 21.2 runs per transition and grid point (passfail 11.3, slope 6.5, pushout 3.4) and 24,262 time points (23,495 in the constraint runs' own transients), in 2,363.9 core-seconds with 2.7% of the two cores idle, and the checks 17,588 time points (17,344) in 1,363.2 core-seconds with 0.7% idle. The unseen-slew check, at 11 points a table instead of 9, took 1,111 runs and 242 core-seconds, where it took 793 runs and 178 core-seconds at da87527. The unseen-offset checks grew with the grid, because they run at every grid point: 3,258 runs against 2,051.
+
+signoff's reference check put the median error of the sample's delays and slews at 3.17% for each cabin corner, and of the six-cell libraries' at 4.21% (limit 10%). The constraint medians, which signoff reports and does not judge, were 17.28% (slope), 12.03% (pushout) and 21.49% (passfail) for the sample and 21.29%, 16.04% and 23.12% for the six-cell libraries.
 
 Cuts of the first repair
 ------------------------
