@@ -127,7 +127,7 @@ The priming has to suit the netlist. The extracted dfrtp_4 takes 390 ps from clo
 
 The quiet time is three times the architecture's three t_CQ because t_CQ keeps creeping after the priming pulse's falling edge. The clock's low time sets how far a slow internal node has settled, and the relaxed t_CQ of the Q-rising cases still grows by about 0.03 ps for each doubling of the quiet time at 40 ns. With three t_CQ of quiet time, a priming 2 ns earlier moved the relaxed t_CQ by 0.10 ps at cabin and 0.14 ps at underhood. With six it moved it by 0.055 ps at cabin and 0.068 ps at underhood, until the hold runs' early D edge moved into the quiet time, a pulse before the measured window (below). Then it moved DR-QF's relaxed t_CQ by 0.105 ps at cabin and DF-QR's by 0.112 ps at underhood, over the limit of 0.1 ps (``tests/test_priming.py``), because the early edge came only three t_CQ after the pulse. With nine t_CQ of quiet time the same test moves no relaxed or half-relaxed t_CQ by more than 0.041 ps at cabin and 0.043 ps at underhood. The length of the pulse itself changed nothing beyond three t_CQ. The quiet time runs at the error-controlled step, so the longer one costs a few dozen time points a run.
 
-In a hold run D first moves away from the primed level and then back at the measured offset. The first move is a fast edge (10 ps slew) that starts one pulse width, three relaxed t_CQ, before the measured edges may move, so six relaxed t_CQ pass after the priming pulse before it. Only the measured D edge carries the grid's data slew. The decks up to commit b2fb4ed moved D away with the data slew and let it arrive 500 ps before the clock ramp began, and the cell had not settled by then. On the extracted dfrtp_4 at underhood, DR-QF at 0.01/0.01 ns gave a passfail hold of -60.75 ps with 500 ps there, and -87.12 and -87.17 ps with 1.5 and 2.5 ns in a trial; DF-QR at the same point gave -96.98, -97.66 and -97.81 ps. The current stimulus gives -87.17 and -97.81 ps there. Over the whole grid, against the CI run at 2e4e7f0, the passfail hold values of the run at 291c871 moved by up to 4.98 ps at cabin and 50.30 ps at underhood (both DR-QF at 0.01/0.3 ns, lower now), most at small clock slews, and the setup values by at most 0.09 and 0.18 ps. Clock-to-Q runs had the same 500 ps between D's last move and the measured edge, which moved cell_fall at underhood (0.01 ns, 0.5 fF) by 1.3 ps against 1.5 ns; D now moves a pulse width before that edge.
+In a hold run D first moves away from the primed level and then back at the measured offset. The first move is a fast edge (10 ps slew) that starts one pulse width, three relaxed t_CQ, before the measured edges may move, so six relaxed t_CQ pass after the priming pulse before it. Only the measured D edge carries the grid's data slew. The hold tables apply to this fast early edge. With the early edge at the data slew instead, the hold of input 1 (DF-QR) at a 1.5 ns data slew came out lower than the tables by more than the 2 ps bound in all three methods, so for such a history the tables are conservative and miss the bound. The decks up to commit b2fb4ed moved D away with the data slew and let it arrive 500 ps before the clock ramp began, and the cell had not settled by then. On the extracted dfrtp_4 at underhood, DR-QF at 0.01/0.01 ns gave a passfail hold of -60.75 ps with 500 ps there, and -87.12 and -87.17 ps with 1.5 and 2.5 ns in a trial; DF-QR at the same point gave -96.98, -97.66 and -97.81 ps. The current stimulus gives -87.17 and -97.81 ps there. Over the whole grid, against the CI run at 2e4e7f0, the passfail hold values of the run at 291c871 moved by up to 4.98 ps at cabin and 50.30 ps at underhood (both DR-QF at 0.01/0.3 ns, lower now), most at small clock slews, and the setup values by at most 0.09 and 0.18 ps. Clock-to-Q runs had the same 500 ps between D's last move and the measured edge, which moved cell_fall at underhood (0.01 ns, 0.5 fF) by 1.3 ps against 1.5 ns; D now moves a pulse width before that edge.
 
 A run is void when Q moves by more than 1% of the supply in the last 100 ps before the measured clock ramp begins. With the first slice's 300 ps pulse, DR-QR at 46.5 ps on the extracted netlist was back at the primed rail when the edge came, but had moved by 64% of the supply in those 100 ps. Runs with the sized priming move Q by under 0.06%.
 
@@ -140,7 +140,7 @@ The early edge and its settling need the run's own step. We measured hold values
 
 Halving the step to 0.5 ps halves it for the measured edges as well, because a transient holds one step limit besides the error-controlled one. At cabin that moved DF-QR at 0.3/0.3 ns by 0.062 ps (passfail) and 0.113 ps (slope) and DF-QR at 0.3/1.5 ns by 0.057 ps (slope), and every other value of the five points by under 0.03 ps. At underhood it moved DF-QR at 0.01/0.01 ns by 0.251 ps (slope) and at 0.3/0.3 ns by 0.072 and 0.095 ps, and the rest by under 0.05 ps. That is more than the 0.05 ps the slope repair aimed at, and it stands in ``signoff/pending`` as ``planned:figure:hold_step``.
 
-How far back the early edge lies matters at underhood. With the early edge 5 ns further back and the 1 ps step held throughout, no value at cabin moved by more than 0.025 ps (passfail) and 0.031 ps (slope). At underhood DR-QF moved by at most 0.039 and 0.066 ps, but DF-QR moved by 0.53 to 0.60 ps (passfail) and 0.47 to 0.63 ps (slope) at 0.01/0.01, 0.06/0.1 and 0.3/0.3 ns, and by about 1 ps with the edge 10 ns further back, lower each time. The step is held throughout, so the shift belongs to the netlist, most likely to a node that keeps settling for tens of ns at 125 C after D moves. We have not found that node. In a trial on the decks of f432029 with the edge up to 40 ns further back, DF-QR at 0.01/0.01 ns kept falling by about 0.7 ps for each doubling. Our hold tables at underhood assume D settled three relaxed t_CQ (2.4 ns) before the clock, which gives the larger hold value. Which history a hold table should assume is open, as ``planned:figure:hold_history`` in ``signoff/pending``.
+How far back the early edge lies matters at underhood. With the early edge 5 ns further back and the 1 ps step held throughout, no value at cabin moved by more than 0.025 ps (passfail) and 0.031 ps (slope). At underhood DR-QF moved by at most 0.039 and 0.066 ps, but DF-QR moved by 0.53 to 0.60 ps (passfail) and 0.47 to 0.63 ps (slope) at 0.01/0.01, 0.06/0.1 and 0.3/0.3 ns, and by about 1 ps with the edge 10 ns further back, lower each time. The step is held throughout, so the shift belongs to the netlist, most likely to a node that keeps settling for tens of ns at 125 C after D moves. We have not found that node. In a trial on the decks of f432029 with the edge up to 40 ns further back, DF-QR at 0.01/0.01 ns kept falling by about 0.7 ps for each doubling. Our hold tables at underhood assume a fast (10 ps) early D edge three relaxed t_CQ (2.4 ns) before the measured window, which gives the larger hold value. With that edge at the data slew, the hold of input 1 at a 1.5 ns data slew falls below the tables by more than the 2 ps bound. Which history a hold table should assume is open, as ``planned:figure:hold_history`` in ``signoff/pending``.
 
 In the CI run at 2d14dc0, against the one at f432029, the step held to the measured edges and the slope stencils moved the sample's hold tables at cabin by a median of 0.012 ps (passfail, absolute), 0.221 ps (slope) and 0.017 ps (pushout, absolute), and by at most 0.099, 3.466 and 0.254 ps. The largest change is slope DF-QR at 0.3/1.5 ns, whose table value the 5 ps stencils had put 3.5 ps too low, and which had missed the unseen-offset check. The setup tables moved by nothing (passfail), at most 0.470 ps (slope) and at most 0.035 ps (pushout).
 
